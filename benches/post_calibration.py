@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+"""Output harmonics before and after calibration."""
+
+import argparse
+import sys
+from pathlib import Path
+
+# let the script import saptrim when started as benches/post_calibration.py
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from saptrim import spectrum, waveform  # noqa: E402
+
+WAVEFORM_FILE = "rf_out.txt"
+COLUMNS = ["v(rf_out_p)", "v(rf_out_n)"]
+DONE_COLUMN = "v(done)"
+DOMINANT_ORDERS = 5
+
+
+def parse_arguments():
+    parser = argparse.ArgumentParser(
+        description="Print the harmonic figures before and after calibration.")
+    parser.add_argument("--uncal-start", type=float, required=True, metavar="NS",
+                        help="start in ns of the window at code 16, before enable")
+    parser.add_argument("--cal-start", type=float, required=True, metavar="NS",
+                        help="start in ns of the window after done")
+    parser.add_argument("--periods", type=int, required=True, metavar="N",
+                        help="whole input periods in each window")
+    parser.add_argument("--codefile", default="code.txt", metavar="FILE",
+                        help="code bits and done written by the deck, in the run folder")
+    return parser.parse_args()
+
+
+def final_code(path, vdd):
+    """Return the code in the last row of the code file, which must show done high."""
+    data = waveform.read_wrdata(path, waveform.CODE_COLUMNS + [DONE_COLUMN])
+    last = data["time"][-1]
+    if waveform.logic_level(data[DONE_COLUMN][-1], vdd, f"{DONE_COLUMN} at the last row") != 1:
+        raise waveform.WaveformError(f"{path}: done is low at {last * 1e9:.3f} ns, "
+                                     "calibration did not finish")
+    return waveform.code_at(data, last, vdd)
+
+
+def main():
+    arguments = parse_arguments()
+    fin = waveform.setting("SIGNOFF_FIN")
+    vdd = waveform.setting("SIGNOFF_VDD")
+    folder = waveform.run_folder()
+    path = folder / WAVEFORM_FILE
+
+    # read the code reached
+    code = final_code(folder / arguments.codefile, vdd)
+    waveform.progress(f"code {code} with done high at the end of {arguments.codefile}")
+
+    # read the differential output
+    data = waveform.read_wrdata(path, COLUMNS)
+    time = data["time"]
+    output = spectrum.differential(data["v(rf_out_p)"], data["v(rf_out_n)"])
+    waveform.progress(f"read {output.size} rows from {path}")
+
+    # extract both windows
+    power = {}
+    for label, start in (("uncalibrated", arguments.uncal_start), ("calibrated", arguments.cal_start)):
+        amplitudes = spectrum.harmonics(time, output, fin, start * 1e-9, arguments.periods, [2, 3])
+        power[label] = {order: spectrum.dbm(amplitude) for order, amplitude in amplitudes.items()}
+        waveform.progress(f"{label} window from {start:g} ns: H2 {power[label][2]:.2f} dBm, "
+                          f"H3 {power[label][3]:.2f} dBm")
+
+    # find the strongest order after calibration
+    dominant = spectrum.dominant_frequency(time, output, fin, arguments.cal_start * 1e-9,
+                                           arguments.periods, DOMINANT_ORDERS)
+
+    uncalibrated, calibrated = power["uncalibrated"], power["calibrated"]
+    waveform.figure("h2_uncal_rejection_db", spectrum.rejection_db(uncalibrated[3], uncalibrated[2]))
+    waveform.figure("h2_rejection_db", spectrum.rejection_db(calibrated[3], calibrated[2]))
+    waveform.figure("p3_cal_dbm", calibrated[3])
+    waveform.figure("output_ghz", dominant / 1e9)
+    waveform.figure("cal_code", code)
+
+
+if __name__ == "__main__":
+    sys.exit(waveform.run_post(main))

@@ -1,0 +1,25 @@
+* input balun
+.subckt input_balun in_p in_n base_a base_b bias_a bias_b gnd
+.param fc=9e9 qc=12 lpri=1.0n lsec=1.0n kps=0.8 kss=0.9
+
+* primary, 100 ohm differential source
+lpri in_p pri_r {lpri}
+rpri pri_r in_n {2*3.14159*fc*lpri/qc}
+
+* secondary halves, centre tap split into bias_a and bias_b
+lsa base_a sa_r {lsec}
+rsa sa_r bias_a {2*3.14159*fc*lsec/qc}
+lsb bias_b sb_r {lsec}
+rsb sb_r base_b {2*3.14159*fc*lsec/qc}
+kpa lpri lsa {kps}
+kpb lpri lsb {kps}
+kab lsa lsb {kss}
+
+* secondary tuning across the bases
+xcsec base_a base_b cap_cmim w=5u l=5u
+
+* split centre tap: joined for the differential current, bypassed for RF
+xcct bias_a bias_b cap_cmim w=20u l=20u
+xcba bias_a gnd cap_cmim w=20u l=20u
+xcbb bias_b gnd cap_cmim w=20u l=20u
+.ends input_balun

@@ -1,0 +1,1 @@
+"""saptrim-tripler measurement code."""
