@@ -1,4 +1,5 @@
 * tripler core probe
+.include $ROOT/cells/tripler_core.spice
 .param fin=9e9 vpk=0.37 vbias=0.62
 vcc vcc 0 {vdd}
 vb bb 0 {vbias}

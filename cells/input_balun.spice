@@ -1,6 +1,6 @@
 * input balun
 .subckt input_balun in_p in_n base_a base_b bias_a bias_b gnd
-.param fc=9e9 qc=12 lpri=1.0n lsec=1.0n kps=0.8 kss=0.9
+.param fc=9e9 qc=12 lpri=5.76n lsec=1.07n kps=0.85 kss=0.9
 
 * primary, 100 ohm differential source
 lpri in_p pri_r {lpri}
@@ -15,11 +15,11 @@ kpa lpri lsa {kps}
 kpb lpri lsb {kps}
 kab lsa lsb {kss}
 
-* secondary tuning across the bases
-xcsec base_a base_b cap_cmim w=5u l=5u
+* primary tuning
+xcpri in_p in_n cap_cmim w=7u l=7u
 
 * split centre tap: joined for the differential current, bypassed for RF
-xcct bias_a bias_b cap_cmim w=20u l=20u
-xcba bias_a gnd cap_cmim w=20u l=20u
-xcbb bias_b gnd cap_cmim w=20u l=20u
+xcct bias_a bias_b cap_cmim w=40u l=40u
+xcba bias_a gnd cap_cmim w=40u l=40u
+xcbb bias_b gnd cap_cmim w=40u l=40u
 .ends input_balun

@@ -1,0 +1,45 @@
+* whole circuit on its bench
+.include $ROOT/cells/saptrim_tripler.spice
+.csparam vcc_bench={vdd}
+
+* supply with its bond and board loss
+vsupply supply 0 {vdd}
+rsupply supply vcc 0.2
+
+* reference current from a source that tops out at vcc - 0.15 V
+vreflim reflim 0 {vdd-0.15}
+iref reflim irefpin {iref_ua*1u}
+
+* 0 dBm available from 100 ohm differential
+vrf_p rf_src_p 0 sin(0 0.4472 {fin})
+vrf_n rf_src_n 0 sin(0 -0.4472 {fin})
+rrf_p rf_src_p rf_in_p 50
+rrf_n rf_src_n rf_in_n 50
+
+* 100 ohm differential load, ground referenced
+rload_p rf_out_p 0 50
+rload_n rf_out_n 0 50
+
+* 50 MHz clock, 100 ps edges behind 50 ohm
+vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)
+rclk clk_src clk 50
+
+xdut vcc 0 rf_in_p rf_in_n rf_out_p rf_out_n irefpin clk
++ code4 code3 code2 code1 code0 code_n4 code_n3 code_n2 code_n1 code_n0 round_en cmp_en cmp_out
++ saptrim_tripler
+
+* controller input load
+ccmp_load cmp_out 0 5f
+
+* controller through d_cosim
+abridge_in [clk rst_n enable test_load test_code4 test_code3 test_code2 test_code1 test_code0 cmp_out]
++ [d_clk d_rst_n d_enable d_test_load d_tc4 d_tc3 d_tc2 d_tc1 d_tc0 d_cmp_out] bridge_in
+.model bridge_in adc_bridge(in_low={0.4*vdd} in_high={0.6*vdd} rise_delay=1p fall_delay=1p)
+actrl [d_clk d_rst_n d_enable d_test_load d_tc4 d_tc3 d_tc2 d_tc1 d_tc0 d_cmp_out]
++ [d_code4 d_code3 d_code2 d_code1 d_code0 d_code_n4 d_code_n3 d_code_n2 d_code_n1 d_code_n0 d_round_en d_cmp_en d_done]
++ sar_ctrl
+.model sar_ctrl d_cosim(simulation="ivlng" sim_args=["$ROOT/build/logic/sar_ctrl.vvp"] delay=10p)
+abridge_out [d_code4 d_code3 d_code2 d_code1 d_code0 d_code_n4 d_code_n3 d_code_n2 d_code_n1 d_code_n0 d_round_en d_cmp_en d_done]
++ [code4 code3 code2 code1 code0 code_n4 code_n3 code_n2 code_n1 code_n0 round_en cmp_en done]
++ bridge_out
+.model bridge_out dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
