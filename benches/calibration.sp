@@ -1,10 +1,11 @@
 * saptrim-tripler calibration with the controller in d_cosim
-.param fin=9e9 iref_ua=100
+.param fin=9e9 iref_ua=100 clk_pulses=0
 .include $ROOT/benches/whole_circuit.inc
 
 * reset released at once, enable after the servo has settled
 vrst_n rst_n 0 pwl(0 0 0.5n 0 0.6n {vdd})
 venable enable 0 pwl(0 0 30n 0 30.1n {vdd})
+vburst clk_burst 0 0
 vtest_load test_load 0 0
 vtest_code4 test_code4 0 0
 vtest_code3 test_code3 0 0

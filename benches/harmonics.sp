@@ -1,10 +1,11 @@
 * saptrim-tripler harmonics at code 16
-.param fin=9e9 iref_ua=100
+.param fin=9e9 iref_ua=100 clk_pulses=0
 .include $ROOT/benches/whole_circuit.inc
 
 * controller held in reset, so code 16
 vrst_n rst_n 0 0
 venable enable 0 0
+vburst clk_burst 0 0
 vtest_load test_load 0 0
 vtest_code4 test_code4 0 0
 vtest_code3 test_code3 0 0

@@ -14,7 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from saptrim import spectrum, staircase, waveform  # noqa: E402
 
 WAVEFORM_FILE = "sweep.txt"
-COLUMNS = ["v(clk)", "v(done)"] + waveform.CODE_COLUMNS + ["v(sense_a)", "v(sense_b)"]
+COLUMNS = ["v(clk)", "v(done)"] + waveform.CODE_COLUMNS + ["v(xdut.sense_a)", "v(xdut.sense_b)"]
 
 # code bits are sampled this long after done rises
 CODE_DELAY = 1e-9
@@ -60,7 +60,7 @@ def staircase_levels(data, fin, vdd, sweep_start, dwell, settle):
         raise ValueError(f"settle {settle * 1e9:g} ns must be at least 0 and shorter "
                          f"than the dwell of {dwell * 1e9:g} ns")
     time = data["time"]
-    sensed = data["v(sense_a)"] - data["v(sense_b)"]
+    sensed = data["v(xdut.sense_a)"] - data["v(xdut.sense_b)"]
 
     levels = []
     for code in range(staircase.CODE_COUNT):

@@ -20,8 +20,8 @@ rrf_n rf_src_n rf_in_n 50
 rload_p rf_out_p 0 50
 rload_n rf_out_n 0 50
 
-* 50 MHz clock, 100 ps edges behind 50 ohm
-vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 9.9n 20n)
+* 50 MHz clock, 100 ps edges behind 50 ohm; a deck may add a faster burst for static sweeps
+vclk clk_src clk_burst pulse(0 {vdd} 1n 100p 100p 9.9n 20n {clk_pulses})
 rclk clk_src clk 50
 
 xdut vcc 0 rf_in_p rf_in_n rf_out_p rf_out_n irefpin clk

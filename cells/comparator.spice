@@ -2,31 +2,47 @@
 .subckt comparator vcc gnd sense_a sense_b clk cmp_en nbias cmp_out
 
 * preamplifier
-xpa pre_a sense_a pre_s gnd sg13_lv_nmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
-xpb pre_b sense_b pre_s gnd sg13_lv_nmos w=400u l=0.5u ng=20 as=82p ad=76p ps=448.2u pd=407.6u
+* input pair of 200 um2 for 0.4 mV, near weak inversion for gain
+xpa pre_a sense_a pre_s gnd sg13_lv_nmos w=200u l=1u ng=10 as=44p ad=38p ps=244.4u pd=203.8u
+xpb pre_b sense_b pre_s gnd sg13_lv_nmos w=200u l=1u ng=10 as=44p ad=38p ps=244.4u pd=203.8u
+* enable switch, drops a few mV at 100 uA
 xpe pre_s cmp_en pre_t gnd sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+* tail, 1:1 with the reference for 100 uA
 xpt pre_t nbias gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* 5 kohm loads, more drop pushes the input pair into triode
 xrla vcc pre_a gnd rppd w=4u l=16u b=3
 xrlb vcc pre_b gnd rppd w=4u l=16u b=3
 
-* latch clock
-xck clk_n clk gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xrck cmp_en clk_n gnd rppd w=1u l=23.2u b=7
+* derive the latch clock
+* cmp_en supplies the clock pull-up, so it sources about 25 uA while clk is low. This
+* gates the latch without a separate enable device, and a disabled latch is held in reset.
+* strong pull-up for a fast start of evaluation
+xck clk_n clk cmp_en vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* 50 kohm pull-down, its slow fall delays reset and gives the hold time
+xrck clk_n gnd gnd rppd w=0.5u l=24u b=3
 
 * strongarm latch
-xlt lat_s clk_n gnd gnd sg13_lv_nmos w=8u l=0.13u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-xia int_a pre_a lat_s gnd sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xib int_b pre_b lat_s gnd sg13_lv_nmos w=16u l=1u ng=4 as=4.24p ad=3.04p ps=26.12u pd=17.52u
-xna out_a out_b int_a gnd sg13_lv_nmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xnb out_b out_a int_b gnd sg13_lv_nmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* weak tail keeps the input pair at low overdrive
+xlt lat_s clk_n gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* input pair of 24 um2, 0.3 mV after the preamplifier
+xia int_a pre_a lat_s gnd sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+xib int_b pre_b lat_s gnd sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+* cross-coupled pair of 4 um2, about 0.25 mV at the sense inputs
+xna out_a out_b int_a gnd sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xnb out_b out_a int_b gnd sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+* short for fast regeneration
 xqa out_a out_b vcc vcc sg13_lv_pmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 xqb out_b out_a vcc vcc sg13_lv_pmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xsa out_a clk_n vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xsb out_b clk_n vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* precharge, resets within 5 ns at slow_cold
+xsa out_a clk_n vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb out_b clk_n vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* output buffers
+* buffer both latch outputs
+* The second buffer only balances the load. With cmp_out taken straight from the latch,
+* the 5 fF controller input moves the offset by more than 8 mV.
+* low level near 20 mV against 50 kohm
 xoa cmp_out out_a gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xob out_x out_b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xroa vcc cmp_out gnd rppd w=1u l=23.2u b=7
-xrob vcc out_x gnd rppd w=1u l=23.2u b=7
+xroa vcc cmp_out gnd rppd w=0.5u l=24u b=3
+xrob vcc out_x gnd rppd w=0.5u l=24u b=3
 .ends comparator

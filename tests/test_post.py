@@ -292,8 +292,8 @@ def write_sweep_run(folder, done_rises=True, wrong_dwell=None):
     columns = {"time": time, "v(clk)": clock, "v(done)": done}
     for bit in range(5):
         columns[f"v(code{bit})"] = VDD * ((codes >> bit) & 1)
-    columns["v(sense_a)"] = 1.0 + sensed / 2
-    columns["v(sense_b)"] = 1.0 - sensed / 2
+    columns["v(xdut.sense_a)"] = 1.0 + sensed / 2
+    columns["v(xdut.sense_b)"] = 1.0 - sensed / 2
     write_wrdata(folder / "sweep.txt", columns)
     return levels
 
@@ -343,10 +343,10 @@ def test_trim_sweep_short_file_fails(tmp_path, post):
 def test_trim_sweep_missing_column_fails(tmp_path, post):
     write_sweep_run(tmp_path)
     path = tmp_path / "sweep.txt"
-    path.write_text(path.read_text().replace("v(sense_b)", "v(sense_c)", 1))
+    path.write_text(path.read_text().replace("v(xdut.sense_b)", "v(sense_c)", 1))
     status, stderr, figures = post("post_trim_sweep.py", SWEEP_ARGUMENTS)
     assert status != 0
-    assert "v(sense_b)" in stderr
+    assert "v(xdut.sense_b)" in stderr
 
 
 # own interpreters
