@@ -14,16 +14,16 @@ xrla vcc pre_a gnd rppd w=4u l=16u b=3
 xrlb vcc pre_b gnd rppd w=4u l=16u b=3
 
 * derive the latch clock
-* cmp_en supplies the clock pull-up, so it sources about 25 uA while clk is low. This
-* gates the latch without a separate enable device, and a disabled latch is held in reset.
 * strong pull-up for a fast start of evaluation
-xck clk_n clk cmp_en vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xck clk_n clk vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 50 kohm pull-down, its slow fall delays reset and gives the hold time
 xrck clk_n gnd gnd rppd w=0.5u l=24u b=3
 
 * strongarm latch
 * weak tail keeps the input pair at low overdrive
-xlt lat_s clk_n gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xlt lat_s clk_n lat_e gnd sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* enable in the tail, so a disabled latch keeps its precharge
+xle lat_e cmp_en gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 * input pair of 24 um2, 0.3 mV after the preamplifier
 xia int_a pre_a lat_s gnd sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xib int_b pre_b lat_s gnd sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u

@@ -1,6 +1,6 @@
 * tripler load, double-tuned interstage transformer
 .subckt tripler_load col_a col_b ct_a ct_b sec_a sec_b sec_ct gnd
-.param fc=27e9 qc=12 lpri=0.3n lsec=0.3n kps=0.5 khalf=0.9
+.param fc=27e9 qc=12 lpri=52p lsec=116p kps=0.2 khalf=0.9
 
 * primary halves from the collectors to the split centre tap
 lpa col_a pa_r {lpri}
@@ -8,10 +8,10 @@ rpa pa_r ct_a {2*3.14159*fc*lpri/qc}
 lpb ct_b pb_r {lpri}
 rpb pb_r col_b {2*3.14159*fc*lpri/qc}
 
-* secondary halves to the driver bases, centre tap carries the driver bias
+* secondary halves to the driver bases
 lsa sec_a sa_r {lsec}
-rsa sa_r sec_ct {2*3.14159*fc*lsec/qc}
-lsb sec_ct sb_r {lsec}
+rsa sa_r ctsec {2*3.14159*fc*lsec/qc}
+lsb ctsec sb_r {lsec}
 rsb sb_r sec_b {2*3.14159*fc*lsec/qc}
 
 kpp lpa lpb {khalf}
@@ -21,12 +21,17 @@ kp2 lpa lsb {kps}
 kp3 lpb lsa {kps}
 kp4 lpb lsb {kps}
 
-* primary tank
-xcp col_a col_b cap_cmim w=4u l=4u
+* primary tank, damped through a dc block so the sense path sees no shunt
+xcp col_a col_b cap_cmim w=6.25u l=6.25u
+xrp col_a pdamp gnd rppd w=1u l=4.9u
+xcpd pdamp col_b cap_cmim w=36u l=36u
 
 * secondary tank and damping for the 22.8 to 31.5 GHz band
-xcs sec_a sec_b cap_cmim w=4u l=4u
+xcs sec_a sec_b cap_cmim w=3.7u l=3.7u
 xrs sec_a sec_b gnd rppd w=2u l=2u
+
+* common-mode damping of the driver bases, a few mV of base-current drop
+xrcm ctsec sec_ct gnd rppd w=4u l=0.8u
 
 * split centre tap: joined for the odd-harmonic current, bypassed for the even ones
 xcct ct_a ct_b cap_cmim w=30u l=30u
