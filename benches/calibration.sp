@@ -4,7 +4,7 @@
 
 * reset released at once, enable after the servo has settled
 vrst_n rst_n 0 pwl(0 0 0.5n 0 0.6n {vdd})
-venable enable 0 pwl(0 0 30n 0 30.1n {vdd})
+venable enable 0 pwl(0 0 50n 0 50.1n {vdd})
 vburst clk_burst 0 0
 vtest_load test_load 0 0
 vtest_code4 test_code4 0 0
@@ -18,7 +18,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(rf_out_p) v(rf_out_n) v(irefpin) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(xdut.col_a) v(xdut.col_b) v(xdut.drv_col_a) v(xdut.drv_col_b)
-tran 1p 172n 0 2p
+tran 1p 191n 0 2p
 
 * collector peaks over the whole run
 meas tran vce_core_a max v(xdut.col_a)

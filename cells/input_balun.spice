@@ -20,6 +20,6 @@ xcpri in_p in_n cap_cmim w=7u l=7u
 
 * split centre tap: joined for the differential current, bypassed for RF
 xcct bias_a bias_b cap_cmim w=40u l=40u
-xcba bias_a gnd cap_cmim w=40u l=40u
-xcbb bias_b gnd cap_cmim w=40u l=40u
+xcba bias_a gnd cap_cmim w=20u l=20u
+xcbb bias_b gnd cap_cmim w=20u l=20u
 .ends input_balun

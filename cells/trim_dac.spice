@@ -6,17 +6,18 @@ xrtrim_a vb_core bias_a gnd rppd w=2u l=3.6u
 xrtrim_b vb_core bias_b gnd rppd w=2u l=3.6u
 
 * bit sources, one device of 2^k units each, mirrored from nbias (100 uA in w=5u l=1u)
-xms4 s4 nbias gnd gnd sg13_lv_nmos w=16u l=10u ng=2 as=8.5e-12 ad=4.3e-12 ps=18.7e-6 pd=8.9e-6
-xms3 s3 nbias gnd gnd sg13_lv_nmos w=8u l=10u ng=1 as=2.7e-12 ad=2.7e-12 ps=16.7e-6 pd=16.7e-6
-xms2 s2 nbias gnd gnd sg13_lv_nmos w=4u l=10u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7e-6 pd=8.7e-6
-xms1 s1 nbias gnd gnd sg13_lv_nmos w=2u l=10u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
-xms0 s0 nbias gnd gnd sg13_lv_nmos w=1u l=10u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
+* Short devices keep the gate load on nbias small, so the reset kick on iref dies quickly.
+xms4 s4 nbias gnd gnd sg13_lv_nmos w=6.4u l=4u ng=2 as=1.6e-12 ad=1.1e-12 ps=8.4e-6 pd=3.9e-6
+xms3 s3 nbias gnd gnd sg13_lv_nmos w=3.2u l=4u ng=1 as=1.1e-12 ad=1.1e-12 ps=7.1e-6 pd=7.1e-6
+xms2 s2 nbias gnd gnd sg13_lv_nmos w=1.6u l=4u ng=1 as=0.54e-12 ad=0.54e-12 ps=3.9e-6 pd=3.9e-6
+xms1 s1 nbias gnd gnd sg13_lv_nmos w=0.8u l=4u ng=1 as=0.27e-12 ad=0.27e-12 ps=2.3e-6 pd=2.3e-6
+xms0 s0 nbias gnd gnd sg13_lv_nmos w=0.4u l=4u ng=1 as=0.14e-12 ad=0.14e-12 ps=1.5e-6 pd=1.5e-6
 
 * fixed unit on side a, so a sinks 32 - code units and b sinks code units
-xmfix bias_a nbias gnd gnd sg13_lv_nmos w=1u l=10u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
+xmfix bias_a nbias gnd gnd sg13_lv_nmos w=0.4u l=4u ng=1 as=0.14e-12 ad=0.14e-12 ps=1.5e-6 pd=1.5e-6
 
 * rounding unit, half an LSB against side a during the trials
-xmrnd srnd nbias gnd gnd sg13_lv_nmos w=1u l=20u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
+xmrnd srnd nbias gnd gnd sg13_lv_nmos w=0.4u l=8u ng=1 as=0.14e-12 ad=0.14e-12 ps=1.5e-6 pd=1.5e-6
 xwrnd bias_a round_en srnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7e-6 pd=1.7e-6
 
 * steering pairs, code to side b and code_n to side a
