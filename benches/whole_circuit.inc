@@ -8,7 +8,7 @@ rsupply supply vcc 0.2
 
 * reference current from a source that tops out at vcc - 0.15 V
 vreflim reflim 0 {vdd-0.15}
-iref reflim irefpin {iref_ua*1u}
+iref reflim irefpin pwl(0 {iref_ua*1u} {iref_step_at} {iref_ua*1u} {iref_step_at+0.5n} {iref_ua*iref_step*1u})
 
 * 0 dBm available from 100 ohm differential
 vrf_p rf_src_p 0 sin(0 0.4472 {fin})

@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Typical calibration at 9 GHz: spectra before and after, and a plot."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from saptrim import spectrum, waveform  # noqa: E402
+
+CONFIG = "signoff/saptrim_tripler.toml"
+RUNS = ROOT / "build/signoff/saptrim_tripler.sim.calibration/spec/calibration"
+FIN = 9e9
+UNCAL_START = 66e-9
+CAL_START = 186e-9
+PERIODS = 36
+ORDERS = [1, 2, 3, 4, 5]
+PLOT = ROOT / "build/demo/calibration_spectrum.png"
+
+
+def spectra(folder):
+    data = waveform.read_wrdata(folder / "rf_out.txt", ["v(rf_out_p)", "v(rf_out_n)"])
+    output = spectrum.differential(data["v(rf_out_p)"], data["v(rf_out_n)"])
+    result = {}
+    for name, start in (("before", UNCAL_START), ("after", CAL_START)):
+        amplitudes = spectrum.harmonics(data["time"], output, FIN, start, PERIODS, ORDERS)
+        result[name] = {order: spectrum.dbm(amplitude) for order, amplitude in amplitudes.items()}
+    return result
+
+
+def main():
+    # run the calibration bench at tt with its two fixed-seed mismatch samples
+    print("running the calibration bench at tt, 9 GHz (about 8 minutes)", flush=True)
+    command = ["signoff", "sim", CONFIG, "calibration", "--corner", "tt", "--at", "fin=9e9"]
+    subprocess.run(command, cwd=ROOT, check=True)
+
+    # print both spectra of every sample
+    folders = sorted(RUNS.glob("tt_fin_9000000000.0*"))
+    if not folders:
+        raise SystemExit(f"no calibration run found under {RUNS}")
+    results = {folder.name: spectra(folder) for folder in folders}
+    for name, result in results.items():
+        print(f"\n{name}: output harmonics in dBm into 100 ohm")
+        print("order  before  after")
+        for order in ORDERS:
+            print(f"{order * FIN / 1e9:5.0f} GHz {result['before'][order]:7.1f} {result['after'][order]:7.1f}")
+
+    # plot the first sample
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    name, result = next(iter(results.items()))
+    frequencies = np.array(ORDERS) * FIN / 1e9
+    figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
+    axis.bar(frequencies - 1.2, [result["before"][order] for order in ORDERS], width=2.4, label="code 16")
+    axis.bar(frequencies + 1.2, [result["after"][order] for order in ORDERS], width=2.4, label="calibrated")
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("output power (dBm)")
+    axis.set_title(f"Output spectrum, tt, 9 GHz in ({name.split('_')[-1]})", fontsize=9)
+    axis.set_ylim(-80, 10)
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    PLOT.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(PLOT)
+    print(f"\nplot written to {PLOT.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    main()
