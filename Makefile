@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all logic test signoff demo crossings clean
+.PHONY: all logic test signoff demo clean
 
 all: logic
 
@@ -29,10 +29,6 @@ signoff: logic
 # Calibrate one mismatch sample at typical and 9 GHz, print both spectra, plot them
 demo: logic
 	$(PYTHON) scripts/calibration_demo.py
-
-# Shortest benches at the crossings of the specification's ranges (long, recorded in doc/crossings.md)
-crossings: logic
-	$(PYTHON) scripts/crossings.py
 
 clean:
 	rm -rf build

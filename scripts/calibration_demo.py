@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Typical calibration at 9 GHz: spectra before and after, and a plot."""
 
+import argparse
 import subprocess
 import sys
 from pathlib import Path
@@ -33,15 +34,24 @@ def spectra(folder):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Calibrate at tt and 9 GHz and show the spectra.")
+    parser.add_argument("--runs", type=Path, default=None,
+                        help="read the calibration runs from this folder instead of running the bench")
+    parser.add_argument("--plot", type=Path, default=PLOT, help="where to write the PNG")
+    arguments = parser.parse_args()
+    runs = arguments.runs
+
     # run the calibration bench at tt with its two fixed-seed mismatch samples
-    print("running the calibration bench at tt, 9 GHz (about 8 minutes)", flush=True)
-    command = ["signoff", "sim", CONFIG, "calibration", "--corner", "tt", "--at", "fin=9e9"]
-    subprocess.run(command, cwd=ROOT, check=True)
+    if runs is None:
+        print("running the calibration bench at tt, 9 GHz (about 8 minutes)", flush=True)
+        command = ["signoff", "sim", CONFIG, "calibration", "--corner", "tt", "--at", "fin=9e9"]
+        subprocess.run(command, cwd=ROOT, check=True)
+        runs = RUNS
 
     # print both spectra of every sample
-    folders = sorted(RUNS.glob("tt_fin_9000000000.0*"))
+    folders = sorted(runs.glob("tt_fin_9000000000.0*"))
     if not folders:
-        raise SystemExit(f"no calibration run found under {RUNS}")
+        raise SystemExit(f"no calibration run found under {runs}")
     results = {folder.name: spectra(folder) for folder in folders}
     for name, result in results.items():
         print(f"\n{name}: output harmonics in dBm into 100 ohm")
@@ -65,9 +75,9 @@ def main():
     axis.set_ylim(-80, 10)
     axis.legend(fontsize=8)
     figure.tight_layout()
-    PLOT.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(PLOT)
-    print(f"\nplot written to {PLOT.relative_to(ROOT)}")
+    arguments.plot.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(arguments.plot)
+    print(f"\nplot written to {arguments.plot}")
 
 
 if __name__ == "__main__":

@@ -1,0 +1,67 @@
+#!/usr/bin/env python3
+"""Results table for the README from a sign-off run's values.csv."""
+
+import argparse
+import csv
+import sys
+import tomllib
+from collections import defaultdict
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+
+
+def load_rows():
+    limits = tomllib.loads((ROOT / "signoff/saptrim_tripler.limits.toml").read_text())
+    return {row["name"]: row for row in limits["spec"]}
+
+
+def worst(row, values):
+    if "min" in row:
+        return min(values)
+    if "max" in row:
+        return max(values)
+    return None
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", type=Path, help="spec/values.csv of a signoff run")
+    arguments = parser.parse_args()
+
+    # gather every value by row and corner
+    table = defaultdict(lambda: defaultdict(list))
+    netlist = {}
+    with arguments.values.open() as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0].rstrip(",")
+            table[record["row"]][corner].append(float(record["value"]))
+            netlist[record["row"]] = record["netlist"]
+    rows = load_rows()
+
+    # one line a row, the worst value at each corner
+    print("| Row | Limit | Bench | " + " | ".join(CORNERS) + " | Netlist |")
+    print("|---|---|---|" + "---|" * len(CORNERS) + "---|")
+    for name, row in rows.items():
+        limit = " and ".join(f"{key} {row[key]:g}" for key in ("min", "max") if key in row) or "printed"
+        if row.get("stretch"):
+            limit += " (stretch)"
+        cells = []
+        for corner in CORNERS:
+            values = table[name].get(corner)
+            if not values:
+                cells.append("not run")
+                continue
+            value = worst(row, values)
+            if value is None:
+                cells.append(f"{min(values):.4g} to {max(values):.4g}")
+            else:
+                cells.append(f"{value:.4g}")
+        unit = row.get("unit", "")
+        bench = row["figure"].split(".")[0]
+        print(f"| {name} | {limit} {unit} | {bench} | " + " | ".join(cells) + f" | {netlist.get(name, '')} |")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
