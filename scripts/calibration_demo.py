@@ -67,12 +67,14 @@ def main():
     name, result = next(iter(results.items()))
     frequencies = np.array(ORDERS) * FIN / 1e9
     figure, axis = plt.subplots(figsize=(5, 3), dpi=100)
-    axis.bar(frequencies - 1.2, [result["before"][order] for order in ORDERS], width=2.4, label="code 16")
-    axis.bar(frequencies + 1.2, [result["after"][order] for order in ORDERS], width=2.4, label="calibrated")
+    floor = -80
+    for offset, key, label in ((-1.2, "before", "code 16"), (1.2, "after", "calibrated")):
+        levels = [result[key][order] - floor for order in ORDERS]
+        axis.bar(frequencies + offset, levels, width=2.4, bottom=floor, label=label)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("output power (dBm)")
-    axis.set_title(f"Output spectrum, tt, 9 GHz in ({name.split('_')[-1]})", fontsize=9)
-    axis.set_ylim(-80, 10)
+    axis.set_title(f"Output spectrum, tt, 9 GHz in, sample {name.split('_')[-1]}", fontsize=9)
+    axis.set_ylim(floor, 10)
     axis.legend(fontsize=8)
     figure.tight_layout()
     arguments.plot.parent.mkdir(parents=True, exist_ok=True)

@@ -82,6 +82,10 @@ The staircase at tt gave calibration_clocks = 7 and calibration_code_error = 1.2
 
 The bias_loop bench also prints the servo's accuracy: at tt the mean current sat 14.8 % above its target (3.62 mA against about 3.1 mA), and at slow_cold 35 % below it (2.10 mA).
 
+![Output spectrum before and after calibration](doc/calibration_spectrum.png)
+
+The plot is made by `scripts/calibration_demo.py --runs DIR` from the calibration runs of the CI run above (tt, 9 GHz, sample 1). In both samples the calibration ends at code 15, one code below the H2 minimum, and H2 rises from -53 to -43 dBm. It still meets the 30 dB row at tt, but the calibration does not yet reach the second-harmonic minimum (see doc/failures.md).
+
 ### Run times
 ngspice runs single-threaded; the times below are the elapsed time of each run in the CI run above, with eight runs at once on eight cores, so they are close to each run's CPU time.
 

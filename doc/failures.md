@@ -19,3 +19,15 @@ When the controller's reset turned the DAC on at t = 0, iref jumped by 90 mV and
 
 ## Comparator latch clock was powered from cmp_en
 The first comparator took its latch clock from a PMOS whose source was cmp_en, so cmp_en supplied about 25 uA. The controller's bridge must drive MOS gates only, as a logic output would. The clock is now an inverter from vcc, and cmp_en gates a device in the latch tail.
+
+## Staircase read one LSB late
+With 5 ns a code, trim_sweep at tt put the crossing of the sensed difference at 16.3 while the controller ended at 15 (code_error 1.22 and 1.32 LSB). Within each dwell the sensed difference was still moving by 1 mV every 0.44 ns: it settles with about 3.7 ns, set by the sense filter and the comparator's 1.4 pF input pair. Read at the end of a 10 ns dwell, code 16 gave -3.3 mV before the search and +2.9 mV in the staircase, so the true crossing sits near 15.5 and the controller's code is right. A 10 ns dwell makes the run 516 ns long, which did not finish within sign-off's 30 minutes under CI load, so the bench is back at 5 ns and the row stays open.
+
+## Calibration lands one code off the H2 minimum
+In every calibration run of the two fixed-seed samples the code ends at 15 or 16, and H2 after calibration is up to 10 dB worse than at code 16. The sensed balance of the average currents and the H2 minimum differ by about half an LSB to one LSB. Not fixed yet. Two suspects are the driver's own mismatch, which makes 2f0 from f0 and 3f0 and which the trim cannot reach, and the base current through rtrim.
+
+## Servo stalls at fast_hot and overshoots at tt
+At fast_hot the servo settles with vb_core at 0.37 V and 0.7 mA a half. The amplifier's degeneration resistors carry about 9 uA in all instead of the 40 uA tail, and its output stops at 0.64 V, so the follower cannot raise vb_core. At tt the 5 % reference step of bias_loop comes at 60 ns, while the servo is still ringing from start-up, and the overshoot reads 112 %. The mean current also sits 15 % above its target at tt and 35 % below at slow_cold. Not fixed yet; the amplifier needs more gain and a tail that holds its current at fast_hot.
+
+## Driver collectors still exceed 1.6 V
+The class A driver is overdriven by the interstage, so its collectors reach 1.79 V at tt and 8 GHz and 1.97 V at fast_hot. Not fixed yet; the driver's load or the interstage gain must come down, at the cost of some P3 margin at tt.
