@@ -31,9 +31,9 @@ covering run is not built yet, the row says so, and the item is on ``signoff/pen
      - high
      - The balun steps 100 ohm up so that each base swings 0.36 to 0.41 V over 7.6 to
        10.4 GHz. The core is four npn13G2 of Nx = 8 a side.
-     - The core sweep of drive and bias that prints the angle from I3/Idc was run by
-       hand during design (I3/Idc = 1.18 at 3.3 mA, about 85 degrees); it is not a
-       bench yet. The model is not built yet.
+     - A scratch sweep of the core alone with ideal 0.35 V drive gave I3/Idc of 1.26 at
+       2.2 mA and 1.11 at 5.3 mA a half, about 81 to 92 degrees; it is not a bench yet.
+       The model is not built yet.
    * - R3
      - Single-tuned networks lose 6 dB at the band edges.
      - high

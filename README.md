@@ -18,11 +18,11 @@ rf_in --> input_balun --> tripler_core --> tripler_load --> driver --> output_tr
 
 | Block | Contents |
 |---|---|
-| input_balun | Coupled coils (Q 12 at 9 GHz) that step the 100 ohm source up to 0.36 to 0.41 V a side at the bases. The secondary's centre tap is split into bias_a and bias_b, joined and bypassed by MIMs. |
+| input_balun | Coupled coils (Q 12 at 9 GHz) that step the 100 ohm source up to 0.36 to 0.41 V a side at the bases (an .ac run against the core's large-signal input admittance). The secondary's centre tap is split into bias_a and bias_b, joined and bypassed by MIMs. |
 | tripler_core | Four separate npn13G2 (Nx = 8) a side, with cross-coupled neutralisation MIMs. |
 | tripler_load | Double-tuned interstage transformer at 27 GHz. The primary's split centre tap ct_a, ct_b feeds each half through its own sense resistor. |
 | sense_resistors | rsense_a and rsense_b (50 ohm, rppd), the 1.5 kohm reference resistor rref built from the same units, the sense low-pass filters and the common-mode tap. |
-| driver | Neutralised differential common-emitter npn13G2 pair, class A, 7 mA a side at idle. |
+| driver | Neutralised differential common-emitter npn13G2 pair, class A, biased through a 1:20 replica for 7 mA a side. |
 | output_transformer | Double-tuned output transformer into the 100 ohm load. |
 | bias_gen | iref mirror, servo amplifier that holds the mean sense drop at the drop of 100 uA on rref, follower onto vb_core, and the driver's replica bias. |
 | trim_dac | 5-bit binary current-steering DAC (2 uA a unit into 500 ohm, 1 mV of base bias a step), a fixed unit on side a, and a rounding unit of half an LSB on side a during the trials. |
