@@ -50,7 +50,7 @@ After enable rises, clk edges 1 and 2 synchronise it, edge 2 starts the search a
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one CI run of `signoff run signoff/saptrim_tripler.toml` on this design, except the two staircase rows, which come from `signoff sim signoff/saptrim_tripler.toml trim_sweep --corner tt` (the CI run that made the table ran the staircase with a longer dwell and timed out). The table was made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner; "not run" means the row is not held at that corner or its bench is not built yet. Rows not met are on `signoff/pending` with their reasons.
+Every figure below is from the schematic (no block is drawn yet), from the last `.ci/run` of this design on a clean clone (`signoff run signoff/saptrim_tripler.toml`, verdict SIGNOFF OPEN). The table was made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner; "not run" means the row is not held at that corner or its bench is not built yet. Rows not met are on `signoff/pending` with their reasons.
 
 | Row | Limit | Bench | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
@@ -64,8 +64,8 @@ Every figure below is from the schematic (no block is drawn yet), from one CI ru
 | vce_max | max 1.6 V | harmonics | 1.79 | 1.597 | 1.967 | schematic |
 | supply_power | max 40 mW | harmonics | 31.84 | not run | not run | schematic |
 | offset_sigma | max 3 mV | offset | 0.6512 | not run | not run | schematic |
-| calibration_clocks | max 8 clocks | trim_sweep | not run | not run | not run |  |
-| calibration_code_error | max 1 LSB | trim_sweep | not run | not run | not run |  |
+| calibration_clocks | max 8 clocks | trim_sweep | 7 | 7 | 7 | schematic |
+| calibration_code_error | max 1 LSB | trim_sweep | 1.317 | 1.393 | 1.272 | schematic |
 | function_typical | min 26.73 and max 27.27 GHz | calibration | 27 | not run | not run | schematic |
 | function_corners | min 26.73 and max 27.27 GHz | calibration | 27 | 27 | 27 | schematic |
 | driver_stability | min 1  | stability | 1.001 | 1.001 | 0.9996 | schematic |
@@ -78,7 +78,7 @@ Every figure below is from the schematic (no block is drawn yet), from one CI ru
 | flow_hold_slack | min 0 ns | flow | not run | not run | not run |  |
 | flow_route_violations | max 0  | flow | not run | not run | not run |  |
 
-The staircase at tt gave calibration_clocks = 7 and calibration_code_error = 1.22 and 1.32 LSB for the two samples (cal_code 15, sensed step 6.7 mV per LSB on average).
+The staircase reads about one LSB late with its 5 ns dwell, so calibration_code_error overstates the controller's error (doc/failures.md).
 
 The bias_loop bench also prints the servo's accuracy: at tt the mean current sat 14.8 % above its target (3.62 mA against about 3.1 mA), and at slow_cold 35 % below it (2.10 mA).
 
@@ -87,18 +87,18 @@ The bias_loop bench also prints the servo's accuracy: at tt the mean current sat
 The plot is made by `scripts/calibration_demo.py --runs DIR` from the calibration runs of the CI run above (tt, 9 GHz, sample 1). In both samples the calibration ends at code 15, one code below the H2 minimum, and H2 rises from -53 to -43 dBm. It still meets the 30 dB row at tt, but the calibration does not yet reach the second-harmonic minimum (see doc/failures.md).
 
 ### Run times
-ngspice runs single-threaded; the times below are the elapsed time of each run in the CI run above, with eight runs at once on eight cores, so they are close to each run's CPU time.
+ngspice runs single-threaded; the times below are the elapsed time of each run in that CI run, with eight runs at once on eight cores, so they are close to each run's CPU time.
 
 | Bench | Runs | tt, one run | slow_cold, one run |
 |---|---|---|---|
 | calibration (191 ns) | 18 | 456 to 533 s | 469 to 598 s |
 | harmonics (51 ns) | 9 | 119 to 136 s | 112 to 138 s |
-| trim_sweep (356 ns) | 6 | about 900 s (run alone) | not measured |
+| trim_sweep (356 ns) | 6 | 961 to 971 s | 950 to 951 s |
 | offset | 30 samples | about 7 s a sample | not held |
 | stability | 3 | about 1.3 s | about 1.3 s |
-| bias_loop (140 ns) | 3 | 409 s | 413 s |
+| bias_loop (140 ns) | 3 | 317 s | 313 s |
 
-The whole CI took 53 minutes on 8 cores, about 330 CPU-minutes, which is over the 210 CPU-minute budget. The RF decks hold 47 PSP MOS (the plan allowed 40), and each simulated ns costs about 2.4 s.
+The whole `.ci/run` took 38 minutes on 8 cores, about 280 CPU-minutes by the run times above, which is over the 210 CPU-minute budget. The RF decks hold 47 PSP MOS (the plan allowed 40), and each simulated ns costs about 2.4 s.
 
 
 ## Set-up
