@@ -80,7 +80,7 @@ Every figure below is from the schematic (no block is drawn yet), from the last 
 
 The staircase reads about one LSB late with its 5 ns dwell, so calibration_code_error overstates the controller's error (doc/failures.md).
 
-The bias_loop bench also prints the servo's accuracy: at tt the mean current sat 14.8 % above its target (3.62 mA against about 3.1 mA), and at slow_cold 35 % below it (2.10 mA).
+The bias_loop bench of the same run also prints the servo's accuracy (current_error_pct, mean_current_ma against the nominal 50 ohm): at tt the mean current sat 14.8 % above its target (3.62 mA), at slow_cold 35 % below it (2.10 mA), and at fast_hot 53 % off (1.47 mA).
 
 ![Output spectrum before and after calibration](doc/calibration_spectrum.png)
 
