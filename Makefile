@@ -2,8 +2,11 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT ?= klayout
+LAYOUTS := $(filter-out layout/kit.py,$(wildcard layout/*.py))
+export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: all logic test signoff demo clean
+.PHONY: all logic layout test signoff demo clean
 
 all: logic
 
@@ -11,12 +14,19 @@ all: logic
 logic:
 	$(MAKE) -C logic
 
+# Draw every laid-out block into build/gds, one PCell session at a time
+layout:
+	@for script in $(LAYOUTS); do \
+	  echo "== $$script"; \
+	  $(KLAYOUT) -zz -r $$script || exit 1; \
+	done
+
 # Run the unit tests, then sign-off on every configuration, then show what is open
-test: logic
+test: logic layout
 	$(PYTHON) -m pytest -v tests
 	$(MAKE) signoff
 
-signoff: logic
+signoff: logic layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
