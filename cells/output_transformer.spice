@@ -1,6 +1,6 @@
 * output transformer, double-tuned
 .subckt output_transformer col_a col_b vcc out_p out_n gnd
-.param fc=27e9 qc=12 lpri=37.7p lsec=41.1p kps=0.335 khalf=0.9
+.param fc=27e9 qc=12 lpri=26p lsec=41.1p kps=0.4 khalf=0.9
 
 * primary halves, centre tap at vcc
 lpa col_a pa_r {lpri}
@@ -22,9 +22,9 @@ kp3 lpb lsa {kps}
 kp4 lpb lsb {kps}
 
 * tanks
-xcp col_a col_b cap_cmim w=10.2u l=10.2u
+xcp col_a col_b cap_cmim w=12.8u l=12.8u
 xcs out_p out_n cap_cmim w=12.6u l=12.6u
 
-* supply bypass at the centre tap
+* bypass at the centre tap
 xcbp vcc gnd cap_cmim w=30u l=30u
 .ends output_transformer

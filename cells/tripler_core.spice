@@ -13,6 +13,6 @@ xqb3 col_b base_b gnd gnd npn13G2 Nx=8
 xqb4 col_b base_b gnd gnd npn13G2 Nx=8
 
 * neutralisation, about the pair's Cbc
-xcn_a col_a base_b cap_cmim w=3.0u l=3.0u
-xcn_b col_b base_a cap_cmim w=3.0u l=3.0u
+xcn_a col_a base_b cap_cmim w=6.1u l=6.1u
+xcn_b col_b base_a cap_cmim w=6.1u l=6.1u
 .ends tripler_core

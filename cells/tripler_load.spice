@@ -28,7 +28,7 @@ xcpd pdamp col_b cap_cmim w=36u l=36u
 
 * secondary tank and damping for the 22.8 to 31.5 GHz band
 xcs sec_a sec_b cap_cmim w=3.7u l=3.7u
-xrs sec_a sec_b gnd rppd w=2u l=2u
+xrs sec_a sec_b gnd rppd w=2u l=1u
 
 * common-mode damping of the driver bases, a few mV of base-current drop
 xrcm ctsec sec_ct gnd rppd w=4u l=0.8u
