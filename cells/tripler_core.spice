@@ -12,7 +12,7 @@ xqb2 col_b base_b gnd gnd npn13G2 Nx=8
 xqb3 col_b base_b gnd gnd npn13G2 Nx=8
 xqb4 col_b base_b gnd gnd npn13G2 Nx=8
 
-* neutralisation, about the pair's Cbc
+* neutralisation, Cbc of a half at its operating point (56 fF at tt)
 xcn_a col_a base_b cap_cmim w=6.1u l=6.1u
 xcn_b col_b base_a cap_cmim w=6.1u l=6.1u
 .ends tripler_core
