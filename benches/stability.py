@@ -16,6 +16,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from saptrim import stability, waveform  # noqa: E402
 
+# neighbours of the driver, which sign-off does not supply
+CELLS = Path(__file__).resolve().parents[1] / "cells"
+
 START_HZ = 1e8
 STOP_HZ = 2e11
 POINTS_PER_DECADE = 50
@@ -34,6 +37,10 @@ CIRCUIT = """\
 * driver stability, {label}
 .include {header}
 .include {netlist}
+.include {cells}/tripler_load.spice
+.include {cells}/sense_resistors.spice
+.include {cells}/output_transformer.spice
+.include {cells}/bias_gen.spice
 
 * supply with its bond and board loss
 vsupply supply 0 {{vdd}}
@@ -208,7 +215,7 @@ def simulate(label, folder, vdd):
     data = folder / f"stability_{label}.txt"
     for stale in (log, data):
         stale.unlink(missing_ok=True)
-    deck.write_text(CIRCUIT.format(label=label, header=signoff_path("SIGNOFF_HEADER"),
+    deck.write_text(CIRCUIT.format(label=label, header=signoff_path("SIGNOFF_HEADER"), cells=CELLS,
                                    netlist=signoff_path("SIGNOFF_NETLIST"), ports=RUNS[label],
                                    points=POINTS_PER_DECADE, start=f"{START_HZ:.6e}", stop=f"{sweep_stop():.6e}",
                                    data=data.name, columns=" ".join(sparameter_columns())))
