@@ -3,7 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
-LAYOUTS := $(filter-out layout/kit.py,$(wildcard layout/*.py))
+LAYOUTS := $(filter-out layout/kit.py layout/png.py,$(wildcard layout/*.py))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: all logic layout test signoff demo clean
