@@ -63,7 +63,7 @@ while trial < trials
   let ic = mean(i(vcmp))*1e6
   let decided = mean(v(cmp_out)*before)/mean(before)
   let side_a = mean(v(xcmp.out_a)*before)/mean(before)
-  let side_b = mean(v(xcmp.out_b)*before)/mean(before)
+  let side_b = mean(v(cmp_out)*before)/mean(before)
   let held = mean(v(cmp_out)*edge)/mean(edge)
   let high = 0.8*v(vcc)[0]
   let low = 0.2*v(vcc)[0]

@@ -5,44 +5,39 @@
 * input pair of 200 um2 for 0.4 mV, near weak inversion for gain
 xpa pre_a sense_a pre_s gnd sg13_lv_nmos w=200u l=1u ng=10 as=44p ad=38p ps=244.4u pd=203.8u
 xpb pre_b sense_b pre_s gnd sg13_lv_nmos w=200u l=1u ng=10 as=44p ad=38p ps=244.4u pd=203.8u
-* enable switch, drops a few mV at 100 uA
-xpe pre_s cmp_en pre_t gnd sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 * tail, 1:1 with the reference for 100 uA
-xpt pre_t nbias gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+* The preamplifier has no enable switch, to stay within the deck's MOS budget, so it draws its
+* 100 uA while cmp_en is low too.
+xpt pre_s nbias gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * 5 kohm loads, more drop pushes the input pair into triode
 xrla vcc pre_a gnd rppd w=4u l=16u b=3
 xrlb vcc pre_b gnd rppd w=4u l=16u b=3
 
 * derive the latch clock
-* strong pull-up for a fast start of evaluation
-xck clk_n clk vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* The pull-up takes its source from cmp_en, so a disabled latch never leaves its precharge
+* and needs no enable device in its tail.
+xck clk_n clk cmp_en vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * 50 kohm pull-down, its slow fall delays reset and gives the hold time
 xrck clk_n gnd gnd rppd w=0.5u l=24u b=3
 
 * strongarm latch
 * weak tail keeps the input pair at low overdrive
-xlt lat_s clk_n lat_e gnd sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* enable in the tail, so a disabled latch keeps its precharge
-xle lat_e cmp_en gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlt lat_s clk_n gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * input pair of 24 um2, 0.3 mV after the preamplifier
 xia int_a pre_a lat_s gnd sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xib int_b pre_b lat_s gnd sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 * cross-coupled pair of 4 um2, about 0.25 mV at the sense inputs
-xna out_a out_b int_a gnd sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xnb out_b out_a int_b gnd sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xna out_a cmp_out int_a gnd sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xnb cmp_out out_a int_b gnd sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * short for fast regeneration
-xqa out_a out_b vcc vcc sg13_lv_pmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xqb out_b out_a vcc vcc sg13_lv_pmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xqa out_a cmp_out vcc vcc sg13_lv_pmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xqb cmp_out out_a vcc vcc sg13_lv_pmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * precharge, resets within 5 ns at slow_cold
 xsa out_a clk_n vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsb out_b clk_n vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb cmp_out clk_n vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* buffer both latch outputs
-* The second buffer only balances the load. With cmp_out taken straight from the latch,
-* the 5 fF controller input moves the offset by more than 8 mV.
-* low level near 20 mV against 50 kohm
-xoa cmp_out out_a gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xob out_x out_b gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xroa vcc cmp_out gnd rppd w=0.5u l=24u b=3
-xrob vcc out_x gnd rppd w=0.5u l=24u b=3
+* cmp_out straight from the latch
+* cmp_out is high when half a draws more, and high again in precharge. A dummy MIM on out_a
+* matches the controller's 5 fF input, because an unbalanced load on the latch moves its offset.
+xcoa out_a gnd cap_cmim w=1.83u l=1.83u
 .ends comparator
