@@ -6,22 +6,22 @@
 vrst_n rst_n 0 pwl(0 0 0.5n 0 0.6n {vdd})
 venable enable 0 pwl(0 0 50n 0 50.1n {vdd})
 
-* staircase: a 200 MHz burst loads code k at 195 + 5k ns through test_load
-* The sensed difference settles with about 3.7 ns, so a 5 ns dwell reads each code late.
-vburst clk_burst 0 pulse(0 {vdd} 195n 100p 100p 2.4n 5n 32)
+* staircase: a 222 MHz burst loads code k at 195 + 4.5k ns through test_load
+* A one-code step settles to a tenth of an LSB in about 3 ns, so each dwell is read over its last 1.5 ns.
+vburst clk_burst 0 pulse(0 {vdd} 195n 100p 100p 2.15n 4.5n 32)
 vtest_load test_load 0 pwl(0 0 185n 0 185.1n {vdd})
-vtest_code0 test_code0 0 pulse(0 {vdd} 197.5n 100p 100p 4.9n 10n)
-vtest_code1 test_code1 0 pulse(0 {vdd} 202.5n 100p 100p 9.9n 20n)
-vtest_code2 test_code2 0 pulse(0 {vdd} 212.5n 100p 100p 19.9n 40n)
-vtest_code3 test_code3 0 pulse(0 {vdd} 232.5n 100p 100p 39.9n 80n)
-vtest_code4 test_code4 0 pulse(0 {vdd} 272.5n 100p 100p 79.9n 160n)
+vtest_code0 test_code0 0 pulse(0 {vdd} 197.25n 100p 100p 4.4n 9n)
+vtest_code1 test_code1 0 pulse(0 {vdd} 201.75n 100p 100p 8.9n 18n)
+vtest_code2 test_code2 0 pulse(0 {vdd} 210.75n 100p 100p 17.9n 36n)
+vtest_code3 test_code3 0 pulse(0 {vdd} 228.75n 100p 100p 35.9n 72n)
+vtest_code4 test_code4 0 pulse(0 {vdd} 264.75n 100p 100p 71.9n 144n)
 
 .control
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(clk) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.sense_a) v(xdut.sense_b) v(irefpin)
-tran 1p 356n 0 2p
+tran 1p 340n 0 2p
 meas tran iref_pin_max max v(irefpin)
 
 * reference compliance

@@ -19,7 +19,8 @@ kab lsa lsb {kss}
 xcpri in_p in_n cap_cmim w=7u l=7u
 
 * split centre tap: joined for the differential current, bypassed for RF
-xcct bias_a bias_b cap_cmim w=40u l=40u
+* 1.2 pF keeps the trim step's differential time constant near 0.75 ns with 250 ohm of rtrim.
+xcct bias_a bias_b cap_cmim w=28.3u l=28.3u
 xcba bias_a gnd cap_cmim w=20u l=20u
 xcbb bias_b gnd cap_cmim w=20u l=20u
 .ends input_balun

@@ -26,12 +26,9 @@ xrr5 ref4 ref5 gnd rppd w=12u l=11.3u b=0
 xrr6 ref5 vref gnd rppd w=12u l=11.3u b=0
 
 * low-pass into the comparator
-* The comparator input adds about 0.8 pF, and its Miller part settles slowly, so the filter
-* is sized for settling. A 16-LSB step settles to a quarter LSB in 7.4 ns (8.8 ns at
-* slow_cold), and 9 GHz is 34 dB down or more.
-* 750 ohm and 0.94 pF, 1.3 ns with the comparator input
-xrfa ct_a sense_a gnd rppd w=2u l=5.52u b=0
-xrfb ct_b sense_b gnd rppd w=2u l=5.52u b=0
+* 500 ohm and 0.94 pF, about 0.9 ns with the comparator's 0.8 pF of input, 34 dB down at 9 GHz.
+xrfa ct_a sense_a gnd rppd w=2u l=3.6u b=0
+xrfb ct_b sense_b gnd rppd w=2u l=3.6u b=0
 xcfa sense_a gnd cap_cmim w=25u l=25u
 xcfb sense_b gnd cap_cmim w=25u l=25u
 
