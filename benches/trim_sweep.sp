@@ -7,7 +7,7 @@ vrst_n rst_n 0 pwl(0 0 0.5n 0 0.6n {vdd})
 venable enable 0 pwl(0 0 50n 0 50.1n {vdd})
 
 * staircase: a 222 MHz burst loads code k at 195 + 4.5k ns through test_load
-* A one-code step settles to a tenth of an LSB in about 3 ns, so each dwell is read over its last 1.5 ns.
+* Each dwell is read over its last 1.5 ns, after the trim node and the sense filter have settled.
 vburst clk_burst 0 pulse(0 {vdd} 195n 100p 100p 2.15n 4.5n 32)
 vtest_load test_load 0 pwl(0 0 185n 0 185.1n {vdd})
 vtest_code0 test_code0 0 pulse(0 {vdd} 197.25n 100p 100p 4.4n 9n)

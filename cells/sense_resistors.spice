@@ -26,7 +26,9 @@ xrr5 ref4 ref5 gnd rppd w=12u l=11.3u b=0
 xrr6 ref5 vref gnd rppd w=12u l=11.3u b=0
 
 * low-pass into the comparator
-* 500 ohm and 0.94 pF, about 0.9 ns with the comparator's 0.8 pF of input, 34 dB down at 9 GHz.
+* 500 ohm and 0.94 pF ahead of the comparator's input
+* In dac_settle at tt a 16-code step reaches a quarter LSB here in 10.2 ns, and the same tail is
+* already at ct_a and ct_b, so the core's slow current response sets it, not this filter.
 xrfa ct_a sense_a gnd rppd w=2u l=3.6u b=0
 xrfb ct_b sense_b gnd rppd w=2u l=3.6u b=0
 xcfa sense_a gnd cap_cmim w=25u l=25u
