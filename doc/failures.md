@@ -24,10 +24,30 @@ The first comparator took its latch clock from a PMOS whose source was cmp_en, s
 With 5 ns a code, trim_sweep at tt put the crossing of the sensed difference at 16.3 while the controller ended at 15 (code_error 1.22 and 1.32 LSB). Within each dwell the sensed difference was still moving by 1 mV every 0.44 ns: it settles with about 3.7 ns, set by the sense filter and the comparator's 1.4 pF input pair. Read at the end of a 10 ns dwell, code 16 gave -3.3 mV before the search and +2.9 mV in the staircase, so the true crossing sits near 15.5 and the controller's code is right. A 10 ns dwell makes the run 516 ns long, which did not finish within sign-off's 30 minutes under CI load, so the bench is back at 5 ns and the row stays open.
 
 ## Calibration lands one code off the H2 minimum
-In every calibration run of the two fixed-seed samples the code ends at 15 or 16, and H2 after calibration is up to 10 dB worse than at code 16. The sensed balance of the average currents and the H2 minimum differ by about half an LSB to one LSB. Not fixed yet. Two suspects are the driver's own mismatch, which makes 2f0 from f0 and 3f0 and which the trim cannot reach, and the base current through rtrim.
+In every calibration run of the two fixed-seed samples the code ended at 15 or 16, and H2 after calibration was up to 10 dB worse than at code 16. Static runs then held codes 14 to 18 through test_load on the whole circuit with mismatch (seed 1, fin 10 GHz, each code for two clocks, scratch decks at tt and slow_cold). The settled sensed difference crossed zero at code 15.81 at both corners, and a linear fit of the complex H2 put its null at 15.93 (tt) and 15.90 (slow_cold). The current balance and the H2 null therefore agree within 0.12 code, so driver mismatch, base current in rtrim and rsense mismatch do not separate them measurably. The settled decision matched the static sign at every code.
+
+The code was lost in the DAC. The rounding unit shifted the trials by a quarter code instead of a half (see the next entry), so the search returned floor(c + 0.25). The scaled-width bit sources put code 16 off balance by 0.21 LSB at tt and 0.48 LSB at slow_cold on top of it. Both are mended at their causes, and with half-code rounding the search returns round(15.81) = 16. The trim_sweep run at tt (both fixed-seed samples, fin 9 GHz) then ended at code 16 with a code error of 0.03 and 0.16 LSB. The old comparator's own share, with its output buffer loaded on one side only, was not measured before that circuit was replaced.
+
+## Rounding unit was a quarter code
+The rounding unit sank 1 uA from side a alone, half a unit on one side, while a code step moves a whole unit from side a to side b. The trials were therefore shifted by a quarter code. The rounding unit is now one whole unit on side a, and rtrim is 250 ohm, so a code step is 1 mV differential. dac_steps at tt reads a rounding step of 0.509 LSB and an LSB of 1.11 mV.
+
+## DAC weights set by device width
+Each bit source was one device of scaled width (0.4 to 6.4 um at 4 um length), so narrow-width effects set the weights. dac_steps read a worst step error of 0.41 LSB at tt and 0.84 LSB at slow_cold, and code 16 off balance by 0.21 and 0.48 LSB. Every source is now made of identical 0.5 um by 5 um fingers, with ng = 2^k on one instance a bit, and the step error reads 0.028, 0.034 and 0.020 LSB at tt, slow_cold and fast_hot. One instance a bit keeps the RF decks within 40 MOS, at the price of one mismatch draw for each bit.
+
+## Trim step settled too slowly for a 5 ns staircase
+The DAC's differential step settled through 500 ohm of rtrim into 5.4 pF of centre-tap MIMs, and a 750 ohm sense filter followed, so the staircase read each code late and calibration_code_error read 1.32 LSB at tt. rtrim is now 250 ohm, the centre-tap MIM between bias_a and bias_b 1.2 pF, and the filter 500 ohm. dac_settle puts a 16-code step within a quarter LSB at the sense nodes in 10.2 ns at tt, 11.3 ns at slow_cold and 9.5 ns at fast_hot. The tail is already present at ct_a and ct_b, so it is the core's current response and not the filter. The staircase now dwells 4.5 ns and reads the last 1.5 ns of each code.
+
+## Comparator and DAC over the MOS budget
+The DAC and the comparator held 35 PSP MOS against the 30 that the RF decks can spend on them. The comparator's output buffers were removed (cmp_out is now the latch node, with a 5 fF MIM balancing the other side), its latch is enabled through the source of the clock pull-up instead of a tail switch, its preamplifier runs while cmp_en is low, and bit 0 of the DAC switches into side b only. The pull-up then draws up to 24 uA from the controller's cmp_en output, which the output cell must source. cmp_out now holds a low decision for 2.15 ns after clk rises at tt (2.68 at slow_cold, 1.69 at fast_hot, cmp_hold) instead of about 0.5 ns, and holds a high one through the precharge.
 
 ## Servo stalls at fast_hot and overshoots at tt
 At fast_hot the servo settles with vb_core at 0.37 V and 0.7 mA a half. The amplifier's degeneration resistors carry about 9 uA in all instead of the 40 uA tail, and its output stops at 0.64 V, so the follower cannot raise vb_core. At tt the 5 % reference step of bias_loop comes at 60 ns, while the servo is still ringing from start-up, and the overshoot reads 112 %. The mean current also sits 15 % above its target at tt and 35 % below at slow_cold. Not fixed yet; the amplifier needs more gain and a tail that holds its current at fast_hot.
 
 ## Driver collectors still exceed 1.6 V
-The class A driver is overdriven by the interstage, so its collectors reach 1.79 V at tt and 8 GHz and 1.97 V at fast_hot. Not fixed yet; the driver's load or the interstage gain must come down, at the cost of some P3 margin at tt.
+The class A driver is overdriven by the interstage, so its collectors reached 1.79 V at tt and 8 GHz and 1.97 V at fast_hot. The output transformer's impedance at the driver's collectors was lowered from 19 to 29 ohm to 10 to 19 ohm over 24 to 30 GHz (lpri 26 pH, kps 0.4), and the driver runs 9.5 mA a side on three Nx = 9 devices. In a chain of the real RF blocks with the core held at 3.0 mA a half, the driver's peak is then 1.37 to 1.51 V in steady state. The whole-circuit harmonics runs still read 1.61 to 1.71 V at tt (8 and 10 GHz) because the servo started high without RF and the core saturated when the RF arrived. A centre-tap feed resistor of 7.5 ohm held a 2.2 times overdrive to 1.53 V, but it made the driver's common mode potentially unstable (mu 0.92 to 0.95), because the cross-coupled neutralisation doubles the common-mode feedback capacitance, so it was removed.
+
+## Core neutralised for one device
+The core's cross-coupled MIMs of about 14 fF matched one Nx = 8 device's Cbc, not the 56 fF of a half of four (a scratch .ac of one device at Vbe 0.52 V and Vce 1.05 V gave 14.1 fF at tt, 13.0 at fast_hot and 15.2 at slow_cold). The core's differential reverse isolation at 27 GHz was 9.3 dB (6.1 dB without neutralisation). With 6.1 um MIMs (57 fF) it is 39.6 dB (benches/core_isolation.sp at tt). The interstage then delivered about 4 dB more drive, which was taken back with the secondary's damping resistor.
+
+## Driver marginally unstable at 57 GHz
+At fast_hot the driver's differential mu dipped to 0.99955 near 57 GHz, because its neutralisation of 30 fF was below a side's Cbc of 36 fF. Sized to the new side's Cbc (about 48 fF, 5.6 um MIMs), the dip is gone, and mu_min is 1.0011 to 1.0012 at every corner, set at 209 GHz on the outer ports, where ideal coils and MIMs approach the lossless limit.
