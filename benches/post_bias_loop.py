@@ -42,6 +42,7 @@ def main():
     hold = arguments.hold_ns * 1e-9
     response = step.step_response(time, drop, t_step, hold)
     final_target = target[time >= time[-1] - hold].mean()
+    target_before = target[(time >= t_step - hold) & (time < t_step)].mean()
     waveform.progress(f"drop {response['before'] * 1e3:.2f} mV before, "
                       f"{response['final'] * 1e3:.2f} mV after, target {final_target * 1e3:.2f} mV")
 
@@ -49,6 +50,8 @@ def main():
     waveform.figure("settle_ns", response["settle"] * 1e9)
     waveform.figure("step_tracking_pct", (response["final"] / response["before"] - 1) * 100)
     waveform.figure("current_error_pct", abs(response["final"] / final_target - 1) * 100)
+    waveform.figure("tracking_error_pct",
+                    abs(response["final"] / response["before"] / (final_target / target_before) - 1) * 100)
     waveform.figure("mean_current_ma", response["final"] / RSENSE_NOMINAL * 1e3)
 
 

@@ -2,17 +2,19 @@
 .include $ROOT/cells/saptrim_tripler.spice
 .csparam vcc_bench={vdd}
 
-* supply with its bond and board loss
-vsupply supply 0 {vdd}
+* supply with its bond and board loss, ramped from vdd * supply_start over supply_rise
+vsupply supply 0 pwl(0 {vdd*supply_start} {supply_rise} {vdd})
 rsupply supply vcc 0.2
 
 * reference current from a source that tops out at vcc - 0.15 V
-vreflim reflim 0 {vdd-0.15}
-iref reflim irefpin pwl(0 {iref_ua*1u} {iref_step_at} {iref_ua*1u} {iref_step_at+0.5n} {iref_ua*iref_step*1u})
+* The reference comes up with the supply.
+vreflim reflim 0 pwl(0 {vdd*supply_start-0.15} {supply_rise} {vdd-0.15})
+iref reflim irefpin pwl(0 {iref_ua*1u*supply_start} {supply_rise} {iref_ua*1u} {iref_step_at} {iref_ua*1u}
++ {iref_step_at+0.5n} {iref_ua*iref_step*1u})
 
-* 0 dBm available from 100 ohm differential
-vrf_p rf_src_p 0 sin(0 0.4472 {fin})
-vrf_n rf_src_n 0 sin(0 -0.4472 {fin})
+* 0 dBm available from 100 ohm differential at rf_level 1
+vrf_p rf_src_p 0 sin(0 {0.4472*rf_level} {fin})
+vrf_n rf_src_n 0 sin(0 {-0.4472*rf_level} {fin})
 rrf_p rf_src_p rf_in_p 50
 rrf_n rf_src_n rf_in_n 50
 

@@ -3,35 +3,73 @@
 * reference, iref stays one Vgs above ground
 xmref iref iref gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.7e-6 pd=10.7e-6
 
-* rref sink, 83 uA plus the 17 uA of the divider set vref = vcc - 150 mV
-xmvref vref iref gnd gnd sg13_lv_nmos w=4.15u l=1u ng=1 as=1.4e-12 ad=1.4e-12 ps=9e-6 pd=9e-6
+* rref sink
+* The series resistor brings its drain down near the diode's Vgs, so the mirror holds its ratio
+* at every corner. The width is 2.5 % short for the reference divider's own current.
+xrvd vref vrd gnd rppd w=1u l=17.5u b=0
+xmvref vrd iref gnd gnd sg13_lv_nmos w=4.88u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.6e-6 pd=10.6e-6
 
 * pmos mirror for the driver replica
 xmpd pbias iref gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.7e-6 pd=10.7e-6
 xmpref pbias pbias vcc vcc sg13_lv_pmos w=40u l=0.5u ng=4 as=10.2p ad=6.8p ps=32u pd=21.4u
 xcpb vcc pbias cap_cmim w=15u l=15u
 
-* servo inputs divided to 0.6 so the amplifier keeps its headroom at slow_cold
-* sense_cm arrives through 25 kohm, so vref gets the same series resistance.
-xrgs sense_cm gnd gnd rhigh w=0.5u l=13.8u
-xrsv vref vref_div gnd rhigh w=0.5u l=9.2u
-xrgv vref_div gnd gnd rhigh w=0.5u l=13.8u
+* sense divider, one string of 7 units to ground for each tap unit
+* Short units keep the string's own RC well under a nanosecond.
+xrga1 sense_cm ga1 gnd rppd w=1u l=24u b=1
+xrga2 ga1 ga2 gnd rppd w=1u l=24u b=1
+xrga3 ga2 ga3 gnd rppd w=1u l=24u b=1
+xrga4 ga3 ga4 gnd rppd w=1u l=24u b=1
+xrga5 ga4 ga5 gnd rppd w=1u l=24u b=1
+xrga6 ga5 ga6 gnd rppd w=1u l=24u b=1
+xrga7 ga6 gnd gnd rppd w=1u l=24u b=1
+xrgb1 sense_cm gb1 gnd rppd w=1u l=24u b=1
+xrgb2 gb1 gb2 gnd rppd w=1u l=24u b=1
+xrgb3 gb2 gb3 gnd rppd w=1u l=24u b=1
+xrgb4 gb3 gb4 gnd rppd w=1u l=24u b=1
+xrgb5 gb4 gb5 gnd rppd w=1u l=24u b=1
+xrgb6 gb5 gb6 gnd rppd w=1u l=24u b=1
+xrgb7 gb6 gnd gnd rppd w=1u l=24u b=1
 
-* servo amplifier, long loads for the gain that holds 3 mA within a few percent
-xmtail tail iref gnd gnd sg13_lv_nmos w=2u l=1u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
-xm1 d1 sense_cm s1 gnd sg13_lv_nmos w=10u l=1u ng=2 as=1.7e-12 ad=3.4e-12 ps=11.4e-6 pd=6.7e-6
-xm2 vctl vref_div s2 gnd sg13_lv_nmos w=10u l=1u ng=2 as=1.7e-12 ad=3.4e-12 ps=11.4e-6 pd=6.7e-6
-xrdeg1 s1 tail gnd rhigh w=0.5u l=1.1u
-xrdeg2 s2 tail gnd rhigh w=0.5u l=1.1u
-xm3 d1 d1 vcc vcc sg13_lv_pmos w=10u l=4u ng=2 as=1.7e-12 ad=3.4e-12 ps=11.4e-6 pd=6.7e-6
-xm4 vctl d1 vcc vcc sg13_lv_pmos w=10u l=4u ng=2 as=1.7e-12 ad=3.4e-12 ps=11.4e-6 pd=6.7e-6
-* 1.2 pF sets about 20 MHz of loop bandwidth
-xcint vctl gnd cap_cmim w=28u l=28u
+* reference string, the sense string's ratio at four times its resistance
+* Four filter units stand for the 750 ohm filter ahead of each tap. The string is built from
+* one longer unit, because only its ratio counts and its current adds to rref's.
+xrvf1 vref vf1 gnd rppd w=2u l=5.52u b=0
+xrvf2 vf1 vf2 gnd rppd w=2u l=5.52u b=0
+xrvf3 vf2 vf3 gnd rppd w=2u l=5.52u b=0
+xrvf4 vf3 vf4 gnd rppd w=2u l=5.52u b=0
+xrvt vf4 vref_div gnd rppd w=1u l=24u b=7
+xrvg1 vref_div gr1 gnd rppd w=1u l=24u b=7
+xrvg2 gr1 gr2 gnd rppd w=1u l=24u b=7
+xrvg3 gr2 gr3 gnd rppd w=1u l=24u b=7
+xrvg4 gr3 gr4 gnd rppd w=1u l=24u b=7
+xrvg5 gr4 gr5 gnd rppd w=1u l=24u b=7
+xrvg6 gr5 gr6 gnd rppd w=1u l=24u b=7
+xrvg7 gr6 gnd gnd rppd w=1u l=24u b=7
 
-* follower onto vb_core, wide so that vctl reaches the slow_cold bias below vcc
-xmf vcc vctl vb_core gnd sg13_lv_nmos w=50u l=0.5u ng=10 as=9.4e-12 ad=8.5e-12 ps=58.7e-6 pd=52e-6
-xmfb vb_core iref gnd gnd sg13_lv_nmos w=2.5u l=1u ng=1 as=0.85e-12 ad=0.85e-12 ps=5.7e-6 pd=5.7e-6
+* capacitive divider in step with the string
+* It sets the ratio while the supply ramps, before the string settles, and holds vref_div
+* against the kick of the input pair's gate.
+xcvt vref vref_div cap_cmim w=30u l=30u
+xcvg vref_div gnd cap_cmim w=11.3u l=11.3u
+
+* servo amplifier
+xrtail tail gnd gnd rppd w=1u l=36u b=0
+xm1 d1 vref_div tail gnd sg13_lv_nmos w=8u l=2u ng=2 as=1.4e-12 ad=2.7e-12 ps=9.4e-6 pd=5.4e-6
+xm2 vctl sense_cm tail gnd sg13_lv_nmos w=8u l=2u ng=2 as=1.4e-12 ad=2.7e-12 ps=9.4e-6 pd=5.4e-6
+xm3 d1 d1 vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=5.1e-12 ad=6.8e-12 ps=25.1e-6 pd=20.2e-6
+xm4 vctl d1 vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=5.1e-12 ad=6.8e-12 ps=25.1e-6 pd=20.2e-6
+
+* output device
+* A pmos reaches the bias that holds 3 mA without RF at slow_cold, where an nmos follower
+* cannot.
+xmout vb_core vctl vcc vcc sg13_lv_pmos w=40u l=0.5u ng=8 as=6.1e-12 ad=6.8e-12 ps=47.6e-6 pd=41.4e-6
+xrpd vb_core gnd gnd rppd w=1u l=24u b=3
 xcvb vb_core gnd cap_cmim w=10u l=10u
+
+* miller compensation, zero moved out
+xrz vctl vz gnd rppd w=2u l=7.4u b=0
+xcc vz vb_core cap_cmim w=45u l=45u
 
 * driver replica at 1/20 of one driver side, 7 mA a side idle
 xmpdrv vb_drv pbias vcc vcc sg13_lv_pmos w=140u l=0.5u ng=14 as=27.2p ad=23.8p ps=85.4u pd=74.8u

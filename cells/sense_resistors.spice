@@ -35,8 +35,8 @@ xrfb ct_b sense_b gnd rppd w=2u l=5.52u b=0
 xcfa sense_a gnd cap_cmim w=25u l=25u
 xcfb sense_b gnd cap_cmim w=25u l=25u
 
-* common-mode tap
-* 50 kohm, 1.5 % loss on the difference
-xrca sense_a sense_cm gnd rppd w=1u l=23.2u b=7
-xrcb sense_b sense_cm gnd rppd w=1u l=23.2u b=7
+* common-mode tap, one divider unit a side
+* The rest of each side's divider string is in bias_gen, from the same unit.
+xrca sense_a sense_cm gnd rppd w=1u l=24u b=1
+xrcb sense_b sense_cm gnd rppd w=1u l=24u b=1
 .ends sense_resistors

@@ -55,3 +55,26 @@ def step_response(time, value, t_step, hold, band=0.1):
         settle = 0.0
     return {"before": before, "final": final, "step": step,
             "overshoot_pct": overshoot_pct, "settle": settle}
+
+
+def settling_time(time, value, final, tolerance):
+    """Time after which value stays within tolerance times final of final.
+
+    Returns the first time of the record when the value never leaves the band, and
+    raises WaveformError when it is still outside the band at the end.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.size < 2 or time.size != value.size:
+        raise WaveformError("time and value must hold the same number of points, at least two")
+    if final == 0 or tolerance <= 0:
+        raise WaveformError("the final level must be nonzero and the tolerance positive")
+
+    # last sample outside the band
+    outside = np.abs(value - final) > tolerance * abs(final)
+    if not outside.any():
+        return float(time[0])
+    last = int(np.flatnonzero(outside)[-1])
+    if last == time.size - 1:
+        raise WaveformError("the value is outside the band at the end of the record")
+    return float(time[last + 1])

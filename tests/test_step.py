@@ -68,3 +68,25 @@ def test_a_flat_record_is_refused():
 def test_time_going_backwards_is_refused():
     with pytest.raises(WaveformError):
         step.period_average(np.array([0.0, 2e-9, 1e-9]), np.zeros(3), 1 / FIN)
+
+
+def test_settling_time_of_a_first_order_rise():
+    tau = 4e-9
+    time = np.linspace(0, 100e-9, 100001)
+    value = 0.150 * (1 - np.exp(-time / tau))
+    settle = step.settling_time(time, value, 0.150, 0.01)
+    print("settling", settle)
+    assert settle == pytest.approx(tau * math.log(100), rel=0.01)
+
+
+def test_settling_time_counts_a_late_excursion():
+    time = np.linspace(0, 100e-9, 10001)
+    value = np.full_like(time, 0.150)
+    value[(time > 40e-9) & (time < 41e-9)] = 0.160
+    assert step.settling_time(time, value, 0.150, 0.01) == pytest.approx(41e-9, abs=0.02e-9)
+
+
+def test_settling_time_refuses_a_record_that_ends_outside_the_band():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(WaveformError):
+        step.settling_time(time, time * 1e7, 0.150, 0.01)
