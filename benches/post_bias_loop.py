@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from saptrim import step, waveform  # noqa: E402
 
 WAVEFORM_FILE = "loop.txt"
-COLUMNS = ["v(vcc)", "v(xdut.sense_a)", "v(xdut.sense_b)", "v(xdut.vref)"]
+COLUMNS = ["v(vcc)", "v(xdut.ct_a)", "v(xdut.ct_b)", "v(xdut.vref)"]
 RSENSE_NOMINAL = 50.0
 
 
@@ -31,8 +31,8 @@ def main():
     data = waveform.read_wrdata(path, COLUMNS)
     waveform.progress(f"read {data['time'].size} rows from {path}")
 
-    # mean sense drop and the servo's own target, both averaged over RF periods
-    drop = data["v(vcc)"] - (data["v(xdut.sense_a)"] + data["v(xdut.sense_b)"]) / 2
+    # mean drop on rsense and the drop on rref, both averaged over RF periods
+    drop = data["v(vcc)"] - (data["v(xdut.ct_a)"] + data["v(xdut.ct_b)"]) / 2
     target = data["v(vcc)"] - data["v(xdut.vref)"]
     time, drop = step.period_average(data["time"], drop, 1 / fin)
     _, target = step.period_average(data["time"], target, 1 / fin)

@@ -4,10 +4,10 @@
 xmref iref iref gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.7e-6 pd=10.7e-6
 
 * rref sink
-* The series resistor brings its drain down near the diode's Vgs, so the mirror holds its ratio
-* at every corner. The width is 2.5 % short for the reference divider's own current.
-xrvd vref vrd gnd rppd w=1u l=17.5u b=0
-xmvref vrd iref gnd gnd sg13_lv_nmos w=4.88u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.6e-6 pd=10.6e-6
+* The series resistor brings its drain down near the diode's Vgs, which keeps the mirror's
+* ratio within about 3 % over the corners.
+xrvd vref vrd gnd rppd w=1u l=18.5u b=0
+xmvref vrd iref gnd gnd sg13_lv_nmos w=4.54u l=1u ng=1 as=1.5e-12 ad=1.5e-12 ps=9.9e-6 pd=9.9e-6
 
 * pmos mirror for the driver replica
 xmpd pbias iref gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.7e-6 pd=10.7e-6
@@ -31,27 +31,18 @@ xrgb5 gb4 gb5 gnd rppd w=1u l=24u b=1
 xrgb6 gb5 gb6 gnd rppd w=1u l=24u b=1
 xrgb7 gb6 gnd gnd rppd w=1u l=24u b=1
 
-* reference string, the sense string's ratio at four times its resistance
-* Four filter units stand for the 750 ohm filter ahead of each tap. The string is built from
-* one longer unit, because only its ratio counts and its current adds to rref's.
-xrvf1 vref vf1 gnd rppd w=2u l=5.52u b=0
-xrvf2 vf1 vf2 gnd rppd w=2u l=5.52u b=0
-xrvf3 vf2 vf3 gnd rppd w=2u l=5.52u b=0
-xrvf4 vf3 vf4 gnd rppd w=2u l=5.52u b=0
-xrvt vf4 vref_div gnd rppd w=1u l=24u b=7
-xrvg1 vref_div gr1 gnd rppd w=1u l=24u b=7
-xrvg2 gr1 gr2 gnd rppd w=1u l=24u b=7
-xrvg3 gr2 gr3 gnd rppd w=1u l=24u b=7
-xrvg4 gr3 gr4 gnd rppd w=1u l=24u b=7
-xrvg5 gr4 gr5 gnd rppd w=1u l=24u b=7
-xrvg6 gr5 gr6 gnd rppd w=1u l=24u b=7
-xrvg7 gr6 gnd gnd rppd w=1u l=24u b=7
-
-* capacitive divider in step with the string
-* It sets the ratio while the supply ramps, before the string settles, and holds vref_div
-* against the kick of the input pair's gate.
-xcvt vref vref_div cap_cmim w=30u l=30u
-xcvg vref_div gnd cap_cmim w=11.3u l=11.3u
+* reference string, a copy of one side's sense string
+* Its filter unit stands for the sense filter ahead of each tap. Its 10 uA adds to rref's
+* current, so the rref sink is sized short by that much.
+xrvf vref vf gnd rppd w=2u l=5.52u b=0
+xrvt vf vref_div gnd rppd w=1u l=24u b=1
+xrvg1 vref_div gr1 gnd rppd w=1u l=24u b=1
+xrvg2 gr1 gr2 gnd rppd w=1u l=24u b=1
+xrvg3 gr2 gr3 gnd rppd w=1u l=24u b=1
+xrvg4 gr3 gr4 gnd rppd w=1u l=24u b=1
+xrvg5 gr4 gr5 gnd rppd w=1u l=24u b=1
+xrvg6 gr5 gr6 gnd rppd w=1u l=24u b=1
+xrvg7 gr6 gnd gnd rppd w=1u l=24u b=1
 
 * servo amplifier
 xrtail tail gnd gnd rppd w=1u l=36u b=0
@@ -69,7 +60,7 @@ xcvb vb_core gnd cap_cmim w=10u l=10u
 
 * miller compensation, zero moved out
 xrz vctl vz gnd rppd w=2u l=7.4u b=0
-xcc vz vb_core cap_cmim w=45u l=45u
+xcc vz vb_core cap_cmim w=63u l=63u
 
 * driver replica at 1/20 of one driver side, 7 mA a side idle
 xmpdrv vb_drv pbias vcc vcc sg13_lv_pmos w=140u l=0.5u ng=14 as=27.2p ad=23.8p ps=85.4u pd=74.8u
