@@ -18,8 +18,8 @@ vtest_code0 test_code0 0 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(vcc) v(xdut.ct_a) v(xdut.ct_b) v(xdut.vref) v(xdut.vb_core) v(irefpin) v(xdut.sense_cm) v(xdut.xbias.vref_div) v(xdut.xbias.vctl)
-tran 1p 100n 0 4p
+save v(vcc) v(xdut.ct_a) v(xdut.ct_b) v(xdut.vref) v(xdut.vb_core) v(irefpin)
+tran 1p 160n 0 4p
 meas tran iref_pin_max max v(irefpin)
 
 * reference compliance
@@ -28,6 +28,6 @@ if iref_pin_max gt vcc_bench - 0.15
   quit 1
 end
 
-wrdata startup.txt v(vcc) v(xdut.ct_a) v(xdut.ct_b) v(xdut.vref) v(xdut.vb_core) v(xdut.sense_cm) v(xdut.xbias.vref_div) v(xdut.xbias.vctl)
+wrdata startup.txt v(vcc) v(xdut.ct_a) v(xdut.ct_b) v(xdut.vref) v(xdut.vb_core)
 .endc
 .end
