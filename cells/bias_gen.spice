@@ -5,7 +5,7 @@ xmref iref iref gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.
 
 * rref sink
 * The series resistor brings its drain down near the diode's Vgs, which keeps the mirror's
-* ratio within about 3 % over the corners.
+* ratio within 4 % over the corners.
 xrvd vref vrd gnd rppd w=1u l=18.5u b=0
 xmvref vrd iref gnd gnd sg13_lv_nmos w=4.54u l=1u ng=1 as=1.5e-12 ad=1.5e-12 ps=9.9e-6 pd=9.9e-6
 
