@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from saptrim import step, waveform  # noqa: E402
 
 WAVEFORM_FILE = "loop.txt"
-COLUMNS = ["v(vcc)", "v(xdut.sense_a)", "v(xdut.sense_b)", "v(xdut.vref)"]
+COLUMNS = ["v(vcc)", "v(xdut.ct_a)", "v(xdut.ct_b)", "v(xdut.vref)"]
 RSENSE_NOMINAL = 50.0
 
 
@@ -31,8 +31,8 @@ def main():
     data = waveform.read_wrdata(path, COLUMNS)
     waveform.progress(f"read {data['time'].size} rows from {path}")
 
-    # mean sense drop and the servo's own target, both averaged over RF periods
-    drop = data["v(vcc)"] - (data["v(xdut.sense_a)"] + data["v(xdut.sense_b)"]) / 2
+    # mean drop on rsense and the drop on rref, both averaged over RF periods
+    drop = data["v(vcc)"] - (data["v(xdut.ct_a)"] + data["v(xdut.ct_b)"]) / 2
     target = data["v(vcc)"] - data["v(xdut.vref)"]
     time, drop = step.period_average(data["time"], drop, 1 / fin)
     _, target = step.period_average(data["time"], target, 1 / fin)
@@ -42,6 +42,7 @@ def main():
     hold = arguments.hold_ns * 1e-9
     response = step.step_response(time, drop, t_step, hold)
     final_target = target[time >= time[-1] - hold].mean()
+    target_before = target[(time >= t_step - hold) & (time < t_step)].mean()
     waveform.progress(f"drop {response['before'] * 1e3:.2f} mV before, "
                       f"{response['final'] * 1e3:.2f} mV after, target {final_target * 1e3:.2f} mV")
 
@@ -49,6 +50,8 @@ def main():
     waveform.figure("settle_ns", response["settle"] * 1e9)
     waveform.figure("step_tracking_pct", (response["final"] / response["before"] - 1) * 100)
     waveform.figure("current_error_pct", abs(response["final"] / final_target - 1) * 100)
+    waveform.figure("tracking_error_pct",
+                    abs(response["final"] / response["before"] / (final_target / target_before) - 1) * 100)
     waveform.figure("mean_current_ma", response["final"] / RSENSE_NOMINAL * 1e3)
 
 
