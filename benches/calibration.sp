@@ -1,10 +1,11 @@
 * saptrim-tripler calibration with the controller in d_cosim
-.param fin=9e9 iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=0 rf_level=1 supply_start=1 supply_rise=1n
+.param fin=9e9 iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=0 rf_level=1 supply_start=0 supply_rise=5n
 .include $ROOT/benches/whole_circuit.inc
 
-* reset released at once, enable after the servo has settled
-vrst_n rst_n 0 pwl(0 0 0.5n 0 0.6n {vdd})
-venable enable 0 pwl(0 0 50n 0 50.1n {vdd})
+* supply ramped with the LO present, reset released once the supply is up,
+* enable after the servo has settled (about 90 ns at fast_hot)
+vrst_n rst_n 0 pwl(0 0 6n 0 6.1n {vdd})
+venable enable 0 pwl(0 0 100n 0 100.1n {vdd})
 vburst clk_burst 0 0
 vtest_load test_load 0 0
 vtest_code4 test_code4 0 0
@@ -18,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(rf_out_p) v(rf_out_n) v(irefpin) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(xdut.col_a) v(xdut.col_b) v(xdut.drv_col_a) v(xdut.drv_col_b)
-tran 1p 191n 0 2p
+tran 1p 234n 0 2p
 
 * collector peaks over the whole run
 meas tran vce_core_a max v(xdut.col_a)

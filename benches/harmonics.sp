@@ -1,6 +1,8 @@
 * saptrim-tripler harmonics at code 16
-.param fin=9e9 iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=0 rf_level=1 supply_start=1 supply_rise=1n
+.param fin=9e9 iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=0 rf_level=1 supply_start=0 supply_rise=5n
 .include $ROOT/benches/whole_circuit.inc
+
+* supply ramped with the LO present, window after the servo has settled
 
 * controller held in reset, so code 16
 vrst_n rst_n 0 0
@@ -18,11 +20,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(rf_out_p) v(rf_out_n) v(irefpin) i(vsupply) i(vreflim) v(xdut.col_a) v(xdut.col_b) v(xdut.drv_col_a) v(xdut.drv_col_b) v(xdut.ct_a) v(xdut.ct_b) v(xdut.vb_core) v(xdut.vb_drv)
-tran 1p 51n 0 2p
+tran 1p 106n 0 2p
 
 * figures over the window
-meas tran supply_a avg i(vsupply) from=45n to=50n
-meas tran ref_a avg i(vreflim) from=45n to=50n
+meas tran supply_a avg i(vsupply) from=100n to=105n
+meas tran ref_a avg i(vreflim) from=100n to=105n
 let power_mw = -1000 * (supply_a + ref_a) * vcc_bench
 meas tran vce_core_a max v(xdut.col_a)
 meas tran vce_core_b max v(xdut.col_b)
@@ -30,11 +32,11 @@ meas tran vce_drv_a max v(xdut.drv_col_a)
 meas tran vce_drv_b max v(xdut.drv_col_b)
 compose vce_all values vce_core_a vce_core_b vce_drv_a vce_drv_b
 let vce_max_v = vecmax(vce_all)
-meas tran ct_a_avg avg v(xdut.ct_a) from=45n to=50n
-meas tran ct_b_avg avg v(xdut.ct_b) from=45n to=50n
+meas tran ct_a_avg avg v(xdut.ct_a) from=100n to=105n
+meas tran ct_b_avg avg v(xdut.ct_b) from=100n to=105n
 let drop_a_mv = 1000 * (vcc_bench - ct_a_avg)
 let drop_b_mv = 1000 * (vcc_bench - ct_b_avg)
-meas tran vb_core_v avg v(xdut.vb_core) from=45n to=50n
+meas tran vb_core_v avg v(xdut.vb_core) from=100n to=105n
 meas tran iref_pin_max max v(irefpin)
 print power_mw vce_max_v drop_a_mv drop_b_mv vb_core_v iref_pin_max
 

@@ -118,3 +118,107 @@ covering run is not built yet, the row says so, and the item is on ``signoff/pen
        full level for the servo's settling time, and to be low at reset release
        otherwise.
      - A documentation rule; no run.
+
+Review of the first transistor-level design
+-------------------------------------------
+
+The first whole circuit was reviewed against the specification from its netlists,
+benches and the waveforms of a clean-clone CI run. Each finding below gives the
+failing case, the fix or the reason for none, and the run that covers it. A row that
+names a run not in CI says where its record is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The servo's two dividers mixed rhigh and rppd, so it aimed at 3.6 mA a half at
+       tt, 5 mA at slow_cold and 0.45 mA at fast_hot.
+     - high
+     - Both servo inputs are 7/8 dividers of one rppd unit (w = 1 um, l = 24 um), the
+       reference string a copy of one sense string with its filter resistor. No rhigh
+       is left in bias_gen.
+     - bias_loop at every corner (rows servo_accuracy and servo_tracking of the
+       project). A scratch operating point of sense_resistors and bias_gen with 3 mA
+       sinks read both ratios constant over the corners, and the target within
+       +/-4 % of iref * rref / rsense (the rref mirror's output resistance).
+   * - D2
+     - The rounding unit was a quarter code, so the search truncated and landed low.
+     - high
+     - The rounding unit is one whole unit on side a, and rtrim is 250 ohm, so a code
+       step is 1 mV differential and the rounding step half of it.
+     - dac_steps (row dac_step of the trim DAC's configuration) prints
+       dac_round_step_lsb, 0.51 LSB at tt; calibration at every corner and fin.
+   * - D3
+     - The trials decided about one code low against the static crossing and the H2
+       null.
+     - high
+     - Static code runs found the current balance and the H2 null within 0.12 code of
+       each other, and the decision true to the settled sign. The loss was the DAC's
+       quarter-code rounding (D2) and its width-set weights (D11), both mended. See
+       the failure notes, "Calibration lands one code off the H2 minimum".
+     - trim_sweep (calibration_code_error) and calibration (h2_rejection) at every
+       corner; the static code runs are scratch decks recorded in the failure notes.
+   * - D4
+     - With RF absent the servo drove vb_core above the class-C point, and it needed
+       50 ns to recover once RF arrived.
+     - high
+     - Not mended as proposed. The locked bias_startup row holds the target current
+       with RF absent, which a clamp near the RF operating point forbids (a replica
+       clamp held 0.046 mA without RF at tt). The servo now reaches about 1 V through a
+       PMOS output stage, holds 3 mA with and without RF at every corner, and leaves no
+       device near zero current. It settles within 1 % in 65 to 75 ns after RF arrives,
+       so the whole-circuit benches power up with the LO present and wait 100 ns.
+     - startup at every corner with RF absent and present (bias_startup); bias_loop.
+   * - D5
+     - The DAC step settled in 3.7 ns, so the 5 ns staircase read late.
+     - medium
+     - rtrim 250 ohm, centre-tap MIM 1.2 pF, sense filter 500 ohm. The staircase
+       dwells 4.5 ns and reads the last 1.5 ns of each code.
+     - trim_sweep at every corner (calibration_code_error); dac_settle prints the
+       settling of a 16-code step.
+   * - D6
+     - The servo's accuracy and tracking were printed but judged by no row.
+     - medium
+     - Rows servo_accuracy (current_error_pct at most 5) and servo_tracking
+       (tracking_error_pct at most 1) in the main configuration.
+     - bias_loop at every corner.
+   * - D7
+     - cmp_out returned to zero 0.5 ns after clk rose, an unconstrained hold margin.
+     - medium
+     - The comparator's output is the latch node itself, which holds a high decision
+       through the precharge and a low one for 1.7 ns or more. The window is measured
+       for the flow's constraint on cmp_out.
+     - cmp_hold at every corner (row cmp_hold of the comparator's configuration). The
+       flow's hold constraint comes with the flow, which is not built yet.
+   * - D8
+     - The core's neutralisation matched one device's Cbc, not a half's.
+     - medium
+     - 6.1 um MIMs (57 fF) against a half's Cbc of 56 fF at tt.
+     - benches/core_isolation.sp, run by hand at tt: 39.6 dB of reverse isolation at
+       27 GHz, against 9.3 dB before.
+   * - D9
+     - A code found at one temperature leaves part of the correction undone at another.
+     - medium
+     - Not mended yet. It belongs to the model and the datasheet.
+     - Listed on the pending list (drift_after_calibration).
+   * - D10
+     - The driver's collectors reached 1.59 V during calibration and 1.97 V at fast_hot.
+     - medium
+     - The output transformer presents 10 to 19 ohm instead of 19 to 29 ohm, and the
+       benches power up with the LO present, so the core's current rises with the
+       servo instead of overshooting when RF arrives.
+     - vce_max at every corner and fin; the project's row cal_vce_max on the
+       calibration run.
+   * - D11
+     - The DAC's bit sources were single devices of scaled width.
+     - medium
+     - Every source is built of identical 0.5 um by 5 um fingers (ng = 2^k), so the
+       weights are set by unit counts. One instance a bit keeps the RF decks within
+       40 PSP MOS.
+     - dac_steps at every corner (row dac_step of the trim DAC's configuration).
