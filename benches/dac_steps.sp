@@ -1,4 +1,7 @@
 * trim DAC steps over all codes
+
+.include $ROOT/cells/input_balun.spice
+.include $ROOT/cells/tripler_core.spice
 .param code=16 round=0
 
 * supply and bias reference

@@ -37,9 +37,4 @@ xwa2 bias_a code_n2 s2 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17e-12 ad=0.17e
 xwb1 bias_b code1 s1 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7e-6 pd=1.7e-6
 xwa1 bias_a code_n1 s1 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7e-6 pd=1.7e-6
 xwb0 bias_b code0 s0 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7e-6 pd=1.7e-6
-
-* estimated wire loads until drawn
-xwl1 bias_a gnd cparasitic c=10f
-xwl2 bias_b gnd cparasitic c=10f
-xwl3 nbias gnd cparasitic c=5f
 .ends trim_dac
