@@ -4,6 +4,11 @@
 .include $ROOT/cells/tripler_core.spice
 .param code=16 round=0
 
+* starting guess for the operating points
+* Without it one mismatch draw at fast_hot lost the operating point of code 16 with the rounding
+* unit on (a singular matrix at a core emitter). The guess moves no result.
+.nodeset v(vb_core)=0.8 v(nbias)=0.55 v(bias_a)=0.8 v(bias_b)=0.8
+
 * supply and bias reference
 * The reference is the bias generator's diode, fed with the same compliance as there.
 vcc vcc 0 {vdd}

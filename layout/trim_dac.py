@@ -72,32 +72,36 @@ def draw():
     def width(count):
         return count * pitch + 0.3
 
-    def source(name, count, left, net, mirror_to=None):
-        """Place a source of `count` fingers with its left edge at `left`, outer diffusions on gnd."""
+    def source(count, left, net, drain_outside=False):
+        """Place a source of `count` fingers with its left edge at `left`, its outer diffusions on gnd.
+
+        A single finger has its drain on the right, or on the left with `drain_outside`.
+        """
         params = {"w": f"{count * finger:.2f}u", "l": f"{length}u", "ng": count}
         kit.place(top, layout, "nmos", params, left, 0)
         for index in range(count + 1):
             x = left + 0.15 + index * pitch
-            drain = index % 2 == 1 if count > 1 else index == 1
-            if mirror_to == "left":
-                drain = index % 2 == 1 if count > 1 else index == 0
-            pins["gnd" if not drain or net is None else net].append(x)
+            if count > 1:
+                drain = index % 2 == 1
+            else:
+                drain = index == (0 if drain_outside else 1)
+            pins[net if drain and net else "gnd"].append(x)
 
     # place the sources
     centre_width = width(fingers(CENTRE[0]))
-    source(CENTRE[0], fingers(CENTRE[0]), -centre_width / 2, CENTRE[1])
+    source(fingers(CENTRE[0]), -centre_width / 2, CENTRE[1])
     edge = centre_width / 2
     for name, net in HALVES:
         count = fingers(name) // 2
         span = width(count)
-        source(name, count, edge + SOURCE_GAP, net)
-        source(name, count, -edge - SOURCE_GAP - span, net, mirror_to="left")
+        source(count, edge + SOURCE_GAP, net)
+        source(count, -edge - SOURCE_GAP - span, net, drain_outside=True)
         edge += SOURCE_GAP + span
     sources_edge = edge
     dummy_span = width(DUMMY_FINGERS)
     for side in (1, -1):
         left = edge + SOURCE_GAP if side > 0 else -edge - SOURCE_GAP - dummy_span
-        source("dummy", DUMMY_FINGERS, left, None)
+        source(DUMMY_FINGERS, left, None)
     row_edge = edge + SOURCE_GAP + dummy_span
 
     # bring every diffusion up to Metal2
