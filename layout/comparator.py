@@ -43,6 +43,7 @@ INT_JOIN = -4.0
 OUT_JOIN = -3.0
 GATE_RISER = -4.0
 PULL_UP_X = -4.8
+MIM_X = -14.0
 CLK_N_LINE = 53.55
 
 BUS = 0.4
@@ -206,7 +207,9 @@ def draw():
     centre.label("Metal4", "cmp_out", 0, GATE_CROSSING)
 
     draw_clock(centre, sizes)
-    draw_mim(centre, sizes)
+    side = sizes["xcoa"]["w"]
+    for half, frame in halves.items():
+        draw_mim(frame, side, half == "a")
 
     # vcc from the loads up to the n-well tie
     centre.wire("Metal5", 0, LOAD_Y - 0.28, 0, NTAP_Y + 0.5)
@@ -324,25 +327,34 @@ def draw_clock(centre, sizes):
     centre.wire("Metal2", -19.71, CLK_N_LINE, 0, CLK_N_LINE)
 
 
-def draw_mim(centre, sizes):
-    """Dummy load on out_a, top plate to out_a through a Metal5 island, bottom plate to ground."""
-    side = sizes["xcoa"]["w"]
-    x, y = -14.0, CROSS_Y + 0.5
-    centre.moved(x, y).place("cmim", {"w": f"{side}u", "l": f"{side}u"})
-    island_x, island_y = -10.5, y + side / 2
-    centre.box("TopMetal1", x + 0.285, island_y - 0.82, island_x + 0.7, island_y + 0.82)
-    centre.box("Metal5", island_x - 0.7, island_y - 0.7, island_x + 0.7, island_y + 0.7)
-    centre.box("TopVia1", island_x - 0.21, island_y - 0.21, island_x + 0.21, island_y + 0.21)
-    centre.stack(island_x, island_y, "Metal4", "Metal5")
-    centre.wire("Metal4", island_x, island_y, OUT_JOIN, island_y)
-    centre.stack(OUT_JOIN, island_y, "Metal3", "Metal4")
-    centre.wire("Metal3", OUT_JOIN, island_y, OUT_JOIN, CROSS_Y + 1.7)
+def draw_mim(frame, side, device):
+    """Dummy load on the latch output, top plate through a Metal5 island, bottom plate to ground.
+
+    Half b gets the same wiring and a bare Metal5 plate in place of the MIM, so that out_a and
+    cmp_out carry the same wire capacitance. Without them the drawn latch read about 1 mV off
+    at the typical corner.
+    """
+    x, y = MIM_X, CROSS_Y + 0.5
+    if device:
+        frame.moved(x, y).place("cmim", {"w": f"{side}u", "l": f"{side}u"})
+    else:
+        frame.box("Metal5", x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
+
+    # top plate out to the latch output
+    island_x, island_y = x + side + 1.67, y + side / 2
+    frame.box("TopMetal1", x + 0.285, island_y - 0.82, island_x + 0.7, island_y + 0.82)
+    frame.box("Metal5", island_x - 0.7, island_y - 0.7, island_x + 0.7, island_y + 0.7)
+    frame.box("TopVia1", island_x - 0.21, island_y - 0.21, island_x + 0.21, island_y + 0.21)
+    frame.stack(island_x, island_y, "Metal4", "Metal5")
+    frame.wire("Metal4", island_x, island_y, OUT_JOIN, island_y)
+    frame.stack(OUT_JOIN, island_y, "Metal3", "Metal4")
+    frame.wire("Metal3", OUT_JOIN, island_y, OUT_JOIN, CROSS_Y + 1.7)
 
     # bottom plate through its left margin down to the latch rail
     plate_x = x - 0.3
-    centre.stack(plate_x, island_y, "Metal1", "Metal5")
-    centre.stack(plate_x, LATCH_RAIL + 0.5, "Metal1", "Metal3")
-    centre.wire("Metal3", plate_x, LATCH_RAIL + 0.5, plate_x, island_y)
+    frame.stack(plate_x, island_y, "Metal1", "Metal5")
+    frame.stack(plate_x, LATCH_RAIL + 0.5, "Metal1", "Metal3")
+    frame.wire("Metal3", plate_x, LATCH_RAIL + 0.5, plate_x, island_y)
 
 
 draw()
