@@ -18,7 +18,6 @@ OUTPUT = os.path.join(ROOT, "build", "gds", "comparator.gds")
 # each finger of xpa and xpb is wired by the same steps.
 PRE_ROW = ["dummy", "a", "b", "b", "a", "a", "b", "b", "a", "a", "b"]
 PRE_PITCH = 2.4
-PRE_FINGER = 20.0
 
 # heights of the horizontal buses and rails
 PRE_BUS = {"pre_s": 1.6, "pre_a": 8.5, "pre_b": 11.5}
@@ -144,9 +143,10 @@ class Mos:
 def draw():
     layout, top = kit.new_layout("comparator")
     sizes = read_sizes(SCHEMATIC)
+    if 2 * PRE_ROW.count("a") != sizes["xpa"]["ng"]:
+        raise SystemExit("error: the preamplifier row does not hold every finger of xpa")
     centre = Frame(layout, top, pya.DCplxTrans())
     halves = {"a": centre, "b": Frame(layout, top, pya.DCplxTrans(1, 180, True, 0, 0))}
-    other = {"a": "b", "b": "a"}
 
     # substrate rails, joined at both row ends
     for y in PRE_RAILS + (LATCH_RAIL,):
@@ -159,7 +159,7 @@ def draw():
         for slot, kind in enumerate(PRE_ROW):
             x = (slot - len(PRE_ROW)) * PRE_PITCH + 0.36
             draw_pre_unit(frame.moved(x, 0), sizes, kind)
-    for net, y in PRE_BUS.items():
+    for y in PRE_BUS.values():
         centre.wire("Metal2", -ROW_END + 2.4, y, ROW_END - 2.4, y)
     for half, y in SENSE_BUS.items():
         centre.wire("Metal3", -ROW_END + 2.4, y, ROW_END - 2.4, y, width=0.5)
@@ -195,7 +195,7 @@ def draw():
 
     # both halves of the latch
     for half, frame in halves.items():
-        draw_latch_half(frame, sizes, half, other[half])
+        draw_latch_half(frame, sizes, half)
 
     # cross the outputs over to the other half's gates
     centre.wire("Metal4", OUT_JOIN, OUT_CROSSING, -GATE_RISER, OUT_CROSSING)
@@ -224,12 +224,12 @@ def draw():
 
 def draw_pre_unit(frame, sizes, kind):
     """One finger of the input pair, or a dummy tied to ground."""
-    size = dict(sizes["xpa"], w=PRE_FINGER, ng=1)
-    unit = Mos(frame, "nmos", size)
+    pair = sizes["xpa"]
+    unit = Mos(frame, "nmos", dict(pair, w=pair["w"] / pair["ng"], ng=1))
     centres, pad_y = unit.gate()
     source, drain = unit.strip(0), unit.strip(1)
     if kind == "dummy":
-        frame.box("Metal1", source - 0.08, PRE_FINGER - 0.1, centres[0] + 0.15, pad_y + 0.15)
+        frame.box("Metal1", source - 0.08, unit.height - 0.1, centres[0] + 0.15, pad_y + 0.15)
         for x in (source, drain):
             frame.box("Metal1", x - 0.08, PRE_RAILS[0] + 0.5, x + 0.08, 0)
         return
@@ -240,7 +240,7 @@ def draw_pre_unit(frame, sizes, kind):
     frame.stack(centres[0], SENSE_BUS[kind], "Metal2", "Metal3")
 
 
-def draw_latch_half(frame, sizes, own, other):
+def draw_latch_half(frame, sizes, own):
     """Input device, cross-coupled pair and precharge of one half, in the frame of half a."""
     # input device, lat_s below and int_own above
     device = Mos(frame.moved(-10.5, INPUT_Y), "nmos", sizes[f"xi{own}"])
@@ -249,7 +249,7 @@ def draw_latch_half(frame, sizes, own, other):
     centres, pad_y = device.gate()
     frame.box("Metal1", PRE_RISER - 0.2, INPUT_Y + pad_y - 0.15, -10.5 + centres[0], INPUT_Y + pad_y + 0.15)
     frame.stack(PRE_RISER, INPUT_Y + pad_y, "Metal1", "Metal4")
-    frame.wire("Metal2", -10.5 + device.strip(6), INPUT_Y + 0.5, 0, INPUT_Y + 0.5)
+    frame.wire("Metal2", -10.5 + device.strips(0)[-1], INPUT_Y + 0.5, 0, INPUT_Y + 0.5)
 
     # cross-coupled NMOS, int_own below and out_own above
     cross = Mos(frame.moved(-5.5, CROSS_Y), "nmos", sizes[f"xn{own}"])
