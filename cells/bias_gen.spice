@@ -62,8 +62,8 @@ xcvb vb_core gnd cap_cmim w=10u l=10u
 xrz vctl vz gnd rppd w=2u l=7.4u b=0
 xcc vz vb_core cap_cmim w=63u l=63u
 
-* driver replica at 1/20 of one driver side, 7 mA a side idle
-xmpdrv vb_drv pbias vcc vcc sg13_lv_pmos w=140u l=0.5u ng=14 as=27.2p ad=23.8p ps=85.4u pd=74.8u
+* driver replica at 1/27 of one driver side, about 8.8 mA a side idle
+xmpdrv vb_drv pbias vcc vcc sg13_lv_pmos w=130u l=0.5u ng=13 as=23.8p ad=23.8p ps=74.8u pd=74.8u
 xqrd vb_drv vb_drv gnd gnd npn13G2 Nx=1
 
 * estimated wire loads
