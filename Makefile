@@ -5,8 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 LAYOUTS := $(filter-out layout/kit.py layout/png.py,$(wildcard layout/*.py))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+DRAWN := tripler_core sense_resistors trim_dac comparator
 
-.PHONY: all logic layout test signoff demo clean
+.PHONY: all logic layout extracted test signoff demo crossings clean
 
 all: logic
 
@@ -21,12 +22,19 @@ layout:
 	  $(KLAYOUT) -zz -r $$script || exit 1; \
 	done
 
+# Extract the drawn blocks and merge each device's fingers for the whole-circuit decks
+extracted: layout
+	@for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
+	done
+
 # Run the unit tests, then sign-off on every configuration, then show what is open
-test: logic layout
+test: logic extracted
 	$(PYTHON) -m pytest -v tests
 	$(MAKE) signoff
 
-signoff: logic layout
+signoff: logic extracted
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
@@ -35,6 +43,12 @@ signoff: logic layout
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
+
+# Run each block's shortest bench at the crossings of the ranges, outside CI
+crossings: logic extracted
+	signoff sim runs/crossings.toml core_angle sense_ratio dac_steps cmp_hold startup stability harmonics \
+	  --samples 0 --out build/crossings
+	$(PYTHON) scripts/crossings_table.py build/crossings/spec/values.csv build/crossings/spec/table.md doc/crossings.md
 
 # Calibrate one mismatch sample at typical and 9 GHz, print both spectra, plot them
 demo: logic
