@@ -41,7 +41,23 @@ The DAC's differential step settled through 500 ohm of rtrim into 5.4 pF of cent
 The DAC and the comparator held 35 PSP MOS against the 30 that the RF decks can spend on them. The comparator's output buffers were removed (cmp_out is now the latch node, with a 5 fF MIM balancing the other side), its latch is enabled through the source of the clock pull-up instead of a tail switch, its preamplifier runs while cmp_en is low, and bit 0 of the DAC switches into side b only. The pull-up then draws up to 24 uA from the controller's cmp_en output, which the output cell must source. cmp_out now holds a low decision for 2.15 ns after clk rises at tt (2.68 at slow_cold, 1.69 at fast_hot, cmp_hold) instead of about 0.5 ns, and holds a high one through the precharge.
 
 ## Servo stalls at fast_hot and overshoots at tt
-At fast_hot the servo settles with vb_core at 0.37 V and 0.7 mA a half. The amplifier's degeneration resistors carry about 9 uA in all instead of the 40 uA tail, and its output stops at 0.64 V, so the follower cannot raise vb_core. At tt the 5 % reference step of bias_loop comes at 60 ns, while the servo is still ringing from start-up, and the overshoot reads 112 %. The mean current also sits 15 % above its target at tt and 35 % below at slow_cold. Not fixed yet; the amplifier needs more gain and a tail that holds its current at fast_hot.
+At fast_hot the first servo settled with vb_core at 0.37 V and 0.7 mA a half, and at tt the 5 % reference step of bias_loop came at 60 ns while the servo was still ringing from start-up (overshoot 112 %). The cause of the stall was the target, not the amplifier: the two dividers mixed rhigh and rppd, so the servo aimed at 3.6 mA a half at tt, 5 mA at slow_cold and 0.45 mA at fast_hot. Both inputs are now 7/8 dividers of one rppd unit, the reference string a copy of one sense string with its filter resistor. A PMOS output stage with 6 pF of Miller compensation replaced the NMOS follower, whose top (0.55 V at slow_cold) was below the bias that the servo needs there (0.59 V with RF, 0.88 V without). bias_loop now reads an overshoot of 0.5 to 1.2 % and a current error of 0.9 to 1.7 % at the three corners, with the step moved to 90 ns.
+
+## Servo divider strings settled slowly
+The first rppd dividers used 52 kohm units, whose distributed capacitance made the strings settle over tens of ns, so during the supply ramp the servo aimed at about twice the current. 12.8 kohm units bring the strings' RC under a nanosecond. A MIM divider tried to speed up vref_div sat at its capacitive ratio and relaxed over about 70 ns, so it was removed.
+
+## Replica limiter failed the start-up row without RF
+An npn on vb_core that sank current from sense_cm, as the clamp of review finding D4 proposed, held the current without RF at 0.046 mA a half at tt (98.5 % error), which fails bias_startup with rf_level 0. It also saturated at start-up and loaded vb_core. It was removed, so the servo holds 3 mA a half without RF, and vb_core sits above its RF point until RF arrives.
+
+## Servo target read behind the filter
+The post scripts read the current from sense_a and sense_b, which sit one filter resistor times the divider current below ct_a and ct_b, so the current read about 5 % high. They now read ct_a and ct_b.
+
+## Driver collectors overshoot while the servo settles
+In a harmonics run at tt with fin 8 GHz, the driver's collectors reach 1.684 V 24 to 31 ns after a 5 ns supply ramp with the LO present, and 1.42 V once the servo has settled (scratch copy of the bench with the collector saved, 106 ns). At power-up the servo drives vb_core to 0.62 V against its RF point of 0.51 V, the core draws about 15 mA a half, and vb_core then falls at about 2.5 mV/ns because its only pull-down is a 6 kohm rppd into about 8 pF. Three changes were tried on scratch copies at tt and 8 GHz:
+1. A 0.6 pF MIM from vcc to the amplifier's output, to hold the output device off during the ramp: the peak stayed at 1.684 V.
+2. A stronger pull-down on vb_core (rppd of 1.6, 2.3 and 3.1 kohm in place of 6 kohm): the peak fell to 1.44, 1.55 and 1.60 V, but the servo's second stage lost gain and the current settled 48 %, 12 % and 3 % below its target.
+3. A supply ramp of 40 ns in place of 5 ns: the peak stayed at 1.68 V (original pull-down) and 1.63 V (3.1 kohm).
+None was kept. The overshoot needs a servo that slews down as fast as it slews up, without a resistive pull-down that costs loop gain, which the budget of 10 MOS in bias_gen does not leave room for. vce_max and cal_vce_max stay open with these figures.
 
 ## Driver collectors still exceed 1.6 V
 The class A driver is overdriven by the interstage, so its collectors reached 1.79 V at tt and 8 GHz and 1.97 V at fast_hot. The output transformer's impedance at the driver's collectors was lowered from 19 to 29 ohm to 10 to 19 ohm over 24 to 30 GHz (lpri 26 pH, kps 0.4), and the driver runs 9.5 mA a side on three Nx = 9 devices. In a chain of the real RF blocks with the core held at 3.0 mA a half, the driver's peak is then 1.37 to 1.51 V in steady state. The whole-circuit harmonics runs still read 1.61 to 1.71 V at tt (8 and 10 GHz) because the servo started high without RF and the core saturated when the RF arrived. A centre-tap feed resistor of 7.5 ohm held a 2.2 times overdrive to 1.53 V, but it made the driver's common mode potentially unstable (mu 0.92 to 0.95), because the cross-coupled neutralisation doubles the common-mode feedback capacitance, so it was removed.
