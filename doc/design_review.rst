@@ -210,11 +210,13 @@ names a run not in CI says where its record is.
    * - D10
      - The driver's collectors reached 1.59 V during calibration and 1.97 V at fast_hot.
      - medium
-     - The output transformer presents 10 to 19 ohm instead of 19 to 29 ohm, and the
-       benches power up with the LO present, so the core's current rises with the
-       servo instead of overshooting when RF arrives.
+     - Partly mended. The output transformer presents 10 to 19 ohm instead of 19 to
+       29 ohm, and the driver runs 8.8 mA a side, so the settled collector peak is
+       1.42 V at tt and 8 GHz. At power-up the servo overshoots its RF bias and the
+       collectors reach 1.68 V for about 40 ns. Three attempts on the servo are in the
+       failure notes, "Driver collectors overshoot while the servo settles".
      - vce_max at every corner and fin; the project's row cal_vce_max on the
-       calibration run.
+       calibration run. Both stay on the pending list.
    * - D11
      - The DAC's bit sources were single devices of scaled width.
      - medium
