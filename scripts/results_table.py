@@ -12,9 +12,17 @@ ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 
 
-def load_rows():
-    limits = tomllib.loads((ROOT / "signoff/saptrim_tripler.limits.toml").read_text())
-    return {row["name"]: row for row in limits["spec"]}
+def load_rows(config):
+    """Return the rows of a configuration and of the file it includes, in order."""
+    settings = tomllib.loads(config.read_text())
+    rows = {}
+    if "include" in settings:
+        included = tomllib.loads((ROOT / settings["include"]).read_text())
+        rows.update((row["name"], row) for row in included.get("spec", []))
+    rows.update((row["name"], row) for row in settings.get("spec", []))
+    if not rows:
+        raise SystemExit(f"results_table: error: {config} holds no rows")
+    return rows
 
 
 def worst(row, values):
@@ -28,6 +36,8 @@ def worst(row, values):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", type=Path, help="spec/values.csv of a signoff run")
+    parser.add_argument("--config", type=Path, default=ROOT / "signoff/saptrim_tripler.toml",
+                        help="the configuration that the run signed off")
     arguments = parser.parse_args()
 
     # gather every value by row and corner
@@ -38,7 +48,7 @@ def main():
             corner = record["where"].split()[0].rstrip(",")
             table[record["row"]][corner].append(float(record["value"]))
             netlist[record["row"]] = record["netlist"]
-    rows = load_rows()
+    rows = load_rows(arguments.config)
 
     # one line a row, the worst value at each corner
     print("| Row | Limit | Bench | " + " | ".join(CORNERS) + " | Netlist |")
