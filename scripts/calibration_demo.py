@@ -2,8 +2,10 @@
 """Typical calibration at 9 GHz: spectra before and after, and a plot."""
 
 import argparse
+import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -16,10 +18,18 @@ from saptrim import spectrum, waveform  # noqa: E402
 CONFIG = "signoff/saptrim_tripler.toml"
 RUNS = ROOT / "build/signoff/saptrim_tripler.sim.calibration/spec/calibration"
 FIN = 9e9
-UNCAL_START = 66e-9
-CAL_START = 186e-9
-PERIODS = 36
 ORDERS = [1, 2, 3, 4, 5]
+
+
+def window_settings():
+    """Return the windows that the calibration bench's post step uses, from the configuration."""
+    settings = tomllib.loads((ROOT / CONFIG).read_text())
+    post = next(bench["post"] for bench in settings["bench"] if bench["name"] == "calibration")
+    found = dict(re.findall(r"--([a-z-]+) (\S+)", post))
+    return float(found["uncal-start"]) * 1e-9, float(found["cal-start"]) * 1e-9, int(found["periods"])
+
+
+UNCAL_START, CAL_START, PERIODS = window_settings()
 PLOT = ROOT / "build/demo/calibration_spectrum.png"
 
 
