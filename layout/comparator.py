@@ -49,17 +49,6 @@ BUS = 0.4
 NWELL = (31, 0)
 
 
-def read_sizes(path):
-    """Read w, l, ng and b of every instance of the schematic."""
-    sizes = {}
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if words and words[0].lower().startswith("x"):
-                values = dict(re.findall(r"\b(w|l|ng|b)=([0-9.]+)u?", line))
-                sizes[words[0].lower()] = {key: float(value) for key, value in values.items()}
-    return sizes
-
 
 class Frame:
     """Drawing steps through one transformation, so that half b is drawn as half a."""
@@ -142,7 +131,7 @@ class Mos:
 
 def draw():
     layout, top = kit.new_layout("comparator")
-    sizes = read_sizes(SCHEMATIC)
+    sizes = kit.read_sizes(SCHEMATIC)
     if 2 * PRE_ROW.count("a") != sizes["xpa"]["ng"]:
         raise SystemExit("error: the preamplifier row does not hold every finger of xpa")
     centre = Frame(layout, top, pya.DCplxTrans())

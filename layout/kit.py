@@ -77,6 +77,18 @@ def schematic_size(path, instance, key):
     raise SystemExit(f"error: no {key} for {instance} in {path}")
 
 
+def read_sizes(path):
+    """Read w, l, ng and b of every instance of a block's SPICE subcircuit, in um and counts."""
+    sizes = {}
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if words and words[0].lower().startswith("x"):
+                values = dict(re.findall(r"\b(w|l|ng|b)=([0-9.]+)u?", line))
+                sizes[words[0].lower()] = {key: float(value) for key, value in values.items()}
+    return sizes
+
+
 def write(layout, cell, path):
     os.makedirs(os.path.dirname(path), exist_ok=True)
     layout.write(path)

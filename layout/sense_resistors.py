@@ -1,7 +1,6 @@
 # Sense resistors layout
 
 import os
-import re
 import sys
 
 import pya
@@ -42,18 +41,6 @@ UNIT_SPACE = 1.0
 VIA_PITCH = 0.5
 STRAP_WIDTH = 8.0
 
-
-def read_sizes(path):
-    """Read w, l and b of every instance of the schematic."""
-    sizes = {}
-    with open(path) as handle:
-        for line in handle:
-            words = line.split()
-            if not words or not words[0].lower().startswith("x"):
-                continue
-            values = dict(re.findall(r"\b(w|l|b)=([0-9.]+)u?", line))
-            sizes[words[0].lower()] = {key: float(value) for key, value in values.items()}
-    return sizes
 
 
 class Side:
@@ -98,7 +85,7 @@ class Side:
 
 def draw():
     layout, top = kit.new_layout("sense_resistors")
-    sizes = read_sizes(SCHEMATIC)
+    sizes = kit.read_sizes(SCHEMATIC)
     unit = sizes["xra1"]
     width, length = unit["w"], unit["l"]
     pitch = width + UNIT_SPACE
