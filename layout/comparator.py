@@ -1,7 +1,6 @@
 # Comparator layout
 
 import os
-import re
 import sys
 
 import pya
