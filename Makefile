@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 LAYOUTS := $(filter-out layout/kit.py layout/png.py,$(wildcard layout/*.py))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-DRAWN := tripler_core sense_resistors trim_dac comparator
+DRAWN := trim_dac comparator
 
 .PHONY: all logic layout extracted test signoff demo crossings clean
 
@@ -22,7 +22,7 @@ layout:
 	  $(KLAYOUT) -zz -r $$script || exit 1; \
 	done
 
-# Extract the drawn blocks and merge each device's fingers for the whole-circuit decks
+# Extract the drawn DAC and comparator and merge each device's fingers for the whole-circuit decks
 extracted: layout
 	@for cell in $(DRAWN); do \
 	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
