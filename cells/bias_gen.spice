@@ -55,10 +55,7 @@ xm4 vctl d1 vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=5.1e-12 ad=6.8e-12 ps=25.1e-
 * A pmos reaches the bias that holds 3 mA without RF at slow_cold, where an nmos follower
 * cannot.
 xmout vb_core vctl vcc vcc sg13_lv_pmos w=40u l=0.5u ng=8 as=6.1e-12 ad=6.8e-12 ps=47.6e-6 pd=41.4e-6
-* 3 kohm pull-down, so vb_core falls as fast as the output device raises it at power-up
-* With 6 kohm the core overshot to 15 mA a half after the supply ramp and rang for
-* 100 ns; with less than 3 kohm the output stage loses the gain that holds the target.
-xrpd vb_core gnd gnd rppd w=1u l=12u b=0
+xrpd vb_core gnd gnd rppd w=1u l=24u b=3
 xcvb vb_core gnd cap_cmim w=10u l=10u
 
 * miller compensation, zero moved out

@@ -172,10 +172,10 @@ names a run not in CI says where its record is.
        with RF absent, which a clamp near the RF operating point forbids (a replica
        clamp held 0.046 mA without RF at tt). The servo now reaches about 1 V through a
        PMOS output stage, holds 3 mA with and without RF at every corner, and leaves no
-       device near zero current. A 3 kohm pull-down on vb_core lets it fall as fast as
-       it rises, so after a supply ramp with the LO present it settles without ringing
-       in about 50 ns at tt (scratch run, failure notes). The whole-circuit benches power
-       up with the LO present and measure or raise enable at 100 ns.
+       device near zero current. After a supply ramp with the LO present it overshoots
+       and rings for about 100 ns (failure notes, "Driver collectors overshoot while the
+       servo settles"), so the whole-circuit benches power up with the LO present and
+       measure or raise enable at 100 ns.
      - startup at every corner with RF absent and present (bias_startup); bias_loop.
    * - D5
      - The DAC step settled in 3.7 ns, so the 5 ns staircase read late.
@@ -215,8 +215,9 @@ names a run not in CI says where its record is.
      - Partly mended. The output transformer presents 10 to 19 ohm instead of 19 to
        29 ohm, and the driver runs 8.8 mA a side, so the settled collector peak is
        1.41 V at tt and 8 GHz. At power-up the servo overshoots its RF bias and the
-       collectors reached 1.68 V, and 1.60 V after the servo's pull-down was
-       strengthened. The attempts are in the failure notes, "Driver collectors
+       collectors reach 1.68 V at tt and 8 GHz. A stronger pull-down on vb_core brought
+       the peak to 1.60 V but broke the servo's accuracy and its start-up without RF,
+       and was reverted. The attempts are in the failure notes, "Driver collectors
        overshoot while the servo settles".
      - vce_max at every corner and fin; the project's row cal_vce_max on the
        calibration run. Both stay on the pending list.

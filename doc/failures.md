@@ -57,7 +57,7 @@ In a harmonics run at tt with fin 8 GHz, the driver's collectors reach 1.684 V 2
 1. A 0.6 pF MIM from vcc to the amplifier's output, to hold the output device off during the ramp: the peak stayed at 1.684 V.
 2. A stronger pull-down on vb_core (rppd of 1.6, 2.3 and 3.1 kohm in place of 6 kohm): the peak fell to 1.44, 1.55 and 1.60 V, but the servo's second stage lost gain and the current settled 48 %, 12 % and 3 % below its target.
 3. A supply ramp of 40 ns in place of 5 ns: the peak stayed at 1.68 V (original pull-down) and 1.63 V (3.1 kohm).
-The same scratch runs showed that with the 6 kohm pull-down the servo rang after power-up: the current fell to 0.9 mA a half at 76 ns and was still 2.8 mA at 100 ns, inside the benches' measurement windows. With 3.1 kohm it settled within 3 % of its target by 50 ns without ringing, and the peak fell to 1.604 V, so the 3.1 kohm pull-down is kept. The rest of the overshoot needs a servo that slews down as fast as it slews up without a resistive pull-down that costs loop gain, which the budget of 10 MOS in bias_gen does not leave room for.
+The same scratch runs showed that with the 6 kohm pull-down the servo rang after power-up: the current fell to 0.9 mA a half at 76 ns and was still 2.8 mA at 100 ns, inside the benches' measurement windows. With 3.1 kohm it settled within 3 % of its target by 50 ns without ringing in that scratch run, and the peak fell to 1.604 V. The 3.1 kohm pull-down then failed a whole sign-off run of the main configuration at tt and slow_cold: bias_loop read a current error of 19 % and 17 % and an overshoot of 24 % and 85 %, and startup with RF absent held 0.17 mA a half at tt (94 % error), because the output stage could no longer hold vb_core at its no-RF bias. It was reverted to 6 kohm. The overshoot needs a servo that slews down as fast as it slews up without a resistive pull-down that costs loop gain, which the budget of 10 MOS in bias_gen does not leave room for. vce_max and cal_vce_max stay open with these figures.
 
 ## Driver collectors still exceed 1.6 V
 The class A driver is overdriven by the interstage, so its collectors reached 1.79 V at tt and 8 GHz and 1.97 V at fast_hot. The output transformer's impedance at the driver's collectors was lowered from 19 to 29 ohm to 10 to 19 ohm over 24 to 30 GHz (lpri 26 pH, kps 0.4), and the driver runs 9.5 mA a side on three Nx = 9 devices. In a chain of the real RF blocks with the core held at 3.0 mA a half, the driver's peak is then 1.37 to 1.51 V in steady state. The whole-circuit harmonics runs still read 1.61 to 1.71 V at tt (8 and 10 GHz) because the servo started high without RF and the core saturated when the RF arrived. A centre-tap feed resistor of 7.5 ohm held a 2.2 times overdrive to 1.53 V, but it made the driver's common mode potentially unstable (mu 0.92 to 0.95), because the cross-coupled neutralisation doubles the common-mode feedback capacitance, so it was removed.
