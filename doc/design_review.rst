@@ -214,7 +214,7 @@ names a run not in CI says where its record is.
      - medium
      - Partly mended. The output transformer presents 10 to 19 ohm instead of 19 to
        29 ohm, and the driver runs 8.8 mA a side, so the settled collector peak is
-       1.41 V at tt and 8 GHz. At power-up the servo overshoots its RF bias and the
+       1.42 V at tt and 8 GHz. At power-up the servo overshoots its RF bias and the
        collectors reach 1.68 V at tt and 8 GHz. A stronger pull-down on vb_core brought
        the peak to 1.60 V but broke the servo's accuracy and its start-up without RF,
        and was reverted. The attempts are in the failure notes, "Driver collectors
