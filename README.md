@@ -77,7 +77,43 @@ Each figure below is extracted, from a whole `signoff run` of the block's own co
 
 ### Whole circuit
 
-The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the core, the sense resistors, the DAC and the comparator extracted and the other blocks schematic. Rows not met are on `signoff/pending` with their best figures and reasons.
+The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the core, the sense resistors, the DAC and the comparator extracted and the other blocks schematic (sign-off labels such mixed runs "schematic"). The figures below are from the `.ci/run` of commit 27f356e on a clean clone with an empty HOME, made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner; "not run" means the row is not held at that corner or its bench is not built yet. That run ended SIGNOFF FAIL on the main configuration, because calibration_code_error at fast_hot (1.08 LSB, sample 1) was not yet on the pending list; it is now. Rows not met are on `signoff/pending` with their best figures and reasons.
+
+| Row | Limit | Bench | tt | slow_cold | fast_hot | Netlist |
+|---|---|---|---|---|---|---|
+| h2_rejection | min 30 dB | calibration | 39.18 | 31.62 | 46.67 | drawn blocks extracted |
+| h2_rejection_uncalibrated | printed (stretch) dB | calibration | 36.01 to 72.83 | 29.87 to 67.6 | 41.37 to 81.05 | drawn blocks extracted |
+| h2_rejection_stretch | min 40 (stretch) dB | calibration | 39.18 | not run | not run | drawn blocks extracted |
+| p3_center | min -2 dBm | harmonics | 0.3646 | 0.4293 | 1.485 | drawn blocks extracted |
+| p3_band_edges | min -5 dBm | harmonics | 1.859 | 1.391 | 1.733 | drawn blocks extracted |
+| h1_rejection | min 25 dB | harmonics | 34.28 | 34.92 | 32.9 | drawn blocks extracted |
+| h5_rejection_stretch | min 25 (stretch) dB | harmonics | 29.78 | not run | not run | drawn blocks extracted |
+| vce_max | max 1.6 V | harmonics | 1.67 | 1.442 | 1.864 | drawn blocks extracted |
+| supply_power | max 40 mW | harmonics | 38.87 | not run | not run | drawn blocks extracted |
+| offset_sigma | max 3 mV | offset | 0.5193 | not run | not run | sense and comparator extracted |
+| calibration_clocks | max 8 clocks | trim_sweep | 7 | 7 | 7 | drawn blocks extracted |
+| calibration_code_error | max 1 LSB | trim_sweep | 0.6734 | 0.2737 | 1.08 | drawn blocks extracted |
+| function_typical | min 26.73 and max 27.27 GHz | calibration | 27 | not run | not run | drawn blocks extracted |
+| function_corners | min 26.73 and max 27.27 GHz | calibration | 27 | 27 | 27 | drawn blocks extracted |
+| driver_stability | min 1  | stability | 1.001 | 1.001 | 1.001 | drawn blocks extracted |
+| bias_loop_stability | max 20 % | bias_loop | 1.402 | 1.499 | 3.744 | drawn blocks extracted |
+| bias_startup | max 10 % | startup | 1.627 | 1.888 | 0.6351 | drawn blocks extracted |
+| model_agreement | max 3 dB | model | not run | not run | not run | not built |
+| calibrated_yield | printed (stretch) % | model | not run | not run | not run | not built |
+| logic_bench | max 0  | logic | not run | not run | not run | not built |
+| logic_reset | max 0  | logic | not run | not run | not run | not built |
+| flow_setup_slack | min 0 ns | flow | not run | not run | not run | not built |
+| flow_hold_slack | min 0 ns | flow | not run | not run | not run | not built |
+| flow_route_violations | max 0  | flow | not run | not run | not run | not built |
+| servo_accuracy | max 5 % | bias_loop | 0.5666 | 1.262 | 0.9933 | drawn blocks extracted |
+| servo_tracking | max 1 % | bias_loop | 0.4855 | 0.8429 | 0.6848 | drawn blocks extracted |
+| cal_vce_max | max 1.6 V | calibration | 1.691 | not run | not run | drawn blocks extracted |
+
+After calibration the second harmonic is at least 31.6 dB below the third (slow_cold, 10 GHz, sample 2) and at least 39.2 dB at tt. The collector peaks over 1.6 V come from the servo's overshoot after power-up; settled, the driver peaks at 1.42 V at tt and 8 GHz (scratch run, doc/failures.md).
+
+### Run times
+
+ngspice runs single-threaded, eight runs at once on eight cores. In the clean-clone CI run the main configuration's benches took 3,273 s (55 minutes) of wall time, and the whole `.ci/run` about 68 minutes, over the 45-minute aim. A calibration run (234 ns) costs about 10 CPU-minutes and a staircase run (390 ns) about 18, because each bench waits 100 ns for the servo to settle after power-up.
 
 ## Set-up
 

@@ -67,3 +67,6 @@ The core's cross-coupled MIMs of about 14 fF matched one Nx = 8 device's Cbc, no
 
 ## Driver marginally unstable at 57 GHz
 At fast_hot the driver's differential mu dipped to 0.99955 near 57 GHz, because its neutralisation of 30 fF was below a side's Cbc of 36 fF. Sized to the new side's Cbc (about 48 fF, 5.6 um MIMs), the dip is gone, and mu_min is 1.0011 to 1.0012 at every corner, set at 209 GHz on the outer ports, where ideal coils and MIMs approach the lossless limit.
+
+## Calibration one code off at fast_hot
+In the clean-clone CI run of this revision, trim_sweep at fast_hot ended at code 15 for fixed-seed sample 1 while the settled staircase crossed zero 1.08 LSB away (0.74 LSB for sample 2, at most 0.67 at tt and slow_cold). The sensed step is smallest at fast_hot (2.3 mV an LSB on average against 2.8 at tt), so the comparator's offset and the trial's settling weigh most there. The cause is not found yet, and calibration_code_error stays on the pending list.
