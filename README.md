@@ -113,7 +113,7 @@ After calibration the second harmonic is at least 31.6 dB below the third (slow_
 
 ### Run times
 
-ngspice runs single-threaded, eight runs at once on eight cores. In the clean-clone CI run the main configuration's benches took 3,273 s (55 minutes) of wall time, and the whole `.ci/run` about 68 minutes, over the 45-minute aim. A calibration run (234 ns) costs about 10 CPU-minutes and a staircase run (390 ns) about 18, because each bench waits 100 ns for the servo to settle after power-up.
+ngspice runs single-threaded, eight runs at once on eight cores. In the clean-clone CI run the main configuration's benches took 3,273 s (55 minutes) of wall time, and the whole `.ci/run` 61 minutes (3,672 s), over the 45-minute aim. A calibration run (234 ns) costs about 10 CPU-minutes and a staircase run (390 ns) about 18, because each bench waits 100 ns for the servo to settle after power-up.
 
 ## Set-up
 
