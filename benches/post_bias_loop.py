@@ -32,10 +32,7 @@ def main():
     waveform.progress(f"read {data['time'].size} rows from {path}")
 
     # mean drop on rsense and the drop on rref, both averaged over RF periods
-    drop = data["v(vcc)"] - (data["v(xdut.ct_a)"] + data["v(xdut.ct_b)"]) / 2
-    target = data["v(vcc)"] - data["v(xdut.vref)"]
-    time, drop = step.period_average(data["time"], drop, 1 / fin)
-    _, target = step.period_average(data["time"], target, 1 / fin)
+    time, drop, target = step.sensed_drop_and_target(data, 1 / fin)
 
     # step figures
     t_step = arguments.step_ns * 1e-9

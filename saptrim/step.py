@@ -78,3 +78,16 @@ def settling_time(time, value, final, tolerance):
     if last == time.size - 1:
         raise WaveformError("the value is outside the band at the end of the record")
     return float(time[last + 1])
+
+
+def sensed_drop_and_target(data, period):
+    """Return time, the mean drop on rsense and the drop on rref, averaged over whole periods.
+
+    data holds v(vcc), v(xdut.ct_a), v(xdut.ct_b) and v(xdut.vref) as read by
+    waveform.read_wrdata. The drops are read at ct_a and ct_b, ahead of the sense filter.
+    """
+    drop = data["v(vcc)"] - (data["v(xdut.ct_a)"] + data["v(xdut.ct_b)"]) / 2
+    target = data["v(vcc)"] - data["v(xdut.vref)"]
+    time, drop = period_average(data["time"], drop, period)
+    _, target = period_average(data["time"], target, period)
+    return time, drop, target
