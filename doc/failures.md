@@ -69,4 +69,29 @@ The core's cross-coupled MIMs of about 14 fF matched one Nx = 8 device's Cbc, no
 At fast_hot the driver's differential mu dipped to 0.99955 near 57 GHz, because its neutralisation of 30 fF was below a side's Cbc of 36 fF. Sized to the new side's Cbc (about 48 fF, 5.6 um MIMs), the dip is gone, and mu_min is 1.0011 to 1.0012 at every corner, set at 209 GHz on the outer ports, where ideal coils and MIMs approach the lossless limit.
 
 ## Calibration one code off at fast_hot
-In the clean-clone CI run of this revision, trim_sweep at fast_hot ended at code 15 for fixed-seed sample 1 while the settled staircase crossed zero 1.08 LSB away (0.74 LSB for sample 2, at most 0.67 at tt and slow_cold). The sensed step is smallest at fast_hot (2.3 mV an LSB on average against 2.8 at tt), so the comparator's offset and the trial's settling weigh most there. The cause is not found yet, and calibration_code_error stays on the pending list.
+In the clean-clone CI run of this revision, trim_sweep at fast_hot ended at code 15 for fixed-seed sample 1 while the settled staircase crossed zero 1.08 LSB away (0.74 LSB for sample 2, at most 0.67 at tt and slow_cold). The sensed step is smallest at fast_hot (2.3 mV an LSB on average against 2.8 at tt), so the comparator's offset and the trial's settling weigh most there. The first attempt was the DAC, rounding and settling repairs described above, which left this corner open.
+
+The trim_sweep run at fast_hot (both fixed-seed samples) repeats the CI figures. Sample 1 ends at code 15 with its crossing at 16.08 (1.08 LSB), sample 2 at code 17 with its crossing at 16.26 (0.74 LSB). The table gives each trial with sense_a - sense_b averaged over the last 13 input periods before clk falls, the half that the comparator reported as drawing more, and the staircase at the trial code and half a code below it, which is where the rounding unit puts the trial.
+
+| Sample | Trial code | Sensed before the decision | Decision | Staircase at the code | Staircase at code - 0.5 |
+|---|---|---|---|---|---|
+| 1 | 16 | +1.147 mV | a, bit 4 cleared | +0.227 mV | +1.241 mV |
+| 1 | 8 | +20.871 mV | b | +20.337 mV | +21.163 mV |
+| 1 | 12 | +10.988 mV | b | +10.109 mV | +11.224 mV |
+| 1 | 14 | +6.006 mV | b | +4.980 mV | +6.022 mV |
+| 1 | 15 | +3.373 mV | b | +2.256 mV | +3.618 mV |
+| 2 | 16 | +1.665 mV | b | +0.700 mV | +1.803 mV |
+| 2 | 24 | -17.906 mV | a | -19.166 mV | -17.765 mV |
+| 2 | 20 | -8.246 mV | a | -9.218 mV | -7.973 mV |
+| 2 | 18 | -3.278 mV | a | -4.279 mV | -3.141 mV |
+| 2 | 17 | -0.627 mV | b, bit 0 kept | -2.002 mV | -0.651 mV |
+
+The trials are settled, because the means 2 ns and 0 ns before the decision differ by at most 0.09 mV. Each trial sits within 0.25 mV (0.1 LSB) of the staircase half a code lower, which covers the rounding unit's own error and the latch's kickback, and the staircase still moves by at most 0.15 mV inside its read window. The first decision of sample 1 is wrong, because +1.147 mV means that half b draws more, yet the comparator cleared bit 4. To measure the offset in the whole circuit with the same mismatch draw, a scratch copy of the run put a voltage source in series with the comparator's input a, held code 16 without calibration and searched the source's value over seven decisions at 50 MHz with RF on. The comparator reports that half a draws more whenever sense_a - sense_b is below +2.23 mV (+2.19 to +2.27) for sample 1 and -0.60 mV (-0.63 to -0.57) for sample 2. Both agree with the trials' decisions. At the local step of 2.03 mV between codes 15 and 16, the offset of sample 1 moves the point that the search resolves from 16.08 to 15.0, which the half-code rounding returns as 15. The offset therefore accounts for the whole 1.08 LSB. At the deciding trial, settling, the rounding unit and kickback together account for 0.09 mV (0.05 LSB), and the decision order and the post's interpolation for nothing measurable. Sample 2 lost a code the same way at its last trial (-0.627 mV, bit 0 kept).
+
+About 0.9 mV of the offset is the drawn comparator's own, without mismatch, and the rest (about 1.3 mV) is the sample's mismatch. cmp_offset on the extracted comparator reads -0.85 mV at fast_hot, -0.07 mV at tt and +0.14 mV at slow_cold without mismatch (-0.98 mV at fast_hot with merged fingers, as in the whole circuit), and over 30 draws a mean of -0.82 mV with a sigma of 0.82 mV at fast_hot against -0.04 and 0.56 mV at tt (the bench's sign is sense_b - sense_a). The dummy MIM on out_a matches the controller's 5 fF at typical capacitance only. At fast_hot the MIM is 10 % smaller, and the latch is almost four times more sensitive to the imbalance than at slow_cold. Moving the 5 fF load by 0.5 fF moves the offset by 0.76 mV at fast_hot, 0.35 mV at tt and 0.20 mV at slow_cold. The sigma grows at fast_hot because the preamplifier's input pair sits at a drain-source voltage of 0.11 V there (pre_a at 1.018 V, pre_s at 0.909 V). Its output conductance (125 uS) is then more than half the load's, and the preamplifier's gain falls to about 3.5, so the latch's mismatch weighs more.
+
+Attempt 2 redrew nothing. It moved the controller-load balance to fast_hot in scratch netlists. A 1.94 um dummy MIM in place of 1.83 um brings the nominal offset to +0.03 mV at fast_hot, but to +0.38 mV at tt and +0.42 mV at slow_cold (bench sign). In the whole circuit, sample 1's offset fell from 2.23 to 1.29 mV (1.26 to 1.32), still above the +1.147 mV of its first trial, so that run would still end at code 15. The change was not adopted, because it does not meet the row and costs offset at tt and slow_cold.
+
+Attempt 3 was a block-level screen of a larger comparator on the merged netlist at fast_hot, with the same 12 mismatch seeds for both: input pair 200/2 um, latch input pair 48/2 um, cross-coupled NMOS 16/1 um and PMOS 8/0.5 um, with the 1.94 um MIM. The sigma went from 0.92 to 0.80 mV, far from what the row needs, so it was not drawn.
+
+The row stays out of reach with this comparator. To stay within 1 LSB at every crossing position, the offset must remain below half a code, about 1.0 mV at fast_hot. With the offset that the block shows at fast_hot (mean 0.82 mV, sigma 0.82 mV), 35 % of draws exceed half a step of 2.3 mV. Taking the crossing's position as uniform and the offset as Gaussian, about 8 % of samples then land more than 1 LSB off, 2.6 % without the nominal offset, and 0.2 % with no nominal offset and a sigma of 0.5 mV. The preamplifier cannot give that gain at fast_hot, because the sense common mode (vcc - 0.14 V) and the resistor loads leave its input pair no headroom, and an offset-cancelled comparator needs MOS that the RF decks do not have (40 of 40). calibration_code_error stays on the pending list.
