@@ -3,6 +3,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
+TIME ?= /usr/bin/time
 LAYOUTS := $(filter-out layout/kit.py layout/png.py,$(wildcard layout/*.py))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := trim_dac comparator
@@ -38,7 +39,8 @@ signoff: logic extracted
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  $(TIME) -f "== $$config took %e s of wall time and %U s user, %S s system CPU time" \
+	    signoff run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \

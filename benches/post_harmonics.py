@@ -8,10 +8,12 @@ from pathlib import Path
 # let the script import saptrim when started as benches/post_harmonics.py
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from saptrim import spectrum, waveform  # noqa: E402
+from saptrim import spectrum, step, waveform  # noqa: E402
 
 WAVEFORM_FILE = "rf_out.txt"
 COLUMNS = ["v(rf_out_p)", "v(rf_out_n)"]
+SERVO_FILE = "servo.txt"
+SERVO_COLUMNS = ["v(vcc)", "v(xdut.ct_a)", "v(xdut.ct_b)", "v(xdut.vref)"]
 
 
 def parse_arguments():
@@ -20,7 +22,33 @@ def parse_arguments():
                         help="window start in ns")
     parser.add_argument("--periods", type=int, required=True, metavar="N",
                         help="whole input periods in the window")
+    parser.add_argument("--settle-band", type=float, metavar="PCT",
+                        help="also read servo.txt and print when the sensed drop entered this band "
+                             "around its mean over the window")
     return parser.parse_args()
+
+
+def servo_settling(fin, start, periods, band_pct):
+    """Print the servo's settling time after power-up and its error in the window."""
+    path = waveform.run_folder() / SERVO_FILE
+    data = waveform.read_wrdata(path, SERVO_COLUMNS)
+    waveform.progress(f"read {data['time'].size} rows from {path}")
+
+    # mean drop on rsense against the rref drop, per RF period
+    time, drop, target = step.sensed_drop_and_target(data, 1 / fin)
+    window = (time >= start) & (time <= start + periods / fin)
+    if not window.any():
+        raise waveform.WaveformError("no whole period of servo.txt lies in the window")
+    final_drop = drop[window].mean()
+    final_target = target[window].mean()
+    waveform.progress(f"drop {final_drop * 1e3:.2f} mV against {final_target * 1e3:.2f} mV "
+                      f"in the window")
+
+    # settled when the drop stays inside the band up to the window's end
+    inside = time <= start + periods / fin
+    settle = step.settling_time(time[inside], drop[inside], final_drop, band_pct / 100)
+    waveform.figure("settle_ns", settle * 1e9)
+    waveform.figure("current_error_pct", abs(final_drop / final_target - 1) * 100)
 
 
 def main():
@@ -46,6 +74,9 @@ def main():
     waveform.figure("h1_rejection_db", spectrum.rejection_db(power[3], power[1]))
     waveform.figure("h2_rejection_db", spectrum.rejection_db(power[3], power[2]))
     waveform.figure("h5_rejection_db", spectrum.rejection_db(power[3], power[5]))
+
+    if arguments.settle_band is not None:
+        servo_settling(fin, start, arguments.periods, arguments.settle_band)
 
 
 if __name__ == "__main__":

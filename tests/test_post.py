@@ -111,6 +111,43 @@ def test_harmonics_end_to_end(tmp_path, post):
     assert figures["h5_rejection_db"] == pytest.approx(20 * math.log10(0.2 / 0.015), abs=0.1)
 
 
+def write_servo(folder, settle, stop=5e-9, target=0.15, error=0.01):
+    """Sensed drop that rises to target * (1 + error) as a first-order step ending at settle."""
+    time = jittered_time(stop, 0.5e-12, seed=7)
+    tau = settle / math.log(100 * (1 + error))
+    drop = target * (1 + error) * (1 - np.exp(-time / tau))
+    ripple = 0.01 * np.cos(2 * math.pi * 2 * FIN * time)
+    vcc = np.full_like(time, VDD)
+    write_wrdata(folder / "servo.txt", {"time": time, "v(vcc)": vcc,
+                                        "v(xdut.ct_a)": vcc - drop + ripple,
+                                        "v(xdut.ct_b)": vcc - drop - ripple,
+                                        "v(xdut.vref)": vcc - target})
+
+
+def test_harmonics_servo_settling(tmp_path, post):
+    write_rf_out(tmp_path, HARMONIC_AMPLITUDES)
+    write_servo(tmp_path, settle=1.2e-9)
+    status, stderr, figures = post("post_harmonics.py", HARMONIC_ARGUMENTS + ["--settle-band", "1"])
+    assert status == 0
+    assert figures["settle_ns"] == pytest.approx(1.2, abs=0.15)
+    assert figures["current_error_pct"] == pytest.approx(1.0, abs=0.2)
+
+
+def test_harmonics_servo_still_moving_fails(tmp_path, post):
+    write_rf_out(tmp_path, HARMONIC_AMPLITUDES)
+    write_servo(tmp_path, settle=30e-9)
+    status, stderr, figures = post("post_harmonics.py", HARMONIC_ARGUMENTS + ["--settle-band", "1"])
+    assert status != 0
+    assert "settle_ns" not in figures
+
+
+def test_harmonics_servo_file_missing_fails(tmp_path, post):
+    write_rf_out(tmp_path, HARMONIC_AMPLITUDES)
+    status, stderr, figures = post("post_harmonics.py", HARMONIC_ARGUMENTS + ["--settle-band", "1"])
+    assert status != 0
+    assert "settle_ns" not in figures
+
+
 def test_harmonics_spice_suffix(tmp_path, post):
     write_rf_out(tmp_path, HARMONIC_AMPLITUDES)
     status, stderr, figures = post("post_harmonics.py", HARMONIC_ARGUMENTS, SIGNOFF_FIN="9g")
