@@ -12,7 +12,12 @@ xmvref vrd iref gnd gnd sg13_lv_nmos w=4.54u l=1u ng=1 as=1.5e-12 ad=1.5e-12 ps=
 * pmos mirror for the driver replica
 xmpd pbias iref gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.7e-6 pd=10.7e-6
 xmpref pbias pbias vcc vcc sg13_lv_pmos w=40u l=0.5u ng=4 as=10.2p ad=6.8p ps=32u pd=21.4u
-xcpb vcc pbias cap_cmim w=15u l=15u
+
+* 1.9 pF on pbias, driver start delayed
+* xmpd discharges this capacitor for 10 ns or more after the supply ramp before the replica
+* conducts, so the driver wakes after the worst of the core's power-up transient and its
+* collectors stay near their settled peak. Settled it only filters pbias.
+xcpb vcc pbias cap_cmim w=35u l=35u
 
 * sense divider, one string of 7 units to ground for each tap unit
 * Short units keep the string's own RC well under a nanosecond.
@@ -45,22 +50,40 @@ xrvg6 gr5 gr6 gnd rppd w=1u l=24u b=1
 xrvg7 gr6 gnd gnd rppd w=1u l=24u b=1
 
 * servo amplifier
-xrtail tail gnd gnd rppd w=1u l=36u b=0
-xm1 d1 vref_div tail gnd sg13_lv_nmos w=8u l=2u ng=2 as=1.4e-12 ad=2.7e-12 ps=9.4e-6 pd=5.4e-6
-xm2 vctl sense_cm tail gnd sg13_lv_nmos w=8u l=2u ng=2 as=1.4e-12 ad=2.7e-12 ps=9.4e-6 pd=5.4e-6
-xm3 d1 d1 vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=5.1e-12 ad=6.8e-12 ps=25.1e-6 pd=20.2e-6
-xm4 vctl d1 vcc vcc sg13_lv_pmos w=40u l=2u ng=4 as=5.1e-12 ad=6.8e-12 ps=25.1e-6 pd=20.2e-6
+* About 110 uA of tail into 3.8 pF of Miller capacitance slews the output at about 30 mV/ns,
+* four times the first servo's limit, and the loop crosses at 30 to 50 MHz.
+* 3.1 kohm tail
+xrtail tail gnd gnd rppd w=1u l=12u b=0
 
-* output device
+* input pair, 4/1 um
+xm1 d1 vref_div tail gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7e-6 pd=8.7e-6
+xm2 vctl sense_cm tail gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7e-6 pd=8.7e-6
+
+* mirror, 28/0.5 um at the output device's current density
+xm3 d1 d1 vcc vcc sg13_lv_pmos w=28u l=0.5u ng=4 as=3.6e-12 ad=4.8e-12 ps=17.6e-6 pd=14.1e-6
+xm4 vctl d1 vcc vcc sg13_lv_pmos w=28u l=0.5u ng=4 as=3.6e-12 ad=4.8e-12 ps=17.6e-6 pd=14.1e-6
+
+* output device, 80/0.5 um
 * A pmos reaches the bias that holds 3 mA without RF at slow_cold, where an nmos follower
-* cannot.
-xmout vb_core vctl vcc vcc sg13_lv_pmos w=40u l=0.5u ng=8 as=6.1e-12 ad=6.8e-12 ps=47.6e-6 pd=41.4e-6
-xrpd vb_core gnd gnd rppd w=1u l=24u b=3
+* cannot. Its current density matches the mirror's, so d1 and vctl sit within 40 mV of each
+* other and the mirror's offset stays small at every corner.
+xmout vb_core vctl vcc vcc sg13_lv_pmos w=80u l=0.5u ng=16 as=12.2e-12 ad=13.6e-12 ps=95.2e-6 pd=82.8e-6
+
+* 7.8 kohm pull-down and 0.15 pF
+* The larger output device still holds the bias without RF at slow_cold against this
+* pull-down, which the 3.1 kohm attempt could not.
+xrpd vb_core gnd gnd rppd w=1u l=30u b=0
 xcvb vb_core gnd cap_cmim w=10u l=10u
 
-* miller compensation, zero moved out
-xrz vctl vz gnd rppd w=2u l=7.4u b=0
-xcc vz vb_core cap_cmim w=63u l=63u
+* miller compensation, 1.6 kohm and 3.8 pF
+xrz vctl vz gnd rppd w=2u l=12u b=0
+xcc vz vb_core cap_cmim w=50u l=50u
+
+* 0.9 pF from vcc to the output gate
+* It holds the output device near off during the supply ramp. Without it the Miller capacitor
+* keeps vctl near vb_core while vcc rises, and the output drives vb_core past its RF point
+* before the amplifier can act.
+xcsc vcc vctl cap_cmim w=24u l=24u
 
 * driver replica at 1/27 of one driver side, about 8.8 mA a side idle
 xmpdrv vb_drv pbias vcc vcc sg13_lv_pmos w=130u l=0.5u ng=13 as=23.8p ad=23.8p ps=74.8u pd=74.8u

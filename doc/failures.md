@@ -57,7 +57,23 @@ In a harmonics run at tt with fin 8 GHz, the driver's collectors reach 1.684 V 2
 1. A 0.6 pF MIM from vcc to the amplifier's output, to hold the output device off during the ramp: the peak stayed at 1.684 V.
 2. A stronger pull-down on vb_core (rppd of 1.6, 2.3 and 3.1 kohm in place of 6 kohm): the peak fell to 1.44, 1.55 and 1.60 V, but the servo's second stage lost gain and the current settled 48 %, 12 % and 3 % below its target.
 3. A supply ramp of 40 ns in place of 5 ns: the peak stayed at 1.68 V (original pull-down) and 1.63 V (3.1 kohm).
-The same scratch runs showed that with the 6 kohm pull-down the servo rang after power-up: the current fell to 0.9 mA a half at 76 ns and was still 2.8 mA at 100 ns, inside the benches' measurement windows. With 3.1 kohm it settled within 3 % of its target by 50 ns without ringing in that scratch run, and the peak fell to 1.604 V. The 3.1 kohm pull-down then failed a whole sign-off run of the main configuration at tt and slow_cold: bias_loop read a current error of 19 % and 17 % and an overshoot of 24 % and 85 %, and startup with RF absent held 0.17 mA a half at tt (94 % error), because the output stage could no longer hold vb_core at its no-RF bias. It was reverted to 6 kohm. The overshoot needs a servo that slews down as fast as it slews up without a resistive pull-down that costs loop gain, which the budget of 10 MOS in bias_gen does not leave room for. vce_max and cal_vce_max stay open with these figures.
+The same scratch runs showed that with the 6 kohm pull-down the servo rang after power-up: the current fell to 0.9 mA a half at 76 ns and was still 2.8 mA at 100 ns, inside the benches' measurement windows. With 3.1 kohm it settled within 3 % of its target by 50 ns without ringing in that scratch run, and the peak fell to 1.604 V. The 3.1 kohm pull-down then failed a whole sign-off run of the main configuration at tt and slow_cold: bias_loop read a current error of 19 % and 17 % and an overshoot of 24 % and 85 %, and startup with RF absent held 0.17 mA a half at tt (94 % error), because the output stage could no longer hold vb_core at its no-RF bias. It was reverted to 6 kohm. The pull-down called 6 kohm here is rppd w = 1 um, l = 24 um with b = 3, which reads 25.7 kohm at typical, because each bend adds about 6.5 kohm.
+
+The cause was the servo's behaviour at power-up. The first stage's 48 uA tail into the 6.1 pF Miller capacitor limited vb_core to about 8 mV/ns, and once the output device was off only the pull-down discharged vb_core. During the supply ramp the Miller capacitor also held the output gate near vb_core, so the output device was fully on and drove vb_core past its RF point before the amplifier could act. A fourth attempt rebuilt the amplifier and delayed the driver, still with 10 MOS. The tail is 3.1 kohm (about 110 uA), the input pair 4/1 um, and the mirror 28/0.5 um at the current density of an 80/0.5 um output device, so d1 and vctl stay within 40 mV of each other. The pull-down is 7.8 kohm and the Miller compensation 3.8 pF with 1.6 kohm, and a 0.9 pF MIM from vcc to vctl holds the output device near off during the ramp. A 1.9 pF MIM from vcc to pbias keeps the driver replica off for 10 ns or more after the ramp, so the driver starts after the worst of the core's transient. The figures below come from scratch copies of the harmonics bench that end at 60 ns and save vb_core, the collectors and the centre taps (settling is the last time the period-averaged mean half current leaves 1 % of its mean over 55 to 60 ns), and from `signoff sim` of startup, bias_loop and harmonics on the main configuration.
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| settled within 1 % after power-up with the LO, 8 GHz | 30.3 ns | 47.3 ns | 38.4 ns |
+| peak mean half current in that run, 8 GHz | 5.7 mA | 3.1 mA | 17.5 mA |
+| highest HBT collector in that run, 8 GHz | 1.419 V | 1.317 V | 1.518 V |
+| highest HBT collector in that run, 9 and 10 GHz | | | 1.457 and 1.440 V |
+| bias_startup, RF absent and present | 0.97 and 0.41 % | 1.83 and 0.77 % | 0.58 and 2.48 % |
+| servo_accuracy | 0.21 % | 0.88 % | 2.15 % |
+| servo_tracking | 0.19 % | 0.11 % | 0.32 % |
+| bias_loop_stability | 0.33 % | 0.92 % | 0.38 % |
+| p3 and h1 rejection, harmonics at 9 GHz | 0.43 dBm, 34.7 dB | 0.47 dBm, 34.9 dB | 1.46 dBm, 35.4 dB |
+
+The collectors now peak within a few mV of their settled values, so vce_max and cal_vce_max should hold; they stay on the pending list until a whole sign-off run confirms them. The settling misses the 30 ns budget at slow_cold and fast_hot. A fixed capacitor from vcc cannot set the output gate right at every corner: at fast_hot the output device is still strong at the end of the ramp and the core reaches 17 mA for a few nanoseconds, while at slow_cold it starts weak and vb_core climbs from about 0.35 V. With 2.7 pF and a 2 kohm zero resistor the power-up settled in 33, 41 and 35 ns at tt, slow_cold and fast_hot, but bias_loop read an overshoot of 26.5 % at slow_cold (18.5 % with 1.6 kohm), so 3.8 pF was kept. The startup runs and bias_loop at slow_cold were made with 1.4 pF on pbias, which moves only the driver's start.
 
 ## Driver collectors still exceed 1.6 V
 The class A driver is overdriven by the interstage, so its collectors reached 1.79 V at tt and 8 GHz and 1.97 V at fast_hot. The output transformer's impedance at the driver's collectors was lowered from 19 to 29 ohm to 10 to 19 ohm over 24 to 30 GHz (lpri 26 pH, kps 0.4), and the driver runs 9.5 mA a side on three Nx = 9 devices. In a chain of the real RF blocks with the core held at 3.0 mA a half, the driver's peak is then 1.37 to 1.51 V in steady state. The whole-circuit harmonics runs still read 1.61 to 1.71 V at tt (8 and 10 GHz) because the servo started high without RF and the core saturated when the RF arrived. A centre-tap feed resistor of 7.5 ohm held a 2.2 times overdrive to 1.53 V, but it made the driver's common mode potentially unstable (mu 0.92 to 0.95), because the cross-coupled neutralisation doubles the common-mode feedback capacitance, so it was removed.
