@@ -1,5 +1,5 @@
 * saptrim-tripler servo step, RF on
-.param fin=9e9 iref_ua=100 clk_pulses=0 iref_step_at=90n iref_step=1.05 rf_level=1 supply_start=1 supply_rise=1n
+.param fin=9e9 iref_ua=100 clk_pulses=0 iref_step_at=60n iref_step=1.05 rf_level=1 supply_start=1 supply_rise=1n
 .include $ROOT/benches/whole_circuit.inc
 
 * controller held in reset, so code 16
@@ -18,7 +18,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(vcc) v(xdut.ct_a) v(xdut.ct_b) v(xdut.vref) v(irefpin)
-tran 1p 140n 0 4p
+tran 1p 95n 0 4p
 meas tran iref_pin_max max v(irefpin)
 
 * reference compliance

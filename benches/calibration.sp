@@ -3,9 +3,9 @@
 .include $ROOT/benches/whole_circuit.inc
 
 * supply ramped with the LO present, reset released once the supply is up,
-* enable after the servo has settled (about 90 ns at fast_hot)
+* enable after the servo has settled (within 50 ns at every corner)
 vrst_n rst_n 0 pwl(0 0 6n 0 6.1n {vdd})
-venable enable 0 pwl(0 0 100n 0 100.1n {vdd})
+venable enable 0 pwl(0 0 60n 0 60.1n {vdd})
 vburst clk_burst 0 0
 vtest_load test_load 0 0
 vtest_code4 test_code4 0 0
@@ -19,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(rf_out_p) v(rf_out_n) v(irefpin) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(xdut.col_a) v(xdut.col_b) v(xdut.drv_col_a) v(xdut.drv_col_b)
-tran 1p 234n 0 2p
+tran 1p 194n 0 2p
 
 * collector peaks over the whole run
 meas tran vce_core_a max v(xdut.col_a)

@@ -19,12 +19,12 @@ vtest_code0 test_code0 0 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(rf_out_p) v(rf_out_n) v(irefpin) i(vsupply) i(vreflim) v(xdut.col_a) v(xdut.col_b) v(xdut.drv_col_a) v(xdut.drv_col_b) v(xdut.ct_a) v(xdut.ct_b) v(xdut.vb_core) v(xdut.vb_drv)
-tran 1p 106n 0 2p
+save v(rf_out_p) v(rf_out_n) v(irefpin) i(vsupply) i(vreflim) v(vcc) v(xdut.vref) v(xdut.col_a) v(xdut.col_b) v(xdut.drv_col_a) v(xdut.drv_col_b) v(xdut.ct_a) v(xdut.ct_b) v(xdut.vb_core) v(xdut.vb_drv)
+tran 1p 66n 0 2p
 
 * figures over the window
-meas tran supply_a avg i(vsupply) from=100n to=105n
-meas tran ref_a avg i(vreflim) from=100n to=105n
+meas tran supply_a avg i(vsupply) from=60n to=65n
+meas tran ref_a avg i(vreflim) from=60n to=65n
 let power_mw = -1000 * (supply_a + ref_a) * vcc_bench
 meas tran vce_core_a max v(xdut.col_a)
 meas tran vce_core_b max v(xdut.col_b)
@@ -32,11 +32,11 @@ meas tran vce_drv_a max v(xdut.drv_col_a)
 meas tran vce_drv_b max v(xdut.drv_col_b)
 compose vce_all values vce_core_a vce_core_b vce_drv_a vce_drv_b
 let vce_max_v = vecmax(vce_all)
-meas tran ct_a_avg avg v(xdut.ct_a) from=100n to=105n
-meas tran ct_b_avg avg v(xdut.ct_b) from=100n to=105n
+meas tran ct_a_avg avg v(xdut.ct_a) from=60n to=65n
+meas tran ct_b_avg avg v(xdut.ct_b) from=60n to=65n
 let drop_a_mv = 1000 * (vcc_bench - ct_a_avg)
 let drop_b_mv = 1000 * (vcc_bench - ct_b_avg)
-meas tran vb_core_v avg v(xdut.vb_core) from=100n to=105n
+meas tran vb_core_v avg v(xdut.vb_core) from=60n to=65n
 meas tran iref_pin_max max v(irefpin)
 print power_mw vce_max_v drop_a_mv drop_b_mv vb_core_v iref_pin_max
 
@@ -47,5 +47,6 @@ if iref_pin_max gt vcc_bench - 0.15
 end
 
 wrdata rf_out.txt v(rf_out_p) v(rf_out_n)
+wrdata servo.txt v(vcc) v(xdut.ct_a) v(xdut.ct_b) v(xdut.vref)
 .endc
 .end

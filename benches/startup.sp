@@ -19,7 +19,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save v(vcc) v(xdut.ct_a) v(xdut.ct_b) v(xdut.vref) v(xdut.vb_core) v(irefpin)
-tran 1p 160n 0 4p
+tran 1p 90n 0 4p
 meas tran iref_pin_max max v(irefpin)
 
 * reference compliance

@@ -170,13 +170,17 @@ names a run not in CI says where its record is.
      - high
      - Not mended as proposed. The locked bias_startup row holds the target current
        with RF absent, which a clamp near the RF operating point forbids (a replica
-       clamp held 0.046 mA without RF at tt). The servo now reaches about 1 V through a
-       PMOS output stage, holds 3 mA with and without RF at every corner, and leaves no
-       device near zero current. After a supply ramp with the LO present it overshoots
-       and rings for about 100 ns (failure notes, "Driver collectors overshoot while the
-       servo settles"), so the whole-circuit benches power up with the LO present and
-       measure or raise enable at 100 ns.
-     - startup at every corner with RF absent and present (bias_startup); bias_loop.
+       clamp held 0.046 mA without RF at tt). The servo reaches about 1 V through a
+       PMOS output stage and holds 3 mA with and without RF at every corner. Its
+       amplifier now slews about four times faster (110 uA tail into 3.8 pF), and a
+       MIM from vcc to the output gate holds the output device near off during the
+       supply ramp. After a ramp with the LO present the mean half current settles
+       within 1 % in 30 ns at tt and 38 and 47 ns at fast_hot and slow_cold, above the
+       20 ns asked for, because a fixed capacitor cannot set the output gate right at
+       every corner (failure notes, "Driver collectors overshoot while the servo
+       settles"). Every whole-circuit bench measures or raises enable at 60 ns.
+     - startup at every corner with RF absent and present (bias_startup); bias_loop;
+       the project's row servo_settling (harmonics, at most 60 ns, every corner and fin).
    * - D5
      - The DAC step settled in 3.7 ns, so the 5 ns staircase read late.
      - medium
@@ -212,15 +216,15 @@ names a run not in CI says where its record is.
    * - D10
      - The driver's collectors reached 1.59 V during calibration and 1.97 V at fast_hot.
      - medium
-     - Partly mended. The output transformer presents 10 to 19 ohm instead of 19 to
-       29 ohm, and the driver runs 8.8 mA a side, so the settled collector peak is
-       1.42 V at tt and 8 GHz. At power-up the servo overshoots its RF bias and the
-       collectors reach 1.68 V at tt and 8 GHz. A stronger pull-down on vb_core brought
-       the peak to 1.60 V but broke the servo's accuracy and its start-up without RF,
-       and was reverted. The attempts are in the failure notes, "Driver collectors
-       overshoot while the servo settles".
+     - Mended. The output transformer presents 10 to 19 ohm instead of 19 to 29 ohm,
+       and the driver runs 8.8 mA a side, so the settled collector peak is 1.42 V at tt
+       and 8 GHz. At power-up the driver's replica is held off for about 10 ns by the
+       MIM on its PMOS mirror's gate, so the driver starts after the core's start-up
+       transient, and the servo no longer overshoots far past its RF bias. In scratch
+       power-up runs at 8 GHz the highest collector was 1.42, 1.32 and 1.52 V at tt,
+       slow_cold and fast_hot.
      - vce_max at every corner and fin; the project's row cal_vce_max on the
-       calibration run. Both stay on the pending list.
+       calibration run at every corner.
    * - D11
      - The DAC's bit sources were single devices of scaled width.
      - medium

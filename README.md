@@ -24,7 +24,7 @@ rf_in --> input_balun --> tripler_core --> tripler_load --> driver --> output_tr
 | sense_resistors | rsense_a and rsense_b (50 ohm, five rppd units each), the 1.5 kohm reference resistor rref of six of the same units, 500 ohm and 0.94 pF low-pass filters and the servo's tap units, in one common-centroid row of 19 units. | yes |
 | driver | Neutralised differential common-emitter npn13G2 pair, class A, three Nx = 9 devices a side on a 1:27 replica, about 8.8 mA a side. | no |
 | output_transformer | Double-tuned output transformer into the 100 ohm load, 10 to 19 ohm at the driver's collectors. | no |
-| bias_gen | iref mirror, the servo amplifier that holds the mean sense drop at the drop of 100 uA on rref through 7/8 dividers of one rppd unit, a PMOS output stage onto vb_core, and the driver's replica bias. | no |
+| bias_gen | iref mirror, the servo amplifier that holds the mean sense drop at the drop of 100 uA on rref through 7/8 dividers of one rppd unit, a PMOS output stage onto vb_core that a MIM holds near off during the supply ramp, and the driver's replica bias, which starts about 10 ns after the supply. | no |
 | trim_dac | 5-bit binary current-steering DAC of identical 0.5 um by 5 um fingers, 2 uA a unit into 250 ohm of rtrim (1 mV differential a code), a fixed two-unit source on side a, and a rounding unit of half a code on side a during the trials. | yes |
 | comparator | NMOS preamplifier with rppd loads and a StrongARM latch that decides while clk is low. cmp_out is the latch node itself. | yes |
 | sar_ctrl | Successive-approximation controller (logic/sar_ctrl.sv). | flow not built |
@@ -41,7 +41,7 @@ Coils are ideal inductors with a series resistor of omega L / 12 at the band cen
 | iref | in | 100 uA reference current. The pin sits at one NMOS gate-source voltage (0.58 to 0.70 V), so a source from vcc with 0.15 V of headroom serves at every corner. |
 | clk | in | 50 MHz |
 | rst_n | in | asynchronous assert, released on the second clk edge after it rises; code 16, done 0 |
-| enable | in | each rising edge starts one calibration. Raise it at least 100 ns after the supply and rf_in are both at full level, which is when the servo has settled at every corner. |
+| enable | in | each rising edge starts one calibration. Raise it at least 60 ns after the supply and rf_in are both at full level, which is when the servo has settled at every corner (servo_settling). |
 | test_load, test_code[4:0] | in | while test_load is high the code register loads test_code on each clk edge |
 | done | out | calibration finished, code held |
 | code[4:0], code_n[4:0], round_en, cmp_en, cmp_out | internal | between sar_ctrl and the analog blocks. cmp_en is high from reset release until done, and again from the start of every calibration. cmp_en also powers the comparator's clock pull-up (up to 24 uA), so the controller's cmp_en driver must source it. cmp_out is high in precharge and while cmp_en is low. |

@@ -111,3 +111,9 @@ Attempt 2 redrew nothing. It moved the controller-load balance to fast_hot in sc
 Attempt 3 was a block-level screen of a larger comparator on the merged netlist at fast_hot, with the same 12 mismatch seeds for both: input pair 200/2 um, latch input pair 48/2 um, cross-coupled NMOS 16/1 um and PMOS 8/0.5 um, with the 1.94 um MIM. The sigma went from 0.92 to 0.80 mV, far from what the row needs, so it was not drawn.
 
 The row stays out of reach with this comparator. To stay within 1 LSB at every crossing position, the offset must remain below half a code, about 1.0 mV at fast_hot. With the offset that the block shows at fast_hot (mean 0.82 mV, sigma 0.82 mV), 35 % of draws exceed half a step of 2.3 mV. Taking the crossing's position as uniform and the offset as Gaussian, about 8 % of samples then land more than 1 LSB off, 2.6 % without the nominal offset, and 0.2 % with no nominal offset and a sigma of 0.5 mV. The preamplifier cannot give that gain at fast_hot, because the sense common mode (vcc - 0.14 V) and the resistor loads leave its input pair no headroom, and an offset-cancelled comparator needs MOS that the RF decks do not have (40 of 40). calibration_code_error stays on the pending list.
+
+## CI over its time aim
+The clean-clone CI run before the servo's rework took 3,672 s, and the landing run 3,951 s, against an aim of 45 minutes. Three changes were tried. The RF decks were first cut from 47 to 40 PSP MOS (see "Comparator and DAC over the MOS budget"), because each MOS costs about 0.04 s of CPU a simulated nanosecond whether it switches or not. The faster servo then let every whole-circuit bench measure or raise enable at 60 ns instead of 100 ns (calibration 234 to 194 ns, trim_sweep 390 to 350 ns, harmonics 106 to 66 ns, bias_loop 140 to 95 ns, startup 160 to 90 ns). KLU in place of the default sparse solver was tried on a scratch copy of the harmonics deck, but that run stopped advancing once the d_cosim controller started, so it was not used.
+
+## Driver over-neutralised at a passive crossing
+The crossing run with ff transistors, wcs passives, 1.26 V and 85 C read a differential mu of 0.932 at 27.5 GHz on the outer ports, because the 5.6 um neutralisation MIMs, sized to a side's Cbc at typical, grow with the MIM corner while Cbc shrinks with the HBT corner. The stability bench on runs/crossings.toml and on the main configuration was repeated with the MIMs at 5.2 to 5.4 um. The least mu over the seven corners was 0.9967 (ss_passives_bcs) at 5.2 um, 0.99814 at 5.25, 0.99951 at 5.3, 0.99999 at 5.32, 0.99987 (ff_passives_wcs) at 5.33, 0.9992 at 5.35 and 0.9967 at 5.4 um, each dip between 55 and 70 GHz on the driver's ports. A series rppd of 26 or 52 ohm in each neutralisation path made it far worse (mu 0.51 and 0.16). The MIMs are now 5.32 um. The three sign-off corners read 1.0011 to 1.0012, and the ss_passives_bcs crossing stays 1e-5 below 1, which a fixed MIM cannot avoid at both crossings.
