@@ -8,7 +8,7 @@ LAYOUTS := $(filter-out layout/kit.py layout/png.py,$(wildcard layout/*.py))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := trim_dac comparator
 
-.PHONY: all logic layout extracted test signoff demo crossings clean
+.PHONY: all logic layout extracted test signoff configurations demo crossings clean
 
 all: logic
 
@@ -33,9 +33,13 @@ extracted: layout
 # Run the unit tests, then sign-off on every configuration, then show what is open
 test: logic extracted
 	$(PYTHON) -m pytest -v tests
-	$(MAKE) signoff
+	$(MAKE) configurations
 
 signoff: logic extracted
+	$(MAKE) configurations
+
+# Sign off every configuration on what is built, then show what is open
+configurations:
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \

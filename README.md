@@ -65,39 +65,39 @@ The pictures are made by `layout/png.py`.
 
 ### Drawn blocks
 
-Each figure below is extracted, from a whole `signoff run` of the block's own configuration in the working tree (verdict SIGNOFF PASS for each of the four), made by `scripts/results_table.py --config signoff/BLOCK.toml` from that run's `spec/values.csv`. A row with mismatch draws is held at tt only.
+Each figure below is extracted, from the block's own configuration in the `.ci/run` of commit eee8190 on a clean clone with an empty HOME (verdict SIGNOFF PASS for each of the four, and the planted faults of the core and the DAC caught), made by `scripts/results_table.py --config signoff/BLOCK.toml` from that run's `spec/values.csv`. A row with mismatch draws is held at tt only.
 
 | Row | Limit | Bench | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
 | conduction_angle | min 80 and max 90 deg | core_angle | 86.8 | 83.89 | 89.39 | extracted |
-| sense_ratio_error | max 0.3 % (3 sigma of 30) | sense_ratio | 0.2003 | 0.1975 | 0.2089 | extracted |
-| cmp_offset_sigma | max 0.8 mV (sigma of 30) | cmp_offset | 0.5631 | not held | not held | extracted |
+| sense_ratio_error | max 0.3 % | sense_ratio | 0.2003 | 0.1975 | 0.2089 | extracted |
+| cmp_offset_sigma | max 0.8 mV | cmp_offset | 0.5631 | not held | not held | extracted |
 | cmp_hold | min 1 ns | cmp_hold | 2.494 | 3.126 | 1.959 | extracted |
-| dac_step | max 0.5 LSB (3 sigma of 30) | dac_steps | 0.208 | not held | not held | extracted |
+| dac_step | max 0.5 LSB | dac_steps | 0.208 | not held | not held | extracted |
 
 ### Whole circuit
 
-The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the core, the sense resistors, the DAC and the comparator extracted and the other blocks schematic (sign-off labels such mixed runs "schematic"). The figures below are from the `.ci/run` of commit 27f356e on a clean clone with an empty HOME, made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner; "not run" means the row is not held at that corner or its bench is not built yet. That run ended SIGNOFF FAIL on the main configuration, because calibration_code_error at fast_hot (1.08 LSB, sample 1) was not yet on the pending list; it is now. Rows not met are on `signoff/pending` with their best figures and reasons.
+The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the core, the sense resistors, the DAC and the comparator extracted and the other blocks schematic (sign-off labels such mixed runs "schematic"). The figures below are from the `.ci/run` of commit eee8190 on a clean clone with an empty HOME, made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner; "not run" means the row is not held at that corner or its bench is not built yet. That run ended SIGNOFF OPEN on the main configuration, with only the rows of the model, the logic benches and the flow open, because they are not built yet. Every row not met is on `signoff/pending` with its reason.
 
 | Row | Limit | Bench | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
-| h2_rejection | min 30 dB | calibration | 39.18 | 31.62 | 46.67 | drawn blocks extracted |
-| h2_rejection_uncalibrated | printed (stretch) dB | calibration | 36.01 to 72.83 | 29.87 to 67.6 | 41.37 to 81.05 | drawn blocks extracted |
-| h2_rejection_stretch | min 40 (stretch) dB | calibration | 39.18 | not run | not run | drawn blocks extracted |
-| p3_center | min -2 dBm | harmonics | 0.3646 | 0.4293 | 1.485 | drawn blocks extracted |
-| p3_band_edges | min -5 dBm | harmonics | 1.859 | 1.391 | 1.733 | drawn blocks extracted |
-| h1_rejection | min 25 dB | harmonics | 34.28 | 34.92 | 32.9 | drawn blocks extracted |
-| h5_rejection_stretch | min 25 (stretch) dB | harmonics | 29.78 | not run | not run | drawn blocks extracted |
-| vce_max | max 1.6 V | harmonics | 1.67 | 1.442 | 1.864 | drawn blocks extracted |
-| supply_power | max 40 mW | harmonics | 38.87 | not run | not run | drawn blocks extracted |
+| h2_rejection | min 30 dB | calibration | 38.43 | 31.4 | 46.2 | drawn blocks extracted |
+| h2_rejection_uncalibrated | printed (stretch) dB | calibration | 34.7 to 69.95 | 28.69 to 62.58 | 40.49 to 80.05 | drawn blocks extracted |
+| h2_rejection_stretch | min 40 (stretch) dB | calibration | 38.43 | not run | not run | drawn blocks extracted |
+| p3_center | min -2 dBm | harmonics | 0.09333 | 0.2255 | 0.9664 | drawn blocks extracted |
+| p3_band_edges | min -5 dBm | harmonics | 1.362 | 0.8556 | 1.447 | drawn blocks extracted |
+| h1_rejection | min 25 dB | harmonics | 34.07 | 34.68 | 32.68 | drawn blocks extracted |
+| h5_rejection_stretch | min 25 (stretch) dB | harmonics | 29.35 | not run | not run | drawn blocks extracted |
+| vce_max | max 1.6 V | harmonics | 1.407 | 1.413 | 1.522 | drawn blocks extracted |
+| supply_power | max 40 mW | harmonics | 38.83 | not run | not run | drawn blocks extracted |
 | offset_sigma | max 3 mV | offset | 0.5193 | not run | not run | sense and comparator extracted |
 | calibration_clocks | max 8 clocks | trim_sweep | 7 | 7 | 7 | drawn blocks extracted |
-| calibration_code_error | max 1 LSB | trim_sweep | 0.6734 | 0.2737 | 1.08 | drawn blocks extracted |
+| calibration_code_error | max 1 LSB | trim_sweep | 0.2533 | 0.2445 | 0.1744 | drawn blocks extracted |
 | function_typical | min 26.73 and max 27.27 GHz | calibration | 27 | not run | not run | drawn blocks extracted |
 | function_corners | min 26.73 and max 27.27 GHz | calibration | 27 | 27 | 27 | drawn blocks extracted |
 | driver_stability | min 1  | stability | 1.001 | 1.001 | 1.001 | drawn blocks extracted |
-| bias_loop_stability | max 20 % | bias_loop | 1.402 | 1.499 | 3.744 | drawn blocks extracted |
-| bias_startup | max 10 % | startup | 1.627 | 1.888 | 0.6351 | drawn blocks extracted |
+| bias_loop_stability | max 20 % | bias_loop | 0.8021 | 3.305 | 0.8808 | drawn blocks extracted |
+| bias_startup | max 10 % | startup | 0.9738 | 2.061 | 2.491 | drawn blocks extracted |
 | model_agreement | max 3 dB | model | not run | not run | not run | not built |
 | calibrated_yield | printed (stretch) % | model | not run | not run | not run | not built |
 | logic_bench | max 0  | logic | not run | not run | not run | not built |
@@ -105,15 +105,28 @@ The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the co
 | flow_setup_slack | min 0 ns | flow | not run | not run | not run | not built |
 | flow_hold_slack | min 0 ns | flow | not run | not run | not run | not built |
 | flow_route_violations | max 0  | flow | not run | not run | not run | not built |
-| servo_accuracy | max 5 % | bias_loop | 0.5666 | 1.262 | 0.9933 | drawn blocks extracted |
-| servo_tracking | max 1 % | bias_loop | 0.4855 | 0.8429 | 0.6848 | drawn blocks extracted |
-| cal_vce_max | max 1.6 V | calibration | 1.691 | not run | not run | drawn blocks extracted |
+| servo_accuracy | max 5 % | bias_loop | 0.1416 | 1 | 2.121 | drawn blocks extracted |
+| servo_settling | max 60 ns | harmonics | 31.2 | 49.46 | 38.52 | drawn blocks extracted |
+| servo_tracking | max 1 % | bias_loop | 0.2898 | 0.4595 | 0.3566 | drawn blocks extracted |
+| cal_vce_max | max 1.6 V | calibration | 1.422 | 1.434 | 1.538 | drawn blocks extracted |
 
-After calibration the second harmonic is at least 31.6 dB below the third (slow_cold, 10 GHz, sample 2) and at least 39.2 dB at tt. The collector peaks over 1.6 V come from the servo's overshoot after power-up; settled, the driver peaks at 1.42 V at tt and 8 GHz (scratch run, doc/failures.md).
+After calibration the second harmonic is at least 31.4 dB below the third (slow_cold, 10 GHz, sample 2) and at least 38.4 dB at tt. Every calibration ends at code 16 within 0.26 LSB of the static crossing. The servo settles within 1 % by 49.5 ns after a supply ramp with the LO present (slow_cold, 10 GHz), so the benches measure and raise enable at 60 ns, and no collector exceeds 1.54 V over a whole run.
 
 ### Run times
 
-ngspice runs single-threaded, eight runs at once on eight cores. In the clean-clone CI run the main configuration's benches took 3,273 s (55 minutes) of wall time, and the whole `.ci/run` 61 minutes (3,672 s), over the 45-minute aim. A calibration run (234 ns) costs about 10 CPU-minutes and a staircase run (390 ns) about 18, because each bench waits 100 ns for the servo to settle after power-up.
+ngspice runs single-threaded, eight runs at once on eight cores. The times below are from the `.ci/run` of commit eee8190 on a clean clone, as `make test` and `.ci/run` print them (GNU time for each configuration, the shell's `times` for the whole run).
+
+| Step | Wall time | CPU time |
+|---|---|---|
+| packages, logic, layout, extraction and pytest (113 tests), the remainder | 67 s | |
+| comparator | 79 s | 9.1 minutes |
+| main configuration | 3,015 s (50 minutes) | 367 minutes |
+| sense_resistors | 55 s | 2.0 minutes |
+| trim_dac, with its planted fault | 164 s | 16.7 minutes |
+| tripler_core, with its planted fault | 35 s | 1.5 minutes |
+| whole `.ci/run` | 3,415 s (57 minutes) | 398 minutes |
+
+CI is over its 45-minute aim. Most of the CPU time goes to the 18 calibration runs (194 ns each) and the six staircase runs (350 ns each), at about 3 CPU-seconds a simulated nanosecond, of which the 40 PSP MOS take most.
 
 ## Set-up
 

@@ -112,6 +112,8 @@ Attempt 3 was a block-level screen of a larger comparator on the merged netlist 
 
 The row stays out of reach with this comparator. To stay within 1 LSB at every crossing position, the offset must remain below half a code, about 1.0 mV at fast_hot. With the offset that the block shows at fast_hot (mean 0.82 mV, sigma 0.82 mV), 35 % of draws exceed half a step of 2.3 mV. Taking the crossing's position as uniform and the offset as Gaussian, about 8 % of samples then land more than 1 LSB off, 2.6 % without the nominal offset, and 0.2 % with no nominal offset and a sigma of 0.5 mV. The preamplifier cannot give that gain at fast_hot, because the sense common mode (vcc - 0.14 V) and the resistor loads leave its input pair no headroom, and an offset-cancelled comparator needs MOS that the RF decks do not have (40 of 40). calibration_code_error stays on the pending list.
 
+After the servo's rework (the entry "Driver collectors overshoot while the servo settles"), the same two samples ended at code 16 at every corner, with code errors of 0.17 to 0.25 LSB in the clean-clone CI run of commit eee8190, and the row is met. At fast_hot the staircase of sample 1 now reads +0.53 mV at code 16 (crossing at 16.18) against +0.23 mV before, and its first trial was decided for half b. Why the trial moved by more than the staircase was not measured. The analysis above still holds for other mismatch draws at fast_hot, so the comparator's offset there stays on the pending list.
+
 ## CI over its time aim
 The clean-clone CI run before the servo's rework took 3,672 s, and the landing run 3,951 s, against an aim of 45 minutes. Three changes were tried. The RF decks were first cut from 47 to 40 PSP MOS (see "Comparator and DAC over the MOS budget"), because each MOS costs about 0.04 s of CPU a simulated nanosecond whether it switches or not. The faster servo then let every whole-circuit bench measure or raise enable at 60 ns instead of 100 ns (calibration 234 to 194 ns, trim_sweep 390 to 350 ns, harmonics 106 to 66 ns, bias_loop 140 to 95 ns, startup 160 to 90 ns). KLU in place of the default sparse solver was tried on a scratch copy of the harmonics deck, but that run stopped advancing once the d_cosim controller started, so it was not used.
 
