@@ -65,7 +65,7 @@ The pictures are made by `layout/png.py`.
 
 ### Drawn blocks
 
-Each figure below is extracted, from the block's own configuration in the `.ci/run` of commit eee8190 on a clean clone with an empty HOME (verdict SIGNOFF PASS for each of the four, and the planted faults of the core and the DAC caught), made by `scripts/results_table.py --config signoff/BLOCK.toml` from that run's `spec/values.csv`. A row with mismatch draws is held at tt only.
+Each figure below is extracted, from the block's own configuration in the `.ci/run` of commit eee8190 on a clean clone with an empty HOME (verdict SIGNOFF PASS for each of the four, and the planted faults of the core and the DAC caught), made by `scripts/results_table.py --config signoff/BLOCK.toml` from that run's `spec/values.csv`. cmp_offset_sigma and dac_step are held at tt only. At fast_hot the comparator's own bench read an offset sigma of 0.82 mV over 30 draws, which is on the pending list.
 
 | Row | Limit | Bench | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
