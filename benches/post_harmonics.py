@@ -36,7 +36,8 @@ def servo_settling(fin, start, periods, band_pct):
 
     # mean drop on rsense against the rref drop, per RF period
     time, drop, target = step.sensed_drop_and_target(data, 1 / fin)
-    window = (time >= start) & (time <= start + periods / fin)
+    end = start + periods / fin
+    window = (time >= start) & (time <= end)
     if not window.any():
         raise waveform.WaveformError("no whole period of servo.txt lies in the window")
     final_drop = drop[window].mean()
@@ -45,7 +46,7 @@ def servo_settling(fin, start, periods, band_pct):
                       f"in the window")
 
     # settled when the drop stays inside the band up to the window's end
-    inside = time <= start + periods / fin
+    inside = time <= end
     settle = step.settling_time(time[inside], drop[inside], final_drop, band_pct / 100)
     waveform.figure("settle_ns", settle * 1e9)
     waveform.figure("current_error_pct", abs(final_drop / final_target - 1) * 100)

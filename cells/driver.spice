@@ -10,7 +10,7 @@ xqb1 col_b base_b gnd gnd npn13G2 Nx=9
 xqb2 col_b base_b gnd gnd npn13G2 Nx=9
 xqb3 col_b base_b gnd gnd npn13G2 Nx=9
 
-* neutralisation, 5 % under Cbc of one side
+* neutralisation, about 10 % under Cbc of one side at typical
 * At 5.6 um, ff transistors with wcs MIMs over-neutralise the pair (mu 0.93 at 27.5 GHz).
 * 5.32 um keeps mu at 1 within 1e-5 at both passive crossings.
 xcn_a col_a base_b cap_cmim w=5.32u l=5.32u
