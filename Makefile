@@ -2,6 +2,8 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAIN := signoff/saptrim_tripler.toml
+BLOCK_CORES ?= 2
 KLAYOUT ?= klayout
 TIME ?= /usr/bin/time
 LAYOUTS := $(filter-out layout/kit.py layout/png.py,$(wildcard layout/*.py))
@@ -39,13 +41,27 @@ signoff: logic extracted
 	$(MAKE) configurations
 
 # Sign off every configuration on what is built, then show what is open
+# The block configurations run on two cores beside the whole circuit, whose last runs leave
+# cores idle, and the whole circuit's log is printed when it ends.
 configurations:
-	@status=0; \
-	for config in $(CONFIGS); do \
+	@mkdir -p build/configurations; rm -f build/configurations/main.status; status=0; \
+	if [ -n "$(filter $(MAIN),$(CONFIGS))" ]; then \
+	  echo "== signoff run $(MAIN), in the background"; \
+	  ( $(TIME) -f "== $(MAIN) took %e s of wall time and %U s user, %S s system CPU time" \
+	      signoff run $(MAIN) > build/configurations/main.log 2>&1; \
+	    echo $$? > build/configurations/main.status ) & \
+	fi; \
+	for config in $(filter-out $(MAIN),$(CONFIGS)); do \
 	  echo "== signoff run $$config"; \
 	  $(TIME) -f "== $$config took %e s of wall time and %U s user, %S s system CPU time" \
-	    signoff run $$config || status=1; \
+	    signoff run -j $(BLOCK_CORES) $$config || status=1; \
 	done; \
+	wait; \
+	if [ -n "$(filter $(MAIN),$(CONFIGS))" ]; then \
+	  echo "== signoff run $(MAIN)"; \
+	  cat build/configurations/main.log; \
+	  [ "$$(cat build/configurations/main.status 2>/dev/null)" = 0 ] || status=1; \
+	fi; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status

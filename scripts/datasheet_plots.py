@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the run folders of a sign-off run."""
+
+import argparse
+import csv
+import re
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from saptrim import spectrum, waveform  # noqa: E402
+
+CORNERS = ["tt", "slow_cold", "fast_hot"]
+ORDERS = [1, 2, 3, 4, 5]
+PERIODS = 36
+WHERE = re.compile(r"^(\w+) fin=(\S+?)(?: sample (\d+))?$")
+
+
+def progress(message):
+    print(f"datasheet_plots: {message}", flush=True)
+
+
+def read_values(run):
+    """Return the records of the whole circuit's values.csv."""
+    path = run / "saptrim_tripler" / "spec" / "values.csv"
+    if not path.is_file():
+        raise SystemExit(f"datasheet_plots: error: {path} not found")
+    with path.open() as handle:
+        return list(csv.DictReader(handle))
+
+
+def parse_where(text):
+    match = WHERE.match(text)
+    if not match:
+        return None
+    corner, fin, sample = match.groups()
+    return corner, float(fin), None if sample is None else int(sample)
+
+
+def run_folder(bench_folder, corner, fin, sample):
+    name = f"{corner}_fin_{fin:.1f}" + ("" if sample is None else f"_sample_{sample}")
+    folder = bench_folder / name
+    if not folder.is_dir():
+        raise SystemExit(f"datasheet_plots: error: {folder} not found")
+    return folder
+
+
+def uncalibrated_start(post_command):
+    """Read the window starts from the post step's command line in the run folder."""
+    text = post_command.read_text()
+    starts = {}
+    for key in ("uncal-start", "cal-start"):
+        match = re.search(rf"--{key} (\S+)", text)
+        if not match:
+            raise SystemExit(f"datasheet_plots: error: {post_command} has no --{key}")
+        starts[key] = float(match.group(1))
+    return starts
+
+
+def plot_spectrum(run, records, out):
+    """Harmonics before and after calibration in the run with the least rejection before it."""
+    uncalibrated = [record for record in records if record["row"] == "h2_rejection_uncalibrated"]
+    if not uncalibrated:
+        raise SystemExit("datasheet_plots: error: no h2_rejection_uncalibrated values")
+    chosen = min(uncalibrated, key=lambda record: float(record["value"]))
+    corner, fin, sample = parse_where(chosen["where"])
+    folder = run_folder(run / "saptrim_tripler" / "spec" / "calibration", corner, fin, sample)
+    starts = uncalibrated_start(folder / "post.log.cmd")
+    progress(f"spectrum from {folder}")
+
+    data = waveform.read_wrdata(folder / "rf_out.txt", ["v(rf_out_p)", "v(rf_out_n)"])
+    output = spectrum.differential(data["v(rf_out_p)"], data["v(rf_out_n)"])
+    levels = {}
+    for label, key in (("before calibration (code 16)", "uncal-start"), ("after calibration", "cal-start")):
+        amplitudes = spectrum.harmonics(data["time"], output, fin, starts[key] * 1e-9, PERIODS, ORDERS)
+        levels[label] = [spectrum.dbm(amplitudes[order]) for order in ORDERS]
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    width = 0.38
+    positions = np.arange(len(ORDERS))
+    floor = -90
+    for offset, (label, values) in zip((-width / 2, width / 2), levels.items()):
+        axes.bar(positions + offset, np.array(values) - floor, width, bottom=floor, label=label)
+    axes.set_xticks(positions, [f"{order}f0\n{order * fin / 1e9:g} GHz" for order in ORDERS])
+    axes.set_ylabel("output power (dBm)")
+    axes.set_ylim(floor, 10)
+    axes.set_title(f"Output spectrum, {corner}, fin {fin / 1e9:g} GHz, mismatch sample {sample}",
+                   fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(axis="y", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "datasheet_spectrum.png")
+    plt.close(figure)
+
+
+def plot_p3(records, out):
+    """Third-harmonic output against input frequency at each corner."""
+    points = {corner: {} for corner in CORNERS}
+    for record in records:
+        if record["row"] not in ("p3_center", "p3_band_edges"):
+            continue
+        corner, fin, _ = parse_where(record["where"])
+        points[corner][fin] = float(record["value"])
+    if not all(points.values()):
+        raise SystemExit("datasheet_plots: error: P3 values missing at a corner")
+
+    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    for corner in CORNERS:
+        frequencies = sorted(points[corner])
+        axes.plot([3 * fin / 1e9 for fin in frequencies], [points[corner][fin] for fin in frequencies],
+                  marker="o", label=corner)
+    axes.plot([24, 27, 30], [-5, -2, -5], color="grey", linestyle="none", marker="_", markersize=14,
+              label="least allowed")
+    axes.set_xlabel("output frequency (GHz)")
+    axes.set_ylabel("P3 into 100 ohm (dBm)")
+    axes.set_title("Third-harmonic output, code 16, before calibration", fontsize=9)
+    axes.legend(fontsize=8)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "datasheet_p3.png")
+    plt.close(figure)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", type=Path, help="the build/signoff folder of the run")
+    parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the PNG files")
+    arguments = parser.parse_args()
+
+    # plot each curve
+    records = read_values(arguments.run)
+    plot_spectrum(arguments.run, records, arguments.out)
+    plot_p3(records, arguments.out)
+    progress(f"plots written to {arguments.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
