@@ -4,18 +4,22 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import pytest
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from saptrim import icarus  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 RTL = ROOT / "logic" / "sar_ctrl.sv"
-BENCHES = ROOT / "tests" / "logic"
 SMOKE_DECK = ROOT / "tests" / "cases" / "sar_cosim_smoke.sp"
 
-SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
-UNKNOWN = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
 RESULT = re.compile(r"^result (\w+) = (\S+)$", re.MULTILINE)
+
+CLEAN_RESET = "reset_tb: 84 samples\nunknown_outputs = 0\n24 passed, 0 failed\n"
 
 
 def require_tool(name):
@@ -30,26 +34,15 @@ def run(command, timeout, **options):
     return subprocess.run(command, capture_output=True, text=True, timeout=timeout, **options)
 
 
-def run_bench(top, tmp_path):
-    iverilog = require_tool("iverilog")
-    vvp = require_tool("vvp")
-    image = tmp_path / f"{top}.vvp"
-
-    compiled = run([iverilog, "-g2012", "-Wall", "-s", top, "-o", str(image),
-                    str(BENCHES / f"{top}.sv"), str(RTL)], timeout=120)
-    assert compiled.returncode == 0, compiled.stdout + compiled.stderr
-    assert compiled.stderr.strip() == "", compiled.stderr
-
-    simulated = run([vvp, "-n", str(image)], timeout=300, cwd=tmp_path)
-    print(simulated.stdout)
-    summary = SUMMARY.findall(simulated.stdout)
-    assert summary, "no summary line\n" + simulated.stdout + simulated.stderr
-    passed, failed = (int(count) for count in summary[-1])
-    assert SUMMARY.match(simulated.stdout.rstrip().splitlines()[-1]), "summary is not the last line"
-    assert simulated.returncode == 0, simulated.stdout + simulated.stderr
-    assert failed == 0
-    assert passed > 0
-    return simulated.stdout
+def run_bench(top, tmp_path, counts_unknowns=False):
+    require_tool("iverilog")
+    require_tool("vvp")
+    result = icarus.run_bench(top, tmp_path, counts_unknowns=counts_unknowns)
+    print(result.log)
+    assert result.complete, result.problems
+    assert result.failed == 0
+    assert result.passed > 0
+    return result
 
 
 def test_sar_ctrl_bench(tmp_path):
@@ -57,10 +50,84 @@ def test_sar_ctrl_bench(tmp_path):
 
 
 def test_reset_bench(tmp_path):
-    output = run_bench("reset_tb", tmp_path)
-    unknown = UNKNOWN.findall(output)
-    assert unknown, "no unknown_outputs line"
-    assert int(unknown[-1]) == 0
+    result = run_bench("reset_tb", tmp_path, counts_unknowns=True)
+    assert result.unknown_outputs == 0
+
+
+def test_summary_read_from_a_clean_run():
+    result = icarus.parse_output("reset_tb", CLEAN_RESET, 0, counts_unknowns=True)
+    assert result.complete
+    assert (result.passed, result.failed, result.unknown_outputs) == (24, 0, 0)
+    assert result.failures == 0
+
+
+def test_failed_checks_counted():
+    stdout = "  FAIL edge 7 done\nunknown_outputs = 3\n21 passed, 3 failed\nFATAL: reset_tb failed\n"
+    result = icarus.parse_output("reset_tb", stdout, 1, counts_unknowns=True)
+    assert result.complete
+    assert (result.passed, result.failed, result.unknown_outputs) == (21, 3, 3)
+    assert result.failures == 3
+
+
+def test_last_summary_wins():
+    stdout = "5 passed, 2 failed\n9 passed, 0 failed\n"
+    result = icarus.parse_output("sar_ctrl_tb", stdout, 0)
+    assert (result.passed, result.failed) == (9, 0)
+    result = icarus.parse_output("sar_ctrl_tb", "9 passed, 0 failed\n5 passed, 2 failed\n", 1)
+    assert (result.passed, result.failed) == (5, 2)
+
+
+@pytest.mark.parametrize("stdout, returncode", [
+    ("", 0),
+    ("calibration T=3 phase=0.5 ns\n", 0),
+    ("24 passed, no failures\n", 0),
+    ("24 passed,  0 failed\n", 0),
+    ("24 passed, 0 failed\ncalibration T=3\n", 0),
+    ("24 passed, 0 failed\n", 1),
+    ("24 passed, 0 failed\n", -11),
+    ("0 passed, 0 failed\n", 0),
+    ("  FAIL simulation time limit reached\n24 passed, 1 failed\n", 1),
+])
+def test_garbled_or_cut_output_fails(stdout, returncode):
+    result = icarus.parse_output("sar_ctrl_tb", stdout, returncode)
+    assert not result.complete
+    assert result.failures > 0
+
+
+def test_missing_unknown_count_fails():
+    result = icarus.parse_output("reset_tb", "24 passed, 0 failed\n", 0, counts_unknowns=True)
+    assert not result.complete
+    assert result.unknown_outputs is None
+    assert result.failures == 1
+
+
+def test_compile_error_fails(tmp_path):
+    require_tool("iverilog")
+    broken = tmp_path / "broken_tb.sv"
+    broken.write_text("module broken_tb;\n  initial $display(\"1 passed, 0 failed\")\nendmodule\n")
+    result = icarus.run_bench("broken_tb", tmp_path / "run", sources=[broken, RTL])
+    assert result.problems == ["compile error"]
+    assert result.failures == 1
+
+
+def test_hung_bench_fails(tmp_path, monkeypatch):
+    require_tool("iverilog")
+    monkeypatch.setattr(icarus, "RUN_TIMEOUT_S", 2)
+    hung = tmp_path / "hung_tb.sv"
+    hung.write_text("module hung_tb;\n  initial forever #1;\nendmodule\n")
+    result = icarus.run_bench("hung_tb", tmp_path / "run", sources=[hung, RTL])
+    assert result.problems == ["run took over 2 s"]
+    assert result.failures == 1
+
+
+def test_bench_script_prints_both_figures(tmp_path):
+    require_tool("iverilog")
+    environment = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    result = run([sys.executable, str(ROOT / "benches" / "logic.py")], timeout=600, cwd=ROOT, env=environment)
+    print(result.stdout)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert re.search(r"^failures = 0$", result.stdout, re.MULTILINE)
+    assert re.search(r"^unknown_outputs = 0$", result.stdout, re.MULTILINE)
 
 
 def test_synthesis_has_no_latch():
