@@ -1,6 +1,8 @@
 # saptrim-tripler
 
 PYTHON ?= python3
+# the Python that carries the klayout module
+PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 KLAYOUT ?= klayout
 TIME ?= /usr/bin/time
@@ -8,7 +10,7 @@ LAYOUTS := $(filter-out layout/kit.py layout/png.py,$(wildcard layout/*.py))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := trim_dac comparator
 
-.PHONY: all logic layout extracted test signoff configurations demo crossings clean
+.PHONY: all logic layout extracted test signoff configurations demo crossings flow clean
 
 all: logic
 
@@ -59,6 +61,11 @@ crossings: logic extracted
 # Calibrate one mismatch sample at typical and 9 GHz, print both spectra, plot them
 demo: logic
 	$(PYTHON) scripts/calibration_demo.py
+
+# Place and route the controller into build/flow and redraw its picture, outside CI
+flow:
+	flow/run.sh
+	$(PYTHON_EXE) flow/png.py
 
 clean:
 	rm -rf build

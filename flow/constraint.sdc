@@ -1,0 +1,42 @@
+# sar_ctrl constraints
+
+current_design sar_ctrl
+
+# Clock
+set clk_period 20.0
+create_clock -name clk -period $clk_period [get_ports clk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+set_input_transition 0.1 [get_ports clk]
+
+# Derate cells and nets by 5 %
+set_timing_derate -early 0.95 -cell_delay
+set_timing_derate -late 1.05 -cell_delay
+set_timing_derate -early 0.95 -net_delay
+set_timing_derate -late 1.05 -net_delay
+
+# Drive and load
+set_driving_cell -lib_cell sg13g2_buf_4 [get_ports {rst_n enable test_load test_code[*]}]
+set_driving_cell -lib_cell sg13g2_buf_1 [get_ports cmp_out]
+set_load 0.01 [all_outputs]
+
+# Control inputs
+# enable and rst_n are asynchronous and go only into the two-flop synchronisers, so they
+# keep a setup bound but no hold check.
+set_input_delay -clock clk -max 4.0 [get_ports {rst_n enable test_load test_code[*]}]
+set_input_delay -clock clk -min 0.0 [get_ports {rst_n enable test_load test_code[*]}]
+set_false_path -hold -from [get_ports {rst_n enable}]
+
+# Comparator decision
+# The latch decides after clk falls at 10 ns, within 1.3 ns in schematic runs with 0.03 to
+# 3 mV at its inputs, so the decision is taken as valid 12 ns after clk rises. A low decision
+# is held at least 1.96 ns after the next rising edge (cmp_hold, extracted, worst corner),
+# which bounds the hold side.
+set_input_delay -clock clk -max 12.0 [get_ports cmp_out]
+set_input_delay -clock clk -min 1.96 [get_ports cmp_out]
+
+# Outputs to the DAC and the comparator
+# The code must reach the DAC within 2 ns of clk rising, so the sense path keeps the rest of
+# the half period to settle before the comparator decides.
+set_output_delay -clock clk -max [expr {$clk_period - 2.0}] [all_outputs]
+set_output_delay -clock clk -min 0.0 [all_outputs]
