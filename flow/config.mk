@@ -7,10 +7,8 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(PROJECT_DIR)/logic/sar_ctrl.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(PROJECT_DIR)/flow/constraint.sdc
-export SAR_CTRL_SDC = $(PROJECT_DIR)/flow/constraint.sdc
 
 # Floorplan
-# The core is kept at 75 um so that the kit's TopMetal stripes (75.6 um pitch) land inside it.
 export DIE_AREA = 0 0 110 110
 export CORE_AREA = 17.5 17.5 92.5 92.5
 export PLACE_DENSITY = 0.6
@@ -24,8 +22,6 @@ export SETUP_SLACK_MARGIN = 0.1
 # Liberty's fanout limit of 8 binds the clock tree too, so the leaves take at most 8 sinks.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
-export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL = $(PROJECT_DIR)/flow/post_cts.tcl
 
 # Routing
 # The platform's tracks miss the cells' grid, so every lower metal gets the site pitches.

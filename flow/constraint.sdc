@@ -28,10 +28,10 @@ set_input_delay -clock clk -min 0.0 [get_ports {rst_n enable test_load test_code
 set_false_path -hold -from [get_ports {rst_n enable}]
 
 # Comparator decision
-# The latch decides after clk falls at 10 ns, within 1.3 ns in schematic runs with 0.03 to
-# 3 mV at its inputs, so the decision is taken as valid 12 ns after clk rises. A low decision
-# is held at least 1.96 ns after the next rising edge (cmp_hold, extracted, worst corner),
-# which bounds the hold side.
+# The latch decides while clk is low. In schematic runs a low decision was valid within 1.3 ns
+# of clk falling (3 mV at every corner, down to 0.03 mV at tt and slow_cold), so it is taken
+# as valid 12 ns after clk rises. A low decision is held at least 1.96 ns after the next
+# rising edge (cmp_hold, extracted, worst corner), which bounds the hold side.
 set_input_delay -clock clk -max 12.0 [get_ports cmp_out]
 set_input_delay -clock clk -min 1.96 [get_ports cmp_out]
 
