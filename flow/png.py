@@ -11,9 +11,8 @@ GDS = ROOT / "build" / "flow" / "results" / "ihp-sg13g2" / "sar_ctrl" / "base" /
 TARGET = ROOT / "doc" / "sar_ctrl_layout.png"
 WIDTH = 800
 
-# fill and marker layers that hide the cells
-HIDDEN_DATATYPES = {22, 23}
-HIDDEN_LAYERS = {(189, 0), (63, 0)}
+# pin and label datatypes, drawn over the routing
+HIDDEN_DATATYPES = {2, 25}
 
 
 def main():
@@ -33,11 +32,11 @@ def main():
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
 
-    # Hide fill and markers
+    # Hide pins and labels
     layer = view.begin_layers()
     while not layer.at_end():
         props = layer.current()
-        if props.source_datatype in HIDDEN_DATATYPES or (props.source_layer, props.source_datatype) in HIDDEN_LAYERS:
+        if props.source_datatype in HIDDEN_DATATYPES:
             props.visible = False
             view.set_layer_properties(layer, props)
         layer.next()
