@@ -70,15 +70,17 @@ covering run is not built yet, the row says so, and the item is on ``signoff/pen
      - done lands on edge 8 or later.
      - medium
      - Code 16 is the MSB trial, the search starts on edge 2, done rises on edge 7.
-     - tests/logic/sar_ctrl_tb.sv with enable at several phases of clk (pytest);
-       trim_sweep prints cal_clocks on transistors.
+     - tests/logic/sar_ctrl_tb.sv with enable at several phases of clk, run by the
+       logic bench (row logic_bench) and by pytest; trim_sweep prints cal_clocks on
+       transistors (row calibration_clocks).
    * - R9
      - No reset and no way to load a code.
      - medium
      - rst_n (asynchronous assert, synchronous release) gives code 16 and done 0;
        test_load loads test_code.
-     - tests/logic/reset_tb.sv with enable high through reset (pytest); trim_sweep
-       drives the staircase through test_load.
+     - tests/logic/reset_tb.sv with enable high through reset, run by the logic bench
+       (row logic_reset) and by pytest; trim_sweep drives the staircase through
+       test_load.
    * - R10
      - Area mismatch changes each half's input admittance and the balun drives the
        halves unequally.
@@ -202,7 +204,11 @@ names a run not in CI says where its record is.
        through the precharge and a low one for 1.7 ns or more. The window is measured
        for the flow's constraint on cmp_out.
      - cmp_hold at every corner (row cmp_hold of the comparator's configuration). The
-       flow's hold constraint comes with the flow, which is not built yet.
+       flow's constraints (flow/constraint.sdc) give cmp_out a minimum input delay of
+       1.96 ns, the least extracted hold window, and a maximum of 12 ns, 2 ns after clk
+       falls. The flow bench times it at the slow and fast corners with a 5 % derate
+       (rows flow_setup_slack and flow_hold_slack); a single-bench run read 2.02 ns of
+       hold slack on cmp_out at the fast corner.
    * - D8
      - The core's neutralisation matched one device's Cbc, not a half's.
      - medium
