@@ -34,9 +34,10 @@ AREA_SIGMA = 0.10
 RPPD_SIGMA_UM = 0.01
 NMOS_AVT_V_UM = 3.9e-3
 
-# core run: window of whole periods after the bias settles
+# core run: window of whole periods after the bias settles, and the split of its bias
 CORE_WINDOW_NS = 4.0
 CORE_PERIODS = 18
+CORE_SPLIT_V = 4e-3
 
 # whole-circuit window after the servo has settled
 WHOLE_START_NS = 60.0
@@ -46,9 +47,11 @@ WHOLE_STOP_NS = 66.0
 NGSPICE_TIMEOUT_S = 900
 
 # ngspice -b exits 0 after most errors, so its log is searched as well
-LOG_ERROR = re.compile(r"^\s*(error|fatal)|error:|aborted|singular matrix|timestep too small|"
+# A singular matrix on the first iteration of an operating point is only a warning, because gmin
+# stepping then solves it; a failed operating point still ends in one of these lines.
+LOG_ERROR = re.compile(r"^\s*(error|fatal)|error:|aborted|timestep too small|stepping failed|"
                        r"no such vector|not a valid|unable to open|could not find|unknown subckt|"
-                       r"transient op|warning: checkvalid|gmin stepping failed",
+                       r"transient op|checkvalid|^warning: (upper|lower) limit",
                        re.IGNORECASE)
 REPORT_LINE = re.compile(r"^report (\S+) (\S+)\s*$", re.MULTILINE)
 DEVICE_SIZE = re.compile(r"\bw=([\d.]+)u\s+l=([\d.]+)u", re.IGNORECASE)
@@ -61,7 +64,7 @@ HEADER = """\
 CORE_DECK = """\
 * model: tripler core currents at the servo's current
 {includes}
-.param vbias=0.52
+.param vbias=0.52 split=0
 
 vcc vcc 0 {{vdd}}
 
@@ -72,10 +75,11 @@ rrf_p src_p rf_in_p 50
 rrf_n src_n rf_in_n 50
 xbalun rf_in_p rf_in_n base_a base_b bias_a bias_b 0 input_balun
 
-* base bias through rtrim-sized rppd
-vbias vb 0 {{vbias}}
-xrba vb bias_a 0 rppd w=4u l=3.6u
-xrbb vb bias_b 0 rppd w=4u l=3.6u
+* base bias through rtrim-sized rppd, split between the halves for the current slope
+vbias_a vb_a 0 {{vbias+split/2}}
+vbias_b vb_b 0 {{vbias-split/2}}
+xrba vb_a bias_a 0 rppd w=4u l=3.6u
+xrbb vb_b bias_b 0 rppd w=4u l=3.6u
 
 xdut col_a col_b base_a base_b 0 tripler_core
 
@@ -88,7 +92,7 @@ vprobe_b col_bias col_b 0
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save i(vprobe_a) i(vprobe_b)
+save i(vprobe_a) i(vprobe_b) v(bias_a) v(bias_b)
 
 let target = {target}
 let bias = 0.52
@@ -132,6 +136,15 @@ if abs(error) ge 0.002
 end
 echo "report core_bias_v $&bias"
 wrdata collector.txt i(vprobe_a) i(vprobe_b)
+
+* split the bias and read the difference at the bias nodes
+alterparam split = {split}
+reset
+tran 1p {stop}n 0 1p
+let bias_split = v(bias_a) - v(bias_b)
+meas tran split_v avg bias_split from={start}n to={stop}n
+echo "report split_v $&split_v"
+wrdata collector_split.txt i(vprobe_a) i(vprobe_b)
 .endc
 .end
 """
@@ -509,19 +522,38 @@ def whole_circuit_text(folder, code):
 
 # block runs
 
-def core_run(folder, target):
-    """Return the simulated Idc, I1, I2 and I3 of each half and the base bias."""
-    text = CORE_DECK.format(includes=includes(), fin=FIN_HZ, target=target,
-                            start=CORE_WINDOW_NS, stop=CORE_WINDOW_NS + CORE_PERIODS / FIN_HZ * 1e9)
-    values = run("core", folder, text, ["core_bias_v"])
+def collector_coefficients(path):
+    """Return the complex Fourier coefficients of orders 0 to 3 of each half's collector current."""
     columns = ["i(vprobe_a)", "i(vprobe_b)"]
-    data = waveform.read_wrdata(folder / "collector.txt", columns)
-    halves = []
+    data = waveform.read_wrdata(path, columns)
+    start = CORE_WINDOW_NS * 1e-9
+    coefficients = []
     for column in columns:
-        currents = spectrum.harmonics(data["time"], data[column], FIN_HZ, CORE_WINDOW_NS * 1e-9,
-                                      CORE_PERIODS, [0, 1, 2, 3])
-        halves.append([currents[order] for order in range(4)])
-    return np.mean(halves, axis=0), values["core_bias_v"]
+        # check the window and the step for order 3
+        spectrum.harmonics(data["time"], data[column], FIN_HZ, start, CORE_PERIODS, [3])
+        time, values = spectrum.clip_window(*spectrum.check_samples(data["time"], data[column]),
+                                            start, start + CORE_PERIODS / FIN_HZ)
+        coefficients.append([spectrum.fourier_coefficient(time, values, order * FIN_HZ) for order in range(4)])
+    return np.array(coefficients)
+
+
+def core_run(folder, target):
+    """Return the core's currents, its base bias and its current slopes.
+
+    The first three are Idc, I1, I2 and I3 of a half (mean of the halves), the
+    bias, and, with the bias split between the halves, the difference at the
+    bias nodes with Ia - Ib and |I2a - I2b| that it gives.
+    """
+    text = CORE_DECK.format(includes=includes(), fin=FIN_HZ, target=target, split=CORE_SPLIT_V,
+                            start=CORE_WINDOW_NS, stop=CORE_WINDOW_NS + CORE_PERIODS / FIN_HZ * 1e9)
+    values = run("core", folder, text, ["core_bias_v", "split_v"])
+    even = collector_coefficients(folder / "collector.txt")
+    split = collector_coefficients(folder / "collector_split.txt")
+    currents = np.abs(even).mean(axis=0)
+    currents[0] = even[:, 0].real.mean()
+    current_difference = split[0, 0].real - split[1, 0].real
+    second_difference = abs(split[0, 2] - split[1, 2])
+    return currents, values["core_bias_v"], values["split_v"], current_difference, second_difference
 
 
 def dac_run(folder):
@@ -567,7 +599,25 @@ def main():
 
     # start the whole circuit, the longest run, beside the block runs
     whole = start("whole", folder, whole_circuit_text(folder, TEST_CODE))
+    try:
+        model_db, transistor_db = compare(folder, whole, vdd, temp_c)
+    finally:
+        # stop the whole circuit if a block run failed first
+        if whole[1].poll() is None:
+            whole[1].kill()
+            whole[1].wait()
+            whole[3].close()
 
+    waveform.progress(f"code {TEST_CODE}: model {model_db:.2f} dB, transistors {transistor_db:.2f} dB")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    waveform.progress(f"ngspice CPU time {usage.ru_utime + usage.ru_stime:.1f} s")
+    waveform.figure("h2_agreement_db", abs(model_db - transistor_db))
+    waveform.figure("model_h2_rejection_db", model_db)
+    waveform.figure("transistor_h2_rejection_db", transistor_db)
+
+
+def compare(folder, whole, vdd, temp_c):
+    """Run the blocks and the model, wait for the whole circuit, and return both rejections."""
     # read the drawn sizes
     ratio, sense_sigma, reference_sigma = sense_sizes()
     target = IREF_A * ratio
@@ -575,19 +625,24 @@ def main():
                       f"rsense sigma {sense_sigma * 100:.4f} %, rref {reference_sigma * 100:.4f} %")
 
     # fit the pulse to the core's currents
-    currents, bias = core_run(folder, target)
+    currents, bias, split, current_split, second_split = core_run(folder, target)
     dc, first, second, third = currents
     fit = model.fit_core(third / dc, first / dc, dc, temp_c)
-    conductance, second_slope = fit.slopes()
+    pulse_conductance, second_slope = fit.slopes()
     fitted = model.pulse_ratios(fit.drive, fit.loading)
     angle, clipped_first, clipped_second = model.clipped_cosine_check(third / dc)
     waveform.progress(f"core at {bias:.4f} V: Idc {dc * 1e3:.4f} mA, I1/Idc {first / dc:.4f}, "
                       f"I2/Idc {second / dc:.4f}, I3/Idc {third / dc:.4f}")
     waveform.progress(f"pulse fit: x {fit.drive:.3f}, R {fit.resistance:.3f} ohm, I1/Idc {fitted[1]:.4f}, "
-                      f"I2/Idc {fitted[2]:.4f}, I3/Idc {fitted[3]:.4f}")
+                      f"I2/Idc {fitted[2]:.4f}, I3/Idc {fitted[3]:.4f}, dI2/dIdc {second_slope:.4f}")
     waveform.progress(f"clipped cosine of {angle:.2f} degrees: I1/Idc {clipped_first:.4f}, "
                       f"I2/Idc {clipped_second:.4f}")
-    waveform.progress(f"slopes: dIdc/dVb {conductance * 1e3:.3f} mS, dI2/dIdc {second_slope:.4f}")
+
+    # take the current slope from the split bias, because the drive falls as a half draws more
+    conductance = current_split / split
+    waveform.progress(f"split of {split * 1e3:.4f} mV: Ia - Ib {current_split * 1e3:.4f} mA, so dIdc/dVb "
+                      f"{conductance * 1e3:.3f} mS against {pulse_conductance * 1e3:.3f} mS of the pulse alone; "
+                      f"|I2a - I2b|/(Ia - Ib) {second_split / current_split:.4f}")
 
     # take the DAC's LSB from its full scale
     dac = dac_run(folder)
@@ -638,17 +693,7 @@ def main():
     waveform.progress(f"calibrated at {CAL_TEMP_C:g} C and run at {RUN_TEMP_C:g} C: median "
                       f"{np.median(drifted):.2f} dB, 1 % point {np.percentile(drifted, 1):.2f} dB")
 
-    # compare with the transistors
-    finish(whole)
-    transistor_db = transistor_rejection(folder, TEST_CODE, vdd)
-    waveform.progress(f"code {TEST_CODE}: model {model_db:.2f} dB, transistors {transistor_db:.2f} dB")
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    waveform.progress(f"ngspice CPU time {usage.ru_utime + usage.ru_stime:.1f} s")
-
-    waveform.figure("h2_agreement_db", abs(model_db - transistor_db))
-    waveform.figure("model_h2_rejection_db", model_db)
-    waveform.figure("transistor_h2_rejection_db", transistor_db)
+    # figures of the model
     waveform.figure("calibrated_yield_pct", model.yield_pct(rejection, ROW_LIMIT_DB))
     waveform.figure("calibrated_h2_median_db", float(np.median(rejection)))
     waveform.figure("drift_h2_median_db", float(np.median(drifted)))
@@ -660,6 +705,10 @@ def main():
     waveform.figure("comparator_noise_uv", noise_sigma * 1e6)
     waveform.figure("pulse_drive", fit.drive)
     waveform.figure("pulse_resistance_ohm", fit.resistance)
+
+    # compare with the transistors
+    finish(whole)
+    return model_db, transistor_rejection(folder, TEST_CODE, vdd)
 
 
 if __name__ == "__main__":
