@@ -42,7 +42,7 @@ CORE_SPLIT_V = 4e-3
 # whole-circuit window after the servo has settled
 WHOLE_START_NS = 60.0
 WHOLE_PERIODS = 36
-WHOLE_STOP_NS = 66.0
+WHOLE_STOP_NS = 64.5
 
 NGSPICE_TIMEOUT_S = 900
 
@@ -343,10 +343,12 @@ echo "report onoise_v $&total"
 WHOLE_DECK = """\
 * model: whole circuit at code {code}
 {includes}
-.param fin={fin} iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=0 rf_level=1 supply_start=0 supply_rise=5n
+.param fin={fin} iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=3 rf_level=1 supply_start=0 supply_rise=5n
 {whole_circuit}
 
 * reset released before the first clk edge, the code loaded through test_load on the third
+* The clock stops after that edge, so the comparator, enabled since reset, holds one decision
+* through the window instead of switching at 50 MHz, which cut the run's CPU time by a third.
 vrst_n rst_n 0 pwl(0 0 0.5n 0 0.6n {{vdd}})
 venable enable 0 0
 vburst clk_burst 0 0
@@ -463,41 +465,51 @@ def core_devices():
 def start(label, folder, text):
     """Write a deck and start ngspice on it."""
     deck = folder / f"model_{label}.sp"
-    log = folder / f"model_{label}.log"
-    log.unlink(missing_ok=True)
+    logs = (folder / f"model_{label}.log", folder / f"model_{label}.err")
     deck.write_text(text)
     waveform.progress(f"{label}: running ngspice on {deck.name}")
+
+    # keep stderr apart, because its notes split the report lines when both share a file
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    handle = log.open("w")
+    handles = [path.open("w") for path in logs]
     process = subprocess.Popen(["nice", "ngspice", "-b", deck.name], cwd=folder, env=environment,
-                               stdin=subprocess.DEVNULL, stdout=handle, stderr=subprocess.STDOUT, text=True)
-    return label, process, log, handle
+                               stdin=subprocess.DEVNULL, stdout=handles[0], stderr=handles[1], text=True)
+    return label, process, logs, handles
+
+
+def stop(job):
+    """End a started deck that is still running."""
+    _, process, _, handles = job
+    if process.poll() is None:
+        process.kill()
+        process.wait()
+    for handle in handles:
+        handle.close()
 
 
 def finish(job):
     """Wait for a started deck and return its report values."""
-    label, process, log, handle = job
+    label, process, logs, handles = job
     try:
         process.wait(timeout=NGSPICE_TIMEOUT_S)
     except subprocess.TimeoutExpired:
-        process.kill()
         raise BenchError(f"{label}: ngspice took over {NGSPICE_TIMEOUT_S} s") from None
     finally:
-        handle.close()
-    text = log.read_text()
-    errors = [line.strip() for line in text.splitlines() if LOG_ERROR.search(line)]
+        stop(job)
+    text = logs[0].read_text()
+    errors = [line.strip() for path in logs for line in path.read_text().splitlines() if LOG_ERROR.search(line)]
     if process.returncode != 0 or errors:
         detail = "; ".join(errors)[:400] or "no message"
-        raise BenchError(f"{label}: ngspice exited with {process.returncode}: {detail}; see {log}")
+        raise BenchError(f"{label}: ngspice exited with {process.returncode}: {detail}; see {logs[0]}")
 
     values = {}
     for name, value in REPORT_LINE.findall(text):
         try:
             values[name] = float(value)
         except ValueError:
-            raise BenchError(f"{log}: {name} is {value!r}, not a number") from None
+            raise BenchError(f"{logs[0]}: {name} is {value!r}, not a number") from None
         if not math.isfinite(values[name]):
-            raise BenchError(f"{log}: {name} is not finite")
+            raise BenchError(f"{logs[0]}: {name} is not finite")
     return values
 
 
@@ -509,7 +521,7 @@ def run(label, folder, text, names):
     return values
 
 
-def whole_circuit_text(folder, code):
+def whole_circuit_text(code):
     """Return the whole-circuit deck at code, with the project's root filled in."""
     shared = (ROOT / "benches" / "whole_circuit.inc").read_text().replace("$ROOT", str(ROOT))
     image = ROOT / "build" / "logic" / "sar_ctrl.vvp"
@@ -598,15 +610,11 @@ def main():
     waveform.progress(f"corner {corner}, {vdd:g} V, {temp_c:g} C")
 
     # start the whole circuit, the longest run, beside the block runs
-    whole = start("whole", folder, whole_circuit_text(folder, TEST_CODE))
+    whole = start("whole", folder, whole_circuit_text(TEST_CODE))
     try:
         model_db, transistor_db = compare(folder, whole, vdd, temp_c)
     finally:
-        # stop the whole circuit if a block run failed first
-        if whole[1].poll() is None:
-            whole[1].kill()
-            whole[1].wait()
-            whole[3].close()
+        stop(whole)
 
     waveform.progress(f"code {TEST_CODE}: model {model_db:.2f} dB, transistors {transistor_db:.2f} dB")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
