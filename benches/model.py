@@ -348,7 +348,7 @@ WHOLE_DECK = """\
 
 * reset released before the first clk edge, the code loaded through test_load on the third
 * The clock stops after that edge, so the comparator, enabled since reset, holds one decision
-* through the window instead of switching at 50 MHz, which cut the run's CPU time by a third.
+* through the window instead of switching at 50 MHz (7 % less CPU time at tt, same H2).
 vrst_n rst_n 0 pwl(0 0 0.5n 0 0.6n {{vdd}})
 venable enable 0 0
 vburst clk_burst 0 0
