@@ -53,7 +53,7 @@ LOG_ERROR = re.compile(r"^\s*(error|fatal)|error:|aborted|timestep too small|ste
                        r"no such vector|not a valid|unable to open|could not find|unknown subckt|"
                        r"transient op|checkvalid|^warning: (upper|lower) limit",
                        re.IGNORECASE)
-REPORT_LINE = re.compile(r"^report (\S+) (\S+)\s*$", re.MULTILINE)
+REPORT_LINE = re.compile(r"^report (\w+) (\S+)\s*$", re.MULTILINE)
 DEVICE_SIZE = re.compile(r"\bw=([\d.]+)u\s+l=([\d.]+)u", re.IGNORECASE)
 
 HEADER = """\
