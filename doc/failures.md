@@ -121,4 +121,4 @@ The clean-clone CI run before the servo's rework took 3,672 s, and the landing r
 The crossing run with ff transistors, wcs passives, 1.26 V and 85 C read a differential mu of 0.932 at 27.5 GHz on the outer ports, because the 5.6 um neutralisation MIMs, sized to a side's Cbc at typical, grow with the MIM corner while Cbc shrinks with the HBT corner. The stability bench on runs/crossings.toml and on the main configuration was repeated with the MIMs at 5.2 to 5.4 um. The least mu over the seven corners was 0.9967 (ss_passives_bcs) at 5.2 um, 0.99814 at 5.25, 0.99951 at 5.3, 0.99999 at 5.32, 0.99987 (ff_passives_wcs) at 5.33, 0.9992 at 5.35 and 0.9967 at 5.4 um, each dip between 55 and 70 GHz on the driver's ports. A series rppd of 26 or 52 ohm in each neutralisation path made it far worse (mu 0.51 and 0.16). The MIMs are now 5.32 um. The three sign-off corners read 1.0011 to 1.0012, and the ss_passives_bcs crossing stays 1e-5 below 1, which a fixed MIM cannot avoid at both crossings.
 
 ## Model 6 dB off the transistors at code 8
-The first model took the current slope dIdc/dVb of a half from the fitted pulse exp(x cos phi) with its series resistance. At tt the fit matches the core's I1/Idc and I3/Idc with x = 9.08 and 0.19 ohm, and its slope is 104.5 mS. The model then put H2 rejection at code 8 at 24.2 dB, against 30.1 dB on the transistors, because the sensed step came out at 5.8 mV an LSB where trim_sweep reads about 3 mV. A core run with its bias split by 3.9 mV between the halves gives 61.4 mS. The drive at each base falls as its half draws more, through the base's current-dependent input admittance on the balun, and a pulse of fixed shape cannot show that. The bench now takes dIdc/dVb from that split run and keeps the pulse for the harmonic ratios and dI2/dIdc (1.540 from the pulse, 1.459 from the split run). The model then reads 28.8 dB at code 8 against 30.1 dB at tt, 25.1 against 26.7 dB at slow_cold and 33.2 against 34.6 dB at fast_hot, at most 1.64 dB apart.
+The first model took the current slope dIdc/dVb of a half from the fitted pulse exp(x cos phi) with its series resistance. At tt the fit matches the core's I1/Idc and I3/Idc with x = 9.08 and 0.19 ohm, and its slope is 104.5 mS. The model then put H2 rejection at code 8 at 24.2 dB, against 30.1 dB on the transistors, and its sensed step came out at 5.8 mV an LSB. A core run with its bias split by 3.9 mV between the halves gives 61.4 mS, so the sensed step is 3.4 mV an LSB. The current of a half therefore grows more slowly with its bias than a pulse of fixed drive allows. The likely cause is the drive at each base falling as its half draws more, through the base's current-dependent input admittance on the balun's secondary, which was not measured. The bench now takes dIdc/dVb from that split run and keeps the pulse for the harmonic ratios and dI2/dIdc (1.540 from the pulse, 1.459 from the split run). The model then reads 28.8 dB at code 8 against 30.1 dB at tt, 25.1 against 26.7 dB at slow_cold and 33.2 against 34.6 dB at fast_hot, at most 1.64 dB apart.
