@@ -117,6 +117,8 @@ After the servo's rework (the entry "Driver collectors overshoot while the servo
 ## CI over its time aim
 The clean-clone CI run before the servo's rework took 3,672 s, and the landing run 3,951 s, against an aim of 45 minutes. Three changes were tried. The RF decks were first cut from 47 to 40 PSP MOS (see "Comparator and DAC over the MOS budget"), because each MOS costs about 0.04 s of CPU a simulated nanosecond whether it switches or not. The faster servo then let every whole-circuit bench measure or raise enable at 60 ns instead of 100 ns (calibration 234 to 194 ns, trim_sweep 390 to 350 ns, harmonics 106 to 66 ns, bias_loop 140 to 95 ns, startup 160 to 90 ns). KLU in place of the default sparse solver was tried on a scratch copy of the harmonics deck, but that run stopped advancing once the d_cosim controller started, so it was not used.
 
+A fourth change raised reltol from 1e-3 to 2e-3 in the whole-circuit decks. In the staircase deck it took 17 to 20 % fewer time steps at slow_cold and fast_hot (both fixed-seed samples), with the same end codes and the sign change moved by 0.003 to 0.031 LSB. In the calibration deck at slow_cold and 10 GHz it took 25 % fewer steps but moved the calibrated H2 rejection by 1.1 and 1.3 dB (31.4 to 30.3 dB for sample 2) and P3 by 0.3 dB, so only the staircase deck runs at 2e-3. The harmonics, bias_loop and startup decks were not tried again.
+
 ## Driver over-neutralised at a passive crossing
 The crossing run with ff transistors, wcs passives, 1.26 V and 85 C read a differential mu of 0.932 at 27.5 GHz on the outer ports, because the 5.6 um neutralisation MIMs, sized to a side's Cbc at typical, grow with the MIM corner while Cbc shrinks with the HBT corner. The stability bench on runs/crossings.toml and on the main configuration was repeated with the MIMs at 5.2 to 5.4 um. The least mu over the seven corners was 0.9967 (ss_passives_bcs) at 5.2 um, 0.99814 at 5.25, 0.99951 at 5.3, 0.99999 at 5.32, 0.99987 (ff_passives_wcs) at 5.33, 0.9992 at 5.35 and 0.9967 at 5.4 um, each dip between 55 and 70 GHz on the driver's ports. A series rppd of 26 or 52 ohm in each neutralisation path made it far worse (mu 0.51 and 0.16). The MIMs are now 5.32 um. The three sign-off corners read 1.0011 to 1.0012, and the ss_passives_bcs crossing stays 1e-5 below 1, which a fixed MIM cannot avoid at both crossings.
 
