@@ -622,6 +622,7 @@ def main():
     waveform.figure("h2_agreement_db", abs(model_db - transistor_db))
     waveform.figure("model_h2_rejection_db", model_db)
     waveform.figure("transistor_h2_rejection_db", transistor_db)
+    waveform.figure("test_code", TEST_CODE)
 
 
 def compare(folder, whole, vdd, temp_c):
@@ -700,6 +701,15 @@ def compare(folder, whole, vdd, temp_c):
     drifted = model.calibrated_rejection_db(slopes, draws, cold_codes, RUN_TEMP_C)
     waveform.progress(f"calibrated at {CAL_TEMP_C:g} C and run at {RUN_TEMP_C:g} C: median "
                       f"{np.median(drifted):.2f} dB, 1 % point {np.percentile(drifted, 1):.2f} dB")
+
+    # keep the curve and the draws for the datasheet's plots
+    codes_all = np.arange(32)
+    curve = model.h2_rejection_db(slopes, model.dac_difference(slopes, codes_all))
+    np.savetxt(folder / "model_curve.csv", np.column_stack([codes_all, curve]), delimiter=",",
+               header="code,model_h2_rejection_db", comments="", fmt=["%d", "%.4f"])
+    np.savetxt(folder / "model_draws.csv", np.column_stack([codes, rejection, drifted]), delimiter=",",
+               header="code,calibrated_h2_rejection_db,drifted_h2_rejection_db", comments="",
+               fmt=["%d", "%.4f", "%.4f"])
 
     # figures of the model
     waveform.figure("calibrated_yield_pct", model.yield_pct(rejection, ROW_LIMIT_DB))

@@ -129,16 +129,84 @@ def plot_p3(records, out):
     plt.close(figure)
 
 
+def model_folder(run, corner):
+    folder = run / "saptrim_tripler" / "spec" / "model" / corner
+    if not folder.is_dir():
+        raise SystemExit(f"datasheet_plots: error: {folder} not found")
+    return folder
+
+
+def read_csv(path):
+    if not path.is_file():
+        raise SystemExit(f"datasheet_plots: error: {path} not found")
+    return np.genfromtxt(path, delimiter=",", names=True)
+
+
+def printed(log, name):
+    """Return a figure that a bench printed as name = number."""
+    match = re.search(rf"^{name} = (\S+)$", log.read_text(), re.MULTILINE)
+    if not match:
+        raise SystemExit(f"datasheet_plots: error: {log} does not print {name}")
+    return float(match.group(1))
+
+
+def plot_code(run, sweep, out):
+    """H2 rejection against trim code from the model and from the transistors."""
+    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    for corner in CORNERS:
+        folder = model_folder(run, corner)
+        curve = read_csv(folder / "model_curve.csv")
+        line, = axes.plot(curve["code"], curve["model_h2_rejection_db"], label=f"model, {corner}")
+        code = printed(folder / "command.log", "test_code")
+        axes.plot([code], [printed(folder / "command.log", "transistor_h2_rejection_db")], marker="o",
+                  linestyle="none", color=line.get_color())
+    if sweep is not None:
+        points = read_csv(sweep)
+        axes.plot(points["code"], points["h2_rejection_db"], marker="s", linestyle="none", color="black",
+                  label="transistors, tt, code sweep")
+    axes.axhline(30, color="grey", linestyle="--", label="30 dB")
+    axes.set_xlabel("trim code")
+    axes.set_ylabel("H3 over H2 (dB)")
+    axes.set_title("Nominal circuit at 9 GHz; dots: whole circuit on transistors", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "datasheet_h2_code.png")
+    plt.close(figure)
+
+
+def plot_yield(run, out):
+    """Histogram of the model's calibrated rejection over its mismatch draws."""
+    figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
+    for corner in CORNERS:
+        draws = read_csv(model_folder(run, corner) / "model_draws.csv")
+        axes.hist(draws["calibrated_h2_rejection_db"], bins=60, histtype="step",
+                  label=f"{corner}, {draws.size} draws")
+    axes.axvline(30, color="grey", linestyle="--", label="30 dB")
+    axes.set_xlabel("H3 over H2 after calibration (dB)")
+    axes.set_ylabel("draws")
+    axes.set_title("Model: HBT, resistor, DAC and comparator mismatch only", fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(out / "datasheet_yield.png")
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", type=Path, help="the build/signoff folder of the run")
     parser.add_argument("--out", type=Path, default=ROOT / "doc", help="folder for the PNG files")
+    parser.add_argument("--sweep", type=Path,
+                        help="CSV of code and h2_rejection_db from the transistors' code sweep")
     arguments = parser.parse_args()
 
     # plot each curve
     records = read_values(arguments.run)
     plot_spectrum(arguments.run, records, arguments.out)
     plot_p3(records, arguments.out)
+    plot_code(arguments.run, arguments.sweep, arguments.out)
+    plot_yield(arguments.run, arguments.out)
     progress(f"plots written to {arguments.out}")
     return 0
 
