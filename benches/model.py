@@ -683,6 +683,12 @@ def compare(folder, whole, vdd, temp_c):
     sensed_step = sense_ohms * conductance * lsb
     waveform.progress(f"sensed step {sensed_step * 1e3:.3f} mV an LSB")
 
+    # print the code where the nominal circuit balances, which the test code is counted from
+    nominal = int(np.argmin(np.abs(model.dac_difference(slopes, np.arange(32)))))
+    waveform.progress(f"the nominal circuit balances nearest code {nominal}, the test code is "
+                      f"{TEST_CODE}, counted from code {CALIBRATED_CODE}")
+    waveform.figure("nominal_code", nominal)
+
     # predict the nominal circuit at the test code
     model_db = float(model.h2_rejection_db(slopes, model.dac_difference(slopes, TEST_CODE)))
 
