@@ -1,0 +1,44 @@
+* saptrim-tripler calibration run twice
+.param fin=9e9 iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=0 rf_level=1 supply_start=0 supply_rise=5n
+.include $ROOT/benches/whole_circuit.inc
+
+* first calibration as in the calibration bench, done on the clk edge at 181 ns
+* Enable is low across the single clk edge at 201 ns, the shortest gap that restarts the
+* search, so the second calibration starts on the edge at 241 ns and ends at 341 ns.
+vrst_n rst_n 0 pwl(0 0 6n 0 6.1n {vdd})
+venable enable 0 pwl(0 0 60n 0 60.1n {vdd} 182n {vdd} 182.1n 0 210n 0 210.1n {vdd})
+vburst clk_burst 0 0
+vtest_load test_load 0 0
+vtest_code4 test_code4 0 0
+vtest_code3 test_code3 0 0
+vtest_code2 test_code2 0 0
+vtest_code1 test_code1 0 0
+vtest_code0 test_code0 0 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(rf_out_p) v(rf_out_n) v(irefpin) v(code4) v(code3) v(code2) v(code1) v(code0) v(done) v(cmp_en) v(xdut.col_a) v(xdut.col_b) v(xdut.drv_col_a) v(xdut.drv_col_b)
+tran 1p 354n 0 2p
+
+* collector peaks over the whole run
+meas tran vce_core_a max v(xdut.col_a)
+meas tran vce_core_b max v(xdut.col_b)
+meas tran vce_drv_a max v(xdut.drv_col_a)
+meas tran vce_drv_b max v(xdut.drv_col_b)
+compose vce_all values vce_core_a vce_core_b vce_drv_a vce_drv_b
+let cal_vce_max_v = vecmax(vce_all)
+meas tran iref_pin_max max v(irefpin)
+print cal_vce_max_v
+
+* reference compliance
+if iref_pin_max gt vcc_bench - 0.15
+  echo "error: iref pin above its source's compliance"
+  quit 1
+end
+
+wrdata rf_out.txt v(rf_out_p) v(rf_out_n)
+wrdata code.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(done) v(cmp_en)
+.endc
+.end
