@@ -7,8 +7,13 @@ TIME ?= /usr/bin/time
 LAYOUTS := $(filter-out layout/kit.py layout/png.py,$(wildcard layout/*.py))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := trim_dac comparator
+REVIEW_SIM = $(TIME) -f "%e %U %S" -o build/$@.time nice signoff sim -j 2
+REVIEW_MISSED = echo "== $@: a run failed or a row missed its limit, see doc/review_runs.md"
+RF_LEVELS := 0.891251,1,1.122018
+H2_CODES := 8,12,14,15,16,17,18,20,24
 
-.PHONY: all logic layout extracted test signoff configurations demo crossings clean
+.PHONY: all logic layout extracted test signoff configurations demo crossings clean \
+  drive_sweep area_step second_calibration h2_vs_code review_table
 
 all: logic
 
@@ -55,6 +60,36 @@ crossings: logic extracted
 	signoff sim runs/crossings.toml core_angle sense_ratio dac_steps cmp_hold startup stability harmonics \
 	  --samples 0 --out build/crossings
 	$(PYTHON) scripts/crossings_table.py build/crossings/spec/values.csv build/crossings/spec/table.md doc/crossings.md
+
+# Harmonics at 8, 9 and 10 GHz with the input at 0 and +/-1 dB, outside CI
+drive_sweep: logic extracted
+	$(REVIEW_SIM) signoff/saptrim_tripler.toml harmonics --corner tt --samples 0 \
+	  --at fin=8e9,9e9,10e9 --at rf_level=$(RF_LEVELS) --out build/drive_sweep || $(REVIEW_MISSED)
+	$(PYTHON) scripts/review_table.py
+
+# Calibrate a core with 5 % more emitter area on half a, and the same copy without the step
+area_step: logic extracted
+	$(PYTHON) scripts/step_core_area.py cells build/area_step_cells
+	$(REVIEW_SIM) runs/area_step.toml area_step --corner tt --samples 0 \
+	  --at fin=8e9,9e9,10e9 --at area_a=1.05 --out build/area_step || $(REVIEW_MISSED)
+	$(TIME) -f "%e %U %S" -o build/area_step_reference.time nice signoff sim -j 2 runs/area_step.toml area_step \
+	  --corner tt --samples 0 --at fin=9e9 --at area_a=1 --out build/area_step_reference || $(REVIEW_MISSED)
+	$(PYTHON) scripts/review_table.py
+
+# Calibrate twice in one run, on both fixed-seed samples at tt and 9 GHz
+second_calibration: logic extracted
+	$(REVIEW_SIM) runs/review.toml recalibration --corner tt --out build/second_calibration || $(REVIEW_MISSED)
+	$(PYTHON) scripts/review_table.py
+
+# Harmonics at tt and 9 GHz with codes around the balance loaded through test_load
+h2_vs_code: logic extracted
+	$(REVIEW_SIM) runs/review.toml h2_vs_code --corner tt --samples 0 \
+	  --at fin=9e9 --at trim_code=$(H2_CODES) --out build/h2_vs_code || $(REVIEW_MISSED)
+	$(PYTHON) scripts/review_table.py
+
+# Rewrite doc/review_runs.md from the runs in build/
+review_table:
+	$(PYTHON) scripts/review_table.py
 
 # Calibrate one mismatch sample at typical and 9 GHz, print both spectra, plot them
 demo: logic

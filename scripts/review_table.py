@@ -1,0 +1,306 @@
+#!/usr/bin/env python3
+"""Write doc/review_runs.md from the review runs in build/."""
+
+import argparse
+import csv
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from saptrim import waveform  # noqa: E402
+
+FIGURE = re.compile(r"^\s*([a-z]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.IGNORECASE)
+PARAMETER = re.compile(r"^\.param (\w+)=(\S+)$")
+
+# rsense at tt and 27 C, five rppd units of 12 um by 11.3 um in parallel, from an operating point
+RSENSE_OHMS = 50.08
+
+# review budget between the bases at a 1 sigma area mismatch
+SIGMA_AREA = 0.07
+BUDGET_RATIO_PCT = 1.0
+BUDGET_SKEW_DEG = 0.5
+
+WINDOW_NS = 60
+WINDOW_PERIODS = 36
+H2_CODES = [8, 12, 14, 15, 16, 17, 18, 20, 24]
+
+HEADER = """# Review runs
+
+The runs below answer the review items that need a whole-circuit simulation outside CI
+(R1, R10 and case C4 of `/work/shared/design-review.md`). This page is written by
+`scripts/review_table.py` from the run folders in `build/`, so edit the script, not the
+page. Every run is at tt without mismatch unless a sample is named, with the trim DAC, the
+comparator and the sense resistors extracted as in the main configuration.
+"""
+
+
+def progress(message):
+    print(f"review_table: {message}", flush=True)
+
+
+def figures(folder):
+    """Return the last value of every 'name = number' line of a run's logs."""
+    found = {}
+    for name in ("run.log", "post.log"):
+        path = folder / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE.match(line)
+                if match:
+                    found[match[1].lower()] = float(match[2])
+    return found
+
+
+def settings(folder):
+    """Return the parameters and the seed that sign-off set at the head of run.sp."""
+    found = {"seed": None}
+    for line in (folder / "run.sp").read_text().splitlines():
+        if line.startswith(".include cells.spice"):
+            break
+        match = PARAMETER.match(line)
+        if match:
+            found[match[1]] = float(match[2])
+        if "_mismatch.lib" in line:
+            found["seed"] = True
+        match = re.match(r"\.option seed=(\d+)", line)
+        if match and found["seed"]:
+            found["seed"] = int(match[1])
+    return found
+
+
+def runs(bench_folder):
+    """Return (settings, figures, folder) for every run of one bench, or an empty list."""
+    if not bench_folder.is_dir():
+        return []
+    found = []
+    for folder in sorted(bench_folder.iterdir()):
+        if (folder / "run.sp").is_file():
+            found.append((settings(folder), figures(folder), folder))
+    return found
+
+
+def cpu_time(path):
+    """Return the CPU time line written by GNU time for a make target, or None."""
+    if not path.is_file():
+        return None
+    text = path.read_text().split()
+    try:
+        wall, user, system = (float(word) for word in text[:3])
+    except ValueError:
+        return None
+    return f"{wall / 60:.1f} minutes of wall time and {(user + system) / 60:.0f} CPU-minutes"
+
+
+def half_currents(folder, fin):
+    """Return the DC current of each half in mA over the harmonics window, from servo.txt."""
+    data = waveform.read_wrdata(folder / "servo.txt", ["v(vcc)", "v(xdut.ct_a)", "v(xdut.ct_b)"])
+    start = WINDOW_NS * 1e-9
+    end = start + WINDOW_PERIODS / fin
+    inside = (data["time"] >= start) & (data["time"] <= end)
+    time = data["time"][inside]
+    currents = []
+    for node in ("v(xdut.ct_a)", "v(xdut.ct_b)"):
+        drop = data["v(vcc)"][inside] - data[node][inside]
+        currents.append(np.trapezoid(drop, time) / (time[-1] - time[0]) / RSENSE_OHMS * 1e3)
+    return currents
+
+
+def number(value, digits=2, unit=""):
+    if value is None or (isinstance(value, float) and math.isnan(value)):
+        return "failed"
+    return f"{value:.{digits}f}" + (f" {unit}" if unit else "")
+
+
+def timing_line(lines, command, time_file):
+    taken = cpu_time(time_file)
+    lines.append(f"Made by `{command}`" + (f", {taken}." if taken else "."))
+
+
+def drive_sweep(lines, build):
+    lines += ["", "## Drive sweep (R1)", ""]
+    found = runs(build / "drive_sweep/spec/harmonics")
+    if not found:
+        lines.append("Not run yet (`make drive_sweep`).")
+        return
+    lines += [
+        "The harmonics bench ran with the source at 1 dB below, at and 1 dB above 0 dBm "
+        "available (rf_level 0.891, 1 and 1.122). Each half's DC current is its drop from "
+        f"vcc to ct_a or ct_b over the window, divided by rsense ({RSENSE_OHMS} ohm at tt). "
+        "The change of P3 is taken against 0 dB at the same input frequency.",
+        "",
+        "| fin | Input | P3 | P3 change | H1 rejection | H2 rejection | Half a | Half b | Servo error |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    reference = {run[0]["fin"]: run[1].get("p3_dbm") for run in found if run[0]["rf_level"] == 1}
+    worst = None
+    for setting, values, folder in sorted(found, key=lambda run: (run[0]["fin"], run[0]["rf_level"])):
+        fin, level = setting["fin"], setting["rf_level"]
+        level_db = 20 * math.log10(level)
+        p3 = values.get("p3_dbm")
+        change = p3 - reference[fin] if p3 is not None and reference.get(fin) is not None else None
+        if change is not None and level < 1:
+            worst = change if worst is None or abs(change) > abs(worst) else worst
+        try:
+            current_a, current_b = half_currents(folder, fin)
+        except waveform.WaveformError as error:
+            progress(f"error: {error}")
+            current_a = current_b = None
+        lines.append(f"| {fin / 1e9:g} GHz | {level_db:+.0f} dB | {number(p3, unit='dBm')} | {number(change, unit='dB')} "
+                     f"| {number(values.get('h1_rejection_db'), 1, unit='dB')} | {number(values.get('h2_rejection_db'), 1, unit='dB')} "
+                     f"| {number(current_a, 3, unit='mA')} | {number(current_b, 3, unit='mA')} "
+                     f"| {number(values.get('current_error_pct'), unit='%')} |")
+    lines.append("")
+    if worst is not None:
+        lines.append(f"With 1 dB less drive P3 moves by at most {abs(worst):.2f} dB, against under 1 dB "
+                     f"that the review expects with the servo.")
+        lines.append("")
+    timing_line(lines, "make drive_sweep", build / "drive_sweep.time")
+
+
+def area_step(lines, build):
+    lines += ["", "## Area step (R10)", ""]
+    found = runs(build / "area_step/spec/area_step") + runs(build / "area_step_reference/spec/area_step")
+    if not found:
+        lines.append("Not run yet (`make area_step`).")
+        return
+    lines += [
+        "The core is simulated from its schematic, a copy in `build/area_step_cells` in which the "
+        "emitter area (Nx) of every device of half a is scaled by area_a, so it lacks the "
+        "extracted core's wiring capacitance. Each run is one calibration. The bases are compared "
+        "at fin over 36 periods at code 16 before enable (66 ns) and after done (188 ns). "
+        "Ratio is base a over base b, and skew is the departure of their phase difference from "
+        "180 degrees. The run without a step is the reference for the copy itself.",
+        "",
+        "| fin | Area step | Base a | Ratio | Skew | End code | H2 rejection at code 16 | H2 rejection after trim | P3 after trim |",
+        "|---|---|---|---|---|---|---|---|---|",
+    ]
+    scaled = []
+    for setting, values, _ in sorted(found, key=lambda run: (run[0]["area_a"], run[0]["fin"])):
+        step = setting["area_a"] - 1
+        ratio, skew = values.get("base_ratio_uncal_db"), values.get("base_skew_uncal_deg")
+        if step > 0 and ratio is not None and skew is not None:
+            ratio_pct = (10 ** (ratio / 20) - 1) * 100
+            scaled.append((setting["fin"], ratio_pct * SIGMA_AREA / step, skew * SIGMA_AREA / step))
+        code = values.get("cal_code")
+        lines.append(f"| {setting['fin'] / 1e9:g} GHz | {step * 100:+.0f} % | {number(values.get('base_a_uncal_mv'), 1, unit='mV')} "
+                     f"| {number(ratio, 4, unit='dB')} | {number(skew, 3, unit='deg')} | {'failed' if code is None else int(code)} "
+                     f"| {number(values.get('h2_uncal_rejection_db'), 1, unit='dB')} | {number(values.get('h2_rejection_db'), 1, unit='dB')} "
+                     f"| {number(values.get('p3_cal_dbm'), unit='dBm')} |")
+    lines.append("")
+    if scaled:
+        lines += [
+            "Scaled linearly to a 1 sigma mismatch of 7 %, the imbalance between the bases is below. "
+            f"The review budget is {BUDGET_RATIO_PCT:g} % of amplitude and {BUDGET_SKEW_DEG:g} degree of phase.",
+            "",
+            "| fin | Amplitude at 7 % | Skew at 7 % |",
+            "|---|---|---|",
+        ]
+        for fin, ratio_pct, skew in scaled:
+            lines.append(f"| {fin / 1e9:g} GHz | {ratio_pct:+.3f} % | {skew:+.3f} deg |")
+        lines.append("")
+    timing_line(lines, "make area_step", build / "area_step.time")
+    lines.append("")
+    timing_line(lines, "make area_step, its reference run", build / "area_step_reference.time")
+
+
+def second_calibration(lines, build):
+    lines += ["", "## Second calibration (C4)", ""]
+    found = runs(build / "second_calibration/spec/recalibration")
+    if not found:
+        lines.append("Not run yet (`make second_calibration`).")
+        return
+    lines += [
+        "benches/recalibration.sp raises enable at 60 ns, lowers it at 182 ns after the first done, "
+        "and raises it again at 210 ns, so it is low across the single clk edge at 201 ns. The second "
+        "search starts on the edge at 241 ns. H2 is read over 36 periods of 9 GHz at 66 ns (code 16), "
+        "188 ns and 348 ns.",
+        "",
+        "| Sample | First code | Second code | Change | done and cmp_en rises between | H2 rejection at code 16 | After the first | After the second |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for setting, values, _ in sorted(found, key=lambda run: run[0]["seed"] or 0):
+        codes = [values.get(name) for name in ("cal_code_first", "cal_code_second", "code_change_lsb")]
+        codes = ["failed" if code is None else str(int(code)) for code in codes]
+        rises = f"{number(values.get('done_rises_between'), 0)} and {number(values.get('cmp_en_rises_between'), 0)}"
+        lines.append(f"| {setting['seed']} | {codes[0]} | {codes[1]} | {codes[2]} LSB | {rises} "
+                     f"| {number(values.get('h2_uncal_rejection_db'), 1, unit='dB')} "
+                     f"| {number(values.get('h2_rejection_first_db'), 1, unit='dB')} "
+                     f"| {number(values.get('h2_rejection_second_db'), 1, unit='dB')} |")
+    lines.append("")
+    timing_line(lines, "make second_calibration", build / "second_calibration.time")
+
+
+def h2_vs_code(lines, build, csv_path):
+    lines += ["", "## H2 against the trim code", ""]
+    found = runs(build / "h2_vs_code/spec/h2_vs_code")
+    if not found:
+        lines.append("Not run yet (`make h2_vs_code`).")
+        return
+    rows = []
+    for setting, values, _ in sorted(found, key=lambda run: run[0]["trim_code"]):
+        held = values.get("held_code")
+        if held is not None and int(held) != int(setting["trim_code"]):
+            progress(f"error: code {int(setting['trim_code'])} was asked and {int(held)} held")
+            held = None
+        drop_a, drop_b = values.get("drop_a_mv"), values.get("drop_b_mv")
+        rows.append({
+            "code": int(setting["trim_code"]),
+            "held": held,
+            "h2_rejection_db": values.get("h2_rejection_db"),
+            "p3_dbm": values.get("p3_dbm"),
+            "h1_rejection_db": values.get("h1_rejection_db"),
+            "sensed_difference_mv": None if drop_a is None or drop_b is None else drop_a - drop_b,
+        })
+    csv_path.parent.mkdir(parents=True, exist_ok=True)
+    with csv_path.open("w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["code", "h2_rejection_db", "p3_dbm", "h1_rejection_db", "drop_a_minus_b_mv"])
+        for row in rows:
+            writer.writerow([row["code"], row["h2_rejection_db"], row["p3_dbm"], row["h1_rejection_db"],
+                             row["sensed_difference_mv"]])
+    progress(f"wrote {csv_path}")
+    lines += [
+        "The harmonics bench ran with the code loaded through test_load during power-up at 9 GHz. "
+        "The drop difference is ct_b above ct_a over the window, so it is positive when half a "
+        f"draws more. The figures are also in `{csv_path}`.",
+        "",
+        "| Code | H2 rejection | P3 | H1 rejection | Drop a minus drop b |",
+        "|---|---|---|---|---|",
+    ]
+    for row in rows:
+        code = row["code"] if row["held"] is not None else f"{row['code']} (not held)"
+        lines.append(f"| {code} | {number(row['h2_rejection_db'], 1, unit='dB')} | {number(row['p3_dbm'], unit='dBm')} "
+                     f"| {number(row['h1_rejection_db'], 1, unit='dB')} | {number(row['sensed_difference_mv'], unit='mV')} |")
+    missing = sorted(set(H2_CODES) - {row["code"] for row in rows})
+    if missing:
+        lines += ["", "Codes not run: " + ", ".join(map(str, missing)) + "."]
+    lines.append("")
+    timing_line(lines, "make h2_vs_code", build / "h2_vs_code.time")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Write the review runs' table.")
+    parser.add_argument("--build", type=Path, default=Path("build"))
+    parser.add_argument("--output", type=Path, default=Path("doc/review_runs.md"))
+    parser.add_argument("--csv", type=Path, default=Path("build/h2_vs_code/h2_vs_code.csv"))
+    arguments = parser.parse_args()
+
+    # gather every section
+    lines = [HEADER.rstrip("\n")]
+    drive_sweep(lines, arguments.build)
+    area_step(lines, arguments.build)
+    second_calibration(lines, arguments.build)
+    h2_vs_code(lines, arguments.build, arguments.csv)
+
+    arguments.output.write_text("\n".join(lines).rstrip("\n") + "\n")
+    progress(f"wrote {arguments.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
