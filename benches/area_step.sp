@@ -1,6 +1,7 @@
 * saptrim-tripler calibration with an emitter-area step on half a
 .param fin=9e9 iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=0 rf_level=1 supply_start=0 supply_rise=5n
 .param area_a=1.05
+.csparam area_step_pct={100*(area_a-1)}
 .include $ROOT/benches/whole_circuit.inc
 
 * timing as in the calibration bench
@@ -33,7 +34,7 @@ let drop_b_uncal_mv = 1000 * (vcc_uncal - ct_b_uncal)
 let drop_a_cal_mv = 1000 * (vcc_cal - ct_a_cal)
 let drop_b_cal_mv = 1000 * (vcc_cal - ct_b_cal)
 meas tran iref_pin_max max v(irefpin)
-print drop_a_uncal_mv drop_b_uncal_mv drop_a_cal_mv drop_b_cal_mv
+print area_step_pct drop_a_uncal_mv drop_b_uncal_mv drop_a_cal_mv drop_b_cal_mv
 
 * reference compliance
 if iref_pin_max gt vcc_bench - 0.15
