@@ -131,10 +131,11 @@ def drive_sweep(lines, build):
         "The harmonics bench ran with the source at 1 dB below, at and 1 dB above 0 dBm "
         "available (rf_level 0.891, 1 and 1.122). Each half's DC current is its drop from "
         f"vcc to ct_a or ct_b over the window, divided by rsense ({RSENSE_OHMS} ohm at tt). "
-        "The change of P3 is taken against 0 dB at the same input frequency.",
+        "The change of P3 is taken against 0 dB at the same input frequency, and vb_core is the "
+        "servo's output, averaged over the window.",
         "",
-        "| fin | Input | P3 | P3 change | H1 rejection | H2 rejection | Half a | Half b | Servo error |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| fin | Input | P3 | P3 change | H1 rejection | H2 rejection | Half a | Half b | Servo error | vb_core | Supply power |",
+        "|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     reference = {run[0]["fin"]: run[1].get("p3_dbm") for run in found if run[0]["rf_level"] == 1}
     worst = None
@@ -153,7 +154,8 @@ def drive_sweep(lines, build):
         lines.append(f"| {fin / 1e9:g} GHz | {level_db:+.0f} dB | {number(p3, unit='dBm')} | {number(change, unit='dB')} "
                      f"| {number(values.get('h1_rejection_db'), 1, unit='dB')} | {number(values.get('h2_rejection_db'), 1, unit='dB')} "
                      f"| {number(current_a, 3, unit='mA')} | {number(current_b, 3, unit='mA')} "
-                     f"| {number(values.get('current_error_pct'), unit='%')} |")
+                     f"| {number(values.get('current_error_pct'), unit='%')} "
+                     f"| {number(values.get('vb_core_v'), 3, unit='V')} | {number(values.get('power_mw'), 1, unit='mW')} |")
     lines.append("")
     if worst is not None:
         lines.append(f"With 1 dB less drive P3 moves by at most {abs(worst):.2f} dB, against under 1 dB "

@@ -1,0 +1,46 @@
+# Review runs
+
+The runs below answer the review items that need a whole-circuit simulation outside CI
+(R1, R10 and case C4 of `/work/shared/design-review.md`). This page is written by
+`scripts/review_table.py` from the run folders in `build/`, so edit the script, not the
+page. Every run is at tt without mismatch unless a sample is named, with the trim DAC, the
+comparator and the sense resistors extracted as in the main configuration.
+
+## Drive sweep (R1)
+
+The harmonics bench ran with the source at 1 dB below, at and 1 dB above 0 dBm available (rf_level 0.891, 1 and 1.122). Each half's DC current is its drop from vcc to ct_a or ct_b over the window, divided by rsense (50.08 ohm at tt). The change of P3 is taken against 0 dB at the same input frequency, and vb_core is the servo's output, averaged over the window.
+
+| fin | Input | P3 | P3 change | H1 rejection | H2 rejection | Half a | Half b | Servo error | vb_core | Supply power |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 8 GHz | -1 dB | 0.83 dBm | -0.54 dB | 38.1 dB | 77.5 dB | 3.021 mA | 3.015 mA | 0.22 % | 0.551 V | 32.1 mW |
+| 8 GHz | +0 dB | 1.36 dBm | 0.00 dB | 38.6 dB | 79.2 dB | 3.026 mA | 3.020 mA | 0.40 % | 0.515 V | 32.6 mW |
+| 8 GHz | +1 dB | 1.84 dBm | 0.48 dB | 39.0 dB | 77.0 dB | 3.032 mA | 3.026 mA | 0.61 % | 0.474 V | 33.1 mW |
+| 9 GHz | -1 dB | -0.46 dBm | -0.55 dB | 33.8 dB | 67.8 dB | 3.021 mA | 3.014 mA | 0.23 % | 0.548 V | 33.2 mW |
+| 9 GHz | +0 dB | 0.09 dBm | 0.00 dB | 34.3 dB | 67.9 dB | 3.026 mA | 3.020 mA | 0.41 % | 0.511 V | 33.8 mW |
+| 9 GHz | +1 dB | 0.59 dBm | 0.50 dB | 34.8 dB | 68.4 dB | 3.033 mA | 3.026 mA | 0.60 % | 0.470 V | 34.4 mW |
+| 10 GHz | -1 dB | 1.98 dBm | -0.55 dB | 33.6 dB | 62.8 dB | 3.020 mA | 3.013 mA | 0.21 % | 0.547 V | 37.7 mW |
+| 10 GHz | +0 dB | 2.53 dBm | 0.00 dB | 34.1 dB | 62.8 dB | 3.026 mA | 3.019 mA | 0.42 % | 0.511 V | 38.8 mW |
+| 10 GHz | +1 dB | 3.03 dBm | 0.50 dB | 34.5 dB | 63.0 dB | 3.032 mA | 3.025 mA | 0.62 % | 0.469 V | 39.9 mW |
+
+With 1 dB less drive P3 moves by at most 0.55 dB, against under 1 dB that the review expects with the servo.
+
+Made by `make drive_sweep`, 18.1 minutes of wall time and 30 CPU-minutes.
+
+## Area step (R10)
+
+Not run yet (`make area_step`).
+
+## Second calibration (C4)
+
+benches/recalibration.sp raises enable at 60 ns, lowers it at 182 ns after the first done, and raises it again at 210 ns, so it is low across the single clk edge at 201 ns. The second search starts on the edge at 241 ns. H2 is read over 36 periods of 9 GHz at 66 ns (code 16), 188 ns and 348 ns.
+
+| Sample | First code | Second code | Change | done and cmp_en rises between | H2 rejection at code 16 | After the first | After the second |
+|---|---|---|---|---|---|---|---|
+| None | failed | failed | failed LSB | failed and failed | failed | failed | failed |
+| None | failed | failed | failed LSB | failed and failed | failed | failed | failed |
+
+Made by `make second_calibration`.
+
+## H2 against the trim code
+
+Not run yet (`make h2_vs_code`).
