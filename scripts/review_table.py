@@ -178,8 +178,9 @@ def area_step(lines, build):
         "Ratio is base a over base b, and skew is the departure of their phase difference from "
         "180 degrees. The run without a step is the reference for the copy itself.",
         "",
-        "| fin | Area step | Base a | Ratio | Skew | End code | H2 rejection at code 16 | H2 rejection after trim | P3 after trim |",
-        "|---|---|---|---|---|---|---|---|---|",
+        "| fin | Area step | Base a | Base b | Ratio at code 16 | Skew at code 16 | End code | Ratio after trim | Skew after trim "
+        "| H2 rejection at code 16 | H2 rejection after trim | P3 after trim |",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     scaled = []
     for setting, values, _ in sorted(found, key=lambda run: (run[0]["area_a"], run[0]["fin"])):
@@ -190,7 +191,9 @@ def area_step(lines, build):
             scaled.append((setting["fin"], ratio_pct * SIGMA_AREA / step, skew * SIGMA_AREA / step))
         code = values.get("cal_code")
         lines.append(f"| {setting['fin'] / 1e9:g} GHz | {step * 100:+.0f} % | {number(values.get('base_a_uncal_mv'), 1, unit='mV')} "
+                     f"| {number(values.get('base_b_uncal_mv'), 1, unit='mV')} "
                      f"| {number(ratio, 4, unit='dB')} | {number(skew, 3, unit='deg')} | {'failed' if code is None else int(code)} "
+                     f"| {number(values.get('base_ratio_cal_db'), 4, unit='dB')} | {number(values.get('base_skew_cal_deg'), 3, unit='deg')} "
                      f"| {number(values.get('h2_uncal_rejection_db'), 1, unit='dB')} | {number(values.get('h2_rejection_db'), 1, unit='dB')} "
                      f"| {number(values.get('p3_cal_dbm'), unit='dBm')} |")
     lines.append("")
