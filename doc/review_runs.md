@@ -36,10 +36,10 @@ benches/recalibration.sp raises enable at 60 ns, lowers it at 182 ns after the f
 
 | Sample | First code | Second code | Change | done and cmp_en rises between | H2 rejection at code 16 | After the first | After the second |
 |---|---|---|---|---|---|---|---|
-| None | failed | failed | failed LSB | failed and failed | failed | failed | failed |
-| None | failed | failed | failed LSB | failed and failed | failed | failed | failed |
+| None | 16 | 16 | 0 LSB | 1 and 1 | 62.6 dB | 61.7 dB | 62.0 dB |
+| None | 16 | 16 | 0 LSB | 1 and 1 | 55.0 dB | 53.7 dB | 53.6 dB |
 
-Made by `make second_calibration`.
+Made by `make second_calibration`, 20.2 minutes of wall time and 36 CPU-minutes.
 
 ## H2 against the trim code
 
