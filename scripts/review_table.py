@@ -34,8 +34,8 @@ HEADER = """# Review runs
 The runs below answer the review items that need a whole-circuit simulation outside CI
 (R1, R10 and case C4 of `/work/shared/design-review.md`). This page is written by
 `scripts/review_table.py` from the run folders in `build/`, so edit the script, not the
-page. Every run is at tt without mismatch unless a sample is named, with the trim DAC, the
-comparator and the sense resistors extracted as in the main configuration.
+page. Every run is at tt without mismatch unless a sample is named. The drawn blocks are
+extracted as in the main configuration, except the core of the area-step runs.
 """
 
 
@@ -65,7 +65,7 @@ def settings(folder):
         match = PARAMETER.match(line)
         if match:
             found[match[1]] = float(match[2])
-        if "_mismatch.lib" in line:
+        if line.startswith(".lib ") and line.endswith("_mismatch"):
             found["seed"] = True
         match = re.match(r"\.option seed=(\d+)", line)
         if match and found["seed"]:
@@ -223,7 +223,8 @@ def second_calibration(lines, build):
         "benches/recalibration.sp raises enable at 60 ns, lowers it at 182 ns after the first done, "
         "and raises it again at 210 ns, so it is low across the single clk edge at 201 ns. The second "
         "search starts on the edge at 241 ns. H2 is read over 36 periods of 9 GHz at 66 ns (code 16), "
-        "188 ns and 348 ns.",
+        "188 ns and 348 ns. Both fixed-seed mismatch samples are run, because sign-off draws them "
+        "together, and the review asks for sample 1.",
         "",
         "| Sample | First code | Second code | Change | done and cmp_en rises between | H2 rejection at code 16 | After the first | After the second |",
         "|---|---|---|---|---|---|---|---|",

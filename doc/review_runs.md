@@ -3,8 +3,8 @@
 The runs below answer the review items that need a whole-circuit simulation outside CI
 (R1, R10 and case C4 of `/work/shared/design-review.md`). This page is written by
 `scripts/review_table.py` from the run folders in `build/`, so edit the script, not the
-page. Every run is at tt without mismatch unless a sample is named, with the trim DAC, the
-comparator and the sense resistors extracted as in the main configuration.
+page. Every run is at tt without mismatch unless a sample is named. The drawn blocks are
+extracted as in the main configuration, except the core of the area-step runs.
 
 ## Drive sweep (R1)
 
@@ -28,16 +28,25 @@ Made by `make drive_sweep`, 18.1 minutes of wall time and 30 CPU-minutes.
 
 ## Area step (R10)
 
-Not run yet (`make area_step`).
+The core is simulated from its schematic, a copy in `build/area_step_cells` in which the emitter area (Nx) of every device of half a is scaled by area_a, so it lacks the extracted core's wiring capacitance. Each run is one calibration. The bases are compared at fin over 36 periods at code 16 before enable (66 ns) and after done (188 ns). Ratio is base a over base b, and skew is the departure of their phase difference from 180 degrees. The run without a step is the reference for the copy itself.
+
+| fin | Area step | Base a | Base b | Ratio at code 16 | Skew at code 16 | End code | Ratio after trim | Skew after trim | H2 rejection at code 16 | H2 rejection after trim | P3 after trim |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 8 GHz | +5 % | failed | failed | failed | failed | failed | failed | failed | failed | failed | failed |
+| 9 GHz | +5 % | failed | failed | failed | failed | failed | failed | failed | failed | failed | failed |
+
+Made by `make area_step`.
+
+Made by `make area_step, its reference run`.
 
 ## Second calibration (C4)
 
-benches/recalibration.sp raises enable at 60 ns, lowers it at 182 ns after the first done, and raises it again at 210 ns, so it is low across the single clk edge at 201 ns. The second search starts on the edge at 241 ns. H2 is read over 36 periods of 9 GHz at 66 ns (code 16), 188 ns and 348 ns.
+benches/recalibration.sp raises enable at 60 ns, lowers it at 182 ns after the first done, and raises it again at 210 ns, so it is low across the single clk edge at 201 ns. The second search starts on the edge at 241 ns. H2 is read over 36 periods of 9 GHz at 66 ns (code 16), 188 ns and 348 ns. Both fixed-seed mismatch samples are run, because sign-off draws them together, and the review asks for sample 1.
 
 | Sample | First code | Second code | Change | done and cmp_en rises between | H2 rejection at code 16 | After the first | After the second |
 |---|---|---|---|---|---|---|---|
-| None | 16 | 16 | 0 LSB | 1 and 1 | 62.6 dB | 61.7 dB | 62.0 dB |
-| None | 16 | 16 | 0 LSB | 1 and 1 | 55.0 dB | 53.7 dB | 53.6 dB |
+| 1 | 16 | 16 | 0 LSB | 1 and 1 | 62.6 dB | 61.7 dB | 62.0 dB |
+| 2 | 16 | 16 | 0 LSB | 1 and 1 | 55.0 dB | 53.7 dB | 53.6 dB |
 
 Made by `make second_calibration`, 20.2 minutes of wall time and 36 CPU-minutes.
 
