@@ -14,7 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from saptrim import waveform  # noqa: E402
 
-FIGURE = re.compile(r"^\s*([a-z]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.IGNORECASE)
+FIGURE = re.compile(r"^\s*(?:\w+\.)?([a-z]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$",
+                    re.IGNORECASE)
 PARAMETER = re.compile(r"^\.param (\w+)=(\S+)$")
 
 # rsense at tt and 27 C, five rppd units of 12 um by 11.3 um in parallel, from an operating point
@@ -116,9 +117,9 @@ def number(value, digits=2, unit=""):
     return f"{value:.{digits}f}" + (f" {unit}" if unit else "")
 
 
-def timing_line(lines, command, time_file):
+def timing_line(lines, command, time_file, label="Made by"):
     taken = cpu_time(time_file)
-    lines.append(f"Made by `{command}`" + (f", {taken}." if taken else "."))
+    lines.append(f"{label} `{command}`" + (f", {taken}." if taken else "."))
 
 
 def drive_sweep(lines, build):
@@ -175,12 +176,14 @@ def area_step(lines, build):
         "emitter area (Nx) of every device of half a is scaled by area_a, so it lacks the "
         "extracted core's wiring capacitance. Each run is one calibration. The bases are compared "
         "at fin over 36 periods at code 16 before enable (66 ns) and after done (188 ns). "
-        "Ratio is base a over base b, and skew is the departure of their phase difference from "
-        "180 degrees. The run without a step is the reference for the copy itself.",
+        "Ratio is base a over base b, and skew is the phase of base a against base b less "
+        "180 degrees. The drop difference is taken over 5 ns from 60 and 188 ns, so it is negative "
+        "when half a draws less current. The run without a step is the reference for the copy itself.",
         "",
-        "| fin | Area step | Base a | Base b | Ratio at code 16 | Skew at code 16 | End code | Ratio after trim | Skew after trim "
+        "| fin | Area step | Base a | Base b | Ratio at code 16 | Skew at code 16 | Drop a minus b at code 16 "
+        "| End code | Ratio after trim | Skew after trim | Drop a minus b after trim "
         "| H2 rejection at code 16 | H2 rejection after trim | P3 after trim |",
-        "|---|---|---|---|---|---|---|---|---|---|---|---|",
+        "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     scaled = []
     for setting, values, _ in sorted(found, key=lambda run: (run[0]["area_a"], run[0]["fin"])):
@@ -190,10 +193,16 @@ def area_step(lines, build):
             ratio_pct = (10 ** (ratio / 20) - 1) * 100
             scaled.append((setting["fin"], ratio_pct * SIGMA_AREA / step, skew * SIGMA_AREA / step))
         code = values.get("cal_code")
+        differences = {}
+        for label in ("uncal", "cal"):
+            drop_a, drop_b = values.get(f"drop_a_{label}_mv"), values.get(f"drop_b_{label}_mv")
+            differences[label] = None if drop_a is None or drop_b is None else drop_a - drop_b
         lines.append(f"| {setting['fin'] / 1e9:g} GHz | {step * 100:+.0f} % | {number(values.get('base_a_uncal_mv'), 1, unit='mV')} "
                      f"| {number(values.get('base_b_uncal_mv'), 1, unit='mV')} "
-                     f"| {number(ratio, 4, unit='dB')} | {number(skew, 3, unit='deg')} | {'failed' if code is None else int(code)} "
+                     f"| {number(ratio, 4, unit='dB')} | {number(skew, 3, unit='deg')} "
+                     f"| {number(differences['uncal'], unit='mV')} | {'failed' if code is None else int(code)} "
                      f"| {number(values.get('base_ratio_cal_db'), 4, unit='dB')} | {number(values.get('base_skew_cal_deg'), 3, unit='deg')} "
+                     f"| {number(differences['cal'], unit='mV')} "
                      f"| {number(values.get('h2_uncal_rejection_db'), 1, unit='dB')} | {number(values.get('h2_rejection_db'), 1, unit='dB')} "
                      f"| {number(values.get('p3_cal_dbm'), unit='dBm')} |")
     lines.append("")
@@ -208,9 +217,9 @@ def area_step(lines, build):
         for fin, ratio_pct, skew in scaled:
             lines.append(f"| {fin / 1e9:g} GHz | {ratio_pct:+.3f} % | {skew:+.3f} deg |")
         lines.append("")
-    timing_line(lines, "make area_step", build / "area_step.time")
+    timing_line(lines, "make area_step", build / "area_step.time", "The step runs were made by")
     lines.append("")
-    timing_line(lines, "make area_step, its reference run", build / "area_step_reference.time")
+    timing_line(lines, "make area_step", build / "area_step_reference.time", "The reference run was made by")
 
 
 def second_calibration(lines, build):

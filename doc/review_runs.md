@@ -28,16 +28,24 @@ Made by `make drive_sweep`, 18.1 minutes of wall time and 30 CPU-minutes.
 
 ## Area step (R10)
 
-The core is simulated from its schematic, a copy in `build/area_step_cells` in which the emitter area (Nx) of every device of half a is scaled by area_a, so it lacks the extracted core's wiring capacitance. Each run is one calibration. The bases are compared at fin over 36 periods at code 16 before enable (66 ns) and after done (188 ns). Ratio is base a over base b, and skew is the departure of their phase difference from 180 degrees. The run without a step is the reference for the copy itself.
+The core is simulated from its schematic, a copy in `build/area_step_cells` in which the emitter area (Nx) of every device of half a is scaled by area_a, so it lacks the extracted core's wiring capacitance. Each run is one calibration. The bases are compared at fin over 36 periods at code 16 before enable (66 ns) and after done (188 ns). Ratio is base a over base b, and skew is the phase of base a against base b less 180 degrees. The drop difference is taken over 5 ns from 60 and 188 ns, so it is negative when half a draws less current. The run without a step is the reference for the copy itself.
 
-| fin | Area step | Base a | Base b | Ratio at code 16 | Skew at code 16 | End code | Ratio after trim | Skew after trim | H2 rejection at code 16 | H2 rejection after trim | P3 after trim |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| 8 GHz | +5 % | failed | failed | failed | failed | failed | failed | failed | failed | failed | failed |
-| 9 GHz | +5 % | failed | failed | failed | failed | failed | failed | failed | failed | failed | failed |
+| fin | Area step | Base a | Base b | Ratio at code 16 | Skew at code 16 | Drop a minus b at code 16 | End code | Ratio after trim | Skew after trim | Drop a minus b after trim | H2 rejection at code 16 | H2 rejection after trim | P3 after trim |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 8 GHz | +5 % | 362.8 mV | 365.1 mV | -0.0553 dB | -0.087 deg | -1.32 mV | 16 | -0.0544 dB | -0.084 deg | -1.29 mV | 60.9 dB | 59.2 dB | 0.58 dBm |
+| 9 GHz | +5 % | 367.6 mV | 369.8 mV | -0.0535 dB | -0.092 deg | -0.67 mV | 16 | -0.0527 dB | -0.088 deg | -0.67 mV | 54.3 dB | 53.7 dB | -1.07 dBm |
+| 10 GHz | +5 % | failed | failed | failed | failed | failed | failed | failed | failed | failed | failed | failed | failed |
 
-Made by `make area_step`.
+Scaled linearly to a 1 sigma mismatch of 7 %, the imbalance between the bases is below. The review budget is 1 % of amplitude and 0.5 degree of phase.
 
-Made by `make area_step, its reference run`.
+| fin | Amplitude at 7 % | Skew at 7 % |
+|---|---|---|
+| 8 GHz | -0.888 % | -0.122 deg |
+| 9 GHz | -0.860 % | -0.128 deg |
+
+The step runs were made by `make area_step`.
+
+The reference run was made by `make area_step`.
 
 ## Second calibration (C4)
 
