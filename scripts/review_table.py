@@ -186,12 +186,19 @@ def area_step(lines, build):
         "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|",
     ]
     scaled = []
+    references = []
+    least_h2 = None
     for setting, values, _ in sorted(found, key=lambda run: (run[0]["area_a"], run[0]["fin"])):
         step = setting["area_a"] - 1
         ratio, skew = values.get("base_ratio_uncal_db"), values.get("base_skew_uncal_deg")
         if step > 0 and ratio is not None and skew is not None:
             ratio_pct = (10 ** (ratio / 20) - 1) * 100
             scaled.append((setting["fin"], ratio_pct * SIGMA_AREA / step, skew * SIGMA_AREA / step))
+            rejection = values.get("h2_rejection_db")
+            if rejection is not None:
+                least_h2 = rejection if least_h2 is None else min(least_h2, rejection)
+        if step == 0 and ratio is not None and skew is not None:
+            references.append(f"{ratio:+.4f} dB and {skew:+.3f} degree at {setting['fin'] / 1e9:g} GHz")
         code = values.get("cal_code")
         differences = {}
         for label in ("uncal", "cal"):
@@ -207,9 +214,12 @@ def area_step(lines, build):
                      f"| {number(values.get('p3_cal_dbm'), unit='dBm')} |")
     lines.append("")
     if scaled:
+        reference = (" Without the step the copy reads " + " and ".join(references) + ", and that is "
+                     "not subtracted.") if references else ""
         lines += [
             "Scaled linearly to a 1 sigma mismatch of 7 %, the imbalance between the bases is below. "
-            f"The review budget is {BUDGET_RATIO_PCT:g} % of amplitude and {BUDGET_SKEW_DEG:g} degree of phase.",
+            f"The review budget is {BUDGET_RATIO_PCT:g} % of amplitude and {BUDGET_SKEW_DEG:g} degree of phase."
+            + reference,
             "",
             "| fin | Amplitude at 7 % | Skew at 7 % |",
             "|---|---|---|",
@@ -217,6 +227,9 @@ def area_step(lines, build):
         for fin, ratio_pct, skew in scaled:
             lines.append(f"| {fin / 1e9:g} GHz | {ratio_pct:+.3f} % | {skew:+.3f} deg |")
         lines.append("")
+    if least_h2 is not None:
+        lines += [f"With the step, H2 after trim is at least {least_h2:.1f} dB below H3, against the "
+                  "30 dB that the review asks for.", ""]
     timing_line(lines, "make area_step", build / "area_step.time", "The step runs were made by")
     lines.append("")
     timing_line(lines, "make area_step", build / "area_step_reference.time", "The reference run was made by")

@@ -32,20 +32,24 @@ The core is simulated from its schematic, a copy in `build/area_step_cells` in w
 
 | fin | Area step | Base a | Base b | Ratio at code 16 | Skew at code 16 | Drop a minus b at code 16 | End code | Ratio after trim | Skew after trim | Drop a minus b after trim | H2 rejection at code 16 | H2 rejection after trim | P3 after trim |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 9 GHz | +0 % | 368.7 mV | 368.6 mV | 0.0020 dB | 0.014 deg | 0.25 mV | 16 | 0.0029 dB | 0.017 deg | 0.25 mV | 66.3 dB | 70.4 dB | -1.12 dBm |
 | 8 GHz | +5 % | 362.8 mV | 365.1 mV | -0.0553 dB | -0.087 deg | -1.32 mV | 16 | -0.0544 dB | -0.084 deg | -1.29 mV | 60.9 dB | 59.2 dB | 0.58 dBm |
 | 9 GHz | +5 % | 367.6 mV | 369.8 mV | -0.0535 dB | -0.092 deg | -0.67 mV | 16 | -0.0527 dB | -0.088 deg | -0.67 mV | 54.3 dB | 53.7 dB | -1.07 dBm |
-| 10 GHz | +5 % | failed | failed | failed | failed | failed | failed | failed | failed | failed | failed | failed | failed |
+| 10 GHz | +5 % | 370.4 mV | 372.7 mV | -0.0519 dB | -0.092 deg | 1.08 mV | 16 | -0.0512 dB | -0.087 deg | 1.08 mV | 45.0 dB | 45.0 dB | 0.14 dBm |
 
-Scaled linearly to a 1 sigma mismatch of 7 %, the imbalance between the bases is below. The review budget is 1 % of amplitude and 0.5 degree of phase.
+Scaled linearly to a 1 sigma mismatch of 7 %, the imbalance between the bases is below. The review budget is 1 % of amplitude and 0.5 degree of phase. Without the step the copy reads +0.0020 dB and +0.014 degree at 9 GHz, and that is not subtracted.
 
 | fin | Amplitude at 7 % | Skew at 7 % |
 |---|---|---|
 | 8 GHz | -0.888 % | -0.122 deg |
 | 9 GHz | -0.860 % | -0.128 deg |
+| 10 GHz | -0.834 % | -0.128 deg |
 
-The step runs were made by `make area_step`.
+With the step, H2 after trim is at least 45.0 dB below H3, against the 30 dB that the review asks for.
 
-The reference run was made by `make area_step`.
+The step runs were made by `make area_step`, 18.6 minutes of wall time and 27 CPU-minutes.
+
+The reference run was made by `make area_step`, 8.4 minutes of wall time and 8 CPU-minutes.
 
 ## Second calibration (C4)
 
@@ -60,4 +64,13 @@ Made by `make second_calibration`, 20.2 minutes of wall time and 36 CPU-minutes.
 
 ## H2 against the trim code
 
-Not run yet (`make h2_vs_code`).
+The harmonics bench ran with the code loaded through test_load during power-up at 9 GHz. The drop difference is ct_b above ct_a over the window, so it is positive when half a draws more. The figures are also in `build/h2_vs_code/h2_vs_code.csv`.
+
+| Code | H2 rejection | P3 | H1 rejection | Drop a minus drop b |
+|---|---|---|---|---|
+| 8 (not held) | failed | failed | failed | failed |
+| 12 (not held) | failed | failed | failed | failed |
+
+Codes not run: 14, 15, 16, 17, 18, 20, 24.
+
+Made by `make h2_vs_code`.
