@@ -7,6 +7,7 @@ TIME ?= /usr/bin/time
 LAYOUTS := $(filter-out layout/kit.py layout/png.py,$(wildcard layout/*.py))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := trim_dac comparator
+# The review runs take two cores under nice, because the build machine is shared.
 REVIEW_SIM = $(TIME) -f "%e %U %S" -o build/$@.time nice signoff sim -j 2
 REVIEW_MISSED = echo "== $@: a run failed or a row missed its limit, see doc/review_runs.md"
 RF_LEVELS := 0.891251,1,1.122018
