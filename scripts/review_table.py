@@ -289,11 +289,14 @@ def h2_vs_code(lines, build, csv_path):
         writer = csv.writer(handle)
         writer.writerow(["code", "h2_rejection_db", "p3_dbm", "h1_rejection_db", "drop_a_minus_b_mv"])
         for row in rows:
-            writer.writerow([row["code"], row["h2_rejection_db"], row["p3_dbm"], row["h1_rejection_db"],
-                             row["sensed_difference_mv"]])
+            writer.writerow([row["code"]] + ["" if row[name] is None else f"{row[name]:.4g}" for name in
+                                             ("h2_rejection_db", "p3_dbm", "h1_rejection_db", "sensed_difference_mv")])
     progress(f"wrote {csv_path}")
     lines += [
-        "The harmonics bench ran with the code loaded through test_load during power-up at 9 GHz. "
+        "The harmonics bench ran with the code loaded through test_load during power-up at 9 GHz, "
+        "on the nominal circuit, so the H2 null sits at the code where the halves balance. "
+        "Unlike the harmonics bench the controller is out of reset here, so the comparator is "
+        "clocked (cmp_en high) through the window. "
         "The drop difference is ct_b above ct_a over the window, so it is positive when half a "
         f"draws more. The figures are also in `{csv_path}`.",
         "",

@@ -64,13 +64,18 @@ Made by `make second_calibration`, 20.2 minutes of wall time and 36 CPU-minutes.
 
 ## H2 against the trim code
 
-The harmonics bench ran with the code loaded through test_load during power-up at 9 GHz. The drop difference is ct_b above ct_a over the window, so it is positive when half a draws more. The figures are also in `build/h2_vs_code/h2_vs_code.csv`.
+The harmonics bench ran with the code loaded through test_load during power-up at 9 GHz, on the nominal circuit, so the H2 null sits at the code where the halves balance. Unlike the harmonics bench the controller is out of reset here, so the comparator is clocked (cmp_en high) through the window. The drop difference is ct_b above ct_a over the window, so it is positive when half a draws more. The figures are also in `build/h2_vs_code/h2_vs_code.csv`.
 
 | Code | H2 rejection | P3 | H1 rejection | Drop a minus drop b |
 |---|---|---|---|---|
-| 8 (not held) | failed | failed | failed | failed |
-| 12 (not held) | failed | failed | failed | failed |
+| 8 | 30.1 dB | 0.15 dBm | 34.3 dB | -25.36 mV |
+| 12 | 36.2 dB | 0.15 dBm | 34.3 dB | -12.51 mV |
+| 14 | 42.5 dB | 0.15 dBm | 34.3 dB | -6.04 mV |
+| 15 | 49.1 dB | 0.14 dBm | 34.3 dB | -2.81 mV |
+| 16 | 68.4 dB | 0.15 dBm | 34.3 dB | 0.32 mV |
+| 17 | 47.1 dB | 0.14 dBm | 34.3 dB | 3.52 mV |
+| 18 | 41.5 dB | 0.15 dBm | 34.3 dB | 6.74 mV |
+| 20 | 35.8 dB | 0.15 dBm | 34.3 dB | 13.18 mV |
+| 24 | 29.9 dB | 0.15 dBm | 34.3 dB | 25.99 mV |
 
-Codes not run: 14, 15, 16, 17, 18, 20, 24.
-
-Made by `make h2_vs_code`.
+Made by `make h2_vs_code`, 13.8 minutes of wall time and 24 CPU-minutes.
