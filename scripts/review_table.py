@@ -33,7 +33,7 @@ H2_CODES = [8, 12, 14, 15, 16, 17, 18, 20, 24]
 HEADER = """# Review runs
 
 The runs below answer the review items that need a whole-circuit simulation outside CI
-(R1, R10 and case C4 of `/work/shared/design-review.md`). This page is written by
+(R1, R10 and C4 of `doc/design_review.rst`). This page is written by
 `scripts/review_table.py` from the run folders in `build/`, so edit the script, not the
 page. Every run is at tt without mismatch unless a sample is named. The drawn blocks are
 extracted as in the main configuration, except the core of the area-step runs.
@@ -158,6 +158,11 @@ def drive_sweep(lines, build):
                      f"| {number(values.get('current_error_pct'), unit='%')} "
                      f"| {number(values.get('vb_core_v'), 3, unit='V')} | {number(values.get('power_mw'), 1, unit='mW')} |")
     lines.append("")
+    powers = [(run[1]["power_mw"], run[0]) for run in found if "power_mw" in run[1]]
+    if powers:
+        power, where = max(powers, key=lambda item: item[0])
+        lines += [f"The highest supply power is {power:.1f} mW, at {where['fin'] / 1e9:g} GHz with the input "
+                  f"at {20 * math.log10(where['rf_level']):+.0f} dB, against the 40 mW of supply_power.", ""]
     if worst is not None:
         lines.append(f"With 1 dB less drive P3 moves by at most {abs(worst):.2f} dB, against under 1 dB "
                      f"that the review expects with the servo.")
@@ -229,7 +234,8 @@ def area_step(lines, build):
         lines.append("")
     if least_h2 is not None:
         lines += [f"With the step, H2 after trim is at least {least_h2:.1f} dB below H3, against the "
-                  "30 dB that the review asks for.", ""]
+                  "30 dB that the review asks for. P3 is read here on the schematic core, so compare it "
+                  "with the reference run and not with the drive sweep.", ""]
     timing_line(lines, "make area_step", build / "area_step.time", "The step runs were made by")
     lines.append("")
     timing_line(lines, "make area_step", build / "area_step_reference.time", "The reference run was made by")

@@ -1,7 +1,7 @@
 # Review runs
 
 The runs below answer the review items that need a whole-circuit simulation outside CI
-(R1, R10 and case C4 of `/work/shared/design-review.md`). This page is written by
+(R1, R10 and C4 of `doc/design_review.rst`). This page is written by
 `scripts/review_table.py` from the run folders in `build/`, so edit the script, not the
 page. Every run is at tt without mismatch unless a sample is named. The drawn blocks are
 extracted as in the main configuration, except the core of the area-step runs.
@@ -21,6 +21,8 @@ The harmonics bench ran with the source at 1 dB below, at and 1 dB above 0 dBm a
 | 10 GHz | -1 dB | 1.98 dBm | -0.55 dB | 33.6 dB | 62.8 dB | 3.020 mA | 3.013 mA | 0.21 % | 0.547 V | 37.7 mW |
 | 10 GHz | +0 dB | 2.53 dBm | 0.00 dB | 34.1 dB | 62.8 dB | 3.026 mA | 3.019 mA | 0.42 % | 0.511 V | 38.8 mW |
 | 10 GHz | +1 dB | 3.03 dBm | 0.50 dB | 34.5 dB | 63.0 dB | 3.032 mA | 3.025 mA | 0.62 % | 0.469 V | 39.9 mW |
+
+The highest supply power is 39.9 mW, at 10 GHz with the input at +1 dB, against the 40 mW of supply_power.
 
 With 1 dB less drive P3 moves by at most 0.55 dB, against under 1 dB that the review expects with the servo.
 
@@ -45,7 +47,7 @@ Scaled linearly to a 1 sigma mismatch of 7 %, the imbalance between the bases is
 | 9 GHz | -0.860 % | -0.128 deg |
 | 10 GHz | -0.834 % | -0.128 deg |
 
-With the step, H2 after trim is at least 45.0 dB below H3, against the 30 dB that the review asks for.
+With the step, H2 after trim is at least 45.0 dB below H3, against the 30 dB that the review asks for. P3 is read here on the schematic core, so compare it with the reference run and not with the drive sweep.
 
 The step runs were made by `make area_step`, 18.6 minutes of wall time and 27 CPU-minutes.
 
