@@ -34,8 +34,9 @@ compose vce_all values vce_core_a vce_core_b vce_drv_a vce_drv_b
 let vce_max_v = vecmax(vce_all)
 meas tran ct_a_avg avg v(xdut.ct_a) from=60n to=65n
 meas tran ct_b_avg avg v(xdut.ct_b) from=60n to=65n
-let drop_a_mv = 1000 * (vcc_bench - ct_a_avg)
-let drop_b_mv = 1000 * (vcc_bench - ct_b_avg)
+meas tran vcc_avg avg v(vcc) from=60n to=65n
+let drop_a_mv = 1000 * (vcc_avg - ct_a_avg)
+let drop_b_mv = 1000 * (vcc_avg - ct_b_avg)
 meas tran vb_core_v avg v(xdut.vb_core) from=60n to=65n
 meas tran iref_pin_max max v(irefpin)
 print power_mw vce_max_v drop_a_mv drop_b_mv vb_core_v iref_pin_max
