@@ -21,19 +21,22 @@ covering run is not built yet, the row says so, and the item is on ``signoff/pen
        current, and with it P3, by several dB.
      - high
      - A common-mode servo in bias_gen holds the mean of the halves' average currents
-       at the drop that iref makes on rref. It drives vb_core through a follower.
-     - harmonics at every corner and fin prints the sense drops (drop_a_mv, drop_b_mv);
-       bias_loop at every corner prints current_error_pct. The drive sweep at 0 and
-       +/-1 dB is not run yet.
+       at the drop that iref makes on rref. It drives vb_core through a PMOS output
+       stage.
+     - bias_loop at every corner (servo_accuracy, servo_tracking). ``make drive_sweep``
+       (outside CI, recorded in doc/review_runs.md): harmonics at tt with the input at
+       -1, 0 and +1 dB at 8, 9 and 10 GHz moved P3 by at most 0.55 dB for 1 dB less
+       drive, with each half at 3.02 to 3.03 mA.
    * - R2
      - A 100 ohm match gives 0.22 V a side, so the conduction angle leaves 80 to 90
        degrees and a clipped-cosine model is far off.
      - high
      - The balun steps 100 ohm up so that each base swings 0.36 to 0.41 V over 7.6 to
        10.4 GHz. The core is four npn13G2 of Nx = 8 a side.
-     - A scratch sweep of the core alone with ideal 0.35 V drive gave I3/Idc of 1.26 at
-       2.2 mA and 1.11 at 5.3 mA a half, about 81 to 92 degrees; it is not a bench yet.
-       The model is not built yet.
+     - core_angle at every corner (row conduction_angle of the core's configuration). The
+       model bench fits the pulse exp(x cos phi) with a series resistance to the core's
+       I1/Idc and I3/Idc at each corner and meets the transistors within 3 dB at code 8
+       (row model_agreement, every corner).
    * - R3
      - Single-tuned networks lose 6 dB at the band edges.
      - high
@@ -52,9 +55,9 @@ covering run is not built yet, the row says so, and the item is on ``signoff/pen
      - high
      - Both H2 windows sit inside one calibration transient; the function rows share
        its runs.
-     - The CPU time of every bench is recorded in the README. The RF decks hold 47
-       MOS, over the plan's 40, and the whole CI is over its 210 CPU-minute budget;
-       see the README.
+     - The CPU time of every configuration is recorded in the README. The RF decks
+       hold 40 PSP MOS. The whole CI is over its 210 CPU-minute budget and its time
+       aim; see the README and the pending list (cpu_budget).
    * - R6
      - One LSB moves the sensed difference by less than three times the offset.
      - medium
@@ -86,7 +89,11 @@ covering run is not built yet, the row says so, and the item is on ``signoff/pen
        halves unequally.
      - medium
      - Tightly coupled balun secondary with its split centre tap bypassed.
-     - Not run yet: the core run with a 5 % area step on one side.
+     - ``make area_step`` (outside CI, recorded in doc/review_runs.md): a calibration at
+       tt with half a's emitter area 5 % larger, on the core's schematic, at 8, 9 and
+       10 GHz. Scaled to 7 %, base a is 0.83 to 0.89 % smaller than base b and 0.12 to
+       0.13 degree off, inside 1 % and 0.5 degree. Every run ends at code 16 with H2
+       at least 45.0 dB below H3.
    * - C1
      - The replica with a beta helper needs 1.5 V or more at iref, which an ideal bench
        source hides.
@@ -112,7 +119,10 @@ covering run is not built yet, the row says so, and the item is on ``signoff/pen
      - medium
      - done falls and cmp_en rises at the start of every calibration.
      - tests/logic/sar_ctrl_tb.sv runs a second calibration with a comparator model
-       that answers only while cmp_en is high. The run on transistors is not built yet.
+       that answers only while cmp_en is high (logic bench, row logic_bench).
+       ``make second_calibration`` (outside CI, recorded in doc/review_runs.md):
+       benches/recalibration.sp at tt and 9 GHz lowers enable after the first done and
+       raises it again; both fixed-seed samples end at code 16 twice.
    * - C5
      - enable raised before the RF is present leaves an end code.
      - medium
@@ -189,8 +199,10 @@ names a run not in CI says where its record is.
      - medium
      - rtrim 250 ohm, centre-tap MIM 1.2 pF, sense filter 500 ohm. The staircase
        dwells 4.5 ns and reads the last 1.5 ns of each code.
-     - trim_sweep at every corner (calibration_code_error); dac_settle prints the
-       settling of a 16-code step.
+     - trim_sweep at every corner (calibration_code_error). The dac_settle bench
+       prints the settling of a 16-code step; no row holds it, so CI does not run it.
+       Run by hand with ``signoff sim`` at tt, the trim node settled in 3.4 ns and the
+       filtered sense nodes in 10.0 ns.
    * - D6
      - The servo's accuracy and tracking were printed but judged by no row.
      - medium
@@ -219,8 +231,10 @@ names a run not in CI says where its record is.
    * - D9
      - A code found at one temperature leaves part of the correction undone at another.
      - medium
-     - Not mended yet. It belongs to the model and the datasheet.
-     - Listed on the pending list (drift_after_calibration).
+     - Not mended: a PTAT trim current is not built. The model bench calibrates its
+       mismatch draws at -40 C and runs them at 85 C, and the datasheet quotes the
+       result with the advice to calibrate again after a large change of temperature.
+     - model at every corner (drift_h2_median_db, drift_h2_p1_db, drift_yield_pct).
    * - D10
      - The driver's collectors reached 1.59 V during calibration and 1.97 V at fast_hot.
      - medium
