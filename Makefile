@@ -18,7 +18,7 @@ RF_LEVELS := 0.891251,1,1.122018
 H2_CODES := 8,12,14,15,16,17,18,20,24
 
 .PHONY: all logic layout extracted test signoff configurations demo crossings flow clean \
-  drive_sweep area_step second_calibration h2_vs_code review_table
+  drive_sweep area_step second_calibration h2_vs_code review_table datasheet
 
 all: logic
 
@@ -109,6 +109,12 @@ h2_vs_code: logic extracted
 # Rewrite doc/review_runs.md from the runs in build/
 review_table:
 	$(PYTHON) scripts/review_table.py
+
+# Write the datasheet's table and plots from a sign-off run, RUN being its build/signoff folder
+RUN ?= build/signoff
+datasheet:
+	$(PYTHON) scripts/datasheet_table.py $(RUN) --splice doc/datasheet.md --label "$(or $(LABEL),$(RUN))"
+	$(PYTHON) scripts/datasheet_plots.py $(RUN) $(if $(wildcard build/h2_vs_code/h2_vs_code.csv),--sweep build/h2_vs_code/h2_vs_code.csv)
 
 # Calibrate one mismatch sample at typical and 9 GHz, print both spectra, plot them
 demo: logic

@@ -27,7 +27,7 @@ rf_in --> input_balun --> tripler_core --> tripler_load --> driver --> output_tr
 | bias_gen | iref mirror, the servo amplifier that holds the mean sense drop at the drop of 100 uA on rref through 7/8 dividers of one rppd unit, a PMOS output stage onto vb_core that a MIM holds near off during the supply ramp, and the driver's replica bias, which starts about 10 ns after the supply. | no |
 | trim_dac | 5-bit binary current-steering DAC of identical 0.5 um by 5 um fingers, 2 uA a unit into 250 ohm of rtrim (1 mV differential a code), a fixed two-unit source on side a, and a rounding unit of half a code on side a during the trials. | yes |
 | comparator | NMOS preamplifier with rppd loads and a StrongARM latch that decides while clk is low. cmp_out is the latch node itself. | yes |
-| sar_ctrl | Successive-approximation controller (logic/sar_ctrl.sv). | flow not built |
+| sar_ctrl | Successive-approximation controller (logic/sar_ctrl.sv), placed and routed by the kit's stock OpenROAD flow (`flow/`). | by the flow |
 
 Coils are ideal inductors with a series resistor of omega L / 12 at the band centre and K couplings, because the kit has no inductor model for ngspice.
 
@@ -142,4 +142,20 @@ To pass the tests (the command that `.ci/run` calls, after it installs the packa
 
 `make test` draws and extracts the drawn blocks, runs the pytest tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending`, the list of rows and parts that are not met or not built yet, each with its reason.
 
-Runs that CI does not make are make targets: `make crossings` holds each block's shortest bench at the crossings of the supply, temperature and passive corners and writes `doc/crossings.md`.
+Runs that CI does not make are make targets, and their results are recorded:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and passive corners | `doc/crossings.md` |
+| `make drive_sweep` | harmonics at tt with the input at -1, 0 and +1 dB (review finding R1) | `doc/review_runs.md` |
+| `make area_step` | calibration with a 5 % emitter-area step on half a (review finding R10) | `doc/review_runs.md` |
+| `make second_calibration` | two calibrations in one run, enable lowered and raised between them (review case C4) | `doc/review_runs.md` |
+| `make h2_vs_code` | harmonics at tt with the code loaded at nine codes around the balance | `doc/review_runs.md` |
+| `make flow` | the controller's flow alone, and its picture `doc/sar_ctrl_layout.png` | |
+| `make datasheet RUN=folder` | the datasheet's table and plots from a sign-off run's `build/signoff` folder | `doc/datasheet.md` |
+
+## Model
+
+`saptrim/model.py` holds the errors and noise of the calibration loop. Each half's collector current is a pulse exp(x cos phi) with a series resistance, fitted to the simulated I1/Idc and I3/Idc of the core, and the clipped-cosine currents of the CMOS 24 to 30 GHz tripler paper (section 1, equations 1 and 2) are printed as its shape check. The odd harmonics of the halves add at the output and the even ones cancel, so H2 follows the difference of the halves' currents through the slope dI2/dIdc and the network's transfer at 2 f0 and 3 f0. The model draws the emitter area of each HBT, rsense, rref, the DAC's sources and the comparator's offset, adds the comparator's noise (an estimate from `.noise` of the preamplifier, because ngspice has no periodic noise analysis), and runs the controller's 5-bit search with its rounding step. The model bench (`benches/model.py`) takes every slope, the LSB and the network's transfer from block runs at the same corner, runs the whole circuit on transistors at code 8, eight LSBs from the nominal balance at code 16, and prints the agreement, the calibrated yield over 10,000 fixed-seed draws and the drift from calibrating at -40 C and running at 85 C (review finding D9).
+
+The model holds only the errors that the trim acts on, and leaves out any second harmonic that a bias trim cannot remove. The whole-circuit calibration runs show such a residue: at slow_cold, 10 GHz, sample 2, calibration gains only 2.7 dB and ends at 31.4 dB. Its source was not isolated, so the model's calibrated yield is an upper bound.
