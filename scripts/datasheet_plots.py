@@ -163,11 +163,11 @@ def plot_code(run, sweep, out):
     if sweep is not None:
         points = read_csv(sweep)
         axes.plot(points["code"], points["h2_rejection_db"], marker="s", linestyle="none", color="black",
-                  label="transistors, tt, code sweep")
+                  label="transistors, tt (make h2_vs_code)")
     axes.axhline(30, color="grey", linestyle="--", label="30 dB")
     axes.set_xlabel("trim code")
     axes.set_ylabel("H3 over H2 (dB)")
-    axes.set_title("Nominal circuit at 9 GHz; dots: whole circuit on transistors", fontsize=9)
+    axes.set_title("Nominal circuit at 9 GHz; dots: transistors at code 8 in the model bench", fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
