@@ -20,6 +20,11 @@ SOURCES = {
     "flow": "OpenROAD",
     "stability": "schematic driver",
 }
+# benches that no analog corner bears on
+NO_CORNER = {
+    "logic": "no analog corner",
+    "flow": "the library's slow and fast corners",
+}
 WHOLE_CIRCUIT = "transistors (drawn blocks extracted)"
 BLOCK = "extracted"
 
@@ -95,8 +100,9 @@ def table_lines(config, values, block):
         cells = [f"{min(everything):.4g}", "" if typical is None else f"{typical:.4g}",
                  f"{max(everything):.4g}"]
         held = ", ".join(found) if len(found) < len(CORNERS) else "all"
+        held = NO_CORNER.get(bench, f"corners: {held}")
         lines.append(f"| {about(row)} | {limit_text(row)} | " + " | ".join(cells)
-                     + f" | {row.get('unit', '')} | {source}{spread}, corners: {held} |")
+                     + f" | {row.get('unit', '')} | {source}{spread}, {held} |")
     return lines
 
 

@@ -25,7 +25,7 @@ rf_in --> input_balun --> tripler_core --> tripler_load --> driver --> output_tr
 | driver | Neutralised differential common-emitter npn13G2 pair, class A, three Nx = 9 devices a side on a 1:27 replica, about 8.8 mA a side. | no |
 | output_transformer | Double-tuned output transformer into the 100 ohm load, 10 to 19 ohm at the driver's collectors. | no |
 | bias_gen | iref mirror, the servo amplifier that holds the mean sense drop at the drop of 100 uA on rref through 7/8 dividers of one rppd unit, a PMOS output stage onto vb_core that a MIM holds near off during the supply ramp, and the driver's replica bias, which starts about 10 ns after the supply. | no |
-| trim_dac | 5-bit binary current-steering DAC of identical 0.5 um by 5 um fingers, 2 uA a unit into 250 ohm of rtrim (1 mV differential a code), a fixed two-unit source on side a, and a rounding unit of half a code on side a during the trials. | yes |
+| trim_dac | 5-bit binary current-steering DAC of identical 0.5 um by 5 um fingers, 2 uA a unit into 250 ohm of rtrim (about 1 mV differential a code, 1.04 to 1.19 mV over the corners in the model bench's DAC run), a fixed two-unit source on side a, and a rounding unit of half a code on side a during the trials. | yes |
 | comparator | NMOS preamplifier with rppd loads and a StrongARM latch that decides while clk is low. cmp_out is the latch node itself. | yes |
 | sar_ctrl | Successive-approximation controller (logic/sar_ctrl.sv), placed and routed by the kit's stock OpenROAD flow (`flow/`). | by the flow |
 
@@ -65,7 +65,7 @@ The pictures are made by `layout/png.py`.
 
 ### Drawn blocks
 
-Each figure below is extracted, from the block's own configuration in the `.ci/run` of commit eee8190 on a clean clone with an empty HOME (verdict SIGNOFF PASS for each of the four, and the planted faults of the core and the DAC caught), made by `scripts/results_table.py --config signoff/BLOCK.toml` from that run's `spec/values.csv`. cmp_offset_sigma and dac_step are held at tt only. At fast_hot the comparator's own bench read an offset sigma of 0.82 mV over 30 draws, which is on the pending list.
+Each figure below is extracted, from the block's own configuration in the `.ci/run` of commit ffde867 on a clean clone with an empty HOME (verdict SIGNOFF PASS for each of the four, and the planted faults of the core and the DAC caught), made by `scripts/results_table.py --config signoff/BLOCK.toml` from that run's `spec/values.csv`. cmp_offset_sigma and dac_step are held at tt only. At fast_hot the comparator's own bench read an offset sigma of 0.82 mV over 30 draws, which is on the pending list.
 
 | Row | Limit | Bench | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
@@ -77,56 +77,56 @@ Each figure below is extracted, from the block's own configuration in the `.ci/r
 
 ### Whole circuit
 
-The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the core, the sense resistors, the DAC and the comparator extracted and the other blocks schematic (sign-off labels such mixed runs "schematic"). The figures below are from the `.ci/run` of commit eee8190 on a clean clone with an empty HOME, made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner; "not run" means the row is not held at that corner or its bench is not built yet. That run ended SIGNOFF OPEN on the main configuration, with only the rows of the model, the logic benches and the flow open, because they are not built yet. Every row not met is on `signoff/pending` with its reason.
+The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the core, the sense resistors, the DAC and the comparator extracted and the other blocks schematic (sign-off labels such mixed runs "schematic"). The figures below are from the `.ci/run` of commit ffde867 on a clean clone with an empty HOME, made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner; "not held" means the row is not held at that corner. The logic and flow rows sit at one corner, because no analog corner bears on them. That run ended SIGNOFF PASS on the main configuration, with both of its planted faults caught (dac_bit3_half by model_agreement, decision_one_edge_late by logic_bench). What stays open is on `signoff/pending` with its reason.
 
 | Row | Limit | Bench | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
 | h2_rejection | min 30 dB | calibration | 38.43 | 31.4 | 46.2 | drawn blocks extracted |
 | h2_rejection_uncalibrated | printed (stretch) dB | calibration | 34.7 to 69.95 | 28.69 to 62.58 | 40.49 to 80.05 | drawn blocks extracted |
-| h2_rejection_stretch | min 40 (stretch) dB | calibration | 38.43 | not run | not run | drawn blocks extracted |
+| h2_rejection_stretch | min 40 (stretch) dB | calibration | 38.43 | not held | not held | drawn blocks extracted |
 | p3_center | min -2 dBm | harmonics | 0.09333 | 0.2255 | 0.9664 | drawn blocks extracted |
 | p3_band_edges | min -5 dBm | harmonics | 1.362 | 0.8556 | 1.447 | drawn blocks extracted |
 | h1_rejection | min 25 dB | harmonics | 34.07 | 34.68 | 32.68 | drawn blocks extracted |
-| h5_rejection_stretch | min 25 (stretch) dB | harmonics | 29.35 | not run | not run | drawn blocks extracted |
+| h5_rejection_stretch | min 25 (stretch) dB | harmonics | 29.35 | not held | not held | drawn blocks extracted |
 | vce_max | max 1.6 V | harmonics | 1.407 | 1.413 | 1.522 | drawn blocks extracted |
-| supply_power | max 40 mW | harmonics | 38.83 | not run | not run | drawn blocks extracted |
-| offset_sigma | max 3 mV | offset | 0.5193 | not run | not run | sense and comparator extracted |
+| supply_power | max 40 mW | harmonics | 38.83 | not held | not held | drawn blocks extracted |
+| offset_sigma | max 3 mV | offset | 0.5193 | not held | not held | sense and comparator extracted |
 | calibration_clocks | max 8 clocks | trim_sweep | 7 | 7 | 7 | drawn blocks extracted |
-| calibration_code_error | max 1 LSB | trim_sweep | 0.2533 | 0.2445 | 0.1744 | drawn blocks extracted |
-| function_typical | min 26.73 and max 27.27 GHz | calibration | 27 | not run | not run | drawn blocks extracted |
+| calibration_code_error | max 1 LSB | trim_sweep | 0.2362 | 0.2358 | 0.1767 | drawn blocks extracted |
+| function_typical | min 26.73 and max 27.27 GHz | calibration | 27 | not held | not held | drawn blocks extracted |
 | function_corners | min 26.73 and max 27.27 GHz | calibration | 27 | 27 | 27 | drawn blocks extracted |
-| driver_stability | min 1  | stability | 1.001 | 1.001 | 1.001 | drawn blocks extracted |
+| driver_stability | min 1  | stability | 1.001 | 1.001 | 1.001 | schematic driver |
 | bias_loop_stability | max 20 % | bias_loop | 0.8021 | 3.305 | 0.8808 | drawn blocks extracted |
 | bias_startup | max 10 % | startup | 0.9738 | 2.061 | 2.491 | drawn blocks extracted |
-| model_agreement | max 3 dB | model | not run | not run | not run | not built |
-| calibrated_yield | printed (stretch) % | model | not run | not run | not run | not built |
-| logic_bench | max 0  | logic | not run | not run | not run | not built |
-| logic_reset | max 0  | logic | not run | not run | not run | not built |
-| flow_setup_slack | min 0 ns | flow | not run | not run | not run | not built |
-| flow_hold_slack | min 0 ns | flow | not run | not run | not run | not built |
-| flow_route_violations | max 0  | flow | not run | not run | not run | not built |
+| model_agreement | max 3 dB | model | 1.278 | 1.638 | 1.397 | model against drawn blocks extracted |
+| calibrated_yield | printed (stretch) % | model | 100 | not held | not held | model against drawn blocks extracted |
+| logic_bench | max 0  | logic | 0 | not held | not held | RTL in Icarus |
+| logic_reset | max 0  | logic | 0 | not held | not held | RTL in Icarus |
+| flow_setup_slack | min 0 ns | flow | 0.9133 | not held | not held | routed block, slow and fast corners |
+| flow_hold_slack | min 0 ns | flow | 0.1302 | not held | not held | routed block, slow and fast corners |
+| flow_route_violations | max 0  | flow | 0 | not held | not held | routed block, slow and fast corners |
 | servo_accuracy | max 5 % | bias_loop | 0.1416 | 1 | 2.121 | drawn blocks extracted |
 | servo_settling | max 60 ns | harmonics | 31.2 | 49.46 | 38.52 | drawn blocks extracted |
 | servo_tracking | max 1 % | bias_loop | 0.2898 | 0.4595 | 0.3566 | drawn blocks extracted |
 | cal_vce_max | max 1.6 V | calibration | 1.422 | 1.434 | 1.538 | drawn blocks extracted |
 
-After calibration the second harmonic is at least 31.4 dB below the third (slow_cold, 10 GHz, sample 2) and at least 38.4 dB at tt. Every calibration ends at code 16 within 0.26 LSB of the static crossing. The servo settles within 1 % by 49.5 ns after a supply ramp with the LO present (slow_cold, 10 GHz), so the benches measure and raise enable at 60 ns, and no collector exceeds 1.54 V over a whole run.
+After calibration the second harmonic is at least 31.4 dB below the third (slow_cold, 10 GHz, sample 2) and at least 38.4 dB at tt. The model meets the transistors within 1.64 dB at code 8 at every corner. The controller's flow routes with no violation and 0.91 ns of setup and 0.13 ns of hold slack at the slow and fast corners with a 5 % derate. The [datasheet](doc/datasheet.md) gives the figures over the corners and the model's estimates. Every staircase run's calibration ends at code 16 within 0.24 LSB of the static crossing. The servo settles within 1 % by 49.5 ns after a supply ramp with the LO present (slow_cold, 10 GHz), so the benches measure and raise enable at 60 ns, and no collector exceeds 1.54 V over a whole run.
 
 ### Run times
 
-ngspice runs single-threaded, eight runs at once on eight cores. The times below are from the `.ci/run` of commit eee8190 on a clean clone, as `make test` and `.ci/run` print them (GNU time for each configuration, the shell's `times` for the whole run).
+ngspice runs single-threaded. The main configuration runs eight runs at once on eight cores, and `make test` signs off the four block configurations one after the other on two cores beside it, because the main configuration's last runs leave cores idle. The times below are from the `.ci/run` of commit ffde867 on a clean clone, as `make test` and `.ci/run` print them (GNU time for each configuration, the shell's `times` for the whole run).
 
 | Step | Wall time | CPU time |
 |---|---|---|
-| packages, logic, layout, extraction and pytest (113 tests), the remainder | 67 s | |
-| comparator | 79 s | 9.1 minutes |
-| main configuration | 3,015 s (50 minutes) | 367 minutes |
-| sense_resistors | 55 s | 2.0 minutes |
-| trim_dac, with its planted fault | 164 s | 16.7 minutes |
-| tripler_core, with its planted fault | 35 s | 1.5 minutes |
-| whole `.ci/run` | 3,415 s (57 minutes) | 398 minutes |
+| packages, logic, layout, extraction and pytest (172 tests), the remainder | 51 s | |
+| main configuration, with its two planted faults | 2,838 s (47 minutes) | 298 minutes |
+| comparator, on two cores beside it | 475 s | 8.6 minutes |
+| sense_resistors, on two cores beside it | 159 s | 2.2 minutes |
+| trim_dac, with its planted fault, on two cores beside it | 666 s | 16.2 minutes |
+| tripler_core, with its planted fault, on two cores beside it | 81 s | 1.5 minutes |
+| whole `.ci/run` | 2,889 s (48 minutes) | 327 minutes |
 
-CI is over its 45-minute aim. Most of the CPU time goes to the 18 calibration runs (194 ns each) and the six staircase runs (350 ns each), at about 3 CPU-seconds a simulated nanosecond, of which the 40 PSP MOS take most.
+In the main configuration the model bench took 167 to 191 CPU-seconds of ngspice a corner and the flow 125 s of wall time and 142 s of CPU time. CI is over the specification's aim of 30 minutes. Most of the CPU time goes to the 18 calibration runs (194 ns each) and the six staircase runs (350 ns each, at reltol 2e-3), at about 3 CPU-seconds a simulated nanosecond, of which the 40 PSP MOS take most.
 
 ## Set-up
 
