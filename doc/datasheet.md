@@ -139,7 +139,7 @@ The model holds only the errors that the trim acts on. It leaves out any second 
 
 ## Layout
 
-The core, the sense resistors, the DAC and the comparator are drawn from the kit's PCells by the scripts in `layout/` and signed off for DRC, LVS and extraction. The input balun, the interstage and output transformers, the driver and bias_gen are schematic.
+The core, the sense resistors, the DAC and the comparator are drawn from the kit's PCells by the scripts in `layout/` and signed off for DRC, LVS and extraction. The controller goes through the kit's stock OpenROAD flow (`flow/run.sh`). The input balun, the interstage and output transformers, the driver and bias_gen are schematic.
 
 | Block | Layout | Area | Matching |
 |---|---|---|---|
@@ -147,6 +147,7 @@ The core, the sense resistors, the DAC and the comparator are drawn from the kit
 | sense_resistors | ![sense](sense_resistors_layout.png) | 12765 um² | 19 rppd units in one common-centroid row |
 | trim_dac | ![dac](trim_dac_layout.png) | 6049 um² | one row of identical unit fingers, each bit split in two halves mirrored about the centre line, with dummy fingers |
 | comparator | ![comparator](comparator_layout.png) | 4708 um² | preamplifier input pair in one ABBA common-centroid row with dummies |
+| sar_ctrl | ![sar_ctrl](sar_ctrl_layout.png) | 2,097 um² of standard cells (120 cells) on a 110 um square die | placed and routed by the kit's stock OpenROAD flow |
 
 ## Limitations
 
