@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from saptrim import model, spectrum, waveform  # noqa: E402
+from saptrim.command import BenchError, signoff_path  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 CELLS = ROOT / "cells"
@@ -378,21 +379,6 @@ wrdata code.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(round_en)
 .endc
 .end
 """
-
-
-class BenchError(RuntimeError):
-    """A simulation or its output that cannot be used."""
-
-
-def signoff_path(name):
-    """Return the existing file named by environment variable name."""
-    text = os.environ.get(name, "")
-    if not text:
-        raise BenchError(f"{name} is not set")
-    path = Path(text)
-    if not path.is_file():
-        raise BenchError(f"{name} {path} is not a file")
-    return path
 
 
 def includes():

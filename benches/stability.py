@@ -15,6 +15,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from saptrim import stability, waveform  # noqa: E402
+from saptrim.command import BenchError, signoff_path  # noqa: E402
 
 # neighbours of the driver, which sign-off does not supply
 CELLS = Path(__file__).resolve().parents[1] / "cells"
@@ -114,21 +115,6 @@ cport3 port3 drv_col_a 1u
 cport4 port4 drv_col_b 1u"""
 
 RUNS = {"outer": OUTER_PORTS, "inner": INNER_PORTS}
-
-
-class BenchError(RuntimeError):
-    """A simulation or its output that cannot be used."""
-
-
-def signoff_path(name):
-    """Return the existing file named by environment variable name."""
-    text = os.environ.get(name, "")
-    if not text:
-        raise BenchError(f"{name} is not set")
-    path = Path(text)
-    if not path.is_file():
-        raise BenchError(f"{name} {path} is not a file")
-    return path
 
 
 def sparameter_columns():

@@ -28,6 +28,18 @@ def progress(message):
     print(f"datasheet_plots: {message}", flush=True)
 
 
+def finish(figure, axes, xlabel, ylabel, title, path):
+    """Label, save and close one plot."""
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def read_values(run):
     """Return the records of the whole circuit's values.csv."""
     path = run / "saptrim_tripler" / "spec" / "values.csv"
@@ -119,14 +131,8 @@ def plot_p3(records, out):
                   marker="o", label=corner)
     axes.plot([24, 27, 30], [-5, -2, -5], color="grey", linestyle="none", marker="_", markersize=14,
               label="least allowed")
-    axes.set_xlabel("output frequency (GHz)")
-    axes.set_ylabel("P3 into 100 ohm (dBm)")
-    axes.set_title("Third-harmonic output, code 16, before calibration", fontsize=9)
-    axes.legend(fontsize=8)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_p3.png")
-    plt.close(figure)
+    finish(figure, axes, "output frequency (GHz)", "P3 into 100 ohm (dBm)",
+           "Third-harmonic output, code 16, before calibration", out / "datasheet_p3.png")
 
 
 def model_folder(run, corner):
@@ -165,14 +171,9 @@ def plot_code(run, sweep, out):
         axes.plot(points["code"], points["h2_rejection_db"], marker="s", linestyle="none", color="black",
                   label="transistors, tt (make h2_vs_code)")
     axes.axhline(30, color="grey", linestyle="--", label="30 dB")
-    axes.set_xlabel("trim code")
-    axes.set_ylabel("H3 over H2 (dB)")
-    axes.set_title("Nominal circuit at 9 GHz; dots: transistors at code 8 in the model bench", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_h2_code.png")
-    plt.close(figure)
+    finish(figure, axes, "trim code", "H3 over H2 (dB)",
+           "Nominal circuit at 9 GHz; dots: transistors at code 8 in the model bench",
+           out / "datasheet_h2_code.png")
 
 
 def plot_yield(run, out):
@@ -183,14 +184,8 @@ def plot_yield(run, out):
         axes.hist(draws["calibrated_h2_rejection_db"], bins=60, histtype="step",
                   label=f"{corner}, {draws.size} draws")
     axes.axvline(30, color="grey", linestyle="--", label="30 dB")
-    axes.set_xlabel("H3 over H2 after calibration (dB)")
-    axes.set_ylabel("draws")
-    axes.set_title("Model: HBT, resistor, DAC and comparator mismatch only", fontsize=9)
-    axes.legend(fontsize=7)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_yield.png")
-    plt.close(figure)
+    finish(figure, axes, "H3 over H2 after calibration (dB)", "draws",
+           "Model: HBT, resistor, DAC and comparator mismatch only", out / "datasheet_yield.png")
 
 
 def main():

@@ -4,11 +4,14 @@
 import argparse
 import csv
 import sys
-import tomllib
 from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from results_table import load_rows  # noqa: E402
+
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 BEGIN = "<!-- begin electrical table -->"
 END = "<!-- end electrical table -->"
@@ -27,19 +30,6 @@ NO_CORNER = {
 }
 WHOLE_CIRCUIT = "transistors (drawn blocks extracted)"
 BLOCK = "extracted"
-
-
-def load_rows(config):
-    """Return the rows of a configuration and of the file that it includes, in order."""
-    settings = tomllib.loads(config.read_text())
-    rows = {}
-    if "include" in settings:
-        included = tomllib.loads((ROOT / settings["include"]).read_text())
-        rows.update((row["name"], row) for row in included.get("spec", []))
-    rows.update((row["name"], row) for row in settings.get("spec", []))
-    if not rows:
-        raise SystemExit(f"datasheet_table: error: {config} holds no rows")
-    return rows
 
 
 def read_values(path):
