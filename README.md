@@ -65,7 +65,7 @@ The pictures are made by `layout/png.py`.
 
 ### Drawn blocks
 
-Each figure below is extracted, from the block's own configuration in the `.ci/run` of commit ffde867 on a clean clone with an empty HOME (verdict SIGNOFF PASS for each of the four, and the planted faults of the core and the DAC caught), made by `scripts/results_table.py --config signoff/BLOCK.toml` from that run's `spec/values.csv`. cmp_offset_sigma and dac_step are held at tt only. At fast_hot the comparator's own bench read an offset sigma of 0.82 mV over 30 draws, which is on the pending list.
+Each figure below is extracted, from the block's own configuration in the `.ci/run` of commit 02a9f3b on a clean clone with an empty HOME (verdict SIGNOFF PASS for each of the four, and the planted faults of the core and the DAC caught), made by `scripts/results_table.py --config signoff/BLOCK.toml` from that run's `spec/values.csv`. cmp_offset_sigma and dac_step are held at tt only. At fast_hot the comparator's own bench read an offset sigma of 0.82 mV over 30 draws, which is on the pending list.
 
 | Row | Limit | Bench | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Each figure below is extracted, from the block's own configuration in the `.ci/r
 
 ### Whole circuit
 
-The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the core, the sense resistors, the DAC and the comparator extracted and the other blocks schematic (sign-off labels such mixed runs "schematic"). The figures below are from the `.ci/run` of commit ffde867 on a clean clone with an empty HOME, made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner; "not held" means the row is not held at that corner. The logic and flow rows sit at one corner, because no analog corner bears on them. That run ended SIGNOFF PASS on the main configuration, with both of its planted faults caught (dac_bit3_half by model_agreement, decision_one_edge_late by logic_bench). What stays open is on `signoff/pending` with its reason.
+The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the core, the sense resistors, the DAC and the comparator extracted and the other blocks schematic (sign-off labels such mixed runs "schematic"). The figures below are from the `.ci/run` of commit 02a9f3b on a clean clone with an empty HOME, made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner; "not held" means the row is not held at that corner. The logic and flow rows sit at one corner, because no analog corner bears on them. That run ended SIGNOFF PASS on the main configuration, with both of its planted faults caught (dac_bit3_half by model_agreement, decision_one_edge_late by logic_bench). What stays open is on `signoff/pending` with its reason.
 
 | Row | Limit | Bench | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
@@ -114,19 +114,19 @@ After calibration the second harmonic is at least 31.4 dB below the third (slow_
 
 ### Run times
 
-ngspice runs single-threaded. The main configuration runs eight runs at once on eight cores, and `make test` signs off the four block configurations one after the other on two cores beside it, because the main configuration's last runs leave cores idle. The times below are from the `.ci/run` of commit ffde867 on a clean clone, as `make test` and `.ci/run` print them (GNU time for each configuration, the shell's `times` for the whole run).
+ngspice runs single-threaded. The main configuration runs eight runs at once on eight cores, and `make test` signs off the four block configurations one after the other on two cores beside it, because the main configuration's last runs leave cores idle. The times below are from the `.ci/run` of commit 02a9f3b on a clean clone, as `make test` and `.ci/run` print them (GNU time for each configuration, the shell's `times` for the whole run).
 
 | Step | Wall time | CPU time |
 |---|---|---|
-| packages, logic, layout, extraction and pytest (172 tests), the remainder | 51 s | |
-| main configuration, with its two planted faults | 2,838 s (47 minutes) | 298 minutes |
-| comparator, on two cores beside it | 475 s | 8.6 minutes |
-| sense_resistors, on two cores beside it | 159 s | 2.2 minutes |
-| trim_dac, with its planted fault, on two cores beside it | 666 s | 16.2 minutes |
-| tripler_core, with its planted fault, on two cores beside it | 81 s | 1.5 minutes |
-| whole `.ci/run` | 2,889 s (48 minutes) | 327 minutes |
+| packages, logic, layout, extraction and pytest (176 tests), the remainder | 51 s | |
+| main configuration, with its two planted faults | 2,884 s (48 minutes) | 320 minutes |
+| comparator, on two cores beside it | 321 s | 8.2 minutes |
+| sense_resistors, on two cores beside it | 111 s | 2.2 minutes |
+| trim_dac, with its planted fault, on two cores beside it | 632 s | 15.9 minutes |
+| tripler_core, with its planted fault, on two cores beside it | 83 s | 1.7 minutes |
+| whole `.ci/run` | 2,935 s (49 minutes) | 348 minutes |
 
-In the main configuration the model bench took 167 to 191 CPU-seconds of ngspice a corner and the flow 125 s of wall time and 142 s of CPU time. CI is over the specification's aim of 30 minutes. Most of the CPU time goes to the 18 calibration runs (194 ns each) and the six staircase runs (350 ns each, at reltol 2e-3), at about 3 CPU-seconds a simulated nanosecond, of which the 40 PSP MOS take most.
+In the main configuration the model bench took 183 to 218 CPU-seconds of ngspice a corner and the flow 132 s of wall time and 148 s of CPU time. CI is over the specification's aim of 30 minutes. Most of the CPU time goes to the 18 calibration runs (194 ns each) and the six staircase runs (350 ns each, at reltol 2e-3), at about 3 CPU-seconds a simulated nanosecond, of which the 40 PSP MOS take most.
 
 ## Set-up
 
