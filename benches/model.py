@@ -448,8 +448,8 @@ def core_devices():
 
 # ngspice
 
-def start(label, folder, text):
-    """Write a deck and start ngspice on it."""
+def run(label, folder, text, names):
+    """Run ngspice on a deck and return its report values, which must hold names."""
     deck = folder / f"model_{label}.sp"
     logs = (folder / f"model_{label}.log", folder / f"model_{label}.err")
     deck.write_text(text)
@@ -457,31 +457,13 @@ def start(label, folder, text):
 
     # keep stderr apart, because its notes split the report lines when both share a file
     environment = dict(os.environ, OMP_NUM_THREADS="1")
-    handles = [path.open("w") for path in logs]
-    process = subprocess.Popen(["nice", "ngspice", "-b", deck.name], cwd=folder, env=environment,
-                               stdin=subprocess.DEVNULL, stdout=handles[0], stderr=handles[1], text=True)
-    return label, process, logs, handles
-
-
-def stop(job):
-    """End a started deck that is still running."""
-    _, process, _, handles = job
-    if process.poll() is None:
-        process.kill()
-        process.wait()
-    for handle in handles:
-        handle.close()
-
-
-def finish(job):
-    """Wait for a started deck and return its report values."""
-    label, process, logs, handles = job
-    try:
-        process.wait(timeout=NGSPICE_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{label}: ngspice took over {NGSPICE_TIMEOUT_S} s") from None
-    finally:
-        stop(job)
+    with logs[0].open("w") as output, logs[1].open("w") as errors:
+        try:
+            process = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=environment,
+                                     stdin=subprocess.DEVNULL, stdout=output, stderr=errors,
+                                     timeout=NGSPICE_TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{label}: ngspice took over {NGSPICE_TIMEOUT_S} s") from None
     text = logs[0].read_text()
     errors = [line.strip() for path in logs for line in path.read_text().splitlines() if LOG_ERROR.search(line)]
     if process.returncode != 0 or errors:
@@ -496,14 +478,9 @@ def finish(job):
             raise BenchError(f"{logs[0]}: {name} is {value!r}, not a number") from None
         if not math.isfinite(values[name]):
             raise BenchError(f"{logs[0]}: {name} is not finite")
-    return values
-
-
-def run(label, folder, text, names):
-    values = finish(start(label, folder, text))
     missing = [name for name in names if name not in values]
     if missing:
-        raise BenchError(f"{label}: no value for {' '.join(missing)} in model_{label}.log")
+        raise BenchError(f"{label}: no value for {' '.join(missing)} in {logs[0].name}")
     return values
 
 
@@ -595,12 +572,10 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     waveform.progress(f"corner {corner}, {vdd:g} V, {temp_c:g} C")
 
-    # start the whole circuit, the longest run, beside the block runs
-    whole = start("whole", folder, whole_circuit_text(TEST_CODE))
-    try:
-        model_db, transistor_db = compare(folder, whole, vdd, temp_c)
-    finally:
-        stop(whole)
+    # run the whole circuit on transistors at the test code, then the blocks and the model
+    run("whole", folder, whole_circuit_text(TEST_CODE), [])
+    transistor_db = transistor_rejection(folder, TEST_CODE, vdd)
+    model_db = predict(folder, temp_c)
 
     waveform.progress(f"code {TEST_CODE}: model {model_db:.2f} dB, transistors {transistor_db:.2f} dB")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -611,8 +586,8 @@ def main():
     waveform.figure("test_code", TEST_CODE)
 
 
-def compare(folder, whole, vdd, temp_c):
-    """Run the blocks and the model, wait for the whole circuit, and return both rejections."""
+def predict(folder, temp_c):
+    """Run the blocks and the model, and return the model's rejection at the test code."""
     # read the drawn sizes
     ratio, sense_sigma, reference_sigma = sense_sizes()
     target = IREF_A * ratio
@@ -670,13 +645,13 @@ def compare(folder, whole, vdd, temp_c):
     waveform.progress(f"sensed step {sensed_step * 1e3:.3f} mV an LSB")
 
     # print the code where the nominal circuit balances, which the test code is counted from
-    nominal = int(np.argmin(np.abs(model.dac_difference(slopes, np.arange(32)))))
+    all_codes = np.arange(32)
+    differences = model.dac_difference(slopes, all_codes)
+    curve = model.h2_rejection_db(slopes, differences)
+    nominal = int(np.argmin(np.abs(differences)))
     waveform.progress(f"the nominal circuit balances nearest code {nominal}, the test code is "
                       f"{TEST_CODE}, counted from code {CALIBRATED_CODE}")
     waveform.figure("nominal_code", nominal)
-
-    # predict the nominal circuit at the test code
-    model_db = float(model.h2_rejection_db(slopes, model.dac_difference(slopes, TEST_CODE)))
 
     # draw mismatch, calibrate and count
     mismatch = model.Mismatch(area=AREA_SIGMA, devices=core_devices(), sense=sense_sigma,
@@ -695,9 +670,7 @@ def compare(folder, whole, vdd, temp_c):
                       f"{np.median(drifted):.2f} dB, 1 % point {np.percentile(drifted, 1):.2f} dB")
 
     # keep the curve and the draws for the datasheet's plots
-    codes_all = np.arange(32)
-    curve = model.h2_rejection_db(slopes, model.dac_difference(slopes, codes_all))
-    np.savetxt(folder / "model_curve.csv", np.column_stack([codes_all, curve]), delimiter=",",
+    np.savetxt(folder / "model_curve.csv", np.column_stack([all_codes, curve]), delimiter=",",
                header="code,model_h2_rejection_db", comments="", fmt=["%d", "%.4f"])
     np.savetxt(folder / "model_draws.csv", np.column_stack([codes, rejection, drifted]), delimiter=",",
                header="code,calibrated_h2_rejection_db,drifted_h2_rejection_db", comments="",
@@ -716,9 +689,7 @@ def compare(folder, whole, vdd, temp_c):
     waveform.figure("pulse_drive", fit.drive)
     waveform.figure("pulse_resistance_ohm", fit.resistance)
 
-    # compare with the transistors
-    finish(whole)
-    return model_db, transistor_rejection(folder, TEST_CODE, vdd)
+    return float(curve[TEST_CODE])
 
 
 if __name__ == "__main__":
