@@ -1,21 +1,19 @@
 #!/usr/bin/env python3
 """Controller testbench and reset test in Icarus."""
 
-import os
 import sys
 from pathlib import Path
 
 # let the script import saptrim when started as benches/logic.py
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from saptrim import icarus  # noqa: E402
+from saptrim import icarus, waveform  # noqa: E402
 
 FAILED_LINES_SHOWN = 20
 
 
 def main():
-    work_dir = Path(os.environ.get("SIGNOFF_DIR", "build/logic_bench"))
-    work_dir.mkdir(parents=True, exist_ok=True)
+    work_dir = waveform.run_folder()
 
     # Run both benches, whatever the first one gives
     results = []
