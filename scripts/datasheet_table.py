@@ -2,15 +2,13 @@
 """Electrical table of the datasheet from the values.csv files of a sign-off run."""
 
 import argparse
-import csv
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from results_table import load_rows  # noqa: E402
+from results_table import load_rows, read_values  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 BEGIN = "<!-- begin electrical table -->"
@@ -30,20 +28,6 @@ NO_CORNER = {
 }
 WHOLE_CIRCUIT = "transistors (drawn blocks extracted)"
 BLOCK = "extracted"
-
-
-def read_values(path):
-    """Return the values of every row by corner."""
-    table = defaultdict(lambda: defaultdict(list))
-    with path.open() as handle:
-        for record in csv.DictReader(handle):
-            corner = record["where"].split()[0].rstrip(",")
-            try:
-                table[record["row"]][corner].append(float(record["value"]))
-            except ValueError:
-                raise SystemExit(f"datasheet_table: error: {path}: row {record['row']} "
-                                 f"holds {record['value']!r}, not a number")
-    return table
 
 
 def worst(row, values):
@@ -71,7 +55,7 @@ def limit_text(row):
 
 def table_lines(config, values, block):
     rows = load_rows(config)
-    table = read_values(values)
+    table, _ = read_values(values)
     lines = []
     for name, row in rows.items():
         by_corner = table.get(name, {})

@@ -25,6 +25,22 @@ def load_rows(config):
     return rows
 
 
+def read_values(path):
+    """Return the values of every row by corner, and the netlist that each row was judged on."""
+    table = defaultdict(lambda: defaultdict(list))
+    netlist = {}
+    with path.open() as handle:
+        for record in csv.DictReader(handle):
+            corner = record["where"].split()[0].rstrip(",")
+            try:
+                table[record["row"]][corner].append(float(record["value"]))
+            except ValueError:
+                raise SystemExit(f"{Path(sys.argv[0]).stem}: error: {path}: row {record['row']} "
+                                 f"holds {record['value']!r}, not a number") from None
+            netlist[record["row"]] = record["netlist"]
+    return table, netlist
+
+
 def worst(row, values):
     if "min" in row:
         return min(values)
@@ -41,13 +57,7 @@ def main():
     arguments = parser.parse_args()
 
     # gather every value by row and corner
-    table = defaultdict(lambda: defaultdict(list))
-    netlist = {}
-    with arguments.values.open() as handle:
-        for record in csv.DictReader(handle):
-            corner = record["where"].split()[0].rstrip(",")
-            table[record["row"]][corner].append(float(record["value"]))
-            netlist[record["row"]] = record["netlist"]
+    table, netlist = read_values(arguments.values)
     rows = load_rows(arguments.config)
 
     # one line a row, the worst value at each corner
