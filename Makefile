@@ -13,7 +13,8 @@ export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 DRAWN := trim_dac comparator
 # The review runs take two cores under nice, because the build machine is shared.
 REVIEW_SIM = $(TIME) -f "%e %U %S" -o build/$@.time nice signoff sim -j 2
-REVIEW_MISSED = echo "== $@: a run failed or a row missed its limit, see doc/review_runs.md"
+REVIEW_MISSED = { echo "== $@: a run failed or a row missed its limit, recorded in doc/review_runs.md"; \
+  $(PYTHON) scripts/review_table.py; exit 1; }
 RF_LEVELS := 0.891251,1,1.122018
 H2_CODES := 8,12,14,15,16,17,18,20,24
 
