@@ -76,10 +76,15 @@ configurations:
 	exit $$status
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI
+# The table is written when a row misses, and the target then fails.
 crossings: logic extracted
+	status=0; \
 	signoff sim runs/crossings.toml core_angle sense_ratio dac_steps cmp_hold startup stability harmonics \
-	  --samples 0 --out build/crossings
-	$(PYTHON) scripts/crossings_table.py build/crossings/spec/values.csv build/crossings/spec/table.md doc/crossings.md
+	  --samples 0 --out build/crossings || status=1; \
+	$(PYTHON) scripts/crossings_table.py build/crossings/spec/values.csv build/crossings/spec/table.md \
+	  doc/crossings.md || exit 1; \
+	[ $$status = 0 ] || echo "== crossings: a run failed or a row missed its limit, recorded in doc/crossings.md"; \
+	exit $$status
 
 # Harmonics at 8, 9 and 10 GHz with the input at 0 and +/-1 dB, outside CI
 drive_sweep: logic extracted
