@@ -1,6 +1,8 @@
 * input balun
 .subckt input_balun in_p in_n base_a base_b bias_a bias_b gnd
-.param fc=9e9 qc=12 lpri=5.76n lsec=1.07n kps=0.85 kss=0.9
+* A coupling of 0.83 rather than 0.85 raises the base swing by 0.1 to 0.4 dB, which keeps
+* the core's conduction angle under 90 degrees at ff, 85 C and 1.26 V with wcs passives.
+.param fc=9e9 qc=12 lpri=5.76n lsec=1.07n kps=0.83 kss=0.9
 
 * primary, 100 ohm differential source
 lpri in_p pri_r {lpri}

@@ -31,8 +31,9 @@ covering run is not built yet, the row says so, and the item is on ``signoff/pen
      - A 100 ohm match gives 0.22 V a side, so the conduction angle leaves 80 to 90
        degrees and a clipped-cosine model is far off.
      - high
-     - The balun steps 100 ohm up so that each base swings 0.36 to 0.41 V over 7.6 to
-       10.4 GHz. The core is four npn13G2 of Nx = 8 a side.
+     - The balun steps 100 ohm up so that the core conducts for 82 to 88 degrees at the
+       sign-off corners. Its coupling was lowered from 0.85 to 0.83 when a crossing read
+       90.16 degrees. The core is four npn13G2 of Nx = 8 a side.
      - core_angle at every corner (row conduction_angle of the core's configuration). The
        model bench fits the pulse exp(x cos phi) with a series resistance to the core's
        I1/Idc and I3/Idc at each corner and meets the transistors within 3 dB at code 8

@@ -18,11 +18,11 @@ rf_in --> input_balun --> tripler_core --> tripler_load --> driver --> output_tr
 
 | Block | Contents | Drawn |
 |---|---|---|
-| input_balun | Coupled coils (Q 12 at 9 GHz) that step the 100 ohm source up to 0.36 to 0.41 V a side at the bases. The secondary's centre tap is split into bias_a and bias_b, joined by a 1.2 pF MIM and bypassed to ground. | no |
+| input_balun | Coupled coils (Q 12 at 9 GHz, coupling 0.83 from the primary to each secondary half) that step the 100 ohm source up, so that at the servo's 3 mA a half the core conducts for 82 to 88 degrees of each input period over the corners (core_angle). The secondary's centre tap is split into bias_a and bias_b, joined by a 1.2 pF MIM and bypassed to ground. | no |
 | tripler_core | Four separate npn13G2 (Nx = 8) a side in one column in ABBA BAAB order with a dummy at each end, and cross-coupled 57 fF neutralisation MIMs, the Cbc of a half. | yes |
 | tripler_load | Double-tuned interstage transformer at 27 GHz. The primary's split centre tap ct_a, ct_b feeds each half through its own sense resistor. | no |
 | sense_resistors | rsense_a and rsense_b (50 ohm, five rppd units each), the 1.5 kohm reference resistor rref of six of the same units, 500 ohm and 0.94 pF low-pass filters and the servo's tap units, in one common-centroid row of 19 units. | yes |
-| driver | Neutralised differential common-emitter npn13G2 pair, class A, three Nx = 9 devices a side on a 1:27 replica, about 8.8 mA a side. | no |
+| driver | Neutralised differential common-emitter npn13G2 pair, class A, three Nx = 9 devices a side on a 1:27 replica, about 8.8 mA a side, with 1.6 ohm of rsil in each base lead. | no |
 | output_transformer | Double-tuned output transformer into the 100 ohm load, 10 to 19 ohm at the driver's collectors. | no |
 | bias_gen | iref mirror, the servo amplifier that holds the mean sense drop at the drop of 100 uA on rref through 7/8 dividers of one rppd unit, a PMOS output stage onto vb_core that a MIM holds near off during the supply ramp, and the driver's replica bias, which starts about 10 ns after the supply. | no |
 | trim_dac | 5-bit binary current-steering DAC of identical 0.5 um by 5 um fingers, 2 uA a unit into 250 ohm of rtrim (about 1 mV differential a code, 1.04 to 1.19 mV over the corners in the model bench's DAC run), a fixed two-unit source on side a, and a rounding unit of half a code on side a during the trials. | yes |

@@ -22,7 +22,7 @@ rf_in --> input_balun --> tripler_core --> tripler_load --> driver --> output_tr
                           trim_dac sinks at bias_a, bias_b <---------------------------- code
 ```
 
-The input balun steps the 100 ohm source up to about 0.38 V a side at the core's bases. Its secondary's centre tap is split into bias_a and bias_b, so the DAC can pull each half's base bias through its own 250 ohm trim resistor. The interstage transformer feeds each half's collector current through its own 50 ohm sense resistor, and the filtered drops go to the comparator and, as their mean, to the servo. A class-A neutralised driver and a double-tuned output transformer deliver the third harmonic to the load.
+The input balun steps the 100 ohm source up, so that each half of the core conducts for 82 to 88 degrees of the input period over the corners (the core's own bench, core_angle). Its secondary's centre tap is split into bias_a and bias_b, so the DAC can pull each half's base bias through its own 250 ohm trim resistor. The interstage transformer feeds each half's collector current through its own 50 ohm sense resistor, and the filtered drops go to the comparator and, as their mean, to the servo. A class-A neutralised driver and a double-tuned output transformer deliver the third harmonic to the load.
 
 ## Ports
 
@@ -156,7 +156,7 @@ All the work below was run or read as stated, and each item stays on the project
 - CI takes about 49 minutes on eight cores (the `.ci/run` of commit 02a9f3b), over the specification's aim of 30 minutes. Most of it goes to the 18 whole-circuit calibration runs and the six staircase runs.
 - The stretch row of 40 dB after calibration is missed at tt with 38.4 dB (10 GHz, mismatch sample 2).
 - The comparator's offset is held at tt only. At fast_hot its own bench read a sigma of 0.82 mV and a mean of −0.82 mV, which leaves about 8 % of mismatch draws more than one LSB from the static balance there, by the analysis in the failure notes.
-- At the crossings of the corners outside sign-off (`make crossings`), the driver's stability factor reads 0.99999 at ss with best-case passives, the core's conduction angle 90.16 degrees and the supply power 41.7 mW at ff with worst-case passives and 1.26 V.
+- At the crossings of the corners outside sign-off (`make crossings`), the supply power reaches 41.1 mW at ff with worst-case passives, 1.26 V and 85 C. The specification holds it at the typical corner only.
 - The supply power at tt reaches 39.9 mW at 10 GHz with the input 1 dB above 0 dBm (`make drive_sweep`), against 40 mW.
 - Coils are ideal inductors with a series resistance of ωL/12 and K couplings, because the kit has no inductor model for ngspice. Magic extracts no inductance, so the drawn blocks bring only their extracted capacitance and resistance. The input balun, the transformers, the driver and bias_gen are schematic.
 - The model's network transfer is small-signal and leaves out the driver's compression, and its yield is an upper bound, as described above.

@@ -119,8 +119,15 @@ The clean-clone CI run before the servo's rework took 3,672 s, and the landing r
 
 A fourth change raised reltol from 1e-3 to 2e-3 in the whole-circuit decks. In the staircase deck it took 17 to 20 % fewer time steps at slow_cold and fast_hot (both fixed-seed samples), with the same end codes and the sign change moved by 0.003 to 0.031 LSB. In the calibration deck at slow_cold and 10 GHz it took 25 % fewer steps but moved the calibrated H2 rejection by 1.1 and 1.3 dB (31.4 to 30.3 dB for sample 2) and P3 by 0.3 dB, so only the staircase deck runs at 2e-3. The harmonics, bias_loop and startup decks were not tried again.
 
+A fifth change raised the staircase deck's largest time step from 2 ps to 4 ps. Over its six sign-off runs (three corners, two fixed-seed samples) it took 11 to 13 % fewer time points with the same end codes and the sign change moved by at most 0.036 LSB, but each run took as long or longer (376 to 557 s against 329 to 525 s, four runs at once), because with the limit raised the truncation error still holds the step near 2.2 ps on average (2.0 ps at the 2 ps limit). Why each step cost more was not measured. The limit stays at 2 ps.
+
 ## Driver over-neutralised at a passive crossing
 The crossing run with ff transistors, wcs passives, 1.26 V and 85 C read a differential mu of 0.932 at 27.5 GHz on the outer ports, because the 5.6 um neutralisation MIMs, sized to a side's Cbc at typical, grow with the MIM corner while Cbc shrinks with the HBT corner. The stability bench on runs/crossings.toml and on the main configuration was repeated with the MIMs at 5.2 to 5.4 um. The least mu over the seven corners was 0.9967 (ss_passives_bcs) at 5.2 um, 0.99814 at 5.25, 0.99951 at 5.3, 0.99999 at 5.32, 0.99987 (ff_passives_wcs) at 5.33, 0.9992 at 5.35 and 0.9967 at 5.4 um, each dip between 55 and 70 GHz on the driver's ports. A series rppd of 26 or 52 ohm in each neutralisation path made it far worse (mu 0.51 and 0.16). The MIMs are now 5.32 um. The three sign-off corners read 1.0011 to 1.0012, and the ss_passives_bcs crossing stays 1e-5 below 1, which a fixed MIM cannot avoid at both crossings.
+
+A third attempt put a resistor of the kit's rsil in each base lead of the driver, with the neutralisation MIMs on the device side of it. At 5.2 ohm (4 by 1.7 um) and 3.1 ohm (4 by 0.5 um) the least mu over the four crossings was 1.0009 and 1.0008, but P3 at tt and 9 GHz fell by 1.2 and 0.8 dB against the same circuit without them (with the balun change of the next note), because the driver's input impedance is only a few ohms. At 1.6 ohm (8 by 0.5 um) the least mu is 1.0006 (ff_passives_wcs, 76 GHz) and P3 falls by 0.4 dB, so that size was kept. With both changes, `signoff sim` of the harmonics and calibration benches read a worst calibrated H2 rejection of 31.8 dB, P3 of -0.13 dBm at tt and 9 GHz and a supply power of at most 38.6 mW at tt.
+
+## Conduction angle over 90 degrees at a passive crossing
+The crossing run with ff transistors, wcs passives, 1.26 V and 85 C read a conduction angle of 90.16 degrees in the core's own bench, and fast_hot read 89.39, because the pulse widens with temperature at the servo's fixed 3 mA a half. In a scratch copy of that bench a source 1 dB stronger narrowed the angle by about 4.3 degrees. Raising the balun's coupling from 0.85 to 0.87 and 0.88 widened it instead (91.7 and 92.5 degrees), while 0.83 raises the base swing by 0.1 to 0.4 dB over 7.6 to 10.4 GHz (an .ac run against the core's large-signal input admittance) and narrows it. The coupling is now 0.83. The core's bench reads 85.2, 82.3 and 87.9 degrees at tt, slow_cold and fast_hot, and 81.1 to 88.6 degrees at the four crossings (`make crossings`). In `signoff sim` of the harmonics and calibration benches on this change alone, before the driver's base resistors of the note above, the worst calibrated H2 rejection rose from 31.4 to 31.9 dB and P3 at 9 GHz and tt from 0.09 to 0.30 dBm, and the supply power at tt and 10 GHz rose from 38.8 to 39.4 mW, against 40 mW, because the class A driver draws more when it is driven harder.
 
 ## Model 6 dB off the transistors at code 8
 The first model took the current slope dIdc/dVb of a half from the fitted pulse exp(x cos phi) with its series resistance. At tt the fit matches the core's I1/Idc and I3/Idc with x = 9.08 and 0.19 ohm, and its slope is 104.5 mS. The model then put H2 rejection at code 8 at 24.2 dB, against 30.1 dB on the transistors, and its sensed step came out at 5.8 mV an LSB. A core run with its bias split by 3.9 mV between the halves gives 61.4 mS, so the sensed step is 3.4 mV an LSB. The current of a half therefore grows more slowly with its bias than a pulse of fixed drive allows. The likely cause is the drive at each base falling as its half draws more, through the base's current-dependent input admittance on the balun's secondary, which was not measured. The bench now takes dIdc/dVb from that split run and keeps the pulse for the harmonic ratios and dI2/dIdc (1.540 from the pulse, 1.459 from the split run). The model then reads 28.8 dB at code 8 against 30.1 dB at tt, 25.1 against 26.7 dB at slow_cold and 33.2 against 34.6 dB at fast_hot, at most 1.64 dB apart.
