@@ -25,8 +25,8 @@ covering run is not built yet, the row says so, and the item is on ``signoff/pen
        stage.
      - bias_loop at every corner (servo_accuracy, servo_tracking). ``make drive_sweep``
        (outside CI, recorded in doc/review_runs.md): harmonics at tt with the input at
-       -1, 0 and +1 dB at 8, 9 and 10 GHz moved P3 by at most 0.55 dB for 1 dB less
-       drive, with each half at 3.02 to 3.03 mA.
+       -1, 0 and +1 dB at 8, 9 and 10 GHz moved P3 by at most 0.53 dB for 1 dB less
+       drive, with each half at 3.02 to 3.04 mA.
    * - R2
      - A 100 ohm match gives 0.22 V a side, so the conduction angle leaves 80 to 90
        degrees and a clipped-cosine model is far off.
@@ -92,9 +92,9 @@ covering run is not built yet, the row says so, and the item is on ``signoff/pen
      - Tightly coupled balun secondary with its split centre tap bypassed.
      - ``make area_step`` (outside CI, recorded in doc/review_runs.md): a calibration at
        tt with half a's emitter area 5 % larger, on the core's schematic, at 8, 9 and
-       10 GHz. Scaled to 7 %, base a is 0.83 to 0.89 % smaller than base b and 0.12 to
-       0.13 degree off, inside 1 % and 0.5 degree. Every run ends at code 16 with H2
-       at least 45.0 dB below H3.
+       10 GHz. Scaled to 7 %, base a is 0.83 to 0.88 % smaller than base b and 0.13
+       degree off, inside 1 % and 0.5 degree. Every run ends at code 16 with H2 at
+       least 45.7 dB below H3.
    * - C1
      - The replica with a beta helper needs 1.5 V or more at iref, which an ideal bench
        source hides.

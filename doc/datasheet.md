@@ -157,7 +157,7 @@ All the work below was run or read as stated, and each item stays on the project
 - The stretch row of 40 dB after calibration is missed at tt with 38.4 dB (10 GHz, mismatch sample 2).
 - The comparator's offset is held at tt only. At fast_hot its own bench read a sigma of 0.82 mV and a mean of −0.82 mV, which leaves about 8 % of mismatch draws more than one LSB from the static balance there, by the analysis in the failure notes.
 - At the crossings of the corners outside sign-off (`make crossings`), the supply power reaches 41.1 mW at ff with worst-case passives, 1.26 V and 85 C. The specification holds it at the typical corner only.
-- The supply power at tt reaches 39.9 mW at 10 GHz with the input 1 dB above 0 dBm (`make drive_sweep`), against 40 mW.
+- The supply power at tt reaches 39.7 mW at 10 GHz with the input 1 dB above 0 dBm (`make drive_sweep`), against 40 mW.
 - Coils are ideal inductors with a series resistance of ωL/12 and K couplings, because the kit has no inductor model for ngspice. Magic extracts no inductance, so the drawn blocks bring only their extracted capacitance and resistance. The input balun, the transformers, the driver and bias_gen are schematic.
 - The model's network transfer is small-signal and leaves out the driver's compression, and its yield is an upper bound, as described above.
 - The controller's timing uses one nominal extraction with a 5 % derate. The maximum input delay of cmp_out (12 ns after clk rises) comes from scratch runs of the comparator, not from a bench, and the 2 ns output budget after clk is a choice of the flow's constraints.

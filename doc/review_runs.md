@@ -12,21 +12,21 @@ The harmonics bench ran with the source at 1 dB below, at and 1 dB above 0 dBm a
 
 | fin | Input | P3 | P3 change | H1 rejection | H2 rejection | Half a | Half b | Servo error | vb_core | Supply power |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 8 GHz | -1 dB | 0.83 dBm | -0.54 dB | 38.1 dB | 77.5 dB | 3.021 mA | 3.015 mA | 0.22 % | 0.551 V | 32.1 mW |
-| 8 GHz | +0 dB | 1.36 dBm | 0.00 dB | 38.6 dB | 79.2 dB | 3.026 mA | 3.020 mA | 0.40 % | 0.515 V | 32.6 mW |
-| 8 GHz | +1 dB | 1.84 dBm | 0.48 dB | 39.0 dB | 77.0 dB | 3.032 mA | 3.026 mA | 0.61 % | 0.474 V | 33.1 mW |
-| 9 GHz | -1 dB | -0.46 dBm | -0.55 dB | 33.8 dB | 67.8 dB | 3.021 mA | 3.014 mA | 0.23 % | 0.548 V | 33.2 mW |
-| 9 GHz | +0 dB | 0.09 dBm | 0.00 dB | 34.3 dB | 67.9 dB | 3.026 mA | 3.020 mA | 0.41 % | 0.511 V | 33.8 mW |
-| 9 GHz | +1 dB | 0.59 dBm | 0.50 dB | 34.8 dB | 68.4 dB | 3.033 mA | 3.026 mA | 0.60 % | 0.470 V | 34.4 mW |
-| 10 GHz | -1 dB | 1.98 dBm | -0.55 dB | 33.6 dB | 62.8 dB | 3.020 mA | 3.013 mA | 0.21 % | 0.547 V | 37.7 mW |
-| 10 GHz | +0 dB | 2.53 dBm | 0.00 dB | 34.1 dB | 62.8 dB | 3.026 mA | 3.019 mA | 0.42 % | 0.511 V | 38.8 mW |
-| 10 GHz | +1 dB | 3.03 dBm | 0.50 dB | 34.5 dB | 63.0 dB | 3.032 mA | 3.025 mA | 0.62 % | 0.469 V | 39.9 mW |
+| 8 GHz | -1 dB | 0.40 dBm | -0.52 dB | 37.6 dB | 77.8 dB | 3.022 mA | 3.016 mA | 0.26 % | 0.543 V | 31.7 mW |
+| 8 GHz | +0 dB | 0.92 dBm | 0.00 dB | 38.1 dB | 78.0 dB | 3.027 mA | 3.022 mA | 0.44 % | 0.506 V | 32.2 mW |
+| 8 GHz | +1 dB | 1.38 dBm | 0.46 dB | 38.5 dB | 82.2 dB | 3.034 mA | 3.028 mA | 0.65 % | 0.464 V | 32.6 mW |
+| 9 GHz | -1 dB | -0.66 dBm | -0.53 dB | 33.6 dB | 70.3 dB | 3.022 mA | 3.017 mA | 0.29 % | 0.536 V | 33.0 mW |
+| 9 GHz | +0 dB | -0.13 dBm | 0.00 dB | 34.1 dB | 68.7 dB | 3.028 mA | 3.022 mA | 0.48 % | 0.498 V | 33.5 mW |
+| 9 GHz | +1 dB | 0.35 dBm | 0.48 dB | 34.5 dB | 68.7 dB | 3.035 mA | 3.028 mA | 0.69 % | 0.455 V | 34.1 mW |
+| 10 GHz | -1 dB | 1.93 dBm | -0.52 dB | 33.5 dB | 62.6 dB | 3.024 mA | 3.016 mA | 0.32 % | 0.531 V | 37.6 mW |
+| 10 GHz | +0 dB | 2.45 dBm | 0.00 dB | 34.0 dB | 65.2 dB | 3.029 mA | 3.021 mA | 0.48 % | 0.493 V | 38.6 mW |
+| 10 GHz | +1 dB | 2.93 dBm | 0.48 dB | 34.4 dB | 64.0 dB | 3.035 mA | 3.028 mA | 0.72 % | 0.449 V | 39.7 mW |
 
-The highest supply power is 39.9 mW, at 10 GHz with the input at +1 dB, against the 40 mW of supply_power.
+The highest supply power is 39.7 mW, at 10 GHz with the input at +1 dB, against the 40 mW of supply_power.
 
-With 1 dB less drive P3 moves by at most 0.55 dB, against under 1 dB that the review expects with the servo.
+With 1 dB less drive P3 moves by at most 0.53 dB, against under 1 dB that the review expects with the servo.
 
-Made by `make drive_sweep`, 18.1 minutes of wall time and 30 CPU-minutes.
+Made by `make drive_sweep`, 8.8 minutes of wall time and 15 CPU-minutes.
 
 ## Area step (R10)
 
@@ -34,24 +34,24 @@ The core is simulated from its schematic, a copy in `build/area_step_cells` in w
 
 | fin | Area step | Base a | Base b | Ratio at code 16 | Skew at code 16 | Drop a minus b at code 16 | End code | Ratio after trim | Skew after trim | Drop a minus b after trim | H2 rejection at code 16 | H2 rejection after trim | P3 after trim |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 9 GHz | +0 % | 368.7 mV | 368.6 mV | 0.0020 dB | 0.014 deg | 0.25 mV | 16 | 0.0029 dB | 0.017 deg | 0.25 mV | 66.3 dB | 70.4 dB | -1.12 dBm |
-| 8 GHz | +5 % | 362.8 mV | 365.1 mV | -0.0553 dB | -0.087 deg | -1.32 mV | 16 | -0.0544 dB | -0.084 deg | -1.29 mV | 60.9 dB | 59.2 dB | 0.58 dBm |
-| 9 GHz | +5 % | 367.6 mV | 369.8 mV | -0.0535 dB | -0.092 deg | -0.67 mV | 16 | -0.0527 dB | -0.088 deg | -0.67 mV | 54.3 dB | 53.7 dB | -1.07 dBm |
-| 10 GHz | +5 % | 370.4 mV | 372.7 mV | -0.0519 dB | -0.092 deg | 1.08 mV | 16 | -0.0512 dB | -0.087 deg | 1.08 mV | 45.0 dB | 45.0 dB | 0.14 dBm |
+| 9 GHz | +0 % | 380.8 mV | 380.7 mV | 0.0020 dB | 0.015 deg | 0.23 mV | 16 | 0.0028 dB | 0.018 deg | 0.22 mV | 70.2 dB | 69.3 dB | -1.38 dBm |
+| 8 GHz | +5 % | 370.3 mV | 372.6 mV | -0.0550 dB | -0.089 deg | -1.64 mV | 16 | -0.0541 dB | -0.086 deg | -1.61 mV | 58.1 dB | 56.9 dB | 0.10 dBm |
+| 9 GHz | +5 % | 379.9 mV | 382.3 mV | -0.0534 dB | -0.092 deg | -0.93 mV | 16 | -0.0526 dB | -0.089 deg | -0.91 mV | 51.8 dB | 51.4 dB | -1.32 dBm |
+| 10 GHz | +5 % | 388.1 mV | 390.4 mV | -0.0518 dB | -0.092 deg | 0.94 mV | 16 | -0.0511 dB | -0.088 deg | 0.94 mV | 45.9 dB | 45.7 dB | 0.05 dBm |
 
-Scaled linearly to a 1 sigma mismatch of 7 %, the imbalance between the bases is below. The review budget is 1 % of amplitude and 0.5 degree of phase. Without the step the copy reads +0.0020 dB and +0.014 degree at 9 GHz, and that is not subtracted.
+Scaled linearly to a 1 sigma mismatch of 7 %, the imbalance between the bases is below. The review budget is 1 % of amplitude and 0.5 degree of phase. Without the step the copy reads +0.0020 dB and +0.015 degree at 9 GHz, and that is not subtracted.
 
 | fin | Amplitude at 7 % | Skew at 7 % |
 |---|---|---|
-| 8 GHz | -0.888 % | -0.122 deg |
-| 9 GHz | -0.860 % | -0.128 deg |
-| 10 GHz | -0.834 % | -0.128 deg |
+| 8 GHz | -0.884 % | -0.125 deg |
+| 9 GHz | -0.858 % | -0.129 deg |
+| 10 GHz | -0.832 % | -0.129 deg |
 
-With the step, H2 after trim is at least 45.0 dB below H3, against the 30 dB that the review asks for. P3 is read here on the schematic core, so compare it with the reference run and not with the drive sweep.
+With the step, H2 after trim is at least 45.7 dB below H3, against the 30 dB that the review asks for. P3 is read here on the schematic core, so compare it with the reference run and not with the drive sweep.
 
-The step runs were made by `make area_step`, 18.6 minutes of wall time and 27 CPU-minutes.
+The step runs were made by `make area_step`, 11.0 minutes of wall time and 16 CPU-minutes.
 
-The reference run was made by `make area_step`, 8.4 minutes of wall time and 8 CPU-minutes.
+The reference run was made by `make area_step`, 4.8 minutes of wall time and 5 CPU-minutes.
 
 ## Second calibration (C4)
 
@@ -59,10 +59,10 @@ benches/recalibration.sp raises enable at 60 ns, lowers it at 182 ns after the f
 
 | Sample | First code | Second code | Change | done and cmp_en rises between | H2 rejection at code 16 | After the first | After the second |
 |---|---|---|---|---|---|---|---|
-| 1 | 16 | 16 | 0 LSB | 1 and 1 | 62.6 dB | 61.7 dB | 62.0 dB |
-| 2 | 16 | 16 | 0 LSB | 1 and 1 | 55.0 dB | 53.7 dB | 53.6 dB |
+| 1 | 16 | 16 | 0 LSB | 1 and 1 | 50.2 dB | 50.3 dB | 50.3 dB |
+| 2 | 16 | 16 | 0 LSB | 1 and 1 | 53.7 dB | 53.1 dB | 53.1 dB |
 
-Made by `make second_calibration`, 20.2 minutes of wall time and 36 CPU-minutes.
+Made by `make second_calibration`, 9.9 minutes of wall time and 19 CPU-minutes.
 
 ## H2 against the trim code
 
@@ -70,14 +70,14 @@ The harmonics bench ran with the code loaded through test_load during power-up a
 
 | Code | H2 rejection | P3 | H1 rejection | Drop a minus drop b |
 |---|---|---|---|---|
-| 8 | 30.1 dB | 0.15 dBm | 34.3 dB | -25.36 mV |
-| 12 | 36.2 dB | 0.15 dBm | 34.3 dB | -12.51 mV |
-| 14 | 42.5 dB | 0.15 dBm | 34.3 dB | -6.04 mV |
-| 15 | 49.1 dB | 0.14 dBm | 34.3 dB | -2.81 mV |
-| 16 | 68.4 dB | 0.15 dBm | 34.3 dB | 0.32 mV |
-| 17 | 47.1 dB | 0.14 dBm | 34.3 dB | 3.52 mV |
-| 18 | 41.5 dB | 0.15 dBm | 34.3 dB | 6.74 mV |
-| 20 | 35.8 dB | 0.15 dBm | 34.3 dB | 13.18 mV |
-| 24 | 29.9 dB | 0.15 dBm | 34.3 dB | 25.99 mV |
+| 8 | 30.5 dB | -0.07 dBm | 34.1 dB | -24.50 mV |
+| 12 | 36.6 dB | -0.07 dBm | 34.1 dB | -12.08 mV |
+| 14 | 43.0 dB | -0.07 dBm | 34.1 dB | -5.84 mV |
+| 15 | 49.4 dB | -0.08 dBm | 34.1 dB | -2.74 mV |
+| 16 | 68.7 dB | -0.07 dBm | 34.1 dB | 0.31 mV |
+| 17 | 47.6 dB | -0.08 dBm | 34.1 dB | 3.42 mV |
+| 18 | 42.1 dB | -0.07 dBm | 34.1 dB | 6.52 mV |
+| 20 | 36.2 dB | -0.07 dBm | 34.1 dB | 12.76 mV |
+| 24 | 30.3 dB | -0.07 dBm | 34.1 dB | 25.17 mV |
 
-Made by `make h2_vs_code`, 13.8 minutes of wall time and 24 CPU-minutes.
+Made by `make h2_vs_code`, 8.6 minutes of wall time and 15 CPU-minutes.
