@@ -11,6 +11,21 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 
+# what each whole-circuit bench simulates
+# Sign-off labels a run that mixes extracted and schematic blocks "schematic".
+NETLISTS = {
+    "calibration": "drawn blocks extracted",
+    "harmonics": "drawn blocks extracted",
+    "trim_sweep": "drawn blocks extracted",
+    "bias_loop": "drawn blocks extracted",
+    "startup": "drawn blocks extracted",
+    "offset": "sense and comparator extracted",
+    "stability": "schematic driver",
+    "model": "model against drawn blocks extracted",
+    "logic": "RTL in Icarus",
+    "flow": "routed block, slow and fast corners",
+}
+
 
 def load_rows(config):
     """Return the rows of a configuration and of the file it includes, in order."""
@@ -71,16 +86,20 @@ def main():
         for corner in CORNERS:
             values = table[name].get(corner)
             if not values:
-                cells.append("not run")
+                cells.append("not held")
                 continue
             value = worst(row, values)
-            if value is None:
-                cells.append(f"{min(values):.4g} to {max(values):.4g}")
-            else:
+            if value is not None:
                 cells.append(f"{value:.4g}")
+            elif min(values) == max(values):
+                cells.append(f"{values[0]:.4g}")
+            else:
+                cells.append(f"{min(values):.4g} to {max(values):.4g}")
         unit = row.get("unit", "")
         bench = row["figure"].split(".")[0]
-        print(f"| {name} | {limit} {unit} | {bench} | " + " | ".join(cells) + f" | {netlist.get(name, '')} |")
+        label = netlist.get(name, "")
+        where = NETLISTS.get(bench, "extracted" if label == "layout" else label)
+        print(f"| {name} | {limit} {unit} | {bench} | " + " | ".join(cells) + f" | {where} |")
 
 
 if __name__ == "__main__":
