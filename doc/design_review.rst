@@ -188,8 +188,8 @@ names a run not in CI says where its record is.
        amplifier now slews about four times faster (110 uA tail into 3.8 pF), and a
        MIM from vcc to the output gate holds the output device near off during the
        supply ramp. After a ramp with the LO present the mean half current settles
-       within 1 % in 31 ns at tt and 39 and 49 ns at fast_hot and slow_cold (servo_settling
-       in the clean-clone CI run of commit eee8190), above the
+       within 1 % in 31 ns at tt and 39 and 48 ns at fast_hot and slow_cold (servo_settling
+       in the clean-clone CI run of commit cc03d88), above the
        20 ns asked for, because a fixed capacitor cannot set the output gate right at
        every corner (failure notes, "Driver collectors overshoot while the servo
        settles"). Every whole-circuit bench measures or raises enable at 60 ns.
@@ -244,8 +244,8 @@ names a run not in CI says where its record is.
        and 8 GHz. At power-up the driver's replica is held off for about 10 ns by the
        MIM on its PMOS mirror's gate, so the driver starts after the core's start-up
        transient, and the servo no longer overshoots far past its RF bias. In the
-       clean-clone CI run of commit eee8190, vce_max read at most 1.41, 1.41 and
-       1.52 V and cal_vce_max 1.42, 1.43 and 1.54 V at tt, slow_cold and fast_hot.
+       clean-clone CI run of commit cc03d88, vce_max read at most 1.40, 1.41 and
+       1.52 V and cal_vce_max 1.41, 1.42 and 1.52 V at tt, slow_cold and fast_hot.
      - vce_max at every corner and fin; the project's row cal_vce_max on the
        calibration run at every corner.
    * - D11

@@ -65,11 +65,11 @@ The pictures are made by `layout/png.py`.
 
 ### Drawn blocks
 
-Each figure below is extracted, from the block's own configuration in the `.ci/run` of commit 02a9f3b on a clean clone with an empty HOME (verdict SIGNOFF PASS for each of the four, and the planted faults of the core and the DAC caught), made by `scripts/results_table.py --config signoff/BLOCK.toml` from that run's `spec/values.csv`. cmp_offset_sigma and dac_step are held at tt only. At fast_hot the comparator's own bench read an offset sigma of 0.82 mV over 30 draws, which is on the pending list.
+Each figure below is extracted, from the block's own configuration in the `.ci/run` of commit cc03d88 on a clean clone with an empty HOME (verdict SIGNOFF PASS for each of the four, and the planted faults of the core and the DAC caught), made by `scripts/results_table.py --config signoff/BLOCK.toml` from that run's `spec/values.csv`. cmp_offset_sigma and dac_step are held at tt only. At fast_hot the comparator's own bench read an offset sigma of 0.82 mV over 30 draws, which is on the pending list.
 
 | Row | Limit | Bench | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
-| conduction_angle | min 80 and max 90 deg | core_angle | 86.8 | 83.89 | 89.39 | extracted |
+| conduction_angle | min 80 and max 90 deg | core_angle | 85.25 | 82.33 | 87.92 | extracted |
 | sense_ratio_error | max 0.3 % | sense_ratio | 0.2003 | 0.1975 | 0.2089 | extracted |
 | cmp_offset_sigma | max 0.8 mV | cmp_offset | 0.5631 | not held | not held | extracted |
 | cmp_hold | min 1 ns | cmp_hold | 2.494 | 3.126 | 1.959 | extracted |
@@ -77,56 +77,56 @@ Each figure below is extracted, from the block's own configuration in the `.ci/r
 
 ### Whole circuit
 
-The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the core, the sense resistors, the DAC and the comparator extracted and the other blocks schematic (sign-off labels such mixed runs "schematic"). The figures below are from the `.ci/run` of commit 02a9f3b on a clean clone with an empty HOME, made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner; "not held" means the row is not held at that corner. The logic and flow rows sit at one corner, because no analog corner bears on them. That run ended SIGNOFF PASS on the main configuration, with both of its planted faults caught (dac_bit3_half by model_agreement, decision_one_edge_late by logic_bench). What stays open is on `signoff/pending` with its reason.
+The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the core, the sense resistors, the DAC and the comparator extracted and the other blocks schematic (sign-off labels such mixed runs "schematic"). The figures below are from the `.ci/run` of commit cc03d88 on a clean clone with an empty HOME, made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner, and "not held" means the row is not held at that corner. With the balun and driver change of commit d58cf02, the static balance of sample 2 in the staircase runs moved from code 16.17 to 16.24 to code 16.43 to 16.53 over the three corners, which a symmetric change of the circuit does not do by itself. The driver's two new base resistors most likely take mismatch draws from the fixed seeds and change the draw of every later device, so the two samples are not those of earlier runs. The logic and flow rows sit at one corner, because no analog corner bears on them. That run ended SIGNOFF PASS on the main configuration, with both of its planted faults caught (dac_bit3_half by model_agreement, decision_one_edge_late by logic_bench). What stays open is on `signoff/pending` with its reason.
 
 | Row | Limit | Bench | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
-| h2_rejection | min 30 dB | calibration | 38.43 | 31.4 | 46.2 | drawn blocks extracted |
-| h2_rejection_uncalibrated | printed (stretch) dB | calibration | 34.7 to 69.95 | 28.69 to 62.58 | 40.49 to 80.05 | drawn blocks extracted |
-| h2_rejection_stretch | min 40 (stretch) dB | calibration | 38.43 | not held | not held | drawn blocks extracted |
-| p3_center | min -2 dBm | harmonics | 0.09333 | 0.2255 | 0.9664 | drawn blocks extracted |
-| p3_band_edges | min -5 dBm | harmonics | 1.362 | 0.8556 | 1.447 | drawn blocks extracted |
-| h1_rejection | min 25 dB | harmonics | 34.07 | 34.68 | 32.68 | drawn blocks extracted |
-| h5_rejection_stretch | min 25 (stretch) dB | harmonics | 29.35 | not held | not held | drawn blocks extracted |
-| vce_max | max 1.6 V | harmonics | 1.407 | 1.413 | 1.522 | drawn blocks extracted |
-| supply_power | max 40 mW | harmonics | 38.83 | not held | not held | drawn blocks extracted |
+| h2_rejection | min 30 dB | calibration | 39.18 | 31.84 | 47.12 | drawn blocks extracted |
+| h2_rejection_uncalibrated | printed (stretch) dB | calibration | 35.88 to 58.12 | 29.25 to 61.06 | 42 to 60.9 | drawn blocks extracted |
+| h2_rejection_stretch | min 40 (stretch) dB | calibration | 39.18 | not held | not held | drawn blocks extracted |
+| p3_center | min -2 dBm | harmonics | -0.1304 | 0.09608 | 0.6305 | drawn blocks extracted |
+| p3_band_edges | min -5 dBm | harmonics | 0.9165 | 0.5473 | 1.156 | drawn blocks extracted |
+| h1_rejection | min 25 dB | harmonics | 33.96 | 34.52 | 32.5 | drawn blocks extracted |
+| h5_rejection_stretch | min 25 (stretch) dB | harmonics | 28.7 | not held | not held | drawn blocks extracted |
+| vce_max | max 1.6 V | harmonics | 1.397 | 1.411 | 1.516 | drawn blocks extracted |
+| supply_power | max 40 mW | harmonics | 38.64 | not held | not held | drawn blocks extracted |
 | offset_sigma | max 3 mV | offset | 0.5193 | not held | not held | sense and comparator extracted |
 | calibration_clocks | max 8 clocks | trim_sweep | 7 | 7 | 7 | drawn blocks extracted |
-| calibration_code_error | max 1 LSB | trim_sweep | 0.2362 | 0.2358 | 0.1767 | drawn blocks extracted |
+| calibration_code_error | max 1 LSB | trim_sweep | 0.5328 | 0.4334 | 0.513 | drawn blocks extracted |
 | function_typical | min 26.73 and max 27.27 GHz | calibration | 27 | not held | not held | drawn blocks extracted |
 | function_corners | min 26.73 and max 27.27 GHz | calibration | 27 | 27 | 27 | drawn blocks extracted |
 | driver_stability | min 1  | stability | 1.001 | 1.001 | 1.001 | schematic driver |
-| bias_loop_stability | max 20 % | bias_loop | 0.8021 | 3.305 | 0.8808 | drawn blocks extracted |
-| bias_startup | max 10 % | startup | 0.9738 | 2.061 | 2.491 | drawn blocks extracted |
-| model_agreement | max 3 dB | model | 1.278 | 1.638 | 1.397 | model against drawn blocks extracted |
+| bias_loop_stability | max 20 % | bias_loop | 1.079 | 3.113 | 1.053 | drawn blocks extracted |
+| bias_startup | max 10 % | startup | 0.9737 | 2.061 | 2.573 | drawn blocks extracted |
+| model_agreement | max 3 dB | model | 1.386 | 1.633 | 1.525 | model against drawn blocks extracted |
 | calibrated_yield | printed (stretch) % | model | 100 | not held | not held | model against drawn blocks extracted |
 | logic_bench | max 0  | logic | 0 | not held | not held | RTL in Icarus |
 | logic_reset | max 0  | logic | 0 | not held | not held | RTL in Icarus |
 | flow_setup_slack | min 0 ns | flow | 0.9133 | not held | not held | routed block, slow and fast corners |
 | flow_hold_slack | min 0 ns | flow | 0.1302 | not held | not held | routed block, slow and fast corners |
 | flow_route_violations | max 0  | flow | 0 | not held | not held | routed block, slow and fast corners |
-| servo_accuracy | max 5 % | bias_loop | 0.1416 | 1 | 2.121 | drawn blocks extracted |
-| servo_settling | max 60 ns | harmonics | 31.2 | 49.46 | 38.52 | drawn blocks extracted |
-| servo_tracking | max 1 % | bias_loop | 0.2898 | 0.4595 | 0.3566 | drawn blocks extracted |
-| cal_vce_max | max 1.6 V | calibration | 1.422 | 1.434 | 1.538 | drawn blocks extracted |
+| servo_accuracy | max 5 % | bias_loop | 0.2193 | 0.9506 | 2.199 | drawn blocks extracted |
+| servo_settling | max 60 ns | harmonics | 30.53 | 47.96 | 38.75 | drawn blocks extracted |
+| servo_tracking | max 1 % | bias_loop | 0.2863 | 0.4952 | 0.361 | drawn blocks extracted |
+| cal_vce_max | max 1.6 V | calibration | 1.405 | 1.421 | 1.523 | drawn blocks extracted |
 
-After calibration the second harmonic is at least 31.4 dB below the third (slow_cold, 10 GHz, sample 2) and at least 38.4 dB at tt. The model meets the transistors within 1.64 dB at code 8 at every corner. The controller's flow routes with no violation and 0.91 ns of setup and 0.13 ns of hold slack at the slow and fast corners with a 5 % derate. The [datasheet](doc/datasheet.md) gives the figures over the corners and the model's estimates. Every staircase run's calibration ends at code 16 within 0.24 LSB of the static crossing. The servo settles within 1 % by 49.5 ns after a supply ramp with the LO present (slow_cold, 10 GHz), so the benches measure and raise enable at 60 ns, and no collector exceeds 1.54 V over a whole run.
+After calibration the second harmonic is at least 31.8 dB below the third (slow_cold, 10 GHz, sample 2) and at least 39.2 dB at tt. The model meets the transistors within 1.63 dB at code 8 at every corner. The controller's flow routes with no violation and 0.91 ns of setup and 0.13 ns of hold slack at the slow and fast corners with a 5 % derate. The [datasheet](doc/datasheet.md) gives the figures over the corners and the model's estimates. Every staircase run's calibration ends at code 16, within 0.53 LSB of the static crossing, and sample 2 crosses near code 16.5 at every corner. The servo settles within 1 % by 48.0 ns after a supply ramp with the LO present (slow_cold, 10 GHz), so the benches measure and raise enable at 60 ns, and no collector exceeds 1.53 V over a whole run.
 
 ### Run times
 
-ngspice runs single-threaded. The main configuration runs eight runs at once on eight cores, and `make test` signs off the four block configurations one after the other on two cores beside it, because the main configuration's last runs leave cores idle. The times below are from the `.ci/run` of commit 02a9f3b on a clean clone, as `make test` and `.ci/run` print them (GNU time for each configuration, the shell's `times` for the whole run).
+ngspice runs single-threaded. The main configuration runs eight runs at once on eight cores, and `make test` signs off the four block configurations one after the other on two cores beside it, because the main configuration's last runs leave cores idle. The times below are from the `.ci/run` of commit cc03d88 on a clean clone, as `make test` and `.ci/run` print them (GNU time for each configuration, the shell's `times` for the whole run).
 
 | Step | Wall time | CPU time |
 |---|---|---|
-| packages, logic, layout, extraction and pytest (176 tests), the remainder | 51 s | |
-| main configuration, with its two planted faults | 2,884 s (48 minutes) | 320 minutes |
-| comparator, on two cores beside it | 321 s | 8.2 minutes |
-| sense_resistors, on two cores beside it | 111 s | 2.2 minutes |
-| trim_dac, with its planted fault, on two cores beside it | 632 s | 15.9 minutes |
-| tripler_core, with its planted fault, on two cores beside it | 83 s | 1.7 minutes |
-| whole `.ci/run` | 2,935 s (49 minutes) | 348 minutes |
+| packages, logic, layout, extraction and pytest (176 tests), the remainder | 42 s | |
+| main configuration, with its two planted faults | 1,555 s (26 minutes) | 170 minutes |
+| comparator, on two cores beside it | 218 s | 5.6 minutes |
+| sense_resistors, on two cores beside it | 65 s | 1.3 minutes |
+| trim_dac, with its planted fault, on two cores beside it | 376 s | 9.3 minutes |
+| tripler_core, with its planted fault, on two cores beside it | 52 s | 1.1 minutes |
+| whole `.ci/run` | 1,597 s (27 minutes) | 188 minutes |
 
-In the main configuration the model bench took 183 to 218 CPU-seconds of ngspice a corner and the flow 132 s of wall time and 148 s of CPU time. CI is over the specification's aim of 30 minutes. Most of the CPU time goes to the 18 calibration runs (194 ns each) and the six staircase runs (350 ns each, at reltol 2e-3), at about 3 CPU-seconds a simulated nanosecond, of which the 40 PSP MOS take most.
+In the main configuration the model bench took 96 to 110 CPU-seconds of ngspice a corner and the flow 80 s of wall time and 89 s of CPU time. The run is within the specification's aim of 30 minutes, but the same benches took 2,935 s and 348 CPU-minutes in the `.ci/run` of commit 02a9f3b on the machine of that run, so the time follows the machine. Most of the CPU time goes to the 18 calibration runs (194 ns each) and the six staircase runs (350 ns each, at reltol 2e-3). A single calibration run at tt and 9 GHz, alone on this machine, took 305 CPU-seconds, about 1.6 CPU-seconds a simulated nanosecond (`signoff sim` on the circuit before the balun and driver change of commit d58cf02).
 
 ## Set-up
 
