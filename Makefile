@@ -17,9 +17,19 @@ REVIEW_MISSED = { echo "== $@: a run failed or a row missed its limit, recorded 
   $(PYTHON) scripts/review_table.py; exit 1; }
 RF_LEVELS := 0.891251,1,1.122018
 H2_CODES := 8,12,14,15,16,17,18,20,24
+# The demo's draw. Sign-off draws mismatch samples in pairs, seed * 10000 + 1 and + 2, and
+# the demo shows DEMO_SAMPLE of the pair.
+DEMO_CORNER ?= tt
+DEMO_FIN ?= 10e9
+DEMO_SEED ?= 3
+DEMO_SAMPLE ?= 1
+# The Monte Carlo draws samples MC_SEED * 10000 + 1 onwards, none of them a fixed sample.
+MC_SEED := 7
+MC_DRAWS ?= 16
+MC_CORES ?= 2
 
 .PHONY: all logic layout extracted test signoff configurations demo crossings flow clean \
-  drive_sweep area_step second_calibration h2_vs_code review_table datasheet
+  drive_sweep area_step second_calibration h2_vs_code monte_carlo review_table datasheet
 
 all: logic
 
@@ -112,6 +122,16 @@ h2_vs_code: logic extracted
 	  --at fin=9e9 --at trim_code=$(H2_CODES) --out build/h2_vs_code || $(REVIEW_MISSED)
 	$(PYTHON) scripts/review_table.py
 
+# Calibrate MC_DRAWS mismatch draws at slow_cold and 10 GHz on MC_CORES cores, outside CI
+monte_carlo: logic extracted
+	@printf 'commit %s\nseed %s\ndraws %s\ncorner slow_cold\nfin 10e9\n' \
+	  "$$(git rev-parse --short=7 HEAD)$$(git diff --quiet HEAD -- . || echo +changes)" \
+	  $(MC_SEED) $(MC_DRAWS) > build/monte_carlo.run
+	$(TIME) -f "%e %U %S" -o build/$@.time nice signoff sim -j $(MC_CORES) $(MAIN) calibration \
+	  --corner slow_cold --at fin=10e9 --seed $(MC_SEED) --samples $(MC_DRAWS) --out build/monte_carlo \
+	  || $(REVIEW_MISSED)
+	$(PYTHON) scripts/review_table.py
+
 # Rewrite doc/review_runs.md from the runs in build/
 review_table:
 	$(PYTHON) scripts/review_table.py
@@ -122,9 +142,13 @@ datasheet:
 	$(PYTHON) scripts/datasheet_table.py $(RUN) --splice doc/datasheet.md --label "$(or $(LABEL),$(RUN))"
 	$(PYTHON) scripts/datasheet_plots.py $(RUN) $(if $(wildcard build/h2_vs_code/h2_vs_code.csv),--sweep build/h2_vs_code/h2_vs_code.csv)
 
-# Calibrate one mismatch sample at typical and 9 GHz, print both spectra, plot them
-demo: logic
-	$(PYTHON) scripts/calibration_demo.py
+# Calibrate one mismatch draw, print the search and both spectra, and plot them
+# The packages and tools are checked before anything is built.
+demo:
+	@$(PYTHON) scripts/calibration_demo.py --check
+	$(MAKE) logic extracted
+	$(PYTHON) scripts/calibration_demo.py --corner $(DEMO_CORNER) --fin $(DEMO_FIN) \
+	  --seed $(DEMO_SEED) --sample $(DEMO_SAMPLE)
 
 # Place and route the controller into build/flow and redraw its picture, outside CI
 flow:

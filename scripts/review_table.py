@@ -30,14 +30,22 @@ WINDOW_NS = 60
 WINDOW_PERIODS = 36
 H2_CODES = [8, 12, 14, 15, 16, 17, 18, 20, 24]
 
+MONTE_CARLO_FIGURES = ["h2_uncal_rejection_db", "h2_rejection_db", "cal_code"]
+MONTE_CARLO_BARS_DB = [30, 40]
+
 HEADER = """# Review runs
 
 The runs below answer the review items that need a whole-circuit simulation outside CI
-(R1, R10 and C4 of `doc/design_review.rst`). This page is written by
-`scripts/review_table.py` from the run folders in `build/`, so edit the script, not the
-page. Every run is at tt without mismatch unless a sample is named. The drawn blocks are
+(R1, R10 and C4 of `doc/design_review.rst`), and the Monte Carlo of calibration. This page
+is written by `scripts/review_table.py` from the run folders in `build/`, so edit the script,
+not the page. A section whose runs are not in `build/` is kept as the page holds it. Every
+run is at tt without mismatch unless a sample or a corner is named. The drawn blocks are
 extracted as in the main configuration, except the core of the area-step runs.
 """
+
+
+class RunError(Exception):
+    """A run that is missing or cannot be read."""
 
 
 def progress(message):
@@ -59,8 +67,11 @@ def figures(folder):
 
 def settings(folder):
     """Return the parameters and the seed that sign-off set at the head of run.sp."""
-    found = {"seed": None}
+    found = {"seed": None, "corner": None}
     for line in (folder / "run.sp").read_text().splitlines():
+        match = re.match(r"\* \S+ at (\w+),", line)
+        if match and found["corner"] is None:
+            found["corner"] = match[1]
         if line.startswith(".include cells.spice"):
             break
         match = PARAMETER.match(line)
@@ -320,6 +331,124 @@ def h2_vs_code(lines, build, csv_path):
     timing_line(lines, "make h2_vs_code", build / "h2_vs_code.time")
 
 
+def run_record(path):
+    """Return the keys that make monte_carlo wrote before its run."""
+    if not path.is_file():
+        raise RunError(f"{path}: file not found, so the commit and the draws of the run are unknown")
+    found = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        words = line.split(None, 1)
+        if len(words) != 2:
+            raise RunError(f"{path}:{number}: {line!r} is not a key and a value")
+        found[words[0]] = words[1].strip()
+    lacking = [key for key in ("commit", "seed", "draws", "corner", "fin") if key not in found]
+    if lacking:
+        raise RunError(f"{path}: no {', '.join(lacking)}")
+    try:
+        found["seed"], found["draws"] = int(found["seed"]), int(found["draws"])
+        found["fin"] = float(found["fin"])
+    except ValueError:
+        raise RunError(f"{path}: seed, draws or fin is not a number") from None
+    if found["draws"] < 1:
+        raise RunError(f"{path}: {found['draws']} draws")
+    return found
+
+
+def monte_carlo_draws(build):
+    """Return the record of the Monte Carlo and one row for each of its draws.
+
+    Every draw that the record asks for must be there with all its figures, at
+    the record's corner and fin, and nothing else may be in the folder.
+    """
+    record = run_record(build / "monte_carlo.run")
+    expected = [record["seed"] % 100_000 * 10_000 + sample + 1 for sample in range(record["draws"])]
+    found = {}
+    for setting, values, folder in runs(build / "monte_carlo/spec/calibration"):
+        if setting["seed"] not in expected:
+            raise RunError(f"{folder}: sample {setting['seed']} is not among the {record['draws']} draws of seed {record['seed']}")
+        if setting["corner"] != record["corner"] or not math.isclose(setting.get("fin", 0), record["fin"]):
+            raise RunError(f"{folder}: run at {setting['corner']} and fin {setting.get('fin')}, not at "
+                           f"{record['corner']} and {record['fin']:g}")
+        lacking = [name for name in MONTE_CARLO_FIGURES if not math.isfinite(values.get(name, math.nan))]
+        if lacking:
+            raise RunError(f"{folder}: no {', '.join(lacking)} in run.log or post.log, so the run or its post step failed")
+        found[setting["seed"]] = {name: values[name] for name in MONTE_CARLO_FIGURES}
+    missing = [seed for seed in expected if seed not in found]
+    if missing:
+        raise RunError(f"{build / 'monte_carlo'}: no run of sample {', '.join(map(str, missing))}")
+    return record, [(seed, found[seed]) for seed in expected]
+
+
+def monte_carlo_summary(values):
+    """Return the median and the count under each bar of a list of rejections in dB."""
+    if not values:
+        raise RunError("no draws to summarise")
+    return {"median": float(np.median(values)),
+            **{bar: sum(value < bar for value in values) for bar in MONTE_CARLO_BARS_DB}}
+
+
+def monte_carlo(lines, build):
+    lines += ["", "## Monte Carlo of calibration", ""]
+    if not (build / "monte_carlo.run").exists() and not (build / "monte_carlo").exists():
+        lines.append("Not run yet (`make monte_carlo`).")
+        return
+    record, draws = monte_carlo_draws(build)
+    first, last = draws[0][0], draws[-1][0]
+    lines += [
+        f"The calibration bench ran at {record['corner']} with a {record['fin'] / 1e9:g} GHz input on "
+        f"{record['draws']} mismatch draws, sign-off's samples {first} to {last} (seed {record['seed']}), "
+        "none of which is a fixed sample of CI. H2 rejection is H3 over H2 at the output, read over 36 "
+        "input periods at code 16 before enable (66 ns) and after done (188 ns).",
+        "",
+        "| Sample | H2 rejection at code 16 | H2 rejection after calibration | End code |",
+        "|---|---|---|---|",
+    ]
+    for seed, values in draws:
+        lines.append(f"| {seed} | {values['h2_uncal_rejection_db']:.1f} dB | {values['h2_rejection_db']:.1f} dB "
+                     f"| {int(values['cal_code'])} |")
+    lines += ["", "| Over the draws | At code 16 | After calibration |", "|---|---|---|"]
+    summaries = [monte_carlo_summary([values[name] for _, values in draws])
+                 for name in ("h2_uncal_rejection_db", "h2_rejection_db")]
+    lines.append(f"| Median | {summaries[0]['median']:.1f} dB | {summaries[1]['median']:.1f} dB |")
+    for bar in MONTE_CARLO_BARS_DB:
+        lines.append(f"| Under {bar} dB | {summaries[0][bar]} of {len(draws)} | {summaries[1][bar]} of {len(draws)} |")
+    lines.append("")
+    timing_line(lines, f"make monte_carlo MC_DRAWS={record['draws']}", build / "monte_carlo.time",
+                f"Made on commit {record['commit']} by")
+
+
+def sections(text):
+    """Return the page's sections by heading, each with its lines."""
+    found, heading = {}, None
+    for line in text.splitlines():
+        if line.startswith("## "):
+            heading = line
+            found[heading] = []
+        elif heading:
+            found[heading].append(line)
+    return found
+
+
+def keep_recorded(lines, old_text):
+    """Replace each section that was not run with the same section of the old page."""
+    old = sections(old_text)
+    kept, heading = [], None
+    for line in lines:
+        if line.startswith("## "):
+            heading = line
+        if heading and line.startswith("Not run yet") and heading in old and \
+                not any(line.startswith("Not run yet") for line in old[heading]):
+            while kept and kept[-1] == "":
+                kept.pop()
+            kept += old[heading]
+            while kept and kept[-1] == "":
+                kept.pop()
+            progress(f"kept {heading[3:]} as the page holds it")
+            continue
+        kept.append(line)
+    return kept
+
+
 def main():
     parser = argparse.ArgumentParser(description="Write the review runs' table.")
     parser.add_argument("--build", type=Path, default=Path("build"))
@@ -333,6 +462,16 @@ def main():
     area_step(lines, arguments.build)
     second_calibration(lines, arguments.build)
     h2_vs_code(lines, arguments.build, arguments.csv)
+    try:
+        monte_carlo(lines, arguments.build)
+    except RunError as error:
+        progress(f"error: {error}")
+        progress(f"{arguments.output} is left as it was")
+        return 1
+
+    # keep what earlier runs recorded
+    if arguments.output.is_file():
+        lines = keep_recorded(lines, arguments.output.read_text())
 
     arguments.output.write_text("\n".join(lines).rstrip("\n") + "\n")
     progress(f"wrote {arguments.output}")

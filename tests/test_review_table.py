@@ -1,0 +1,109 @@
+"""Review table's Monte Carlo section on generated run folders."""
+
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+SEED = 7
+RECORD = "commit 1234abc\nseed 7\ndraws {draws}\ncorner slow_cold\nfin 10e9\n"
+# H2 rejection at code 16, after calibration, and the end code of each draw
+DRAWS = [(29.0, 35.0, 14), (41.0, 28.5, 17), (33.0, 45.0, 19), (38.0, 41.5, 16)]
+KEPT = "## Drive sweep (R1)\n\nRecorded table of an earlier run.\n"
+
+
+def write_draw(build, sample, before, after, code, corner="slow_cold", post=None):
+    folder = build / f"monte_carlo/spec/calibration/{corner}_fin_10000000000.0_sample_{sample}"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(
+        f"* run at {corner}, 1.14 V, -40 C\n.lib /kit/cornerHBT.lib hbt_wcs_mismatch\n"
+        f".option seed={sample}\n.param vdd=1.14\n.param fin=10000000000.0\n.include cells.spice\n")
+    (folder / "run.log").write_text("cal_vce_max_v = 1.42\n")
+    (folder / "post.log").write_text(post if post is not None else
+                                     f"h2_uncal_rejection_db = {before}\nh2_rejection_db = {after}\ncal_code = {code}\n")
+
+
+def write_build(build, draws, order=None):
+    build.mkdir(parents=True, exist_ok=True)
+    (build / "monte_carlo.run").write_text(RECORD.format(draws=len(draws)))
+    for index in order or range(len(draws)):
+        write_draw(build, SEED * 10000 + index + 1, *draws[index])
+
+
+def table(build, page):
+    done = subprocess.run([sys.executable, "scripts/review_table.py", "--build", str(build),
+                           "--output", str(page), "--csv", str(build / "h2.csv")],
+                          cwd=ROOT, capture_output=True, text=True, timeout=60)
+    return done.returncode, done.stdout
+
+
+def test_monte_carlo_rows_median_and_counts(tmp_path):
+    # write the draws in both orders and expect the same page
+    pages = []
+    for name, order in (("forward", [0, 1, 2, 3]), ("backward", [3, 2, 1, 0])):
+        build = tmp_path / name
+        write_build(build, DRAWS, order)
+        page = tmp_path / f"{name}.md"
+        page.write_text(KEPT)
+        status, output = table(build, page)
+        assert status == 0, output
+        pages.append(page.read_text())
+    assert pages[0] == pages[1]
+    text = pages[0]
+
+    assert "| 70001 | 29.0 dB | 35.0 dB | 14 |" in text
+    assert "| 70002 | 41.0 dB | 28.5 dB | 17 |" in text
+    assert "| Median | 35.5 dB | 38.2 dB |" in text
+    assert "| Under 30 dB | 1 of 4 | 1 of 4 |" in text
+    assert "| Under 40 dB | 3 of 4 | 2 of 4 |" in text
+    assert "Made on commit 1234abc by `make monte_carlo MC_DRAWS=4`" in text
+    assert "samples 70001 to 70004 (seed 7)" in text
+    assert "Recorded table of an earlier run." in text
+
+
+def test_missing_draw_fails(tmp_path):
+    build = tmp_path / "build"
+    write_build(build, DRAWS)
+    (build / "monte_carlo.run").write_text(RECORD.format(draws=5))
+    page = tmp_path / "page.md"
+    page.write_text(KEPT)
+    status, output = table(build, page)
+    assert status == 1
+    assert "no run of sample 70005" in output
+    assert page.read_text() == KEPT
+
+
+def test_garbled_figure_fails(tmp_path):
+    build = tmp_path / "build"
+    write_build(build, DRAWS[:3])
+    (build / "monte_carlo.run").write_text(RECORD.format(draws=4))
+    write_draw(build, 70004, 0, 0, 0, post="h2_uncal_rejection_db = 33\nh2_rejection_db = nan\ncal_code = 16\n")
+    status, output = table(build, tmp_path / "page.md")
+    assert status == 1
+    assert "no h2_rejection_db" in output
+    assert not (tmp_path / "page.md").exists()
+
+
+def test_run_at_another_corner_fails(tmp_path):
+    build = tmp_path / "build"
+    write_build(build, DRAWS[:1])
+    (build / "monte_carlo.run").write_text(RECORD.format(draws=2))
+    write_draw(build, 70002, 30, 40, 16, corner="tt")
+    status, output = table(build, tmp_path / "page.md")
+    assert status == 1
+    assert "run at tt" in output
+
+
+def test_missing_record_fails(tmp_path):
+    build = tmp_path / "build"
+    write_build(build, DRAWS)
+    (build / "monte_carlo.run").unlink()
+    status, output = table(build, tmp_path / "page.md")
+    assert status == 1
+    assert "monte_carlo.run: file not found" in output
+
+
+def test_not_run_keeps_nothing_to_keep(tmp_path):
+    status, output = table(tmp_path / "empty", tmp_path / "page.md")
+    assert status == 0, output
+    assert "Not run yet (`make monte_carlo`)." in (tmp_path / "page.md").read_text()

@@ -132,9 +132,11 @@ In the main configuration the model bench took 96 to 110 CPU-seconds of ngspice 
 
 You need the tools of this machine's image: ngspice 45 with its XSPICE code models, Icarus Verilog, Yosys, KLayout with the kit's PCells, Magic and netgen, the IHP SG13G2 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges every figure against the locked limits and checks the drawn blocks. Only a run whose last line is SIGNOFF PASS is signed off. Python needs numpy, scipy, scikit-rf, matplotlib and pytest.
 
-To run the main job on a fresh machine, calibrating one fixed-seed mismatch sample at the typical corner with a 9 GHz input, printing the output spectrum before and after calibration, and plotting it to `build/demo/calibration_spectrum.png`:
+To see the calibration at work on a fresh machine:
 
     make demo
+
+It first checks that Python has numpy and matplotlib and that the tools are on the path, and names what is missing. It then draws and extracts the drawn blocks and calibrates one mismatch draw of the whole circuit at tt with a 10 GHz input (sample 30001, drawn by sign-off's `--seed 3`), whose halves differ by about one code at code 16. It prints the code after each clk edge of the search, with the sensed difference sense_a minus sense_b and the comparator's decision at each trial, and then H1 to H5 at the output before and after calibration, and it plots both into `build/demo/calibration_demo.png`. The demo fails if a run fails or if calibration lowers H2 relative to H3 by less than 6 dB. Sign-off draws mismatch samples in pairs, so the demo runs two calibrations of 194 ns side by side and shows one of them. It takes about 5 minutes on two cores and 9 CPU-minutes on this machine, and `.ci/run` runs it before `make test`. On the circuit of this commit the draw reads 42.5 dB before and 55.5 dB after calibration, at code 15. `make demo DEMO_SEED=S DEMO_SAMPLE=1|2 DEMO_FIN=F DEMO_CORNER=C` shows another draw.
 
 To pass the tests (the command that `.ci/run` calls, after it installs the packages):
 
@@ -151,6 +153,7 @@ Runs that CI does not make are make targets, and their results are recorded:
 | `make area_step` | calibration with a 5 % emitter-area step on half a (review finding R10) | `doc/review_runs.md` |
 | `make second_calibration` | two calibrations in one run, enable lowered and raised between them (review case C4) | `doc/review_runs.md` |
 | `make h2_vs_code` | harmonics at tt with the code loaded at nine codes around the balance | `doc/review_runs.md` |
+| `make monte_carlo` | calibration at slow_cold and 10 GHz on 16 mismatch draws (samples 70001 to 70016, from seed 7), MC_CORES at once (2 unless set). It takes 80 to 150 CPU-minutes, and `MC_DRAWS=2` makes a short trial. | `doc/review_runs.md` |
 | `make flow` | the controller's flow alone, and its picture `doc/sar_ctrl_layout.png` | |
 | `make datasheet RUN=folder` | the datasheet's table and plots from a sign-off run's `build/signoff` folder | `doc/datasheet.md` |
 
