@@ -21,10 +21,12 @@ H2_CODES := 8,12,14,15,16,17,18,20,24
 # the demo shows DEMO_SAMPLE of the pair.
 DEMO_CORNER ?= tt
 DEMO_FIN ?= 10e9
-DEMO_SEED ?= 3
+DEMO_SEED ?= 4
 DEMO_SAMPLE ?= 1
 # The Monte Carlo draws samples MC_SEED * 10000 + 1 onwards, none of them a fixed sample.
 MC_SEED := 7
+MC_CORNER := slow_cold
+MC_FIN := 10e9
 MC_DRAWS ?= 16
 MC_CORES ?= 2
 
@@ -124,11 +126,11 @@ h2_vs_code: logic extracted
 
 # Calibrate MC_DRAWS mismatch draws at slow_cold and 10 GHz on MC_CORES cores, outside CI
 monte_carlo: logic extracted
-	@printf 'commit %s\nseed %s\ndraws %s\ncorner slow_cold\nfin 10e9\n' \
+	@printf 'commit %s\nseed %s\ndraws %s\ncorner %s\nfin %s\n' \
 	  "$$(git rev-parse --short=7 HEAD)$$(git diff --quiet HEAD -- . || echo +changes)" \
-	  $(MC_SEED) $(MC_DRAWS) > build/monte_carlo.run
+	  $(MC_SEED) $(MC_DRAWS) $(MC_CORNER) $(MC_FIN) > build/monte_carlo.run
 	$(TIME) -f "%e %U %S" -o build/$@.time nice signoff sim -j $(MC_CORES) $(MAIN) calibration \
-	  --corner slow_cold --at fin=10e9 --seed $(MC_SEED) --samples $(MC_DRAWS) --out build/monte_carlo \
+	  --corner $(MC_CORNER) --at fin=$(MC_FIN) --seed $(MC_SEED) --samples $(MC_DRAWS) --out build/monte_carlo \
 	  || $(REVIEW_MISSED)
 	$(PYTHON) scripts/review_table.py
 
