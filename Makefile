@@ -129,7 +129,7 @@ monte_carlo: logic extracted
 	@printf 'commit %s\nseed %s\ndraws %s\ncorner %s\nfin %s\n' \
 	  "$$(git rev-parse --short=7 HEAD)$$(git diff --quiet HEAD -- . || echo +changes)" \
 	  $(MC_SEED) $(MC_DRAWS) $(MC_CORNER) $(MC_FIN) > build/monte_carlo.run
-	$(TIME) -f "%e %U %S" -o build/$@.time nice signoff sim -j $(MC_CORES) $(MAIN) calibration \
+	$(TIME) -f "%e %U %S" -o build/$@.time nice signoff sim -j $(MC_CORES) runs/monte_carlo.toml monte_carlo \
 	  --corner $(MC_CORNER) --at fin=$(MC_FIN) --seed $(MC_SEED) --samples $(MC_DRAWS) --out build/monte_carlo \
 	  || $(REVIEW_MISSED)
 	$(PYTHON) scripts/review_table.py

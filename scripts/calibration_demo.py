@@ -80,17 +80,14 @@ def run_parameters(folder):
     if not path.is_file():
         raise DemoError(f"{path}: file not found")
     found = {}
-    lines = path.read_text().splitlines()
-    corner = re.match(r"\* \S+ at (\w+)", lines[0]) if lines else None
-    for line in lines:
+    for line in path.read_text().splitlines():
         if line.startswith(".include cells.spice"):
             break
         match = PARAMETER.match(line)
         if match:
             found[match[1]] = float(match[2])
-    if "vdd" not in found or "fin" not in found or not corner:
-        raise DemoError(f"{path}: the corner, vdd or fin is not set before the netlist")
-    found["corner"] = corner[1]
+    if "vdd" not in found or "fin" not in found:
+        raise DemoError(f"{path}: vdd or fin is not set before the netlist")
     return found
 
 
@@ -213,7 +210,7 @@ def report(folder, config=ROOT / CONFIG):
     gain = values["h2_rejection_db"] - values["h2_uncal_rejection_db"]
     print(f"\nH2 below H3: {values['h2_uncal_rejection_db']:.1f} dB before and {values['h2_rejection_db']:.1f} dB "
           f"after calibration, {gain:+.1f} dB")
-    return {"rows": rows, "before": before, "after": after, "power": power, "fin": fin, "corner": parameters["corner"],
+    return {"rows": rows, "before": before, "after": after, "power": power, "fin": fin, "corner": folder.name.split("_fin_")[0],
             "gain_db": gain, "code": rows[-1]["code"], **values}
 
 

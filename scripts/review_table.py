@@ -67,11 +67,8 @@ def figures(folder):
 
 def settings(folder):
     """Return the parameters and the seed that sign-off set at the head of run.sp."""
-    found = {"seed": None, "corner": None}
+    found = {"seed": None}
     for line in (folder / "run.sp").read_text().splitlines():
-        match = re.match(r"\* \S+ at (\w+),", line)
-        if match and found["corner"] is None:
-            found["corner"] = match[1]
         if line.startswith(".include cells.spice"):
             break
         match = PARAMETER.match(line)
@@ -363,11 +360,12 @@ def monte_carlo_draws(build):
     record = run_record(build / "monte_carlo.run")
     expected = [record["seed"] % 100_000 * 10_000 + sample + 1 for sample in range(record["draws"])]
     found = {}
-    for setting, values, folder in runs(build / "monte_carlo/spec/calibration"):
+    for setting, values, folder in runs(build / "monte_carlo/spec/monte_carlo"):
         if setting["seed"] not in expected:
             raise RunError(f"{folder}: sample {setting['seed']} is not among the {record['draws']} draws of seed {record['seed']}")
-        if setting["corner"] != record["corner"] or not math.isclose(setting.get("fin", 0), record["fin"]):
-            raise RunError(f"{folder}: run at {setting['corner']} and fin {setting.get('fin')}, not at "
+        corner = folder.name.split("_fin_")[0]
+        if corner != record["corner"] or not math.isclose(setting.get("fin", 0), record["fin"]):
+            raise RunError(f"{folder}: run at {corner} and fin {setting.get('fin', 0):g}, not at "
                            f"{record['corner']} and {record['fin']:g}")
         lacking = [name for name in MONTE_CARLO_FIGURES if not math.isfinite(values.get(name, math.nan))]
         if lacking:
@@ -397,7 +395,7 @@ def monte_carlo(lines, build):
     lines += [
         f"The calibration bench ran at {record['corner']} with a {record['fin'] / 1e9:g} GHz input on "
         f"{record['draws']} mismatch draws, sign-off's samples {first} to {last} (seed {record['seed']}), "
-        "none of which is a fixed sample of CI. H2 rejection is H3 over H2 at the output, read over 36 "
+        "none of which is a fixed sample of CI. H2 rejection is how far H2 lies below H3 at the output, read over 36 "
         "input periods at code 16 before enable (66 ns) and after done (188 ns).",
         "",
         "| Sample | H2 rejection at code 16 | H2 rejection after calibration | End code |",

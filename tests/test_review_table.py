@@ -13,10 +13,10 @@ KEPT = "## Drive sweep (R1)\n\nRecorded table of an earlier run.\n"
 
 
 def write_draw(build, sample, before, after, code, corner="slow_cold", post=None):
-    folder = build / f"monte_carlo/spec/calibration/{corner}_fin_10000000000.0_sample_{sample}"
+    folder = build / f"monte_carlo/spec/monte_carlo/{corner}_fin_10000000000.0_sample_{sample}"
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(
-        f"* run at {corner}, 1.14 V, -40 C\n.lib /kit/cornerHBT.lib hbt_wcs_mismatch\n"
+        f"* run at ss, 1.14 V, -40 C\n.lib /kit/cornerHBT.lib hbt_wcs_mismatch\n"
         f".option seed={sample}\n.param vdd=1.14\n.param fin=10000000000.0\n.include cells.spice\n")
     (folder / "run.log").write_text("cal_vce_max_v = 1.42\n")
     (folder / "post.log").write_text(post if post is not None else
@@ -107,3 +107,12 @@ def test_not_run_keeps_nothing_to_keep(tmp_path):
     status, output = table(tmp_path / "empty", tmp_path / "page.md")
     assert status == 0, output
     assert "Not run yet (`make monte_carlo`)." in (tmp_path / "page.md").read_text()
+
+
+def test_monte_carlo_bench_is_the_calibration_bench():
+    import tomllib
+
+    main = tomllib.loads((ROOT / "signoff/saptrim_tripler.toml").read_text())
+    runs = tomllib.loads((ROOT / "runs/monte_carlo.toml").read_text())
+    benches = {bench["name"]: (bench.get("deck"), bench.get("post")) for bench in main["bench"] + runs["bench"]}
+    assert benches["monte_carlo"] == benches["calibration"]

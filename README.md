@@ -136,7 +136,7 @@ To see the calibration at work on a fresh machine:
 
     make demo
 
-It first checks that Python has numpy and matplotlib and that the tools are on the path, and names what is missing. It then draws and extracts the drawn blocks and calibrates one mismatch draw of the whole circuit at tt with a 10 GHz input (sample 40001, drawn by sign-off's `--seed 4`), whose half a draws about one code more current than half b at code 16. It prints the code after each clk edge of the search, with the sensed difference sense_a minus sense_b and the comparator's decision at each trial, and then H1 to H5 at the output before and after calibration. Both are plotted into `build/demo/calibration_demo.png`. The demo fails if a run fails or if calibration lowers H2 relative to H3 by less than 6 dB. Sign-off draws mismatch samples in pairs, so the demo runs two calibrations of 194 ns side by side and shows the first. It takes about 4 minutes on two cores and 7.5 CPU-minutes on this machine, and `.ci/run` runs it before `make test`. In a `make demo` run on the circuit of commit 3c04157 the draw ended at code 15, with H2 42.2 dB below H3 before calibration and 58.6 dB below it after. `make demo DEMO_SEED=S DEMO_SAMPLE=1|2 DEMO_FIN=F DEMO_CORNER=C` shows another draw.
+It first checks that Python has numpy and matplotlib and that the tools are on the path, and names what is missing. It then draws and extracts the drawn blocks and calibrates one mismatch draw of the whole circuit at tt with a 10 GHz input (sample 40001, drawn by sign-off's `--seed 4`), whose half a draws about one code more current than half b at code 16. It prints the code after each clk edge of the search, with the sensed difference sense_a minus sense_b and the comparator's decision at each trial, and then H1 to H5 at the output before and after calibration. Both are plotted into `build/demo/calibration_demo.png`. The demo fails if a run fails or if calibration lowers H2 relative to H3 by less than 6 dB. Sign-off draws mismatch samples in pairs, so the demo runs two calibrations of 194 ns side by side and shows the first. It took 4.2 minutes on two cores and 8 CPU-minutes on this machine from a fresh clone, and `.ci/run` runs it before `make test`. In a `make demo` run on the circuit of commit 3c04157 the draw ended at code 15, with H2 42.2 dB below H3 before calibration and 58.6 dB below it after. `make demo DEMO_SEED=S DEMO_SAMPLE=1|2 DEMO_FIN=F DEMO_CORNER=C` shows another draw.
 
 To pass the tests (the command that `.ci/run` calls after it installs the packages and runs `make demo`):
 
@@ -153,7 +153,7 @@ Runs that CI does not make are make targets, and their results are recorded:
 | `make area_step` | calibration with a 5 % emitter-area step on half a (review finding R10) | `doc/review_runs.md` |
 | `make second_calibration` | two calibrations in one run, enable lowered and raised between them (review case C4) | `doc/review_runs.md` |
 | `make h2_vs_code` | harmonics at tt with the code loaded at nine codes around the balance | `doc/review_runs.md` |
-| `make monte_carlo` | calibration at slow_cold and 10 GHz on 16 mismatch draws (samples 70001 to 70016, from seed 7), MC_CORES at once (2 unless set). It takes 80 to 150 CPU-minutes, and `MC_DRAWS=2` makes a short trial. | `doc/review_runs.md` |
+| `make monte_carlo` | calibration at slow_cold and 10 GHz on 16 mismatch draws (samples 70001 to 70016, from seed 7), MC_CORES runs at once (2 unless set), under a bench name that no row judges. Two draws took 7.5 CPU-minutes on this machine, and `MC_DRAWS=2` makes such a short trial. | `doc/review_runs.md` |
 | `make flow` | the controller's flow alone, and its picture `doc/sar_ctrl_layout.png` | |
 | `make datasheet RUN=folder` | the datasheet's table and plots from a sign-off run's `build/signoff` folder | `doc/datasheet.md` |
 

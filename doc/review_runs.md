@@ -1,9 +1,10 @@
 # Review runs
 
 The runs below answer the review items that need a whole-circuit simulation outside CI
-(R1, R10 and C4 of `doc/design_review.rst`). This page is written by
-`scripts/review_table.py` from the run folders in `build/`, so edit the script, not the
-page. Every run is at tt without mismatch unless a sample is named. The drawn blocks are
+(R1, R10 and C4 of `doc/design_review.rst`), and the Monte Carlo of calibration. This page
+is written by `scripts/review_table.py` from the run folders in `build/`, so edit the script,
+not the page. A section whose runs are not in `build/` is kept as the page holds it. Every
+run is at tt without mismatch unless a sample or a corner is named. The drawn blocks are
 extracted as in the main configuration, except the core of the area-step runs.
 
 ## Drive sweep (R1)
@@ -81,3 +82,7 @@ The harmonics bench ran with the code loaded through test_load during power-up a
 | 24 | 30.3 dB | -0.07 dBm | 34.1 dB | 25.17 mV |
 
 Made by `make h2_vs_code`, 8.6 minutes of wall time and 15 CPU-minutes.
+
+## Monte Carlo of calibration
+
+Not run yet (`make monte_carlo`).
