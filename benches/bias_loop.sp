@@ -1,5 +1,5 @@
 * saptrim-tripler servo step, RF on
-.param fin=9e9 iref_ua=100 clk_pulses=0 iref_step_at=60n iref_step=1.05 rf_level=1 supply_start=1 supply_rise=1n
+.param fin=9e9 iref_ua=100 clk_pulses=0 iref_step_at=60n iref_step=1.05 rf_level=1 rf_delay=0 supply_start=1 supply_rise=1n
 .include $ROOT/benches/whole_circuit.inc
 
 * controller held in reset, so code 16

@@ -1,5 +1,5 @@
 * saptrim-tripler harmonics at code 16
-.param fin=9e9 iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=0 rf_level=1 supply_start=0 supply_rise=5n
+.param fin=9e9 iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=0 rf_level=1 rf_delay=0 supply_start=0 supply_rise=5n
 .include $ROOT/benches/whole_circuit.inc
 
 * supply ramped with the LO present, window after the servo has settled

@@ -344,7 +344,7 @@ echo "report onoise_v $&total"
 WHOLE_DECK = """\
 * model: whole circuit at code {code}
 {includes}
-.param fin={fin} iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=3 rf_level=1 supply_start=0 supply_rise=5n
+.param fin={fin} iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=3 rf_level=1 rf_delay=0 supply_start=0 supply_rise=5n
 {whole_circuit}
 
 * reset released before the first clk edge, the code loaded through test_load on the third

@@ -1,5 +1,5 @@
 * saptrim-tripler calibration and static staircase over all 32 codes
-.param fin=9e9 iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=10 rf_level=1 supply_start=0 supply_rise=5n
+.param fin=9e9 iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=10 rf_level=1 rf_delay=0 supply_start=0 supply_rise=5n
 .include $ROOT/benches/whole_circuit.inc
 
 * calibration as in the calibration bench, done on the clk edge at 181 ns

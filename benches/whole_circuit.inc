@@ -12,9 +12,9 @@ vreflim reflim 0 pwl(0 {vdd*supply_start-0.15} {supply_rise} {vdd-0.15})
 iref reflim irefpin pwl(0 {iref_ua*1u*supply_start} {supply_rise} {iref_ua*1u} {iref_step_at} {iref_ua*1u}
 + {iref_step_at+0.5n} {iref_ua*iref_step*1u})
 
-* 0 dBm available from 100 ohm differential at rf_level 1
-vrf_p rf_src_p 0 sin(0 {0.4472*rf_level} {fin})
-vrf_n rf_src_n 0 sin(0 {-0.4472*rf_level} {fin})
+* 0 dBm available from 100 ohm differential at rf_level 1, from rf_delay on
+vrf_p rf_src_p 0 sin(0 {0.4472*rf_level} {fin} {rf_delay})
+vrf_n rf_src_n 0 sin(0 {-0.4472*rf_level} {fin} {rf_delay})
 rrf_p rf_src_p rf_in_p 50
 rrf_n rf_src_n rf_in_n 50
 

@@ -1,0 +1,47 @@
+* saptrim-tripler LO arriving after the supply
+.param fin=9e9 iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=0 rf_level=1 rf_delay=100n
++ supply_start=0 supply_rise=5n
+.include $ROOT/benches/whole_circuit.inc
+
+* supply ramped with no LO, the servo settled at its no-RF bias before the LO starts
+
+* controller held in reset, so code 16
+vrst_n rst_n 0 0
+venable enable 0 0
+vburst clk_burst 0 0
+vtest_load test_load 0 0
+vtest_code4 test_code4 0 0
+vtest_code3 test_code3 0 0
+vtest_code2 test_code2 0 0
+vtest_code1 test_code1 0 0
+vtest_code0 test_code0 0 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+save v(irefpin) v(vcc) v(xdut.vref) v(xdut.col_a) v(xdut.col_b) v(xdut.drv_col_a) v(xdut.drv_col_b)
++ v(xdut.ct_a) v(xdut.ct_b) v(xdut.vb_core)
+tran 1p 175n 0 4p
+
+* highest collector over the whole run
+meas tran vce_core_a max v(xdut.col_a)
+meas tran vce_core_b max v(xdut.col_b)
+meas tran vce_drv_a max v(xdut.drv_col_a)
+meas tran vce_drv_b max v(xdut.drv_col_b)
+compose vce_all values vce_core_a vce_core_b vce_drv_a vce_drv_b
+let vce_max_v = vecmax(vce_all)
+meas tran vb_core_dark avg v(xdut.vb_core) from=90n to=100n
+meas tran vb_core_lit avg v(xdut.vb_core) from=165n to=175n
+meas tran iref_pin_max max v(irefpin)
+print vce_max_v vce_core_a vce_core_b vce_drv_a vce_drv_b vb_core_dark vb_core_lit iref_pin_max
+
+* reference compliance
+if iref_pin_max gt vcc_bench - 0.15
+  echo "error: iref pin above its source's compliance"
+  quit 1
+end
+
+wrdata servo.txt v(vcc) v(xdut.ct_a) v(xdut.ct_b) v(xdut.vref) v(xdut.vb_core)
+.endc
+.end
