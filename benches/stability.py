@@ -25,6 +25,7 @@ STOP_HZ = 2e11
 POINTS_PER_DECADE = 50
 PORTS = 4
 IREF_HEADROOM_V = 0.15
+DRIVER_ON_MA = 10.0
 NGSPICE_TIMEOUT_S = 600
 
 # ngspice -b exits 0 after most errors, so its log is searched as well
@@ -52,12 +53,13 @@ vreflim reflim 0 {{vdd-0.15}}
 iref reflim irefpin 100u
 
 * driver between its transformers
-* bias_gen senses vref itself, so the tripler servo idles
+* bias_gen's sense input is grounded, so the servo idles with vb_core low, as with RF, and the
+* driver's replica runs. With vb_core at its no-RF level the driver would be held off.
 xload col_a col_b ct_a ct_b drv_in_a drv_in_b vb_drv 0 tripler_load
 xsense vcc ct_a ct_b sense_a sense_b sense_tap vref 0 sense_resistors
 xdriver drv_col_a drv_col_b drv_in_a drv_in_b 0 driver
 xout drv_col_a drv_col_b vcc rf_out_p rf_out_n 0 output_transformer
-xbias vcc 0 irefpin vref vref vb_core vb_drv bias_gen
+xbias vcc 0 irefpin vref 0 vb_core vb_drv bias_gen
 
 {ports}
 
@@ -194,6 +196,17 @@ def read_bias(text, log):
     return bias
 
 
+def check_bias(label, bias, vdd):
+    """Refuse an operating point whose reference is out of compliance or whose driver is off."""
+    if bias["irefpin_v"] > vdd - IREF_HEADROOM_V:
+        raise BenchError(f"{label}: iref pin at {bias['irefpin_v']:.4f} V, above its source's compliance")
+
+    # an unbiased driver is passive, and its mu would pass for the wrong reason
+    if bias["supply_ma"] < DRIVER_ON_MA:
+        raise BenchError(f"{label}: supply {bias['supply_ma']:.2f} mA, under the {DRIVER_ON_MA:g} mA "
+                         f"of a driver that is on")
+
+
 def simulate(label, folder, vdd):
     """Write and run the deck of one port placement and return its frequency and S-matrices."""
     deck = folder / f"stability_{label}.sp"
@@ -222,8 +235,7 @@ def simulate(label, folder, vdd):
         raise BenchError(f"{label}: ngspice exited with {done.returncode}: {detail}; see {log}")
 
     bias = read_bias(done.stdout, log)
-    if bias["irefpin_v"] > vdd - IREF_HEADROOM_V:
-        raise BenchError(f"{label}: iref pin at {bias['irefpin_v']:.4f} V, above its source's compliance")
+    check_bias(label, bias, vdd)
     waveform.progress(f"{label}: supply {bias['supply_ma']:.2f} mA, vb_drv {bias['vb_drv_v']:.4f} V, "
                       f"driver collectors {bias['drv_col_a_v']:.4f} V and {bias['drv_col_b_v']:.4f} V, "
                       f"iref pin {bias['irefpin_v']:.4f} V")

@@ -89,6 +89,21 @@ xcsc vcc vctl cap_cmim w=24u l=24u
 xmpdrv vb_drv pbias vcc vcc sg13_lv_pmos w=130u l=0.5u ng=13 as=23.8p ad=23.8p ps=74.8u pd=74.8u
 xqrd vb_drv vb_drv gnd gnd npn13G2 Nx=1
 
+* driver held off without RF
+* Without RF the servo holds the core in class A, about 0.29 V above its RF bias. An LO that
+* arrives then overdrives the core, and the driver's collectors pass 1.6 V within the first
+* period, before any loop can act. xqdark copies the core's class A current density and pulls
+* lit low while vb_core sits within about 80 mV of that level, and xmhold then pulls pbias to vcc
+* and turns the replica off. When the LO arrives, lit rises through 100 kohm and 0.2 pF, so the
+* driver wakes about 20 ns later through the pbias delay, after the servo has brought the core
+* back near its target. 25 kohm in xqdark's base limits what it draws from vb_core once it
+* saturates.
+xrdark vb_core dark_b gnd rppd w=1u l=96u b=0
+xqdark lit dark_b gnd gnd npn13G2 Nx=1
+xrlit vcc lit gnd rppd w=1u l=385u b=0
+xclit vcc lit cap_cmim w=11.5u l=11.5u
+xmhold pbias lit vcc vcc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7e-6 pd=8.7e-6
+
 * estimated wire loads
 xwl1 vb_core gnd cparasitic c=20f
 xwl2 iref gnd cparasitic c=30f

@@ -244,3 +244,21 @@ def test_sweep_file_refused(sweep):
         with pytest.raises(bench.BenchError):
             bench.read_sparameters(path)
         print(f"{name}: refused")
+
+
+def test_bias_of_a_running_driver_is_taken():
+    bench = load_bench()
+    bias = {"irefpin_v": 0.58, "vb_drv_v": 0.82, "drv_col_a_v": 1.19, "drv_col_b_v": 1.19,
+            "supply_ma": 21.5}
+    bench.check_bias("outer", bias, 1.2)
+
+
+@pytest.mark.parametrize("name, value", [("supply_ma", 1.4), ("irefpin_v", 1.1)])
+def test_bias_refused(name, value):
+    # a driver held off draws about 1.4 mA, and an iref pin at 1.1 V is out of compliance
+    bench = load_bench()
+    bias = {"irefpin_v": 0.58, "vb_drv_v": 0.82, "drv_col_a_v": 1.19, "drv_col_b_v": 1.19,
+            "supply_ma": 21.5}
+    bias[name] = value
+    with pytest.raises(bench.BenchError):
+        bench.check_bias("outer", bias, 1.2)

@@ -121,6 +121,21 @@ A fourth change raised reltol from 1e-3 to 2e-3 in the whole-circuit decks. In t
 
 A fifth change raised the staircase deck's largest time step from 2 ps to 4 ps. Over its six sign-off runs (three corners, two fixed-seed samples) it took 11 to 13 % fewer time points with the same end codes and the sign change moved by at most 0.036 LSB, but each run took as long or longer (376 to 557 s against 329 to 525 s, four runs at once), because with the limit raised the truncation error still holds the step near 2.2 ps on average (2.0 ps at the 2 ps limit). Why each step cost more was not measured. The limit stays at 2 ps.
 
+## Driver collectors overshoot when the LO arrives late
+Without RF the servo holds the core at 3 mA a half in class A, with vb_core at 0.73 V at fast_hot, 0.80 V at tt and 0.87 V at slow_cold, about 0.29 V above its bias with RF. In the lo_late bench, where the LO starts 100 ns after the supply, the core's mean current jumped to about 18 mA a half within one period and the core saturated, and the driver's collectors reached 1.807 V at fast_hot and 8 GHz (106.5 ns), 1.636 V at tt and 8 GHz and 1.618 V at fast_hot and 10 GHz (scratch copies of the bench that also save the collectors, schematic blocks, no mismatch). The collectors peak while vb_core falls and the core leaves saturation, but at fast_hot they already reach 1.567 V (8 GHz) and 1.601 V (10 GHz) within the LO's first nanosecond, before anything that senses the core's current can act. Three changes were tried on scratch copies, at fast_hot and 8 GHz:
+1. An ideal current sink that pulled vb_core to its RF bias within 1 ns (and within 3 ns) of the LO's start: the collectors still reached 1.762 V at 101 ns, as the core left saturation, and 1.816 V (1.806 V with the 3 ns ramp) once the sink let go and the servo's output stage pushed vb_core back up. A faster servo that also sinks cannot keep the driver under 1.6 V.
+2. A driver whose base bias self-limits, 1 and 2 kohm between the replica and the driver's centre tap with 54 and 108 kohm in the replica's own base: 1.733 and 1.703 V. The driver's base bias fell by only 28 mV, so its overdrive comes from the larger drive, not from a rise of its average current.
+3. The driver held off while the sensed current exceeds its target by about 20 %, from a second input pair on sense_cm and vref_div with a tail, mirror and sink taken from iref (seven MOS): the transient was gone, but the collectors still reached 1.566 V in the LO's first period, and the comparator acted 1.5 ns after the LO's start, too late for the 1.601 V of the first nanosecond at 10 GHz. A first version whose output idled half on kept the driver off at fast_hot altogether.
+
+The driver is now held off while there is no RF. An npn13G2 (Nx = 1) with its base on vb_core through 25 kohm runs at the core's class A current density, and while vb_core sits within about 80 mV of that level it pulls the node lit low against 100 kohm. A PMOS then pulls pbias to vcc and turns the replica off. When the LO arrives, vb_core falls, lit rises through the 100 kohm and a 0.2 pF MIM, and the replica wakes about 20 ns later through the existing 1.9 pF delay on pbias, by which time the servo has brought the core back near its target. The LO's first periods then meet an unbiased driver. The stability bench and the model's network deck ground the bias generator's sense input, so its servo idles with vb_core low and the driver biased, as with RF. The stability bench now refuses an operating point that draws under 10 mA, because an unbiased driver is passive and its mu would pass for the wrong reason.
+
+| lo_late, no mismatch | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| highest collector, 8 and 10 GHz | 1.397 and 1.376 V | 1.317 and 1.431 V | 1.498 and 1.406 V |
+| within 1 % after the LO's start, 8 and 10 GHz | 33.5 and 33.4 ns | 44.4 and 45.3 ns | 38.7 and 38.9 ns |
+
+Once held off, the driver's bias decays through the replica alone. At tt the supply ramp without RF runs the replica until vb_core reaches its class A level at about 25 ns, and vb_drv is still 0.64 V at 100 ns, against 0.82 V when on (scratch run). An LO that arrives within a few tens of nanoseconds of the supply, or that stops and returns that soon, therefore meets a partly biased driver. No bench covers those cases.
+
 ## Driver over-neutralised at a passive crossing
 The crossing run with ff transistors, wcs passives, 1.26 V and 85 C read a differential mu of 0.932 at 27.5 GHz on the outer ports, because the 5.6 um neutralisation MIMs, sized to a side's Cbc at typical, grow with the MIM corner while Cbc shrinks with the HBT corner. The stability bench on runs/crossings.toml and on the main configuration was repeated with the MIMs at 5.2 to 5.4 um. The least mu over the seven corners was 0.9967 (ss_passives_bcs) at 5.2 um, 0.99814 at 5.25, 0.99951 at 5.3, 0.99999 at 5.32, 0.99987 (ff_passives_wcs) at 5.33, 0.9992 at 5.35 and 0.9967 at 5.4 um, each dip between 55 and 70 GHz on the driver's ports. A series rppd of 26 or 52 ohm in each neutralisation path made it far worse (mu 0.51 and 0.16). The MIMs are now 5.32 um. The three sign-off corners read 1.0011 to 1.0012, and the ss_passives_bcs crossing stays 1e-5 below 1, which a fixed MIM cannot avoid at both crossings.
 
