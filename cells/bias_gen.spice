@@ -14,8 +14,8 @@ xmpd pbias iref gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.
 xmpref pbias pbias vcc vcc sg13_lv_pmos w=40u l=0.5u ng=4 as=10.2p ad=6.8p ps=32u pd=21.4u
 
 * 1.9 pF on pbias, driver start delayed
-* xmpd discharges this capacitor for 10 ns or more after the supply ramp before the replica
-* conducts, so the driver wakes after the worst of the core's power-up transient and its
+* xmpd discharges this capacitor for 10 ns or more after xmhold lets go of pbias before the
+* replica conducts, so the driver wakes after the worst of the core's transient and its
 * collectors stay near their settled peak. Settled it only filters pbias.
 xcpb vcc pbias cap_cmim w=35u l=35u
 
@@ -92,16 +92,17 @@ xqrd vb_drv vb_drv gnd gnd npn13G2 Nx=1
 * driver held off without RF
 * Without RF the servo holds the core in class A, about 0.29 V above its RF bias. An LO that
 * arrives then overdrives the core, and the driver's collectors pass 1.6 V within the first
-* period, before any loop can act. xqdark copies the core's class A current density and pulls
+* period, before any loop can act. xqdark runs at the core's class A current density and pulls
 * lit low while vb_core sits within about 80 mV of that level, and xmhold then pulls pbias to vcc
-* and turns the replica off. When the LO arrives, lit rises through 100 kohm and 0.2 pF, so the
-* driver wakes about 20 ns later through the pbias delay, after the servo has brought the core
-* back near its target. 25 kohm in xqdark's base limits what it draws from vb_core once it
-* saturates.
+* and turns the replica off. lit rises through 100 kohm into 0.2 pF, so the replica wakes about
+* 20 ns after the LO arrives, or after the supply when the LO is already there, and then through
+* the pbias delay. The MIM goes to ground so that lit also starts low: with it to vcc, an LO
+* arriving 20 ns after the supply at tt met a driver that was already on and a core still on its
+* way to class A. 25 kohm in xqdark's base limits what it draws from vb_core once it saturates.
 xrdark vb_core dark_b gnd rppd w=1u l=96u b=0
 xqdark lit dark_b gnd gnd npn13G2 Nx=1
 xrlit vcc lit gnd rppd w=1u l=385u b=0
-xclit vcc lit cap_cmim w=11.5u l=11.5u
+xclit lit gnd cap_cmim w=11.5u l=11.5u
 xmhold pbias lit vcc vcc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7e-6 pd=8.7e-6
 
 * estimated wire loads

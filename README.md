@@ -24,7 +24,7 @@ rf_in --> input_balun --> tripler_core --> tripler_load --> driver --> output_tr
 | sense_resistors | rsense_a and rsense_b (50 ohm, five rppd units each), the 1.5 kohm reference resistor rref of six of the same units, 500 ohm and 0.94 pF low-pass filters and the servo's tap units, in one common-centroid row of 19 units. | yes |
 | driver | Neutralised differential common-emitter npn13G2 pair, class A, three Nx = 9 devices a side on a 1:27 replica, about 8.8 mA a side, with 1.6 ohm of rsil in each base lead. | no |
 | output_transformer | Double-tuned output transformer into the 100 ohm load, 10 to 19 ohm at the driver's collectors. | no |
-| bias_gen | iref mirror, the servo amplifier that holds the mean sense drop at the drop of 100 uA on rref through 7/8 dividers of one rppd unit, a PMOS output stage onto vb_core that a MIM holds near off during the supply ramp, and the driver's replica bias, which starts about 10 ns after the supply. Without RF, while vb_core sits at its class A level, the replica is held off, and it wakes about 20 ns after the LO arrives. | no |
+| bias_gen | iref mirror, the servo amplifier that holds the mean sense drop at the drop of 100 uA on rref through 7/8 dividers of one rppd unit, a PMOS output stage onto vb_core that a MIM holds near off during the supply ramp, and the driver's replica bias. The replica is held off while vb_core sits near its class A level, which it holds without RF, and it wakes about 25 ns after the supply with the LO present, or about 25 ns after a later LO arrives. | no |
 | trim_dac | 5-bit binary current-steering DAC of identical 0.5 um by 5 um fingers, 2 uA a unit into 250 ohm of rtrim (about 1 mV differential a code, 1.04 to 1.19 mV over the corners in the model bench's DAC run), a fixed two-unit source on side a, and a rounding unit of half a code on side a during the trials. | yes |
 | comparator | NMOS preamplifier with rppd loads and a StrongARM latch that decides while clk is low. cmp_out is the latch node itself. | yes |
 | sar_ctrl | Successive-approximation controller (logic/sar_ctrl.sv), placed and routed by the kit's stock OpenROAD flow (`flow/`). | by the flow |

@@ -127,14 +127,14 @@ Without RF the servo holds the core at 3 mA a half in class A, with vb_core at 0
 2. A driver whose base bias self-limits, 1 and 2 kohm between the replica and the driver's centre tap with 54 and 108 kohm in the replica's own base: 1.733 and 1.703 V. The driver's base bias fell by only 28 mV, so its overdrive comes from the larger drive, not from a rise of its average current.
 3. The driver held off while the sensed current exceeds its target by about 20 %, from a second input pair on sense_cm and vref_div with a tail, mirror and sink taken from iref (seven MOS): the transient was gone, but the collectors still reached 1.566 V in the LO's first period, and the comparator acted 1.5 ns after the LO's start, too late for the 1.601 V of the first nanosecond at 10 GHz. A first version whose output idled half on kept the driver off at fast_hot altogether.
 
-The driver is now held off while there is no RF. An npn13G2 (Nx = 1) with its base on vb_core through 25 kohm runs at the core's class A current density, and while vb_core sits within about 80 mV of that level it pulls the node lit low against 100 kohm. A PMOS then pulls pbias to vcc and turns the replica off. When the LO arrives, vb_core falls, lit rises through the 100 kohm and a 0.2 pF MIM, and the replica wakes about 20 ns later through the existing 1.9 pF delay on pbias, by which time the servo has brought the core back near its target. The LO's first periods then meet an unbiased driver. The stability bench and the model's network deck ground the bias generator's sense input, so its servo idles with vb_core low and the driver biased, as with RF. The stability bench now refuses an operating point that draws under 10 mA, because an unbiased driver is passive and its mu would pass for the wrong reason.
+The driver is now held off while there is no RF. An npn13G2 (Nx = 1) with its base on vb_core through 25 kohm runs at the core's class A current density, and while vb_core sits within about 80 mV of that level it pulls the node lit low against 100 kohm. A PMOS then pulls pbias to vcc and turns the replica off. When the LO arrives, vb_core falls, lit rises through the 100 kohm into a 0.2 pF MIM to ground, and the replica wakes about 25 ns later, by which time the servo has brought the core back near its target. The LO's first periods then meet an unbiased driver. With the MIM to vcc instead, lit started high with the supply, and an LO arriving 20 ns after the supply at tt and 8 GHz, while the servo was still taking the core to class A with the driver on, took the collectors to 1.646 V. With the MIM to ground the same run reads 1.447 V, and with the LO present from the start the driver wakes about 25 ns after the supply instead of 10 ns. The stability bench and the model's network deck ground the bias generator's sense input, so its servo idles with vb_core low and the driver biased, as with RF. The stability bench now refuses an operating point that draws under 10 mA, because an unbiased driver is passive and its mu would pass for the wrong reason.
 
 | lo_late, no mismatch | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | highest collector, 8 and 10 GHz | 1.397 and 1.376 V | 1.317 and 1.431 V | 1.498 and 1.406 V |
-| within 1 % after the LO's start, 8 and 10 GHz | 33.5 and 33.4 ns | 44.4 and 45.3 ns | 38.7 and 38.9 ns |
+| within 1 % after the LO's start, 8 and 10 GHz | 34.3 and 34.7 ns | 44.4 and 45.3 ns | 38.6 and 39.0 ns |
 
-Once held off, the driver's bias decays through the replica alone. At tt the supply ramp without RF runs the replica until vb_core reaches its class A level at about 25 ns, and vb_drv is still 0.64 V at 100 ns, against 0.82 V when on (scratch run). An LO that arrives within a few tens of nanoseconds of the supply, or that stops and returns that soon, therefore meets a partly biased driver. No bench covers those cases.
+The later start of the driver lengthens the servo's settling after a supply ramp with the LO present (harmonics, `signoff sim`, no mismatch): 36.5 ns at tt and 8 GHz, 41.7 ns at fast_hot and 8 GHz, 48.1 and 48.6 ns at slow_cold and 8 and 10 GHz, against 30.5, 38.6 and 48.0 ns before. bias_loop reads an overshoot of 1.18, 3.03 and 1.04 %, a servo accuracy of 0.22, 0.95 and 2.20 % and a tracking error of 0.23, 0.38 and 0.34 % at tt, slow_cold and fast_hot, and startup reads 2.13 and 0.73 % at slow_cold and 0.58 and 2.57 % at fast_hot without and with RF. The model bench at tt reads an agreement of 1.39 dB and the stability bench at tt a mu of 1.0011. The bias_loop, model and stability runs were made with the MIM to vcc, which makes no difference to them, because bias_loop starts from an operating point with lit low in both cases and the model and stability decks hold lit high.
 
 ## Driver over-neutralised at a passive crossing
 The crossing run with ff transistors, wcs passives, 1.26 V and 85 C read a differential mu of 0.932 at 27.5 GHz on the outer ports, because the 5.6 um neutralisation MIMs, sized to a side's Cbc at typical, grow with the MIM corner while Cbc shrinks with the HBT corner. The stability bench on runs/crossings.toml and on the main configuration was repeated with the MIMs at 5.2 to 5.4 um. The least mu over the seven corners was 0.9967 (ss_passives_bcs) at 5.2 um, 0.99814 at 5.25, 0.99951 at 5.3, 0.99999 at 5.32, 0.99987 (ff_passives_wcs) at 5.33, 0.9992 at 5.35 and 0.9967 at 5.4 um, each dip between 55 and 70 GHz on the driver's ports. A series rppd of 26 or 52 ohm in each neutralisation path made it far worse (mu 0.51 and 0.16). The MIMs are now 5.32 um. The three sign-off corners read 1.0011 to 1.0012, and the ss_passives_bcs crossing stays 1e-5 below 1, which a fixed MIM cannot avoid at both crossings.
