@@ -31,7 +31,7 @@ MC_DRAWS ?= 16
 MC_CORES ?= 2
 
 .PHONY: all logic layout extracted test signoff configurations demo crossings flow clean \
-  drive_sweep area_step second_calibration h2_vs_code monte_carlo review_table datasheet
+  drive_sweep area_step second_calibration lo_late_10g h2_vs_code monte_carlo review_table datasheet
 
 all: logic
 
@@ -116,6 +116,11 @@ area_step: logic extracted
 # Calibrate twice in one run, on both fixed-seed samples at tt and 9 GHz
 second_calibration: logic extracted
 	$(REVIEW_SIM) runs/review.toml recalibration --corner tt --out build/second_calibration || $(REVIEW_MISSED)
+	$(PYTHON) scripts/review_table.py
+
+# LO arriving 60 ns after the supply at 10 GHz, every corner, outside CI
+lo_late_10g: logic extracted
+	$(REVIEW_SIM) signoff/saptrim_tripler.toml lo_late --at fin=10e9 --out build/lo_late_10g || $(REVIEW_MISSED)
 	$(PYTHON) scripts/review_table.py
 
 # Harmonics at tt and 9 GHz with codes around the balance loaded through test_load

@@ -1,5 +1,5 @@
 * saptrim-tripler LO arriving after the supply
-.param fin=9e9 iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=0 rf_level=1 rf_delay=100n
+.param fin=9e9 iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=0 rf_level=1 rf_delay=60n
 + supply_start=0 supply_rise=5n
 .include $ROOT/benches/whole_circuit.inc
 
@@ -22,7 +22,7 @@ set wr_vecnames
 option numdgt=12
 save v(irefpin) v(vcc) v(xdut.vref) v(xdut.col_a) v(xdut.col_b) v(xdut.drv_col_a) v(xdut.drv_col_b)
 + v(xdut.ct_a) v(xdut.ct_b) v(xdut.vb_core)
-tran 1p 175n 0 4p
+tran 1p 130n 0 4p
 
 * highest collector over the whole run
 meas tran vce_core_a max v(xdut.col_a)
@@ -31,8 +31,8 @@ meas tran vce_drv_a max v(xdut.drv_col_a)
 meas tran vce_drv_b max v(xdut.drv_col_b)
 compose vce_all values vce_core_a vce_core_b vce_drv_a vce_drv_b
 let vce_max_v = vecmax(vce_all)
-meas tran vb_core_dark avg v(xdut.vb_core) from=90n to=100n
-meas tran vb_core_lit avg v(xdut.vb_core) from=165n to=175n
+meas tran vb_core_dark avg v(xdut.vb_core) from=50n to=60n
+meas tran vb_core_lit avg v(xdut.vb_core) from=120n to=130n
 meas tran iref_pin_max max v(irefpin)
 print vce_max_v vce_core_a vce_core_b vce_drv_a vce_drv_b vb_core_dark vb_core_lit iref_pin_max
 

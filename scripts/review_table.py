@@ -36,7 +36,7 @@ MONTE_CARLO_BARS_DB = [30, 40]
 HEADER = """# Review runs
 
 The runs below answer the review items that need a whole-circuit simulation outside CI
-(R1, R10 and C4 of `doc/design_review.rst`), and the Monte Carlo of calibration. This page
+(R1, R10, C4 and E2 of `doc/design_review.rst`), and the Monte Carlo of calibration. This page
 is written by `scripts/review_table.py` from the run folders in `build/`, so edit the script,
 not the page. A section whose runs are not in `build/` is kept as the page holds it. Every
 run is at tt without mismatch unless a sample or a corner is named. The drawn blocks are
@@ -277,6 +277,32 @@ def second_calibration(lines, build):
     timing_line(lines, "make second_calibration", build / "second_calibration.time")
 
 
+def late_lo(lines, build):
+    lines += ["", "## LO after the supply at 10 GHz (E2)", ""]
+    found = runs(build / "lo_late_10g/spec/lo_late")
+    if not found:
+        lines.append("Not run yet (`make lo_late_10g`).")
+        return
+    lines += [
+        "benches/lo_late.sp ramps the supply with the LO off and starts a 10 GHz LO at 60 ns. The "
+        "collector peak is the highest of the core's and the driver's collectors over the whole run, "
+        "and the settling time runs from the LO's start until the mean half current stays within 1 % "
+        "of its level over the last 10 ns. CI runs the same bench at 8 GHz, where the peak is highest.",
+        "",
+        "| Corner | Highest collector | Settled after the LO | Peak half current | Current error |",
+        "|---|---|---|---|---|",
+    ]
+    order = {"tt": 0, "slow_cold": 1, "fast_hot": 2}
+    for _, values, folder in sorted(found, key=lambda run: order.get(run[2].name.split("_fin")[0], 9)):
+        corner = folder.name.split("_fin")[0]
+        lines.append(f"| {corner} | {number(values.get('vce_max_v'), 3, unit='V')} "
+                     f"| {number(values.get('settle_ns'), 1, unit='ns')} "
+                     f"| {number(values.get('peak_current_ma'), 2, unit='mA')} "
+                     f"| {number(values.get('current_error_pct'), 2, unit='%')} |")
+    lines.append("")
+    timing_line(lines, "make lo_late_10g", build / "lo_late_10g.time")
+
+
 def h2_vs_code(lines, build, csv_path):
     lines += ["", "## H2 against the trim code", ""]
     found = runs(build / "h2_vs_code/spec/h2_vs_code")
@@ -459,6 +485,7 @@ def main():
     drive_sweep(lines, arguments.build)
     area_step(lines, arguments.build)
     second_calibration(lines, arguments.build)
+    late_lo(lines, arguments.build)
     h2_vs_code(lines, arguments.build, arguments.csv)
     try:
         monte_carlo(lines, arguments.build)

@@ -162,21 +162,12 @@ def test_missing_package_is_named(monkeypatch, capsys):
     assert "Python package nopackage is missing" in capsys.readouterr().out
 
 
-def test_deck_repeats_the_calibration_bench():
-    # compare every line outside the control block, and the transient
-    def circuit(path):
-        text = path.read_text()
-        lines = [line for line in re.sub(r"(?ms)^\.control.*?^\.endc", "", text).splitlines()[1:]
-                 if line.strip() and not line.startswith("*")]
-        return lines, re.findall(r"(?m)^tran .*$", text)
-
-    assert circuit(ROOT / "benches/calibration_demo.sp") == circuit(ROOT / "benches/calibration.sp")
-
-
-def test_post_step_matches_the_calibration_bench():
+def test_demo_runs_the_calibration_bench():
     import tomllib
 
     main = tomllib.loads((ROOT / "signoff/saptrim_tripler.toml").read_text())
     demo = tomllib.loads((ROOT / "runs/demo.toml").read_text())
     post = {bench["name"]: bench.get("post") for bench in main["bench"] + demo["bench"]}
+    deck = {bench["name"]: bench.get("deck") for bench in main["bench"] + demo["bench"]}
     assert post["calibration_demo"] == post["calibration"]
+    assert deck["calibration_demo"] == deck["calibration"]

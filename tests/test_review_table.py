@@ -116,3 +116,37 @@ def test_monte_carlo_bench_is_the_calibration_bench():
     runs = tomllib.loads((ROOT / "runs/monte_carlo.toml").read_text())
     benches = {bench["name"]: (bench.get("deck"), bench.get("post")) for bench in main["bench"] + runs["bench"]}
     assert benches["monte_carlo"] == benches["calibration"]
+
+
+def write_late_lo(build, corner, peak, settle):
+    folder = build / f"lo_late_10g/spec/lo_late/{corner}_fin_10000000000.0"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(".param vdd=1.2\n.param fin=10000000000.0\n.include cells.spice\n")
+    (folder / "run.log").write_text(f"vce_max_v = {peak}\n")
+    (folder / "post.log").write_text(f"settle_ns = {settle}\npeak_current_ma = 4.5\ncurrent_error_pct = 0.4\n")
+
+
+def test_late_lo_rows_in_corner_order(tmp_path):
+    # write the corners out of order, and one run without its post figures
+    build = tmp_path / "build"
+    write_late_lo(build, "fast_hot", 1.406, 39.0)
+    write_late_lo(build, "tt", 1.376, 34.7)
+    folder = build / "lo_late_10g/spec/lo_late/slow_cold_fin_10000000000.0"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text(".param vdd=1.14\n.include cells.spice\n")
+    page = tmp_path / "page.md"
+    status, output = table(build, page)
+    assert status == 0, output
+    text = page.read_text()
+    assert "## LO after the supply at 10 GHz (E2)" in text
+    rows = [line for line in text.splitlines() if line.startswith(("| tt", "| slow_cold", "| fast_hot"))]
+    assert rows == ["| tt | 1.376 V | 34.7 ns | 4.50 mA | 0.40 % |",
+                    "| slow_cold | failed | failed | failed | failed |",
+                    "| fast_hot | 1.406 V | 39.0 ns | 4.50 mA | 0.40 % |"]
+
+
+def test_late_lo_not_run(tmp_path):
+    page = tmp_path / "page.md"
+    status, output = table(tmp_path / "build", page)
+    assert status == 0, output
+    assert "Not run yet (`make lo_late_10g`)." in page.read_text()

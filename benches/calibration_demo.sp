@@ -1,35 +1,0 @@
-* saptrim-tripler calibration with the sense nodes and the decisions saved
-.param fin=9e9 iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=0 rf_level=1 supply_start=0 supply_rise=5n
-.include $ROOT/benches/whole_circuit.inc
-
-* supply ramped with the LO present, reset released once the supply is up,
-* enable after the servo has settled (within 50 ns at every corner)
-vrst_n rst_n 0 pwl(0 0 6n 0 6.1n {vdd})
-venable enable 0 pwl(0 0 60n 0 60.1n {vdd})
-vburst clk_burst 0 0
-vtest_load test_load 0 0
-vtest_code4 test_code4 0 0
-vtest_code3 test_code3 0 0
-vtest_code2 test_code2 0 0
-vtest_code1 test_code1 0 0
-vtest_code0 test_code0 0 0
-
-.control
-set wr_singlescale
-set wr_vecnames
-option numdgt=12
-save v(rf_out_p) v(rf_out_n) v(irefpin) v(clk) v(code4) v(code3) v(code2) v(code1) v(code0) v(round_en) v(done) v(cmp_out) v(xdut.sense_a) v(xdut.sense_b)
-tran 1p 194n 0 2p
-
-* reference compliance
-meas tran iref_pin_max max v(irefpin)
-if iref_pin_max gt vcc_bench - 0.15
-  echo "error: iref pin above its source's compliance"
-  quit 1
-end
-
-wrdata rf_out.txt v(rf_out_p) v(rf_out_n)
-wrdata code.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(done)
-wrdata trials.txt v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(round_en) v(cmp_out) v(xdut.sense_a) v(xdut.sense_b)
-.endc
-.end
