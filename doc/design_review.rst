@@ -255,3 +255,90 @@ names a run not in CI says where its record is.
        weights are set by unit counts. One instance a bit keeps the RF decks within
        40 PSP MOS.
      - dac_steps at every corner (row dac_step of the trim DAC's configuration).
+
+Review of the signed-off design
+-------------------------------
+
+The design that signed off on every configuration was reviewed again against the
+specification, with scratch runs on its own netlists: static code sweeps at slow_cold
+and 10 GHz, calibrations on mismatch draws that the project had not used, and the
+harmonics deck with the LO switched on after the supply. Each finding below gives the
+failing case, the fix or the change that takes it, and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - At slow_cold and 10 GHz the average-current balance was not the H2 null. Fixed
+       sample 2 read 33.1 dB at code 12 falling to 24.8 dB at code 20, and its
+       calibration ended at code 14 (31.8 dB). The same draw calibrated to codes 17, 16
+       and 14 at 8, 9 and 10 GHz.
+     - high
+     - E1_FIX
+     - E1_RUN
+   * - E2
+     - An LO arriving 100 ns after the supply took the driver's collectors to 1.81 V at
+       fast_hot and 8 GHz, because without RF the servo holds the core in class A and
+       the core saturates when the LO arrives.
+     - high
+     - The driver's replica is held off while vb_core sits near its class A level, so
+       the LO's first periods meet an unbiased driver, and the replica wakes about
+       25 ns after the LO, when the servo has brought the core back near its target.
+       A faster servo that also sinks was tried first and cannot help: an ideal sink
+       that took vb_core to its RF bias within 1 ns still left 1.76 V, and the
+       collectors reach 1.57 to 1.60 V within the LO's first nanosecond (failure notes,
+       "Driver collectors overshoot when the LO arrives late"). The README's port
+       table gives the accepted orders of supply, LO and enable.
+     - lo_late at every corner and 8 GHz (project rows lo_late_vce_max and
+       lo_late_settling). ``make lo_late_10g`` runs it at 10 GHz, recorded in
+       doc/review_runs.md. bias_loop, startup, harmonics and calibration hold their
+       rows with the hold-off in place.
+   * - E3
+     - cmp_out is the latch node itself, balanced against the bench's ideal 5 fF. With
+       15 fF on cmp_out, trim_sweep at fast_hot ended 7.1 and 7.5 LSB off.
+     - high
+     - Not mended yet. Identical inverters on both latch nodes, with cmp_out from
+       one, come with the next change of the comparator.
+     - Not built. The item comparator_output_inverters is on ``signoff/pending``.
+   * - E4
+     - The driver's current is mirrored from one Nx = 1 replica into six Nx = 9
+       instances, about 11 % sigma of driver current between parts, against 1.4 mW
+       left under 40 mW at tt and 10 GHz.
+     - medium
+     - Not mended yet. A replica of several instances placed with the driver, and a
+       30-draw bench of the driver's current, come with the next change of the driver.
+     - Not built. The item driver_bias_spread is on ``signoff/pending``.
+   * - E5
+     - driver_stability reads 1.0011 at the top of a sweep that runs past 200 GHz,
+       where mu tends to 1, and the bench runs without mismatch.
+     - low
+     - Not mended yet. The bench on both fixed samples, read within 0.1 to 200 GHz
+       with the least mu below 150 GHz, and a current kick with the LO off come with
+       the next change of the driver.
+     - Not built. The item driver_stability_margin is on ``signoff/pending``.
+   * - E6
+     - ``make demo`` stopped on a fresh clone at the missing core layout, and once
+       built it showed tt at 9 GHz, where calibration changes nothing.
+     - medium
+     - ``make demo`` checks its Python packages and tools first and names what is
+       missing, draws and extracts the blocks, and calibrates sample 40001 at tt and
+       10 GHz, a draw that starts about one code off. It prints the code after each
+       clk edge, the sensed difference at each trial and the spectrum before and after,
+       and fails if calibration moves H2 by less than 6 dB.
+     - ``make demo``, which ``.ci/run`` runs on its fresh clone with an empty HOME
+       before ``make test``; tests/test_calibration_demo.py.
+   * - E7
+     - The model holds only what the trim removes, so its 100 % calibrated yield at
+       slow_cold is not an estimate of the part.
+     - high
+     - Not mended yet. The model's drive and pulse shape for each half's area draw,
+       and the networks' 2f0 and 3f0 transfer at each fin, come with the next change
+       of the model. The Monte Carlo record it will be set against is made now.
+     - ``make monte_carlo`` (16 calibrations at slow_cold and 10 GHz, recorded in
+       doc/review_runs.md). The item model_area_residue is on ``signoff/pending``.

@@ -36,12 +36,12 @@ Coils are ideal inductors with a series resistor of omega L / 12 at the band cen
 | Port | Direction | Description |
 |---|---|---|
 | vcc, gnd | supply | 1.2 V +/- 5 % |
-| rf_in_p, rf_in_n | in | 8 to 10 GHz, 0 dBm available from a 100 ohm differential source |
+| rf_in_p, rf_in_n | in | 8 to 10 GHz, 0 dBm available from a 100 ohm differential source. The LO may arrive with the supply or at any time after it. While it is absent the driver is held off, and it wakes about 25 ns after the LO arrives (lo_late). |
 | rf_out_p, rf_out_n | out | 24 to 30 GHz into a 100 ohm differential load |
 | iref | in | 100 uA reference current. The pin sits at one NMOS gate-source voltage (0.58 to 0.70 V), so a source from vcc with 0.15 V of headroom serves at every corner. |
 | clk | in | 50 MHz |
 | rst_n | in | asynchronous assert, released on the second clk edge after it rises; code 16, done 0 |
-| enable | in | each rising edge starts one calibration. Raise it at least 60 ns after the supply and rf_in are both at full level, which is when the servo has settled at every corner (servo_settling). |
+| enable | in | each rising edge starts one calibration. Raise it at least 60 ns after the later of the supply and rf_in reaches full level, which is when the servo has settled at every corner (servo_settling with the LO present at power-up, lo_late_settling with the LO arriving later). Calibrate with the LO present, because the trim balances the halves as they run in class C. |
 | test_load, test_code[4:0] | in | while test_load is high the code register loads test_code on each clk edge |
 | done | out | calibration finished, code held |
 | code[4:0], code_n[4:0], round_en, cmp_en, cmp_out | internal | between sar_ctrl and the analog blocks. cmp_en is high from reset release until done, and again from the start of every calibration. cmp_en also powers the comparator's clock pull-up (up to 24 uA), so the controller's cmp_en driver must source it. cmp_out is high in precharge and while cmp_en is low. |

@@ -1,7 +1,7 @@
 # Review runs
 
 The runs below answer the review items that need a whole-circuit simulation outside CI
-(R1, R10 and C4 of `doc/design_review.rst`), and the Monte Carlo of calibration. This page
+(R1, R10, C4 and E2 of `doc/design_review.rst`), and the Monte Carlo of calibration. This page
 is written by `scripts/review_table.py` from the run folders in `build/`, so edit the script,
 not the page. A section whose runs are not in `build/` is kept as the page holds it. Every
 run is at tt without mismatch unless a sample or a corner is named. The drawn blocks are
@@ -64,6 +64,18 @@ benches/recalibration.sp raises enable at 60 ns, lowers it at 182 ns after the f
 | 2 | 16 | 16 | 0 LSB | 1 and 1 | 53.7 dB | 53.1 dB | 53.1 dB |
 
 Made by `make second_calibration`, 9.9 minutes of wall time and 19 CPU-minutes.
+
+## LO after the supply at 10 GHz (E2)
+
+benches/lo_late.sp ramps the supply with the LO off and starts a 10 GHz LO at 60 ns. The collector peak is the highest of the core's and the driver's collectors over the whole run, and the settling time runs from the LO's start until the mean half current stays within 1 % of its level over the last 10 ns. CI runs the same bench at 8 GHz, where the peak is highest.
+
+| Corner | Highest collector | Settled after the LO | Peak half current | Current error |
+|---|---|---|---|---|
+| tt | 1.376 V | 34.7 ns | 18.15 mA | 0.48 % |
+| slow_cold | 1.430 V | 44.9 ns | 17.37 mA | 0.63 % |
+| fast_hot | 1.406 V | 39.0 ns | 18.93 mA | 2.63 % |
+
+Made by `make lo_late_10g`, 3.4 minutes of wall time and 5 CPU-minutes.
 
 ## H2 against the trim code
 
