@@ -23,6 +23,11 @@ xcpri in_p in_n cap_cmim w=7u l=7u
 * split centre tap: joined for the differential current, bypassed for RF
 * 1.2 pF keeps the trim step's differential time constant near 0.75 ns with 250 ohm of rtrim.
 xcct bias_a bias_b cap_cmim w=28.3u l=28.3u
-xcba bias_a gnd cap_cmim w=20u l=20u
-xcbb bias_b gnd cap_cmim w=20u l=20u
+
+* common-mode bypass, in series resonance with lsec * (1 - kss) near 27 GHz
+* A Cbc mismatch between the halves unbalances the neutralisation and drives common-mode 3f0
+* into the bases, which the pulses turn into differential 2f0, so the bases need a low
+* common-mode impedance over 24 to 30 GHz.
+xcba bias_a gnd cap_cmim w=14.2u l=14.2u
+xcbb bias_b gnd cap_cmim w=14.2u l=14.2u
 .ends input_balun

@@ -131,3 +131,46 @@ The crossing run with ff transistors, wcs passives, 1.26 V and 85 C read a condu
 
 ## Model 6 dB off the transistors at code 8
 The first model took the current slope dIdc/dVb of a half from the fitted pulse exp(x cos phi) with its series resistance. At tt the fit matches the core's I1/Idc and I3/Idc with x = 9.08 and 0.19 ohm, and its slope is 104.5 mS. The model then put H2 rejection at code 8 at 24.2 dB, against 30.1 dB on the transistors, and its sensed step came out at 5.8 mV an LSB. A core run with its bias split by 3.9 mV between the halves gives 61.4 mS, so the sensed step is 3.4 mV an LSB. The current of a half therefore grows more slowly with its bias than a pulse of fixed drive allows. The likely cause is the drive at each base falling as its half draws more, through the base's current-dependent input admittance on the balun's secondary, which was not measured. The bench now takes dIdc/dVb from that split run and keeps the pulse for the harmonic ratios and dI2/dIdc (1.540 from the pulse, 1.459 from the split run). The model then reads 28.8 dB at code 8 against 30.1 dB at tt, 25.1 against 26.7 dB at slow_cold and 33.2 against 34.6 dB at fast_hot, at most 1.64 dB apart.
+
+## H2 floor from the core's base-collector capacitance mismatch
+At slow_cold and 10 GHz, fixed sample 2 read H2 rejections of 33.1, 31.7, 29.2 and 24.8 dB at static codes 12, 14, 16 and 20, with no null in reach, and its calibration ended at code 14 (31.8 dB). The same draw calibrated to codes 17, 16 and 14 at 8, 9 and 10 GHz. With the core's draws off the null was 53 to 60 dB deep at code 16, so the core's own area draws made the residue.
+
+The cause was found in hand runs of the h2_vs_code deck of a `signoff sim` run (slow_cold, 10 GHz, fixed sample 2, 66 ns). Each core npn13G2 was replaced by a copy of the kit's model card in which the area factor is split into separate factors for the saturation currents, the high-current knees, the B-E capacitances, the B-C capacitances, the C-S capacitance, the resistances and the thermal network. Each factor was set to the instance's own draw or to 1. Note that `mm_ok=0` cannot be used for this, because it shifts every later draw of the deck: with one core instance's draw off, the next instance took the value of the first one and the driver's first device moved from an area of 0.80 to 1.27. The kit's instances were therefore left in the netlist with their draws, idle with every terminal on ground. With every factor at its draw the copy read 29.22 dB at code 16, the same as the plain run. `scripts/core_isolation.py run --template FOLDER --code 16 --groups cbc` repeats such a run from a run folder of h2_vs_code, and its `table` command reads the balance, the null and the floor from two codes. The areas of this draw are 4.265 on half a and 3.799 on half b, a difference of 1.65 sigma.
+
+The complex H2 at the output moves along one straight line with the code, 4.95 mV a code. In the table, the null is the code that the in-line part of H2 crosses zero, the floor is H3 over the part at right angles to that line, which no code removes, and the balance is the code at which the two halves' average currents are equal. The last column is the common-mode 3f0 at the bases.
+
+| Area factor at the draw | Balance | Null | Floor | Base common-mode 3f0 |
+|---|---|---|---|---|
+| none | 15.93 | 15.80 | 63.0 dB | 0.02 mV |
+| saturation currents and knees | 13.61 | 13.46 | 62.2 dB | 0.17 mV |
+| resistances | 14.19 | 13.85 | 47.3 dB | 0.23 mV |
+| B-E capacitances | 18.75 | 18.57 | 56.7 dB | 0.37 mV |
+| B-C capacitances | 14.75 | 13.18 | 31.6 dB | 6.11 mV |
+| C-S capacitance | 15.98 | 15.92 | 64.3 dB | 0.07 mV |
+| thermal network | 16.01 | 15.88 | 63.2 dB | 0.01 mV |
+| all | 13.76 | 12.00 | 33.1 dB | 5.92 mV |
+| B-C capacitances, with each neutralisation MIM sized to the B-C area of the half it neutralises | 20.33 | 20.47 | 67.2 dB | 0.36 mV |
+
+The shifts add up, and so does the part at right angles. The trim removes the saturation currents and the knees exactly, and the B-E capacitance and the resistances shift the balance and the null together within 0.4 code. The B-C capacitance alone makes the floor and moves the balance 1.6 codes away from the null. The drive does not cause it: the base swings of the two halves stay within 0.12 dB and 0.2 degrees of each other in every run. Each of the eight instances alone moves the collector's 2f0 at right angles by 300 to 410 uA for each unit of its area deviation, with opposite signs in the two halves, and the eight sum to the whole (-166 against -169 uA).
+
+Each half's Cbc follows the area of its own four devices, while its neutralisation MIM does not. The halves therefore feed unequal 3f0 currents from the collectors into the bases, and their difference is a common-mode 3f0 current. The bases see it through the balun secondary's common-mode inductance, lsec (1 - kss) = 107 pH a half, in series with the 0.6 pF bias bypass and shunted by the core's input capacitance, which has its parallel resonance near 40 GHz and reads 21 ohm at 30 GHz (an .ac run of the balun with 210 fF on each base). The class C pulses mix that common-mode 3f0 with the differential fundamental into differential 2f0 in quadrature with what the trim moves. At 8 GHz the collectors swing 0.09 V a side at 3f0 against 0.39 V at 10 GHz, and the bases' common-mode impedance is 8.4 ohm at 24 GHz, which is why the residue grows with fin.
+
+The bias bypass is now 0.3 pF (14.2 um MIMs), which puts the series resonance with the common-mode inductance near 27 GHz and holds the common-mode impedance to 6.4 ohm at 24 and 30 GHz. In the same hand runs at 10 GHz the base common-mode 3f0 fell from 5.92 to 2.34 mV, the floor rose from 33.1 to 39.3 dB, and the balance and the null are 0.55 code apart (18.97 and 18.42). With 0.325 pF at 8 GHz they are 0.1 code apart and the floor is 79 dB. A higher coupling of the secondary halves (kss 0.97) gave a floor of 41.2 dB, but it rests on a coil that has not been drawn, so it was not adopted. Ten times the interstage's centre-tap bypass made the floor worse (25.0 dB with the B-C draws alone), because the collectors' 3f0 swing rose to 0.48 V a side. A neutralisation that tracks each half's Cbc would remove the floor, as the last row shows, but a MIM or a separate device cannot follow the draws of the half's own devices.
+
+With the 0.3 pF bypass, `signoff sim` of the calibration bench on both fixed samples gave the H2 rejection below at code 16 before calibration, after calibration, and the end code. Every run ends at least as high as the smaller of its code-16 value and 40 dB, and the worst is 38.8 dB (slow_cold, 10 GHz, sample 2), against 31.8 dB before.
+
+| Corner | fin | Sample 1 | Sample 2 |
+|---|---|---|---|
+| tt | 8 GHz | 58.8, 56.5 dB (17) | 45.2, 62.4 dB (20) |
+| tt | 9 GHz | 54.6, 52.7 dB (17) | 37.5, 65.2 dB (20) |
+| tt | 10 GHz | 52.3, 45.5 dB (17) | 36.5, 50.0 dB (19) |
+| slow_cold | 8 GHz | 54.0, 57.7 dB (17) | 41.2, 60.4 dB (20) |
+| slow_cold | 9 GHz | 48.2, 53.1 dB (17) | 34.5, 62.5 dB (20) |
+| slow_cold | 10 GHz | 44.3, 43.6 dB (17) | 34.6, 38.8 dB (19) |
+| fast_hot | 8 GHz | 61.9, 59.8 dB (17) | 47.7, 57.1 dB (19) |
+| fast_hot | 9 GHz | 60.6, 53.3 dB (17) | 41.7, 53.4 dB (19) |
+| fast_hot | 10 GHz | 57.5, 46.3 dB (17) | 38.9, 68.7 dB (19) |
+
+Four draws that no run had used (`--seed 7 --samples 4`, slow_cold, 10 GHz) read 35.5, 37.4, 55.2 and 56.5 dB at code 16 and 41.9, 41.8, 55.1 and 56.6 dB after calibration. With the 0.6 pF bypass the first two of them read 30.2 and 32.0 dB at code 16 and 33.6 and 33.7 dB after calibration, at codes 14 and 15. The floor of a draw falls with the difference of the halves' summed areas, so a draw of twice the 1.65 sigma of sample 2 would still leave about 33 dB at slow_cold and 10 GHz. More, smaller instances would lower that spread, but each added npn13G2 costs about 5 CPU-minutes of CI, and halving the spread takes 24 more.
+
+The lower bypass raises the bases' common-mode impedance at 2f0 (from about 5 to 10 ohm at 20 GHz), which widens the pulses a little. The core's own bench reads a conduction angle of 85.6, 81.5 and 89.5 degrees at tt, slow_cold and fast_hot (`signoff run` of the core's configuration), and 81.5 to 89.5 degrees at the four crossings of runs/crossings.toml, against 88.6 degrees at most with 0.6 pF, so the upper margin is now 0.5 degree. In `signoff sim` of the harmonics bench (no mismatch), P3 at 9 GHz reads 0.08, 0.40 and 0.63 dBm at tt, slow_cold and fast_hot, the H1 rejection at least 32.9 dB, the highest collector 1.49 V, and the supply power at tt and 10 GHz 39.5 mW against 38.6 mW with 0.6 pF in the same run, because P3 rose by 0.4 dB and the class A driver draws more when it is driven harder. The model bench at slow_cold reads an agreement of 2.2 dB.
