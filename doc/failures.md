@@ -155,7 +155,7 @@ The shifts add up, and so does the part at right angles. The trim removes the sa
 
 Each half's Cbc follows the area of its own four devices, while its neutralisation MIM does not. The halves therefore feed unequal 3f0 currents from the collectors into the bases, and their difference is a common-mode 3f0 current. The bases see it through the balun secondary's common-mode inductance, lsec (1 - kss) = 107 pH a half, in series with the 0.6 pF bias bypass and shunted by the core's input capacitance, which has its parallel resonance near 40 GHz and reads 21 ohm at 30 GHz (an .ac run of the balun with 210 fF on each base). The class C pulses mix that common-mode 3f0 with the differential fundamental into differential 2f0 in quadrature with what the trim moves. At 8 GHz the collectors swing 0.09 V a side at 3f0 against 0.39 V at 10 GHz, and the bases' common-mode impedance is 8.4 ohm at 24 GHz, which is why the residue grows with fin.
 
-The bias bypass is now 0.3 pF (14.2 um MIMs), which puts the series resonance with the common-mode inductance near 27 GHz and holds the common-mode impedance to 6.4 ohm at 24 and 30 GHz. In the same hand runs at 10 GHz the base common-mode 3f0 fell from 5.92 to 2.34 mV, the floor rose from 33.1 to 39.3 dB, and the balance and the null are 0.55 code apart (18.97 and 18.42). With 0.325 pF at 8 GHz they are 0.1 code apart and the floor is 79 dB. A higher coupling of the secondary halves (kss 0.97) gave a floor of 41.2 dB, but it rests on a coil that has not been drawn, so it was not adopted. Ten times the interstage's centre-tap bypass made the floor worse (25.0 dB with the B-C draws alone), because the collectors' 3f0 swing rose to 0.48 V a side. A neutralisation that tracks each half's Cbc would remove the floor, as the last row shows, but a MIM or a separate device cannot follow the draws of the half's own devices.
+The bias bypass is now 0.3 pF (14.2 um MIMs), which puts the series resonance with the common-mode inductance near 27 GHz and holds the common-mode impedance to 6.4 ohm at 24 and 30 GHz. In the same hand runs at 10 GHz the base common-mode 3f0 fell from 5.92 to 2.34 mV, the floor rose from 33.1 to 39.3 dB, and the balance and the null are 0.55 code apart (18.97 and 18.42). The same runs with `scripts/core_isolation.py` at codes 12 and 16 put the balance and the null of sample 2 at 20.29 and 20.44 at 8 GHz (floor 66 dB) and at 19.94 and 19.78 at 9 GHz (floor 92 dB), and those of sample 1 at 16.78 and 16.37 at 10 GHz (floor 45.2 dB). A higher coupling of the secondary halves (kss 0.97) gave a floor of 41.2 dB, but it rests on a coil that has not been drawn, so it was not adopted. Ten times the interstage's centre-tap bypass made the floor worse (25.0 dB with the B-C draws alone), because the collectors' 3f0 swing rose to 0.48 V a side. A neutralisation that tracks each half's Cbc would remove the floor, as the last row shows, but a MIM or a separate device cannot follow the draws of the half's own devices.
 
 With the 0.3 pF bypass, `signoff sim` of the calibration bench on both fixed samples gave the H2 rejection below at code 16 before calibration, after calibration, and the end code. Every run ends at least as high as the smaller of its code-16 value and 40 dB, and the worst is 38.8 dB (slow_cold, 10 GHz, sample 2), against 31.8 dB before.
 
