@@ -21,7 +21,7 @@ kab lsa lsb {kss}
 xcpri in_p in_n cap_cmim w=7u l=7u
 
 * split centre tap: joined for the differential current, bypassed for RF
-* 1.2 pF keeps the trim step's differential time constant near 0.75 ns with 250 ohm of rtrim.
+* 1.2 pF keeps the trim step's differential time constant near 0.7 ns with 250 ohm of rtrim.
 xcct bias_a bias_b cap_cmim w=28.3u l=28.3u
 
 * common-mode bypass, in series resonance with lsec * (1 - kss) near 27 GHz
