@@ -137,7 +137,7 @@ At slow_cold and 10 GHz, fixed sample 2 read H2 rejections of 33.1, 31.7, 29.2 a
 
 The cause was found in hand runs of the h2_vs_code deck of a `signoff sim` run (slow_cold, 10 GHz, fixed sample 2, 66 ns). Each core npn13G2 was replaced by a copy of the kit's model card in which the area factor is split into separate factors for the saturation currents, the high-current knees, the B-E capacitances, the B-C capacitances, the C-S capacitance, the resistances and the thermal network. Each factor was set to the instance's own draw or to 1. Note that `mm_ok=0` cannot be used for this, because it shifts every later draw of the deck: with one core instance's draw off, the next instance took the value of the first one and the driver's first device moved from an area of 0.80 to 1.27. The kit's instances were therefore left in the netlist with their draws, idle with every terminal on ground. With every factor at its draw the copy read 29.22 dB at code 16, the same as the plain run. `scripts/core_isolation.py run --template FOLDER --code 16 --groups cbc` repeats such a run from a run folder of h2_vs_code, and its `table` command reads the balance, the null and the floor from two codes. The areas of this draw are 4.265 on half a and 3.799 on half b, a difference of 1.65 sigma.
 
-The complex H2 at the output moves along one straight line with the code, 4.95 mV a code. In the table, the null is the code that the in-line part of H2 crosses zero, the floor is H3 over the part at right angles to that line, which no code removes, and the balance is the code at which the two halves' average currents are equal. The last column is the common-mode 3f0 at the bases.
+The complex H2 at the output moves along one straight line with the code, 4.95 mV a code. In the table, the null is the code at which the in-line part of H2 crosses zero, the floor is H3 over the part at right angles to that line, which no code removes, and the balance is the code at which the two halves' average currents are equal. The last column is the common-mode 3f0 at the bases.
 
 | Area factor at the draw | Balance | Null | Floor | Base common-mode 3f0 |
 |---|---|---|---|---|
@@ -157,7 +157,7 @@ Each half's Cbc follows the area of its own four devices, while its neutralisati
 
 The bias bypass is now 0.3 pF (14.2 um MIMs), which puts the series resonance with the common-mode inductance near 27 GHz and holds the common-mode impedance to 6.4 ohm at 24 and 30 GHz. In the same hand runs at 10 GHz the base common-mode 3f0 fell from 5.92 to 2.34 mV, the floor rose from 33.1 to 39.3 dB, and the balance and the null are 0.55 code apart (18.97 and 18.42). The same runs with `scripts/core_isolation.py` at codes 12 and 16 put the balance and the null of sample 2 at 20.29 and 20.44 at 8 GHz (floor 66 dB) and at 19.94 and 19.78 at 9 GHz (floor 92 dB), and those of sample 1 at 16.78 and 16.37 at 10 GHz (floor 45.2 dB). A higher coupling of the secondary halves (kss 0.97) gave a floor of 41.2 dB, but it rests on a coil that has not been drawn, so it was not adopted. Ten times the interstage's centre-tap bypass made the floor worse (25.0 dB with the B-C draws alone), because the collectors' 3f0 swing rose to 0.48 V a side. A neutralisation that tracks each half's Cbc would remove the floor, as the last row shows, but a MIM or a separate device cannot follow the draws of the half's own devices.
 
-With the 0.3 pF bypass, `signoff sim` of the calibration bench on both fixed samples gave the H2 rejection below at code 16 before calibration, after calibration, and the end code. Every run ends at least as high as the smaller of its code-16 value and 40 dB, and the worst is 38.8 dB (slow_cold, 10 GHz, sample 2), against 31.8 dB before.
+The table gives `signoff sim` of the calibration bench with the 0.3 pF bypass on both fixed samples: the H2 rejection at code 16 before calibration, after calibration, and the end code in parentheses. Every run ends at least as high as the smaller of its code-16 value and 40 dB, and the worst is 38.8 dB (slow_cold, 10 GHz, sample 2), against 31.8 dB before.
 
 | Corner | fin | Sample 1 | Sample 2 |
 |---|---|---|---|
