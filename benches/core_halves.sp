@@ -1,5 +1,5 @@
 * core halves at a code loaded through test_load
-.param fin=9e9 iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=0 rf_level=1 supply_start=0 supply_rise=5n
+.param fin=9e9 iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=0 rf_level=1 rf_delay=0 supply_start=0 supply_rise=5n
 .param trim_code=16
 .include $ROOT/benches/whole_circuit.inc
 
