@@ -280,8 +280,23 @@ failing case, the fix or the change that takes it, and the run that covers it.
        calibration ended at code 14 (31.8 dB). The same draw calibrated to codes 17, 16
        and 14 at 8, 9 and 10 GHz.
      - high
-     - E1_FIX
-     - E1_RUN
+     - Isolation runs with the core's area draw split by model group (failure notes,
+       "H2 floor from the core's base-collector capacitance mismatch") showed that
+       neither the drive nor Is made the residue. Each half's Cbc follows its own
+       devices' area, the neutralisation MIMs do not, and the difference feeds
+       common-mode 3f0 into the bases, where the class C pulses turn it into
+       differential 2f0 at right angles to what the trim moves. The Cbc group alone
+       left a 31.6 dB floor and moved the balance 1.6 codes from the null. The balun's
+       bias bypass is now 0.3 pF, in series resonance with the secondary's common-mode
+       inductance near 27 GHz, which cut the bases' common-mode 3f0 from 5.92 to
+       2.34 mV and raised the floor of sample 2 from 33.1 to 39.3 dB, with the balance
+       and the null within 0.55 code at 8, 9 and 10 GHz. No device was added. The
+       review's guess of unequal base drive is shown wrong by the same runs: the
+       halves' base swings stayed within 0.12 dB and 0.2 degrees.
+     - calibration at every corner, fin and fixed sample (h2_rejection,
+       h2_rejection_stretch); scripts/core_isolation.py with benches/core_halves.sp,
+       run by hand and recorded in the failure notes; ``make monte_carlo`` (16 draws at
+       slow_cold and 10 GHz, doc/review_runs.md).
    * - E2
      - An LO arriving 100 ns after the supply took the driver's collectors to 1.81 V at
        fast_hot and 8 GHz, because without RF the servo holds the core in class A and

@@ -18,7 +18,7 @@ rf_in --> input_balun --> tripler_core --> tripler_load --> driver --> output_tr
 
 | Block | Contents | Drawn |
 |---|---|---|
-| input_balun | Coupled coils (Q 12 at 9 GHz, coupling 0.83 from the primary to each secondary half) that step the 100 ohm source up, so that at the servo's 3 mA a half the core conducts for 82 to 88 degrees of each input period over the corners (core_angle). The secondary's centre tap is split into bias_a and bias_b, joined by a 1.2 pF MIM and bypassed to ground. | no |
+| input_balun | Coupled coils (Q 12 at 9 GHz, coupling 0.83 from the primary to each secondary half) that step the 100 ohm source up, so that at the servo's 3 mA a half the core conducts for 82 to 88 degrees of each input period over the corners (core_angle). The secondary's centre tap is split into bias_a and bias_b, joined by a 1.2 pF MIM and bypassed to ground by 0.3 pF MIMs, which resonate with the secondary's common-mode inductance near 27 GHz, so that a Cbc mismatch between the halves drives little common-mode 3f0 into the bases. | no |
 | tripler_core | Four separate npn13G2 (Nx = 8) a side in one column in ABBA BAAB order with a dummy at each end, and cross-coupled 57 fF neutralisation MIMs, the Cbc of a half. | yes |
 | tripler_load | Double-tuned interstage transformer at 27 GHz. The primary's split centre tap ct_a, ct_b feeds each half through its own sense resistor. | no |
 | sense_resistors | rsense_a and rsense_b (50 ohm, five rppd units each), the 1.5 kohm reference resistor rref of six of the same units, 500 ohm and 0.94 pF low-pass filters and the servo's tap units, in one common-centroid row of 19 units. | yes |
