@@ -136,7 +136,7 @@ To see the calibration at work on a fresh machine:
 
     make demo
 
-It first checks that Python has numpy and matplotlib and that the tools are on the path, and names what is missing. It then draws and extracts the drawn blocks and calibrates one mismatch draw of the whole circuit at tt with a 10 GHz input (sample 40001, drawn by sign-off's `--seed 4`), whose half a draws about one code more current than half b at code 16. It prints the code after each clk edge of the search, with the sensed difference sense_a minus sense_b and the comparator's decision at each trial, and then H1 to H5 at the output before and after calibration. Both are plotted into `build/demo/calibration_demo.png`. The demo fails if a run fails or if calibration lowers H2 relative to H3 by less than 6 dB. Sign-off draws mismatch samples in pairs, so the demo runs two calibrations of 194 ns side by side and shows the first. It took 4.2 minutes on two cores and 8 CPU-minutes on this machine from a fresh clone, and `.ci/run` runs it before `make test`. In a `make demo` run on the circuit of commit 3c04157 the draw ended at code 15, with H2 42.2 dB below H3 before calibration and 58.6 dB below it after. `make demo DEMO_SEED=S DEMO_SAMPLE=1|2 DEMO_FIN=F DEMO_CORNER=C` shows another draw.
+It first checks that Python has numpy and matplotlib and that the tools are on the path, and names what is missing. It then draws and extracts the drawn blocks and calibrates one mismatch draw of the whole circuit at tt with a 10 GHz input (sample 40001, drawn by sign-off's `--seed 4`), whose half b draws about two codes more current than half a at code 16. It prints the code after each clk edge of the search, with the sensed difference sense_a minus sense_b and the comparator's decision at each trial, and then H1 to H5 at the output before and after calibration. Both are plotted into `build/demo/calibration_demo.png`. The demo fails if a run fails or if calibration lowers H2 relative to H3 by less than 6 dB. Sign-off draws mismatch samples in pairs, so the demo runs two calibrations of 194 ns side by side and shows the first. It took 4.2 minutes on two cores and 8 CPU-minutes on this machine from a fresh clone, and `.ci/run` runs it before `make test`. In a `make demo` run on the circuit of commit a8475bb the draw ended at code 18, with H2 37.1 dB below H3 before calibration and 53.7 dB below it after. `make demo DEMO_SEED=S DEMO_SAMPLE=1|2 DEMO_FIN=F DEMO_CORNER=C` shows another draw.
 
 To pass the tests (the command that `.ci/run` calls after it installs the packages and runs `make demo`):
 
