@@ -97,4 +97,31 @@ Made by `make h2_vs_code`, 8.6 minutes of wall time and 15 CPU-minutes.
 
 ## Monte Carlo of calibration
 
-Not run yet (`make monte_carlo`).
+The calibration bench ran at slow_cold with a 10 GHz input on 16 mismatch draws, sign-off's samples 70001 to 70016 (seed 7), none of which is a fixed sample of CI. H2 rejection is how far H2 lies below H3 at the output, read over 36 input periods at code 16 before enable (66 ns) and after done (188 ns).
+
+| Sample | H2 rejection at code 16 | H2 rejection after calibration | End code |
+|---|---|---|---|
+| 70001 | 35.1 dB | 41.9 dB | 19 |
+| 70002 | 37.6 dB | 41.8 dB | 18 |
+| 70003 | 54.3 dB | 53.6 dB | 16 |
+| 70004 | 56.8 dB | 57.2 dB | 16 |
+| 70005 | 47.5 dB | 45.8 dB | 17 |
+| 70006 | 35.8 dB | 44.7 dB | 14 |
+| 70007 | 34.9 dB | 39.9 dB | 13 |
+| 70008 | 43.8 dB | 46.7 dB | 15 |
+| 70009 | 49.0 dB | 49.1 dB | 16 |
+| 70010 | 37.4 dB | 45.6 dB | 14 |
+| 70011 | 60.9 dB | 61.6 dB | 16 |
+| 70012 | 44.7 dB | 52.1 dB | 15 |
+| 70013 | 44.5 dB | 46.9 dB | 17 |
+| 70014 | 29.8 dB | 36.0 dB | 12 |
+| 70015 | 53.1 dB | 53.1 dB | 16 |
+| 70016 | 39.0 dB | 43.4 dB | 14 |
+
+| Over the draws | At code 16 | After calibration |
+|---|---|---|
+| Median | 44.2 dB | 46.2 dB |
+| Under 30 dB | 1 of 16 | 0 of 16 |
+| Under 40 dB | 7 of 16 | 2 of 16 |
+
+Made on commit a8475bb by `make monte_carlo MC_DRAWS=16`, 19.2 minutes of wall time and 79 CPU-minutes.
