@@ -71,11 +71,11 @@ benches/lo_late.sp ramps the supply with the LO off and starts a 10 GHz LO at 60
 
 | Corner | Highest collector | Settled after the LO | Peak half current | Current error |
 |---|---|---|---|---|
-| tt | 1.376 V | 34.7 ns | 18.15 mA | 0.48 % |
-| slow_cold | 1.430 V | 44.9 ns | 17.37 mA | 0.63 % |
-| fast_hot | 1.406 V | 39.0 ns | 18.93 mA | 2.63 % |
+| tt | 1.385 V | 31.4 ns | 17.90 mA | 0.48 % |
+| slow_cold | 1.435 V | 45.0 ns | 17.31 mA | 0.61 % |
+| fast_hot | 1.415 V | 38.5 ns | 18.81 mA | 2.61 % |
 
-Made by `make lo_late_10g`, 3.4 minutes of wall time and 5 CPU-minutes.
+Made by `make lo_late_10g`, 6.3 minutes of wall time and 6 CPU-minutes.
 
 ## H2 against the trim code
 
