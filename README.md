@@ -161,4 +161,4 @@ Runs that CI does not make are make targets, and their results are recorded:
 
 `saptrim/model.py` holds the errors and noise of the calibration loop. Each half's collector current is a pulse exp(x cos phi) with a series resistance, fitted to the simulated I1/Idc and I3/Idc of the core, and the clipped-cosine currents of the CMOS 24 to 30 GHz tripler paper (section 1, equations 1 and 2) are printed as its shape check. The odd harmonics of the halves add at the output and the even ones cancel, so H2 follows the difference of the halves' currents through the slope dI2/dIdc and the network's transfer at 2 f0 and 3 f0. The model draws the emitter area of each HBT, rsense, rref, the DAC's sources and the comparator's offset, adds the comparator's noise (an estimate from `.noise` of the preamplifier, because ngspice has no periodic noise analysis), and runs the controller's 5-bit search with its rounding step. The model bench (`benches/model.py`) takes every slope, the LSB and the network's transfer from block runs at the same corner, runs the whole circuit on transistors at code 8, eight LSBs from the nominal balance at code 16, and prints the agreement, the calibrated yield over 10,000 fixed-seed draws and the drift from calibrating at -40 C and running at 85 C (review finding D9).
 
-The model holds only the errors that the trim acts on, and leaves out any second harmonic that a bias trim cannot remove. The whole-circuit calibration runs show such a residue: at slow_cold, 10 GHz, sample 2, calibration gains only 2.7 dB and ends at 31.4 dB. Its source was not isolated, so the model's calibrated yield is an upper bound.
+The model holds only the errors that the trim acts on, and leaves out the second harmonic that a bias trim cannot remove. That residue comes from each half's Cbc, which follows its own devices' area draws while the neutralisation MIMs do not (failure notes, "H2 floor from the core's base-collector capacitance mismatch"). The balun's 0.3 pF bias bypass lowers it, and the Monte Carlo of 16 calibrations at slow_cold and 10 GHz in doc/review_runs.md reads a median of 46.2 dB after calibration, with the least draw at 36.0 dB. The model does not carry the residue yet, so its calibrated yield is an upper bound.

@@ -42,7 +42,7 @@ The input balun steps the 100 ohm source up, so that each half of the core condu
 
 ### Supply, reference and enable
 
-Feed iref from a current source that is referred to vcc and has at least 0.15 V of headroom, so 100 uA reaches the pin at every corner. The reference sets the halves' mean current through the drop that it makes on a resistor of the same rppd units as the sense resistors, so the current tracks iref and not the sheet resistance. The servo needs the LO to be present, because the class-C current depends on the drive. Raise enable at least 60 ns after the supply, iref and the LO have all reached their full level. The servo settles within 1 % in at most 48.0 ns after a supply ramp with the LO present (row servo_settling, slow_cold at 10 GHz), and a calibration started earlier balances currents that are still moving.
+Feed iref from a current source that is referred to vcc and has at least 0.15 V of headroom, so 100 uA reaches the pin at every corner. The reference sets the halves' mean current through the drop that it makes on a resistor of the same rppd units as the sense resistors, so the current tracks iref and not the sheet resistance. The servo needs the LO to be present, because the class-C current depends on the drive. The LO may arrive with the supply or at any time after it. While it is absent the servo holds the core at its class A bias and the driver is held off, and the driver wakes about 25 ns after the LO arrives, so the collectors stay under 1.6 V in either order. Raise enable at least 60 ns after the later of the supply and the LO reaches its full level. The servo settles within 1 % in at most 49 ns after a supply ramp with the LO present (servo_settling) and in at most 45 ns after an LO that arrives later (lo_late_settling), and a calibration started earlier balances currents that are still moving.
 
 ### Calibration sequence
 
@@ -131,7 +131,7 @@ The Python model (`saptrim/model.py`) estimates what the sign-off runs cannot re
 | Median calibrated H2 rejection | 59.2 dB | 55.6 dB | 62.9 dB |
 | Calibrated at −40 °C, run at 85 °C: median, 1 % point | 52.9, 41.4 dB | 49.8, 38.5 dB | 56.6, 44.9 dB |
 
-The model holds only the errors that the trim acts on. It leaves out any second harmonic that a bias trim cannot remove, and the whole-circuit runs show such a residue: at slow_cold, 10 GHz, mismatch sample 2, calibration gains only 2.6 dB and ends at 31.8 dB. Its source was not isolated, so read the model's calibrated yield as an upper bound. The comparator's offset in the model comes from its input pairs' area, while its own bench at fast_hot read a sigma of 0.82 mV and a mean of −0.82 mV.
+The model holds only the errors that the trim acts on. It leaves out the second harmonic that a bias trim cannot remove, which comes from each half's Cbc following its own devices' area draws while the neutralisation MIMs do not. The balun's 0.3 pF bias bypass lowers that residue, and 16 calibrations of unseen draws at slow_cold and 10 GHz read a median of 46.2 dB after calibration, with the least at 36.0 dB and 2 of 16 under 40 dB (`make monte_carlo`). Read the model's calibrated yield as an upper bound. The comparator's offset in the model comes from its input pairs' area, while its own bench at fast_hot read a sigma of 0.82 mV and a mean of −0.82 mV.
 
 ![H2 rejection against trim code](datasheet_h2_code.png)
 
