@@ -195,3 +195,20 @@ def run_post(main):
         print(f"{Path(sys.argv[0]).stem}: error: {error}", file=sys.stderr, flush=True)
         return 1
     return 0
+
+
+FIGURE_LINE = re.compile(r"^\s*(?:\w+\.)?([a-z]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$",
+                         re.IGNORECASE)
+
+
+def run_figures(folder, logs=("run.log", "post.log")):
+    """Return the last value of every 'name = number' line of a run folder's logs."""
+    found = {}
+    for name in logs:
+        path = Path(folder) / name
+        if path.is_file():
+            for line in path.read_text(errors="replace").splitlines():
+                match = FIGURE_LINE.match(line)
+                if match:
+                    found[match[1].lower()] = float(match[2])
+    return found

@@ -17,7 +17,6 @@ PACKAGES = ["numpy", "matplotlib"]
 TOOLS = ["signoff", "ngspice", "iverilog", "vvp", "klayout", "magic"]
 ORDERS = [1, 2, 3, 4, 5]
 LEAST_GAIN_DB = 6.0
-FIGURE = re.compile(r"^\s*([a-z]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$", re.IGNORECASE)
 PARAMETER = re.compile(r"^\.param (\w+)=(\S+)$")
 TRIAL_COLUMNS = ["v(clk)", "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)",
                  "v(round_en)", "v(cmp_out)", "v(xdut.sense_a)", "v(xdut.sense_b)"]
@@ -59,19 +58,6 @@ def window_settings(config=ROOT / CONFIG):
     if not {"uncal-start", "cal-start", "periods"} <= found.keys():
         raise DemoError(f"{config}: bench {BENCH} has no post step with --uncal-start, --cal-start and --periods")
     return float(found["uncal-start"]) * 1e-9, float(found["cal-start"]) * 1e-9, int(found["periods"])
-
-
-def figures(folder):
-    """Return the last value of every 'name = number' line of a run's logs."""
-    found = {}
-    for name in ("run.log", "post.log"):
-        path = folder / name
-        if path.is_file():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line)
-                if match:
-                    found[match[1].lower()] = float(match[2])
-    return found
 
 
 def run_parameters(folder):
@@ -175,10 +161,12 @@ def find_run(runs, seed):
 
 def report(folder, config=ROOT / CONFIG):
     """Read one calibration run, print what it did, and return its figures."""
+    from saptrim import waveform
+
     before_start, after_start, periods = window_settings(config)
     parameters = run_parameters(folder)
     vdd, fin = parameters["vdd"], parameters["fin"]
-    values = figures(folder)
+    values = waveform.run_figures(folder)
     wanted = ["h2_uncal_rejection_db", "h2_rejection_db", "cal_code"]
     lacking = [name for name in wanted if name not in values]
     if lacking:

@@ -14,8 +14,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from saptrim import waveform  # noqa: E402
 
-FIGURE = re.compile(r"^\s*(?:\w+\.)?([a-z]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)\s*$",
-                    re.IGNORECASE)
 PARAMETER = re.compile(r"^\.param (\w+)=(\S+)$")
 
 # rsense at tt and 27 C, five rppd units of 12 um by 11.3 um in parallel, from an operating point
@@ -52,19 +50,6 @@ def progress(message):
     print(f"review_table: {message}", flush=True)
 
 
-def figures(folder):
-    """Return the last value of every 'name = number' line of a run's logs."""
-    found = {}
-    for name in ("run.log", "post.log"):
-        path = folder / name
-        if path.is_file():
-            for line in path.read_text(errors="replace").splitlines():
-                match = FIGURE.match(line)
-                if match:
-                    found[match[1].lower()] = float(match[2])
-    return found
-
-
 def settings(folder):
     """Return the parameters and the seed that sign-off set at the head of run.sp."""
     found = {"seed": None}
@@ -89,7 +74,7 @@ def runs(bench_folder):
     found = []
     for folder in sorted(bench_folder.iterdir()):
         if (folder / "run.sp").is_file():
-            found.append((settings(folder), figures(folder), folder))
+            found.append((settings(folder), waveform.run_figures(folder), folder))
     return found
 
 
