@@ -189,3 +189,8 @@ The table gives `signoff sim` of the calibration bench with the 0.3 pF bypass on
 Four draws that no run had used (`--seed 7 --samples 4`, slow_cold, 10 GHz) read 35.5, 37.4, 55.2 and 56.5 dB at code 16 and 41.9, 41.8, 55.1 and 56.6 dB after calibration. With the 0.6 pF bypass the first two of them read 30.2 and 32.0 dB at code 16 and 33.6 and 33.7 dB after calibration, at codes 14 and 15. The floor of a draw falls with the difference of the halves' summed areas, so a draw of twice the 1.65 sigma of sample 2 would still leave about 33 dB at slow_cold and 10 GHz. More, smaller instances would lower that spread, but each added npn13G2 costs about 5 CPU-minutes of CI, and halving the spread takes 24 more.
 
 The lower bypass raises the bases' common-mode impedance at 2f0 (from about 5 to 10 ohm at 20 GHz), which widens the pulses a little. The core's own bench reads a conduction angle of 85.6, 81.5 and 89.5 degrees at tt, slow_cold and fast_hot (`signoff run` of the core's configuration), and 81.5 to 89.5 degrees at the four crossings of runs/crossings.toml, against 88.6 degrees at most with 0.6 pF, so the upper margin is now 0.5 degree. In `signoff sim` of the harmonics bench (no mismatch), P3 at 9 GHz reads 0.08, 0.40 and 0.63 dBm at tt, slow_cold and fast_hot, the H1 rejection at least 32.9 dB, the highest collector 1.49 V, and the supply power at tt and 10 GHz 39.5 mW against 38.6 mW with 0.6 pF in the same run, because P3 rose by 0.4 dB and the class A driver draws more when it is driven harder. The model bench at slow_cold reads an agreement of 2.2 dB.
+
+## Calibration over one code off at fast_hot again
+In the clean-clone CI run of commit b081ba1, trim_sweep at fast_hot ended fixed-seed sample 1 at code 16 while its staircase crossed zero at 17.19, 1.18 LSB away, and sample 2 at code 19 against 19.86 (0.86 LSB). At tt and slow_cold every run stayed within 0.33 LSB. The sensed step at fast_hot averages 2.0 mV an LSB in these runs (2.4 at tt and 2.9 at slow_cold). Both fast_hot errors point low, the direction of the comparator's own offset there (mean -0.82 mV over 30 draws, bench sign), and the crossing of sample 1 lies 0.69 code above 16.5, where the rounding search turns from 17 to 16. Its staircase reads +2.85 mV at code 16 and +0.34 mV at code 17, so about +1.6 mV half a code below 17, where the last trial decides, and an offset of about 1.6 mV or more gives this end code. The trials were not saved in this run, so the offset of this draw was not measured.
+
+Two changes moved the samples. The balun's 0.3 pF bypass (see "H2 floor from the core's base-collector capacitance mismatch") moved the current balance of both samples up, to codes 17 and 20 at every corner. The driver hold-off added an npn13G2, a PMOS and two MIMs to the bias generator, which stands ahead of the DAC and the comparator in the netlist, so their fixed-seed draws are not those of earlier runs. The row was met at 0.13 LSB before. This is the case that the analysis under "Calibration one code off at fast_hot" predicts for about 8 % of draws, and its three attempts still stand. No fourth attempt was made. The identical inverters on both latch nodes, which take the controller's load off the latch, are the next change of the comparator, and calibration_code_error is on the pending list until then.
