@@ -19,6 +19,7 @@ NETLISTS = {
     "trim_sweep": "drawn blocks extracted",
     "bias_loop": "drawn blocks extracted",
     "startup": "drawn blocks extracted",
+    "lo_late": "drawn blocks extracted",
     "offset": "sense and comparator extracted",
     "stability": "schematic driver",
     "model": "model against drawn blocks extracted",

@@ -65,68 +65,67 @@ The pictures are made by `layout/png.py`.
 
 ### Drawn blocks
 
-Each figure below is extracted, from the block's own configuration in the `.ci/run` of commit cc03d88 on a clean clone with an empty HOME (verdict SIGNOFF PASS for each of the four, and the planted faults of the core and the DAC caught), made by `scripts/results_table.py --config signoff/BLOCK.toml` from that run's `spec/values.csv`. cmp_offset_sigma and dac_step are held at tt only. At fast_hot the comparator's own bench read an offset sigma of 0.82 mV over 30 draws, which is on the pending list.
+Each figure below is extracted, from the block's own configuration in the `.ci/run` of commit b081ba1 on a clean clone with an empty HOME (verdict SIGNOFF PASS for each of the four, and the planted faults of the core and the DAC caught), made by `scripts/results_table.py --config signoff/BLOCK.toml` from that run's `spec/values.csv`. cmp_offset_sigma and dac_step are held at tt only. At fast_hot the comparator's own bench read an offset sigma of 0.82 mV over 30 draws, which is on the pending list.
 
 | Row | Limit | Bench | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
-| conduction_angle | min 80 and max 90 deg | core_angle | 85.25 | 82.33 | 87.92 | extracted |
-| sense_ratio_error | max 0.3 % | sense_ratio | 0.2003 | 0.1975 | 0.2089 | extracted |
-| cmp_offset_sigma | max 0.8 mV | cmp_offset | 0.5631 | not held | not held | extracted |
-| cmp_hold | min 1 ns | cmp_hold | 2.494 | 3.126 | 1.959 | extracted |
-| dac_step | max 0.5 LSB | dac_steps | 0.208 | not held | not held | extracted |
 
 ### Whole circuit
 
-The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the core, the sense resistors, the DAC and the comparator extracted and the other blocks schematic (sign-off labels such mixed runs "schematic"). The figures below are from the `.ci/run` of commit cc03d88 on a clean clone with an empty HOME, made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner, and "not held" means the row is not held at that corner. With the balun and driver change of commit d58cf02, the static balance of sample 2 in the staircase runs moved from code 16.17 to 16.24 to code 16.43 to 16.53 over the three corners, which a symmetric change of the circuit does not do by itself. The driver's two new base resistors most likely take mismatch draws from the fixed seeds and change the draw of every later device, so the two samples are not those of earlier runs. The logic and flow rows sit at one corner, because no analog corner bears on them. That run ended SIGNOFF PASS on the main configuration, with both of its planted faults caught (dac_bit3_half by model_agreement, decision_one_edge_late by logic_bench). What stays open is on `signoff/pending` with its reason.
+The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the core, the sense resistors, the DAC and the comparator extracted and the other blocks schematic (sign-off labels such mixed runs "schematic"). The figures below are from the `.ci/run` of commit b081ba1 on a clean clone with an empty HOME, made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner, and "not held" means the row is not held at that corner. The logic and flow rows sit at one corner, because no analog corner bears on them. Both planted faults of the main configuration were caught (dac_bit3_half by model_agreement, decision_one_edge_late by logic_bench).
+
+That run ended SIGNOFF FAIL on the main configuration on one row, calibration_code_error at fast_hot (1.18 LSB for fixed-seed sample 1, 0.86 LSB for sample 2, against 1 LSB). The row is now on `signoff/pending`, so the same figures give SIGNOFF OPEN. The comparator's offset at fast_hot, which three recorded attempts did not bring under half a code, pushes both samples' codes low there. The balun's bypass change moved both samples' balance up to codes 17 and 20, and the three devices added to the bias generator changed the fixed-seed draws of the DAC and the comparator, which stand after it in the netlist, so these samples are not those of earlier runs. The failure notes ("Calibration over one code off at fast_hot again") give the figures.
 
 | Row | Limit | Bench | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
-| h2_rejection | min 30 dB | calibration | 39.18 | 31.84 | 47.12 | drawn blocks extracted |
-| h2_rejection_uncalibrated | printed (stretch) dB | calibration | 35.88 to 58.12 | 29.25 to 61.06 | 42 to 60.9 | drawn blocks extracted |
-| h2_rejection_stretch | min 40 (stretch) dB | calibration | 39.18 | not held | not held | drawn blocks extracted |
-| p3_center | min -2 dBm | harmonics | -0.1304 | 0.09608 | 0.6305 | drawn blocks extracted |
-| p3_band_edges | min -5 dBm | harmonics | 0.9165 | 0.5473 | 1.156 | drawn blocks extracted |
-| h1_rejection | min 25 dB | harmonics | 33.96 | 34.52 | 32.5 | drawn blocks extracted |
-| h5_rejection_stretch | min 25 (stretch) dB | harmonics | 28.7 | not held | not held | drawn blocks extracted |
-| vce_max | max 1.6 V | harmonics | 1.397 | 1.411 | 1.516 | drawn blocks extracted |
-| supply_power | max 40 mW | harmonics | 38.64 | not held | not held | drawn blocks extracted |
+| h2_rejection | min 30 dB | calibration | 46.22 | 38.82 | 53.5 | drawn blocks extracted |
+| h2_rejection_uncalibrated | printed (stretch) dB | calibration | 36.5 to 58.59 | 34.5 to 53.22 | 39.01 to 61.69 | drawn blocks extracted |
+| h2_rejection_stretch | min 40 (stretch) dB | calibration | 46.22 | not held | not held | drawn blocks extracted |
+| p3_center | min -2 dBm | harmonics | 0.08867 | 0.4001 | 0.6369 | drawn blocks extracted |
+| p3_band_edges | min -5 dBm | harmonics | 0.8399 | 0.5774 | 0.9905 | drawn blocks extracted |
+| h1_rejection | min 25 dB | harmonics | 34.28 | 34.84 | 32.96 | drawn blocks extracted |
+| h5_rejection_stretch | min 25 (stretch) dB | harmonics | 29.08 | not held | not held | drawn blocks extracted |
+| vce_max | max 1.6 V | harmonics | 1.395 | 1.417 | 1.492 | drawn blocks extracted |
+| supply_power | max 40 mW | harmonics | 39.55 | not held | not held | drawn blocks extracted |
 | offset_sigma | max 3 mV | offset | 0.5193 | not held | not held | sense and comparator extracted |
 | calibration_clocks | max 8 clocks | trim_sweep | 7 | 7 | 7 | drawn blocks extracted |
-| calibration_code_error | max 1 LSB | trim_sweep | 0.5328 | 0.4334 | 0.513 | drawn blocks extracted |
+| calibration_code_error | max 1 LSB | trim_sweep | 0.2307 | 0.3316 | 1.185 | drawn blocks extracted |
 | function_typical | min 26.73 and max 27.27 GHz | calibration | 27 | not held | not held | drawn blocks extracted |
 | function_corners | min 26.73 and max 27.27 GHz | calibration | 27 | 27 | 27 | drawn blocks extracted |
 | driver_stability | min 1  | stability | 1.001 | 1.001 | 1.001 | schematic driver |
-| bias_loop_stability | max 20 % | bias_loop | 1.079 | 3.113 | 1.053 | drawn blocks extracted |
-| bias_startup | max 10 % | startup | 0.9737 | 2.061 | 2.573 | drawn blocks extracted |
-| model_agreement | max 3 dB | model | 1.386 | 1.633 | 1.525 | model against drawn blocks extracted |
+| bias_loop_stability | max 20 % | bias_loop | 1.102 | 2.867 | 1.145 | drawn blocks extracted |
+| bias_startup | max 10 % | startup | 0.97 | 1.627 | 2.549 | drawn blocks extracted |
+| model_agreement | max 3 dB | model | 1.986 | 2.161 | 2.257 | model against drawn blocks extracted |
 | calibrated_yield | printed (stretch) % | model | 100 | not held | not held | model against drawn blocks extracted |
 | logic_bench | max 0  | logic | 0 | not held | not held | RTL in Icarus |
 | logic_reset | max 0  | logic | 0 | not held | not held | RTL in Icarus |
 | flow_setup_slack | min 0 ns | flow | 0.9133 | not held | not held | routed block, slow and fast corners |
 | flow_hold_slack | min 0 ns | flow | 0.1302 | not held | not held | routed block, slow and fast corners |
 | flow_route_violations | max 0  | flow | 0 | not held | not held | routed block, slow and fast corners |
-| servo_accuracy | max 5 % | bias_loop | 0.2193 | 0.9506 | 2.199 | drawn blocks extracted |
-| servo_settling | max 60 ns | harmonics | 30.53 | 47.96 | 38.75 | drawn blocks extracted |
-| servo_tracking | max 1 % | bias_loop | 0.2863 | 0.4952 | 0.361 | drawn blocks extracted |
-| cal_vce_max | max 1.6 V | calibration | 1.405 | 1.421 | 1.523 | drawn blocks extracted |
+| servo_accuracy | max 5 % | bias_loop | 0.1626 | 0.9572 | 2.16 | drawn blocks extracted |
+| servo_settling | max 60 ns | harmonics | 37.82 | 49.34 | 41.13 | drawn blocks extracted |
+| servo_tracking | max 1 % | bias_loop | 0.2696 | 0.4334 | 0.3406 | drawn blocks extracted |
+| cal_vce_max | max 1.6 V | calibration | 1.407 | 1.421 | 1.495 | drawn blocks extracted |
+| lo_late_vce_max | max 1.6 V | lo_late | 1.395 | 1.315 | 1.492 | drawn blocks extracted |
+| lo_late_settling | max 60 ns | lo_late | 30.93 | 48.12 | 38.06 | drawn blocks extracted |
 
-After calibration the second harmonic is at least 31.8 dB below the third (slow_cold, 10 GHz, sample 2) and at least 39.2 dB at tt. The model meets the transistors within 1.63 dB at code 8 at every corner. The controller's flow routes with no violation and 0.91 ns of setup and 0.13 ns of hold slack at the slow and fast corners with a 5 % derate. The [datasheet](doc/datasheet.md) gives the figures over the corners and the model's estimates. Every staircase run's calibration ends at code 16, within 0.53 LSB of the static crossing, and sample 2 crosses near code 16.5 at every corner. The servo settles within 1 % by 48.0 ns after a supply ramp with the LO present (slow_cold, 10 GHz), so the benches measure and raise enable at 60 ns, and no collector exceeds 1.53 V over a whole run.
+After calibration the second harmonic is at least 38.8 dB below the third (slow_cold, 10 GHz, sample 2) and at least 46.2 dB at tt, so the stretch row of 40 dB at tt is met. Every one of the 18 calibration runs ends at least as high as the smaller of its value at code 16 and 40 dB. Sample 1 ends at code 17 at tt and slow_cold and at code 16 at fast_hot. At tt and 10 GHz code 17 costs it 5.7 dB against code 16 (51.9 to 46.2 dB), and it stays at 44.0 dB or more in every run. The Monte Carlo of 16 unseen draws at slow_cold and 10 GHz (`make monte_carlo`, doc/review_runs.md) reads a median of 46.2 dB after calibration, with the least draw at 36.0 dB and 2 of 16 under 40 dB. The model meets the transistors within 2.26 dB at code 8 at every corner. The servo settles within 1 % by 49.3 ns after a supply ramp with the LO present (slow_cold) and by 48.1 ns after an LO that arrives 60 ns after the supply (lo_late), and no collector exceeds 1.50 V over a whole run in either order. Supply power at tt is 39.55 mW at most, 0.45 mW under its limit, because the balun's smaller bypass raised P3 by about 0.4 dB and the class A driver draws more when it is driven harder. The controller's flow routes with no violation and 0.91 ns of setup and 0.13 ns of hold slack at the slow and fast corners with a 5 % derate. The [datasheet](doc/datasheet.md) gives the figures over the corners and the model's estimates.
 
 ### Run times
 
-ngspice runs single-threaded. The main configuration runs eight runs at once on eight cores, and `make test` signs off the four block configurations one after the other on two cores beside it, because the main configuration's last runs leave cores idle. The times below are from the `.ci/run` of commit cc03d88 on a clean clone, as `make test` and `.ci/run` print them (GNU time for each configuration, the shell's `times` for the whole run).
+ngspice runs single-threaded. `.ci/run` runs `make demo` (two calibrations on two cores) and then `make test`. The main configuration runs eight runs at once on eight cores, and `make test` signs off the four block configurations one after the other on two cores beside it, because the main configuration's last runs leave cores idle. The times below are from the `.ci/run` of commit b081ba1 on a clean clone, as `make test` and `.ci/run` print them (GNU time for each configuration and for the whole run). The `.ci/run` of commit 3c04157, the design before the late-LO bench, the balun's bypass change and the demo, was made on the same machine in the same session, just before it, on an otherwise idle machine.
 
-| Step | Wall time | CPU time |
-|---|---|---|
-| packages, logic, layout, extraction and pytest (176 tests), the remainder | 42 s | |
-| main configuration, with its two planted faults | 1,555 s (26 minutes) | 170 minutes |
-| comparator, on two cores beside it | 218 s | 5.6 minutes |
-| sense_resistors, on two cores beside it | 65 s | 1.3 minutes |
-| trim_dac, with its planted fault, on two cores beside it | 376 s | 9.3 minutes |
-| tripler_core, with its planted fault, on two cores beside it | 52 s | 1.1 minutes |
-| whole `.ci/run` | 1,597 s (27 minutes) | 188 minutes |
+| Step | Wall time | CPU time | Same step at 3c04157 |
+|---|---|---|---|
+| packages, `make demo`, logic, layout, extraction and pytest (213 tests), the remainder | 362 s | 10.9 minutes | 29 s, 2.0 minutes (no demo, 176 tests) |
+| main configuration, with its two planted faults | 1,346 s (22 minutes) | 145.8 minutes | 1,330 s, 146.7 minutes |
+| comparator, on two cores beside it | 193 s | 5.0 minutes | 160 s, 4.0 minutes |
+| sense_resistors, on two cores beside it | 53 s | 1.1 minutes | 48 s, 0.9 minutes |
+| trim_dac, with its planted fault, on two cores beside it | 330 s | 8.0 minutes | 301 s, 7.6 minutes |
+| tripler_core, with its planted fault, on two cores beside it | 39 s | 0.8 minutes | 45 s, 0.8 minutes |
+| whole `.ci/run` | 1,708 s (28 minutes) | 171.6 minutes | 1,359 s (23 minutes), 160.7 minutes |
 
-In the main configuration the model bench took 96 to 110 CPU-seconds of ngspice a corner and the flow 80 s of wall time and 89 s of CPU time. The run is within the specification's aim of 30 minutes, but the same benches took 2,935 s and 348 CPU-minutes in the `.ci/run` of commit 02a9f3b on the machine of that run, so the time follows the machine. Most of the CPU time goes to the 18 calibration runs (194 ns each) and the six staircase runs (350 ns each, at reltol 2e-3). A single calibration run at tt and 9 GHz, alone on this machine, took 305 CPU-seconds, about 1.6 CPU-seconds a simulated nanosecond (`signoff sim` on the circuit before the balun and driver change of commit d58cf02).
+The CPU time of `.ci/run` is 1.07 times that of commit 3c04157 on the same machine (171.6 against 160.7 CPU-minutes). The demo's two calibrations take about 8 CPU-minutes and the three lo_late runs about 5. The main configuration took no more CPU time than before, although it runs three more whole-circuit transients and three more devices in every RF deck. Most of the CPU time goes to the 18 calibration runs (194 ns each) and the six staircase runs (350 ns each, at reltol 2e-3). The same benches took 27 minutes and 188 CPU-minutes in the `.ci/run` of commit cc03d88 and 2,935 s and 348 CPU-minutes in that of commit 02a9f3b on the machines of those runs, so the time follows the machine, and only a ratio of two runs on one machine compares.
 
 ## Set-up
 
