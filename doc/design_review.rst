@@ -319,8 +319,13 @@ failing case, the fix or the change that takes it, and the run that covers it.
        15 fF on cmp_out, trim_sweep at fast_hot ended 7.1 and 7.5 LSB off.
      - high
      - Not mended yet. Identical inverters on both latch nodes, with cmp_out from
-       one, come with the next change of the comparator.
-     - Not built. The item comparator_output_inverters is on ``signoff/pending``.
+       one, come with the next change of the comparator. Until then the comparator's
+       offset at fast_hot also costs calibration_code_error there: after the balun's
+       bypass change the fixed samples' balance moved to codes 17 and 20, and
+       trim_sweep at fast_hot ended 1.18 and 0.86 LSB low (failure notes, "Calibration
+       over one code off at fast_hot again").
+     - Not built. The items comparator_output_inverters and
+       saptrim_tripler:spec:calibration_code_error are on ``signoff/pending``.
    * - E4
      - The driver's current is mirrored from one Nx = 1 replica into six Nx = 9
        instances, about 11 % sigma of driver current between parts, against 1.4 mW
