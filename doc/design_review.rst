@@ -25,8 +25,10 @@ covering run is not built yet, the row says so, and the item is on ``signoff/pen
        stage.
      - bias_loop at every corner (servo_accuracy, servo_tracking). ``make drive_sweep``
        (outside CI, recorded in doc/review_runs.md): harmonics at tt with the input at
-       -1, 0 and +1 dB at 8, 9 and 10 GHz moved P3 by at most 0.53 dB for 1 dB less
-       drive, with each half at 3.02 to 3.04 mA.
+       -1, 0 and +1 dB at 8, 9 and 10 GHz moved P3 by at most 0.54 dB for 1 dB less
+       drive, with each half at 3.01 to 3.04 mA. Since the balun's bypass became
+       0.3 pF the supply power at tt reads 40.7 mW at 10 GHz with the input 1 dB above
+       0 dBm, over the 40 mW that the specification holds at 0 dBm (39.6 mW there).
    * - R2
      - A 100 ohm match gives 0.22 V a side, so the conduction angle leaves 80 to 90
        degrees and a clipped-cosine model is far off.
@@ -92,9 +94,11 @@ covering run is not built yet, the row says so, and the item is on ``signoff/pen
      - Tightly coupled balun secondary with its split centre tap bypassed.
      - ``make area_step`` (outside CI, recorded in doc/review_runs.md): a calibration at
        tt with half a's emitter area 5 % larger, on the core's schematic, at 8, 9 and
-       10 GHz. Scaled to 7 %, base a is 0.83 to 0.88 % smaller than base b and 0.13
-       degree off, inside 1 % and 0.5 degree. Every run ends at code 16 with H2 at
-       least 45.7 dB below H3.
+       10 GHz. Scaled to 7 %, base a is 1.38 to 1.39 % smaller than base b and 0.21
+       degree off, over the plan's 1 % in amplitude since the balun's bypass became
+       0.3 pF (0.83 to 0.88 % before). The trim takes it out of H2 all the same: the
+       runs end at codes 17 and 18 with H2 at least 49.5 dB below H3, against 45.7 dB
+       before.
    * - C1
      - The replica with a beta helper needs 1.5 V or more at iref, which an ideal bench
        source hides.
@@ -123,7 +127,7 @@ covering run is not built yet, the row says so, and the item is on ``signoff/pen
        that answers only while cmp_en is high (logic bench, row logic_bench).
        ``make second_calibration`` (outside CI, recorded in doc/review_runs.md):
        benches/recalibration.sp at tt and 9 GHz lowers enable after the first done and
-       raises it again; both fixed-seed samples end at code 16 twice.
+       raises it again; both fixed-seed samples end at the same code twice (17 and 20).
    * - C5
      - enable raised before the RF is present leaves an end code.
      - medium

@@ -82,7 +82,9 @@ def cpu_time(path):
     """Return the CPU time line written by GNU time for a make target, or None."""
     if not path.is_file():
         return None
-    text = path.read_text().split()
+    # GNU time puts "Command exited with non-zero status N" above the figures of a failed run
+    lines = path.read_text().strip().splitlines()
+    text = lines[-1].split() if lines else []
     try:
         wall, user, system = (float(word) for word in text[:3])
     except ValueError:

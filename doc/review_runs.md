@@ -13,21 +13,21 @@ The harmonics bench ran with the source at 1 dB below, at and 1 dB above 0 dBm a
 
 | fin | Input | P3 | P3 change | H1 rejection | H2 rejection | Half a | Half b | Servo error | vb_core | Supply power |
 |---|---|---|---|---|---|---|---|---|---|---|
-| 8 GHz | -1 dB | 0.40 dBm | -0.52 dB | 37.6 dB | 77.8 dB | 3.022 mA | 3.016 mA | 0.26 % | 0.543 V | 31.7 mW |
-| 8 GHz | +0 dB | 0.92 dBm | 0.00 dB | 38.1 dB | 78.0 dB | 3.027 mA | 3.022 mA | 0.44 % | 0.506 V | 32.2 mW |
-| 8 GHz | +1 dB | 1.38 dBm | 0.46 dB | 38.5 dB | 82.2 dB | 3.034 mA | 3.028 mA | 0.65 % | 0.464 V | 32.6 mW |
-| 9 GHz | -1 dB | -0.66 dBm | -0.53 dB | 33.6 dB | 70.3 dB | 3.022 mA | 3.017 mA | 0.29 % | 0.536 V | 33.0 mW |
-| 9 GHz | +0 dB | -0.13 dBm | 0.00 dB | 34.1 dB | 68.7 dB | 3.028 mA | 3.022 mA | 0.48 % | 0.498 V | 33.5 mW |
-| 9 GHz | +1 dB | 0.35 dBm | 0.48 dB | 34.5 dB | 68.7 dB | 3.035 mA | 3.028 mA | 0.69 % | 0.455 V | 34.1 mW |
-| 10 GHz | -1 dB | 1.93 dBm | -0.52 dB | 33.5 dB | 62.6 dB | 3.024 mA | 3.016 mA | 0.32 % | 0.531 V | 37.6 mW |
-| 10 GHz | +0 dB | 2.45 dBm | 0.00 dB | 34.0 dB | 65.2 dB | 3.029 mA | 3.021 mA | 0.48 % | 0.493 V | 38.6 mW |
-| 10 GHz | +1 dB | 2.93 dBm | 0.48 dB | 34.4 dB | 64.0 dB | 3.035 mA | 3.028 mA | 0.72 % | 0.449 V | 39.7 mW |
+| 8 GHz | -1 dB | 0.32 dBm | -0.52 dB | 37.5 dB | 75.5 dB | 3.022 mA | 3.013 mA | 0.21 % | 0.547 V | 31.7 mW |
+| 8 GHz | +0 dB | 0.84 dBm | 0.00 dB | 38.0 dB | 73.7 dB | 3.027 mA | 3.018 mA | 0.39 % | 0.510 V | 32.1 mW |
+| 8 GHz | +1 dB | 1.30 dBm | 0.46 dB | 38.4 dB | 75.8 dB | 3.033 mA | 3.025 mA | 0.61 % | 0.469 V | 32.6 mW |
+| 9 GHz | -1 dB | -0.43 dBm | -0.52 dB | 33.8 dB | 65.0 dB | 3.022 mA | 3.013 mA | 0.22 % | 0.539 V | 33.2 mW |
+| 9 GHz | +0 dB | 0.09 dBm | 0.00 dB | 34.3 dB | 65.8 dB | 3.028 mA | 3.020 mA | 0.42 % | 0.502 V | 33.8 mW |
+| 9 GHz | +1 dB | 0.55 dBm | 0.46 dB | 34.7 dB | 66.4 dB | 3.034 mA | 3.026 mA | 0.65 % | 0.459 V | 34.4 mW |
+| 10 GHz | -1 dB | 2.33 dBm | -0.54 dB | 33.9 dB | 60.3 dB | 3.022 mA | 3.013 mA | 0.24 % | 0.534 V | 38.4 mW |
+| 10 GHz | +0 dB | 2.87 dBm | 0.00 dB | 34.4 dB | 61.4 dB | 3.029 mA | 3.018 mA | 0.45 % | 0.496 V | 39.6 mW |
+| 10 GHz | +1 dB | 3.35 dBm | 0.48 dB | 34.8 dB | 62.0 dB | 3.035 mA | 3.025 mA | 0.66 % | 0.452 V | 40.7 mW |
 
-The highest supply power is 39.7 mW, at 10 GHz with the input at +1 dB, against the 40 mW of supply_power.
+The highest supply power is 40.7 mW, at 10 GHz with the input at +1 dB, against the 40 mW of supply_power.
 
-With 1 dB less drive P3 moves by at most 0.53 dB, against under 1 dB that the review expects with the servo.
+With 1 dB less drive P3 moves by at most 0.54 dB, against under 1 dB that the review expects with the servo.
 
-Made by `make drive_sweep`, 8.8 minutes of wall time and 15 CPU-minutes.
+Made by `make drive_sweep`, 6.3 minutes of wall time and 11 CPU-minutes.
 
 ## Area step (R10)
 
@@ -35,24 +35,24 @@ The core is simulated from its schematic, a copy in `build/area_step_cells` in w
 
 | fin | Area step | Base a | Base b | Ratio at code 16 | Skew at code 16 | Drop a minus b at code 16 | End code | Ratio after trim | Skew after trim | Drop a minus b after trim | H2 rejection at code 16 | H2 rejection after trim | P3 after trim |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| 9 GHz | +0 % | 380.8 mV | 380.7 mV | 0.0020 dB | 0.015 deg | 0.23 mV | 16 | 0.0028 dB | 0.018 deg | 0.22 mV | 70.2 dB | 69.3 dB | -1.38 dBm |
-| 8 GHz | +5 % | 370.3 mV | 372.6 mV | -0.0550 dB | -0.089 deg | -1.64 mV | 16 | -0.0541 dB | -0.086 deg | -1.61 mV | 58.1 dB | 56.9 dB | 0.10 dBm |
-| 9 GHz | +5 % | 379.9 mV | 382.3 mV | -0.0534 dB | -0.092 deg | -0.93 mV | 16 | -0.0526 dB | -0.089 deg | -0.91 mV | 51.8 dB | 51.4 dB | -1.32 dBm |
-| 10 GHz | +5 % | 388.1 mV | 390.4 mV | -0.0518 dB | -0.092 deg | 0.94 mV | 16 | -0.0511 dB | -0.088 deg | 0.94 mV | 45.9 dB | 45.7 dB | 0.05 dBm |
+| 9 GHz | +0 % | 378.1 mV | 377.9 mV | 0.0031 dB | 0.027 deg | 0.36 mV | 16 | 0.0036 dB | 0.029 deg | 0.37 mV | 63.7 dB | 65.7 dB | -1.37 dBm |
+| 8 GHz | +5 % | 366.9 mV | 370.5 mV | -0.0860 dB | -0.149 deg | -5.27 mV | 18 | -0.0955 dB | -0.061 deg | 0.72 mV | 49.8 dB | 70.8 dB | -0.05 dBm |
+| 9 GHz | +5 % | 376.5 mV | 380.2 mV | -0.0865 dB | -0.149 deg | -5.07 mV | 18 | -0.0948 dB | -0.071 deg | 0.73 mV | 42.2 dB | 59.7 dB | -1.29 dBm |
+| 10 GHz | +5 % | 384.5 mV | 388.4 mV | -0.0866 dB | -0.143 deg | -4.31 mV | 17 | -0.0900 dB | -0.106 deg | -1.41 mV | 40.2 dB | 49.5 dB | 0.45 dBm |
 
-Scaled linearly to a 1 sigma mismatch of 7 %, the imbalance between the bases is below. The review budget is 1 % of amplitude and 0.5 degree of phase. Without the step the copy reads +0.0020 dB and +0.015 degree at 9 GHz, and that is not subtracted.
+Scaled linearly to a 1 sigma mismatch of 7 %, the imbalance between the bases is below. The review budget is 1 % of amplitude and 0.5 degree of phase. Without the step the copy reads +0.0031 dB and +0.027 degree at 9 GHz, and that is not subtracted.
 
 | fin | Amplitude at 7 % | Skew at 7 % |
 |---|---|---|
-| 8 GHz | -0.884 % | -0.125 deg |
-| 9 GHz | -0.858 % | -0.129 deg |
-| 10 GHz | -0.832 % | -0.129 deg |
+| 8 GHz | -1.379 % | -0.209 deg |
+| 9 GHz | -1.388 % | -0.208 deg |
+| 10 GHz | -1.390 % | -0.200 deg |
 
-With the step, H2 after trim is at least 45.7 dB below H3, against the 30 dB that the review asks for. P3 is read here on the schematic core, so compare it with the reference run and not with the drive sweep.
+With the step, H2 after trim is at least 49.5 dB below H3, against the 30 dB that the review asks for. P3 is read here on the schematic core, so compare it with the reference run and not with the drive sweep.
 
-The step runs were made by `make area_step`, 11.0 minutes of wall time and 16 CPU-minutes.
+The step runs were made by `make area_step`, 7.7 minutes of wall time and 11 CPU-minutes.
 
-The reference run was made by `make area_step`, 4.8 minutes of wall time and 5 CPU-minutes.
+The reference run was made by `make area_step`, 3.9 minutes of wall time and 4 CPU-minutes.
 
 ## Second calibration (C4)
 
@@ -60,10 +60,10 @@ benches/recalibration.sp raises enable at 60 ns, lowers it at 182 ns after the f
 
 | Sample | First code | Second code | Change | done and cmp_en rises between | H2 rejection at code 16 | After the first | After the second |
 |---|---|---|---|---|---|---|---|
-| 1 | 16 | 16 | 0 LSB | 1 and 1 | 50.2 dB | 50.3 dB | 50.3 dB |
-| 2 | 16 | 16 | 0 LSB | 1 and 1 | 53.7 dB | 53.1 dB | 53.1 dB |
+| 1 | 17 | 17 | 0 LSB | 1 and 1 | 53.4 dB | 53.7 dB | 53.7 dB |
+| 2 | 20 | 20 | 0 LSB | 1 and 1 | 37.5 dB | 63.9 dB | 64.0 dB |
 
-Made by `make second_calibration`, 9.9 minutes of wall time and 19 CPU-minutes.
+Made by `make second_calibration`, 7.0 minutes of wall time and 14 CPU-minutes.
 
 ## LO after the supply at 10 GHz (E2)
 
@@ -83,17 +83,17 @@ The harmonics bench ran with the code loaded through test_load during power-up a
 
 | Code | H2 rejection | P3 | H1 rejection | Drop a minus drop b |
 |---|---|---|---|---|
-| 8 | 30.5 dB | -0.07 dBm | 34.1 dB | -24.50 mV |
-| 12 | 36.6 dB | -0.07 dBm | 34.1 dB | -12.08 mV |
-| 14 | 43.0 dB | -0.07 dBm | 34.1 dB | -5.84 mV |
-| 15 | 49.4 dB | -0.08 dBm | 34.1 dB | -2.74 mV |
-| 16 | 68.7 dB | -0.07 dBm | 34.1 dB | 0.31 mV |
-| 17 | 47.6 dB | -0.08 dBm | 34.1 dB | 3.42 mV |
-| 18 | 42.1 dB | -0.07 dBm | 34.1 dB | 6.52 mV |
-| 20 | 36.2 dB | -0.07 dBm | 34.1 dB | 12.76 mV |
-| 24 | 30.3 dB | -0.07 dBm | 34.1 dB | 25.17 mV |
+| 8 | 31.3 dB | 0.14 dBm | 34.3 dB | -22.87 mV |
+| 12 | 37.5 dB | 0.14 dBm | 34.3 dB | -11.13 mV |
+| 14 | 44.0 dB | 0.14 dBm | 34.3 dB | -5.27 mV |
+| 15 | 51.0 dB | 0.13 dBm | 34.3 dB | -2.32 mV |
+| 16 | 65.8 dB | 0.14 dBm | 34.3 dB | 0.42 mV |
+| 17 | 47.9 dB | 0.13 dBm | 34.3 dB | 3.36 mV |
+| 18 | 42.6 dB | 0.14 dBm | 34.3 dB | 6.26 mV |
+| 20 | 36.8 dB | 0.14 dBm | 34.3 dB | 12.19 mV |
+| 24 | 31.0 dB | 0.14 dBm | 34.3 dB | 23.80 mV |
 
-Made by `make h2_vs_code`, 8.6 minutes of wall time and 15 CPU-minutes.
+Made by `make h2_vs_code`, 6.1 minutes of wall time and 11 CPU-minutes.
 
 ## Monte Carlo of calibration
 
