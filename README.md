@@ -74,7 +74,7 @@ Each figure below is extracted, from the block's own configuration in the `.ci/r
 
 The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the core, the sense resistors, the DAC and the comparator extracted and the other blocks schematic (sign-off labels such mixed runs "schematic"). The figures below are from the `.ci/run` of commit b081ba1 on a clean clone with an empty HOME, made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner, and "not held" means the row is not held at that corner. The logic and flow rows sit at one corner, because no analog corner bears on them. Both planted faults of the main configuration were caught (dac_bit3_half by model_agreement, decision_one_edge_late by logic_bench).
 
-That run ended SIGNOFF FAIL on the main configuration on one row, calibration_code_error at fast_hot (1.18 LSB for fixed-seed sample 1, 0.86 LSB for sample 2, against 1 LSB). The row is now on `signoff/pending`, so the same figures give SIGNOFF OPEN. The comparator's offset at fast_hot, which three recorded attempts did not bring under half a code, pushes both samples' codes low there. The balun's bypass change moved both samples' balance up to codes 17 and 20, and the three devices added to the bias generator changed the fixed-seed draws of the DAC and the comparator, which stand after it in the netlist, so these samples are not those of earlier runs. The failure notes ("Calibration over one code off at fast_hot again") give the figures.
+That run ended SIGNOFF FAIL on the main configuration on one row, calibration_code_error at fast_hot (1.18 LSB for fixed-seed sample 1, 0.86 LSB for sample 2, against 1 LSB). The row is now on `signoff/pending`, and the `.ci/run` of commit eb8da00, which carries that entry, gave every figure of every configuration again to the digit and ended SIGNOFF OPEN on the main configuration (1,699 s and 168.1 CPU-minutes). The comparator's offset at fast_hot, which three recorded attempts did not bring under half a code, pushes both samples' codes low there. The balun's bypass change moved both samples' balance up to codes 17 and 20, and the three devices added to the bias generator changed the fixed-seed draws of the DAC and the comparator, which stand after it in the netlist, so these samples are not those of earlier runs. The failure notes ("Calibration over one code off at fast_hot again") give the figures.
 
 | Row | Limit | Bench | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
