@@ -27,12 +27,6 @@ def parse_arguments():
     return parser.parse_args()
 
 
-def phasor(time, values, fin, start, periods):
-    """Return the complex amplitude at fin over whole periods from start."""
-    window_time, window_values = spectrum.clip_window(time, values, start, start + periods / fin)
-    return spectrum.fourier_coefficient(window_time, window_values, fin)
-
-
 def main():
     arguments = parse_arguments()
     fin = waveform.setting("SIGNOFF_FIN")
@@ -45,8 +39,8 @@ def main():
 
     # compare the bases in each window
     for label, start in (("uncal", arguments.uncal_start), ("cal", arguments.cal_start)):
-        base_a = phasor(time, data["v(xdut.base_a)"], fin, start * 1e-9, arguments.periods)
-        base_b = phasor(time, data["v(xdut.base_b)"], fin, start * 1e-9, arguments.periods)
+        base_a = spectrum.phasor(time, data["v(xdut.base_a)"], fin, start * 1e-9, arguments.periods)
+        base_b = spectrum.phasor(time, data["v(xdut.base_b)"], fin, start * 1e-9, arguments.periods)
         ratio = base_a / base_b
         skew = (math.degrees(cmath.phase(ratio)) % 360) - 180
         waveform.progress(f"{label} window from {start:g} ns: base_a {abs(base_a) * 1e3:.2f} mV, "

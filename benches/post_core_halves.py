@@ -26,13 +26,6 @@ def parse_arguments():
     return parser.parse_args()
 
 
-def phasor(time, values, fin, start, periods, order):
-    """Return the complex amplitude at order times fin over whole periods from start."""
-    time, values = spectrum.check_samples(time, values)
-    window_time, window_values = spectrum.clip_window(time, values, start, start + periods / fin)
-    return spectrum.fourier_coefficient(window_time, window_values, order * fin)
-
-
 def print_phasor(name, value, scale, unit):
     waveform.figure(f"{name}_re_{unit}", value.real * scale)
     waveform.figure(f"{name}_im_{unit}", value.imag * scale)
@@ -47,7 +40,7 @@ def main():
     waveform.progress(f"read {time.size} rows from {path}")
 
     def at(values, order):
-        return phasor(time, values, fin, arguments.start * 1e-9, arguments.periods, order)
+        return spectrum.phasor(time, values, fin, arguments.start * 1e-9, arguments.periods, order)
 
     # output H2 against H3, with its phase
     output = data["v(rf_out_p)"] - data["v(rf_out_n)"]

@@ -110,6 +110,18 @@ def fourier_coefficient(time, values, frequency):
     return 2 * integral / span
 
 
+def phasor(time, values, fin, t_start, periods, order=1):
+    """Return the complex amplitude at order times fin over whole input periods from t_start.
+
+    Its phase is that of a cosine, relative to t_start, so A cos(w t + phi) gives
+    A exp(j phi) when t_start is 0.
+    """
+    time, values = check_samples(time, values)
+    periods = whole_periods(periods)
+    window_time, window_values = clip_window(time, values, t_start, t_start + periods / fin)
+    return fourier_coefficient(window_time, window_values, order * fin)
+
+
 def harmonics(time, values, fin, t_start, periods, orders):
     """Return the amplitude at each order k times fin, as a dict keyed by k.
 

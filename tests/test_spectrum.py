@@ -140,3 +140,28 @@ def test_dominant_frequency():
     assert spectrum.dominant_frequency(time, fundamental, FIN, 1e-9, 40, 5) == pytest.approx(FIN)
     with pytest.raises(ValueError):
         spectrum.dominant_frequency(time, output, FIN, 1e-9, 40, 0)
+
+
+def test_phasor_amplitude_and_phase():
+    # a 0.3 V cosine at 2 fin with 30 degrees of phase, and 0.1 V at fin with -60 degrees
+    fin = 9e9
+    time = np.linspace(0, 4 / fin, 4001)
+    values = 0.3 * np.cos(2 * math.pi * 2 * fin * time + math.radians(30)) \
+        + 0.1 * np.cos(2 * math.pi * fin * time - math.radians(60))
+    second = spectrum.phasor(time, values, fin, 0, 3, order=2)
+    first = spectrum.phasor(time, values, fin, 0, 3)
+    assert abs(second) == pytest.approx(0.3, rel=1e-4)
+    assert math.degrees(np.angle(second)) == pytest.approx(30, abs=0.05)
+    assert abs(first) == pytest.approx(0.1, rel=1e-4)
+    assert math.degrees(np.angle(first)) == pytest.approx(-60, abs=0.05)
+
+
+def test_phasor_refuses_bad_window():
+    time = np.linspace(0, 1e-9, 101)
+    with pytest.raises(ValueError):
+        spectrum.phasor(time, np.zeros_like(time), 9e9, 0, 20)
+    with pytest.raises(ValueError):
+        spectrum.phasor(time, np.zeros_like(time), 9e9, 0, 2.5)
+    with pytest.raises(ValueError):
+        spectrum.phasor(time[::-1], np.zeros_like(time), 9e9, 0, 1)
+
