@@ -212,3 +212,35 @@ def run_figures(folder, logs=("run.log", "post.log")):
                 if match:
                     found[match[1].lower()] = float(match[2])
     return found
+
+
+PARAMETER_LINE = re.compile(r"^\.param (\w+)=(\S+)$")
+
+
+def run_settings(folder):
+    """Return the parameters and the mismatch seed that sign-off set at the head of run.sp.
+
+    The seed is None for a run without mismatch.
+    """
+    path = Path(folder) / "run.sp"
+    if not path.is_file():
+        raise WaveformError(f"{path}: file not found")
+    found = {"seed": None}
+    for line in path.read_text().splitlines():
+        if line.startswith(".include cells.spice"):
+            break
+        match = PARAMETER_LINE.match(line)
+        if match:
+            found[match[1]] = float(match[2])
+        if line.startswith(".lib ") and line.endswith("_mismatch"):
+            found["seed"] = True
+        match = re.match(r"\.option seed=(\d+)", line)
+        if match and found["seed"]:
+            found["seed"] = int(match[1])
+    return found
+
+
+def mismatch_sample(seed, draw):
+    """Return the sample that sign-off's --seed draws as its draw-th sample, from 1."""
+    return seed % 100_000 * 10_000 + draw
+

@@ -17,7 +17,6 @@ PACKAGES = ["numpy", "matplotlib"]
 TOOLS = ["signoff", "ngspice", "iverilog", "vvp", "klayout", "magic"]
 ORDERS = [1, 2, 3, 4, 5]
 LEAST_GAIN_DB = 6.0
-PARAMETER = re.compile(r"^\.param (\w+)=(\S+)$")
 TRIAL_COLUMNS = ["v(clk)", "v(code0)", "v(code1)", "v(code2)", "v(code3)", "v(code4)",
                  "v(round_en)", "v(cmp_out)", "v(xdut.sense_a)", "v(xdut.sense_b)"]
 
@@ -62,18 +61,11 @@ def window_settings(config=ROOT / CONFIG):
 
 def run_parameters(folder):
     """Return the parameters that sign-off set at the head of run.sp."""
-    path = folder / "run.sp"
-    if not path.is_file():
-        raise DemoError(f"{path}: file not found")
-    found = {}
-    for line in path.read_text().splitlines():
-        if line.startswith(".include cells.spice"):
-            break
-        match = PARAMETER.match(line)
-        if match:
-            found[match[1]] = float(match[2])
+    from saptrim import waveform
+
+    found = waveform.run_settings(folder)
     if "vdd" not in found or "fin" not in found:
-        raise DemoError(f"{path}: vdd or fin is not set before the netlist")
+        raise DemoError(f"{folder / 'run.sp'}: vdd or fin is not set before the netlist")
     return found
 
 
@@ -287,7 +279,9 @@ def main(argv=None):
             signoff_out = arguments.out / "signoff"
             simulate(arguments, signoff_out)
             runs = signoff_out / "spec" / BENCH
-        seed = arguments.seed % 100_000 * 10_000 + arguments.sample
+        from saptrim import waveform
+
+        seed = waveform.mismatch_sample(arguments.seed, arguments.sample)
         folder = find_run(runs, seed)
         progress(f"reading {folder}")
 

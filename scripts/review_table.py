@@ -4,7 +4,6 @@
 import argparse
 import csv
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -14,7 +13,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from saptrim import waveform  # noqa: E402
 
-PARAMETER = re.compile(r"^\.param (\w+)=(\S+)$")
 
 # rsense at tt and 27 C, five rppd units of 12 um by 11.3 um in parallel, from an operating point
 RSENSE_OHMS = 50.08
@@ -50,23 +48,6 @@ def progress(message):
     print(f"review_table: {message}", flush=True)
 
 
-def settings(folder):
-    """Return the parameters and the seed that sign-off set at the head of run.sp."""
-    found = {"seed": None}
-    for line in (folder / "run.sp").read_text().splitlines():
-        if line.startswith(".include cells.spice"):
-            break
-        match = PARAMETER.match(line)
-        if match:
-            found[match[1]] = float(match[2])
-        if line.startswith(".lib ") and line.endswith("_mismatch"):
-            found["seed"] = True
-        match = re.match(r"\.option seed=(\d+)", line)
-        if match and found["seed"]:
-            found["seed"] = int(match[1])
-    return found
-
-
 def runs(bench_folder):
     """Return (settings, figures, folder) for every run of one bench, or an empty list."""
     if not bench_folder.is_dir():
@@ -74,7 +55,7 @@ def runs(bench_folder):
     found = []
     for folder in sorted(bench_folder.iterdir()):
         if (folder / "run.sp").is_file():
-            found.append((settings(folder), waveform.run_figures(folder), folder))
+            found.append((waveform.run_settings(folder), waveform.run_figures(folder), folder))
     return found
 
 
@@ -371,7 +352,7 @@ def monte_carlo_draws(build):
     the record's corner and fin, and nothing else may be in the folder.
     """
     record = run_record(build / "monte_carlo.run")
-    expected = [record["seed"] % 100_000 * 10_000 + sample + 1 for sample in range(record["draws"])]
+    expected = [waveform.mismatch_sample(record["seed"], draw) for draw in range(1, record["draws"] + 1)]
     found = {}
     for setting, values, folder in runs(build / "monte_carlo/spec/monte_carlo"):
         if setting["seed"] not in expected:

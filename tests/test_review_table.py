@@ -4,7 +4,10 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 SEED = 7
 RECORD = "commit 1234abc\nseed 7\ndraws {draws}\ncorner slow_cold\nfin 10e9\n"
 # H2 rejection at code 16, after calibration, and the end code of each draw
@@ -150,3 +153,21 @@ def test_late_lo_not_run(tmp_path):
     status, output = table(tmp_path / "build", page)
     assert status == 0, output
     assert "Not run yet (`make lo_late_10g`)." in page.read_text()
+
+
+def test_run_settings_and_sample_numbers(tmp_path):
+    from saptrim import waveform
+
+    # a mismatch run and a run without mismatch, and a folder without run.sp
+    missing, nominal = tmp_path / "missing", tmp_path / "nominal"
+    write_draw(tmp_path, 70003, 35.0, 41.0, 17)
+    folder = next((tmp_path / "monte_carlo/spec/monte_carlo").iterdir())
+    assert waveform.run_settings(folder) == {"seed": 70003, "vdd": 1.14, "fin": 1e10}
+    nominal.mkdir()
+    (nominal / "run.sp").write_text(".param vdd=1.2\n.option seed=5\n.include cells.spice\n.param fin=1\n")
+    assert waveform.run_settings(nominal) == {"seed": None, "vdd": 1.2}
+    missing.mkdir()
+    with pytest.raises(waveform.WaveformError, match="run.sp: file not found"):
+        waveform.run_settings(missing)
+    assert [waveform.mismatch_sample(7, draw) for draw in (1, 2, 16)] == [70001, 70002, 70016]
+    assert waveform.mismatch_sample(4, 1) == 40001
