@@ -3,7 +3,10 @@
 + supply_start=0 supply_rise=5n
 .include $ROOT/benches/whole_circuit.inc
 
-* supply ramped with no LO, the servo settled at its no-RF bias before the LO starts
+* supply ramped with no LO, the servo near its no-RF bias when the LO starts
+* At slow_cold, the slowest corner, a startup run without RF had vb_core within 1 mV of its final
+* level at 60 ns and the mean half current 2 % under it. The LO at 100 ns gave the same collector
+* peaks within 2 mV at every corner.
 
 * controller held in reset, so code 16
 vrst_n rst_n 0 0

@@ -36,7 +36,7 @@ Coils are ideal inductors with a series resistor of omega L / 12 at the band cen
 | Port | Direction | Description |
 |---|---|---|
 | vcc, gnd | supply | 1.2 V +/- 5 % |
-| rf_in_p, rf_in_n | in | 8 to 10 GHz, 0 dBm available from a 100 ohm differential source. The LO may arrive with the supply or at any time after it. While it is absent the driver is held off, and it wakes about 25 ns after the LO arrives (lo_late). |
+| rf_in_p, rf_in_n | in | 8 to 10 GHz, 0 dBm available from a 100 ohm differential source. The LO may arrive with the supply or at any time after it. While it is absent the driver is held off, and it wakes about 25 ns after the LO arrives. The benches start the LO with the supply ramp (every whole-circuit bench) and 60 ns after it (lo_late), and scratch runs at 20 and 100 ns are in the failure notes. An LO that runs before the supply ramps was not simulated apart from that. |
 | rf_out_p, rf_out_n | out | 24 to 30 GHz into a 100 ohm differential load |
 | iref | in | 100 uA reference current. The pin sits at one NMOS gate-source voltage (0.58 to 0.70 V), so a source from vcc with 0.15 V of headroom serves at every corner. |
 | clk | in | 50 MHz |
