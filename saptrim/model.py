@@ -183,18 +183,142 @@ def current_difference(slopes, bias_difference):
     return slopes.conductance * bias_difference
 
 
-def h2_rejection_db(slopes, bias_difference, scale=1.0):
+def h2_rejection_db(slopes, bias_difference, scale=1.0, residue=None):
     """Return H3 over H2 at the output in dB.
 
     The odd harmonics of the halves add and the even ones cancel, so the
     differential output carries Z3 I3 at 3 f0 and Z2 (I2a - I2b)/2 at 2 f0,
-    with I2a - I2b = dI2/dIdc (Ia - Ib). scale is the mean current over the
+    with I2a - I2b = dI2/dIdc (Ia - Ib) from the bias and the residue's own
+    I2a - I2b (complex, see area_residue). scale is the mean current over the
     nominal one (rsense and rref mismatch), which scales both halves' pulses.
     """
-    second = np.abs(slopes.second_slope * current_difference(slopes, bias_difference)) * scale
+    second = slopes.second_slope * current_difference(slopes, bias_difference)
+    if residue is not None:
+        second = second + residue.second
     third = slopes.third * scale
     with np.errstate(divide="ignore"):
-        return 20 * np.log10(2 * slopes.z3 * third / (slopes.z2 * second))
+        return 20 * np.log10(2 * slopes.z3 * third / (slopes.z2 * np.abs(second) * scale))
+
+
+# halves with their own area draws
+
+@dataclass
+class HalfNetworks:
+    """Linear networks around the core's halves at one input frequency, each from a block run.
+
+    Every dict is keyed by the order n of fin. Phases are taken against the
+    fundamental at base a, and half b runs in antiphase.
+    """
+
+    fin: float
+    balun: dict           # n: (Zaa, Zab) of the balun seen from the bases, core removed, ohm
+    core: dict            # n: admittance of a half at its base in class C, S
+    area: dict            # n: the part of it that follows the half's emitter area, S
+    cbc: float            # base-collector capacitance of a half's devices, F
+    collector: dict       # n: collector a over the differential collector current (a in, b out), ohm
+    base: float           # fundamental at each base, V peak
+    current: dict         # n: collector current of half a, A peak, phase against its base
+
+
+@dataclass
+class PulseResponse:
+    """Changes of a half's Idc and I2 for a small base perturbation, from the fitted pulse.
+
+    The perturbation Re(p exp(j n phi)) is added to x cos phi in the exponent,
+    in units of VT at the junction. dc[n] and second[n] hold the derivatives
+    by Re p and by Im p.
+    """
+
+    dc: dict
+    second: dict
+    drive_ratio: float    # dI2/dIdc along the drive x
+
+
+@dataclass
+class Residue:
+    """What each draw's areas leave besides the bias shift, as differences of the halves."""
+
+    current: np.ndarray   # Ia - Ib, A
+    second: np.ndarray    # I2a - I2b, complex, A peak
+
+
+RESIDUE_ORDERS = (1, 3)
+PERTURBATION_STEP = 1e-4
+
+
+def pulse_spectrum(fit, perturbation):
+    """Return Idc and the complex I2 of a half whose exponent carries perturbation.
+
+    perturbation maps order n to the complex p of Re(p exp(j n phi)).
+    """
+    phase = 2 * np.pi * np.arange(PHASE_POINTS) / PHASE_POINTS
+    exponent = fit.drive * np.cos(phase)
+    for order, value in perturbation.items():
+        exponent = exponent + np.real(value * np.exp(1j * order * phase))
+    samples = lambertw(fit.loading * np.exp(exponent)).real * fit.thermal / fit.resistance
+    spectrum = np.fft.rfft(samples) / samples.size
+    return spectrum[0].real, 2 * spectrum[2]
+
+
+def pulse_response(fit):
+    """Return the derivatives of Idc and I2 by each perturbation, by central differences."""
+    dc, second = {}, {}
+    for order in RESIDUE_ORDERS:
+        dc[order], second[order] = [], []
+        for direction in (1.0, 1j):
+            high = pulse_spectrum(fit, {order: PERTURBATION_STEP * direction})
+            low = pulse_spectrum(fit, {order: -PERTURBATION_STEP * direction})
+            dc[order].append((high[0] - low[0]) / (2 * PERTURBATION_STEP))
+            second[order].append((high[1] - low[1]) / (2 * PERTURBATION_STEP))
+    return PulseResponse(dc, second, (second[1][0] / dc[1][0]).real)
+
+
+def base_sensitivity(networks, order):
+    """Return the 2x2 change of the base voltages at order n for each half's relative area.
+
+    A half of area 1 + a has the admittance Y + a Yarea and its devices' Cbc
+    grows by a Cbc, which feeds j n w a Cbc Vc from its collector into its base
+    (the neutralisation MIMs do not follow the draw). With the balun's Z,
+
+        dV = (1 + Z Y)^-1 Z (j n w Cbc Vc - Yarea V0) a
+
+    where Vc = Zc In (1, -1) are the collectors and V0 = Vb (1, -1) the bases
+    at order n. V0 is taken as zero at 3 f0, where the neutralisation holds
+    the bases' differential swing small. Column k is for the area of half k.
+    """
+    self_z, mutual_z = networks.balun[order]
+    impedance = np.array([[self_z, mutual_z], [mutual_z, self_z]])
+    loaded = np.linalg.solve(np.eye(2) + impedance * networks.core[order], impedance)
+    omega = 2 * np.pi * networks.fin * order
+    antiphase = np.array([1.0, -1.0])
+    collector = networks.collector[order] * networks.current[order] * antiphase
+    base = networks.base * antiphase if order == 1 else np.zeros(2)
+    drive = 1j * omega * networks.cbc * collector - networks.area[order] * base
+    return loaded * drive[np.newaxis, :]
+
+
+def area_residue(networks, fit, response, loading, areas):
+    """Return Ia - Ib and I2a - I2b that each draw's areas give through drive and Cbc.
+
+    Each half's base change dV at order n enters its pulse as p = x dV / Vb,
+    the pin swing scaled to the fitted junction swing x, with the sign (-1)^n
+    for half b, whose phase runs half a period behind. Its own current then
+    loads the drive: the split run's dIdc/dVb over the pulse's, loading, scales
+    Ia - Ib, and the drive that falls with it adds (loading - 1) dI2/dIdc|x of
+    I2. areas holds each half's relative area, shape (draws, 2).
+    """
+    scale = fit.drive / networks.base
+    current = np.zeros(areas.shape[0])
+    second = np.zeros(areas.shape[0], dtype=complex)
+    for order in RESIDUE_ORDERS:
+        change = areas @ base_sensitivity(networks, order).T
+        for half, sign in ((0, 1.0), (1, (-1.0) ** order)):
+            perturbation = sign * scale * change[:, half]
+            dc = response.dc[order][0] * perturbation.real + response.dc[order][1] * perturbation.imag
+            two = response.second[order][0] * perturbation.real + response.second[order][1] * perturbation.imag
+            current = current + (dc if half == 0 else -dc)
+            second = second + (two if half == 0 else -two)
+    return Residue(loading * current, second + (loading - 1) * response.drive_ratio * current)
 
 
 # mismatch draws
@@ -218,6 +342,7 @@ def draw(mismatch, count, seed):
     areas = 1 + mismatch.area * generator.standard_normal((count, 2, mismatch.devices))
     return {
         "area_log_ratio": np.log(areas[:, 0].sum(axis=1) / areas[:, 1].sum(axis=1)),
+        "area": areas.mean(axis=2) - 1,
         "sense": 1 + mismatch.sense * generator.standard_normal((count, 2)),
         "reference": 1 + mismatch.reference * generator.standard_normal(count),
         "dac": np.asarray(mismatch.dac) * generator.standard_normal((count, len(mismatch.dac))),
@@ -249,31 +374,34 @@ def sar_search(decide, count):
     return code
 
 
-def sensed_difference(slopes, draws, bias_difference):
+def sensed_difference(slopes, draws, bias_difference, residue=None):
     """Return drop_a - drop_b on rsense in volts, positive where half a draws more."""
     mean = slopes.dc * current_scale(draws)
-    difference = current_difference(slopes, bias_difference) * current_scale(draws)
+    difference = current_difference(slopes, bias_difference)
+    if residue is not None:
+        difference = difference + residue.current
+    difference = difference * current_scale(draws)
     drop_a = slopes.sense_ohms * draws["sense"][:, 0] * (mean + difference / 2)
     drop_b = slopes.sense_ohms * draws["sense"][:, 1] * (mean - difference / 2)
     return drop_a - drop_b
 
 
-def calibrate(slopes, draws, temp_c):
+def calibrate(slopes, draws, temp_c, residue=None):
     """Return the codes found at temp_c, with the rounding unit on during the trials."""
     hbt = thermal_voltage(temp_c) * draws["area_log_ratio"]
 
     def decide(code, step):
         bias = hbt + dac_difference(slopes, code, 1.0, draws["dac"])
-        return sensed_difference(slopes, draws, bias) + draws["offset"] + draws["noise"][:, step] > 0
+        return sensed_difference(slopes, draws, bias, residue) + draws["offset"] + draws["noise"][:, step] > 0
 
     return sar_search(decide, draws["offset"].size)
 
 
-def calibrated_rejection_db(slopes, draws, codes, temp_c):
+def calibrated_rejection_db(slopes, draws, codes, temp_c, residue=None):
     """Return H2 rejection of every draw at its code, rounding unit off, running at temp_c."""
     hbt = thermal_voltage(temp_c) * draws["area_log_ratio"]
     bias = hbt + dac_difference(slopes, codes, 0.0, draws["dac"])
-    return h2_rejection_db(slopes, bias, current_scale(draws))
+    return h2_rejection_db(slopes, bias, current_scale(draws), residue)
 
 
 def yield_pct(rejection, limit_db):

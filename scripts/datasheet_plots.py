@@ -3,6 +3,7 @@
 
 import argparse
 import csv
+import importlib.util
 import re
 import sys
 from pathlib import Path
@@ -176,16 +177,40 @@ def plot_code(run, sweep, out):
            out / "datasheet_h2_code.png")
 
 
+def monte_carlo_record():
+    """Return the corner, fin and after-calibration rejections of the Monte Carlo record."""
+    path = ROOT / "benches" / "model.py"
+    specification = importlib.util.spec_from_file_location("model_bench", path)
+    bench = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(bench)
+    try:
+        corner, fin, values, origin = bench.record_draws()
+    except bench.BenchError as error:
+        raise SystemExit(f"datasheet_plots: error: {error}") from None
+    return corner, fin, values, origin
+
+
 def plot_yield(run, out):
-    """Histogram of the model's calibrated rejection over its mismatch draws."""
+    """Share of draws under each rejection after calibration: the model at 10 GHz and the Monte Carlo."""
+    corner_mc, fin_mc, record, origin = monte_carlo_record()
+    column = f"calibrated_h2_rejection_{fin_mc / 1e9:g}g_db"
     figure, axes = plt.subplots(figsize=(5.5, 3.4), dpi=100)
     for corner in CORNERS:
         draws = read_csv(model_folder(run, corner) / "model_draws.csv")
-        axes.hist(draws["calibrated_h2_rejection_db"], bins=60, histtype="step",
-                  label=f"{corner}, {draws.size} draws")
-    axes.axvline(30, color="grey", linestyle="--", label="30 dB")
-    finish(figure, axes, "H3 over H2 after calibration (dB)", "draws",
-           "Model: HBT, resistor, DAC and comparator mismatch only", out / "datasheet_yield.png")
+        if column not in draws.dtype.names:
+            raise SystemExit(f"datasheet_plots: error: model_draws.csv at {corner} has no {column}")
+        values = np.sort(draws[column])
+        axes.plot(values, 100 * np.arange(1, values.size + 1) / values.size,
+                  label=f"model, {corner}, {values.size} draws")
+    values = np.sort(record)
+    axes.step(values, 100 * np.arange(1, values.size + 1) / values.size, where="post", marker="o",
+              markersize=3, color="black", label=f"transistors, {corner_mc}, {values.size} draws ({origin[1].split()[0]} {origin[1].split()[1]})")
+    for limit in (30, 40):
+        axes.axvline(limit, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_ylim(0, 100)
+    finish(figure, axes, "H3 over H2 after calibration (dB)", "draws at or under (%)",
+           f"Calibrated H2 at {fin_mc / 1e9:g} GHz: model with the area residue, and Monte Carlo",
+           out / "datasheet_yield.png")
 
 
 def main():

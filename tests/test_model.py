@@ -164,3 +164,72 @@ def test_drift_loses_part_of_the_correction():
     same = model.calibrated_rejection_db(slopes, draws, cold, -40.0)
     hot = model.calibrated_rejection_db(slopes, draws, cold, 85.0)
     assert np.median(hot) < np.median(same) - 3
+
+
+def symmetric_networks(**changes):
+    values = dict(fin=10e9, balun={1: (40 + 60j, -30 - 50j), 3: (5 + 20j, 2 + 15j)},
+                  core={1: 1e-3 + 13e-3j, 3: 2e-3 + 40e-3j}, area={1: 0.1e-3 + 8e-3j, 3: 0.3e-3 + 25e-3j},
+                  cbc=56e-15, collector={1: 2 + 5j, 3: -20 + 60j}, base=0.38,
+                  current={1: 5.6e-3 - 0.3e-3j, 3: 3.4e-3 - 0.6e-3j})
+    values.update(changes)
+    return model.HalfNetworks(**values)
+
+
+def test_pulse_response_of_a_pure_exponential():
+    # exp(x cos phi) (1 + p cos 3 phi) moves Idc by p I3(x) and I2 by p (I1(x) + I5(x))
+    print("pulse response at x = 9 with almost no series resistance")
+    fit = model.CoreFit(drive=9.0, loading=1e-9, resistance=1.0, thermal=0.025, dc=1.0)
+    scale = 1e-9 * 0.025 / 1.0
+    response = model.pulse_response(fit)
+    assert response.dc[1][0] == pytest.approx(scale * iv(1, 9.0), rel=1e-4)
+    assert response.dc[3][0] == pytest.approx(scale * iv(3, 9.0), rel=1e-4)
+    assert response.dc[3][1] == pytest.approx(0.0, abs=1e-6 * scale * iv(3, 9.0))
+    assert response.second[3][0] == pytest.approx(scale * (iv(1, 9.0) + iv(5, 9.0)), rel=1e-4)
+    assert response.second[3][1] == pytest.approx(1j * scale * (iv(1, 9.0) - iv(5, 9.0)), rel=1e-4)
+    assert response.drive_ratio == pytest.approx((iv(1, 9.0) + iv(3, 9.0)) / iv(1, 9.0), rel=1e-4)
+
+
+def test_base_sensitivity_without_cbc_is_the_admittance_divider():
+    # with no Cbc and an unloaded balun, dV = -Z Yarea V0 a
+    networks = symmetric_networks(cbc=0.0, core={1: 0j, 3: 0j})
+    sensitivity = model.base_sensitivity(networks, 1)
+    self_z, mutual_z = networks.balun[1]
+    drive = -networks.area[1] * networks.base
+    assert sensitivity[0, 0] == pytest.approx(self_z * drive)
+    assert sensitivity[1, 0] == pytest.approx(mutual_z * drive)
+    assert sensitivity[1, 1] == pytest.approx(-self_z * drive)
+    assert np.allclose(model.base_sensitivity(networks, 3), 0)
+
+
+def test_equal_areas_leave_no_residue():
+    print("halves of equal area")
+    networks = symmetric_networks()
+    fit = model.CoreFit(drive=9.0, loading=1e-3, resistance=0.2, thermal=0.025, dc=3e-3)
+    response = model.pulse_response(fit)
+    areas = np.array([[0.05, 0.05], [-0.1, -0.1], [0.05, -0.05]])
+    residue = model.area_residue(networks, fit, response, 0.6, areas)
+    assert np.allclose(residue.current[:2], 0, atol=1e-12)
+    assert np.allclose(residue.second[:2], 0, atol=1e-12)
+    assert abs(residue.second[2]) > 0
+
+    # the residue is odd in the difference of the areas
+    swapped = model.area_residue(networks, fit, response, 0.6, areas[:, ::-1])
+    assert swapped.second[2] == pytest.approx(-residue.second[2])
+    assert swapped.current[2] == pytest.approx(-residue.current[2])
+
+
+def test_residue_current_moves_the_calibrated_code():
+    print("a residue current of two LSBs' worth moves the code by two")
+    mismatch = model.Mismatch(area=0.0, devices=4, sense=0.0, reference=0.0, dac=(0.0,) * 7,
+                              offset=0.0, noise=0.0)
+    draws = model.draw(mismatch, 3, 5)
+    slopes = nominal_slopes(mid_offset=0.3e-3)
+    step = slopes.conductance * slopes.lsb
+    residue = model.Residue(np.array([0.0, 2 * step, -2 * step]), np.zeros(3, dtype=complex))
+    codes = model.calibrate(slopes, draws, 27.0, residue)
+    assert list(codes) == [16, 14, 18]
+
+    # a residue I2 at right angles to the trim's sets the floor
+    floor = model.Residue(np.zeros(3), np.full(3, 1j * slopes.second_slope * step))
+    rejection = model.calibrated_rejection_db(slopes, draws, np.full(3, 16), 27.0, floor)
+    assert rejection[0] == pytest.approx(model.h2_rejection_db(slopes, np.hypot(0.3e-3, 1e-3)), abs=1e-6)

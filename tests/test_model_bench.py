@@ -94,22 +94,61 @@ def write_whole(folder, code, h2, h3, round_en=0.0):
 def test_transistor_rejection_of_a_known_spectrum(tmp_path):
     print("reading H2 and H3 at code 8")
     write_whole(tmp_path, 8, 0.01, 0.3)
-    assert bench.transistor_rejection(tmp_path, 8, VDD) == pytest.approx(20 * math.log10(30), abs=0.1)
+    assert bench.transistor_rejection(tmp_path, 8, VDD, FIN, 60.0) == pytest.approx(20 * math.log10(30), abs=0.1)
 
     # the other order gives the negative
     write_whole(tmp_path, 8, 0.3, 0.01)
-    assert bench.transistor_rejection(tmp_path, 8, VDD) == pytest.approx(-20 * math.log10(30), abs=0.1)
+    assert bench.transistor_rejection(tmp_path, 8, VDD, FIN, 60.0) == pytest.approx(-20 * math.log10(30), abs=0.1)
 
 
 def test_transistor_rejection_refuses_the_wrong_code(tmp_path):
     write_whole(tmp_path, 24, 0.01, 0.3)
     with pytest.raises(bench.BenchError):
-        bench.transistor_rejection(tmp_path, 8, VDD)
+        bench.transistor_rejection(tmp_path, 8, VDD, FIN, 60.0)
     write_whole(tmp_path, 8, 0.01, 0.3, round_en=VDD)
     with pytest.raises(bench.BenchError):
-        bench.transistor_rejection(tmp_path, 8, VDD)
+        bench.transistor_rejection(tmp_path, 8, VDD, FIN, 60.0)
 
 
 def test_report_lines():
     text = "trial 1\nreport diff_16 -1.88027E-05\nreport diff_Note: split\nreport gain 4.9\n"
     assert dict(bench.REPORT_LINE.findall(text)) == {"diff_16": "-1.88027E-05", "gain": "4.9"}
+
+
+def test_monte_carlo_record_of_the_review_runs():
+    print("reading the Monte Carlo record")
+    corner, fin, values, origin = bench.record_draws()
+    assert corner == "slow_cold" and fin == 10e9
+    assert values.size == 16
+    assert np.median(values) == pytest.approx(46.2, abs=0.05)
+    assert origin[1].startswith("make monte_carlo")
+
+
+def test_monte_carlo_record_refuses_a_short_table(tmp_path, monkeypatch):
+    text = (ROOT / "doc" / "review_runs.md").read_text()
+    lines = [line for line in text.splitlines() if not line.startswith("| 70016 ")]
+    page = tmp_path / "review_runs.md"
+    page.write_text("\n".join(lines) + "\n")
+    monkeypatch.setattr(bench, "RECORD", page)
+    with pytest.raises(bench.BenchError):
+        bench.record_draws()
+    page.write_text(text.replace("## Monte Carlo of calibration", "## Other runs"))
+    with pytest.raises(bench.BenchError):
+        bench.record_draws()
+
+
+def test_whole_circuit_windows_follow_each_other():
+    timing = bench.windows()
+    assert timing.test + bench.WHOLE_PERIODS / bench.AGREEMENT_FIN_HZ * 1e9 <= timing.switch
+    assert timing.switch < timing.late
+    assert timing.late + bench.WHOLE_PERIODS / bench.LATE_FIN_HZ * 1e9 < timing.load < timing.calibrated
+    assert timing.calibrated + bench.WHOLE_PERIODS / bench.LATE_FIN_HZ * 1e9 <= timing.stop
+
+
+def test_whole_circuit_input_is_stepped():
+    print("stepping the input sources of whole_circuit.inc")
+    text = bench.stepped_input((ROOT / "benches" / "whole_circuit.inc").read_text())
+    assert "vrf_p" not in text and text.count("fin_late*max(time - fin_switch, 0)") == 2
+    assert "brf_n rf_src_n 0 v = -0.4472*rf_level*" in text
+    with pytest.raises(bench.BenchError):
+        bench.stepped_input(text)
