@@ -46,9 +46,9 @@ CORE_SPLIT_V = 4e-3
 
 # whole-circuit windows: the test code at fin, then at the late fin, then the calibrated code
 WHOLE_PERIODS = 18
-FIRST_START_NS = 52.0
-LATE_SETTLE_NS = 12.0
-CODE_SETTLE_NS = 12.0
+FIRST_START_NS = 48.0
+LATE_SETTLE_NS = 8.0
+CODE_SETTLE_NS = 8.0
 
 # core run's area draws of fixed sample 2, from the failure notes, to print its floor
 SAMPLE_AREAS = (4.265 / 4 - 1, 3.799 / 4 - 1)
@@ -80,7 +80,7 @@ HEADER = """\
 CORE_DECK = """\
 * model: tripler core currents at the servo's current
 {includes}
-.param vbias=0.52 split=0
+.param vbias={start_bias} split=0
 
 vcc vcc 0 {{vdd}}
 
@@ -113,7 +113,7 @@ option numdgt=12
 save i(vprobe_a) i(vprobe_b) v(bias_a) v(bias_b) v(base_a) i(vbase_a)
 
 let target = {target}
-let bias = 0.52
+let bias = {start_bias}
 let last_bias = 0
 let last_log = 0
 let trial = 0
@@ -139,7 +139,8 @@ while trial < trials
     quit 1
   end
   let now_log = ln(mean / target)
-  let next = bias - 0.02 * now_log / abs(now_log)
+  * first step from about 20 /V of log current a volt
+  let next = bias - 0.05 * now_log
   if trial > 1
     let next = bias - now_log * (bias - last_bias) / (now_log - last_log)
   end
@@ -605,7 +606,7 @@ def windows():
     """Return the windows of the whole-circuit run, each of WHOLE_PERIODS input periods."""
     switch = FIRST_START_NS + WHOLE_PERIODS / AGREEMENT_FIN_HZ * 1e9
     late = switch + LATE_SETTLE_NS
-    load = late + WHOLE_PERIODS / LATE_FIN_HZ * 1e9 + 0.5
+    load = late + WHOLE_PERIODS / LATE_FIN_HZ * 1e9 + 0.4
     calibrated = load + CODE_SETTLE_NS
     return Windows(FIRST_START_NS, late, calibrated, switch, load,
                    calibrated + WHOLE_PERIODS / LATE_FIN_HZ * 1e9 + 0.1)
@@ -689,13 +690,14 @@ class CoreRun:
     harmonics: dict       # order: collector current of half a against its base's phase, A
 
 
-def core_run(folder, target, fin):
+def core_run(folder, target, fin, start_bias=0.52):
     """Return the core's currents, its base bias, its current slopes and its drive at fin.
 
     With the bias split between the halves, the difference at the bias nodes
     gives Ia - Ib and |I2a - I2b|.
     """
     text = CORE_DECK.format(includes=includes(), fin=fin, target=target, split=CORE_SPLIT_V, tag=tag(fin),
+                            start_bias=f"{start_bias:.6f}",
                             start=CORE_WINDOW_NS, stop=CORE_WINDOW_NS + CORE_PERIODS / fin * 1e9)
     values = run(f"core{tag(fin)}", folder, text, ["core_bias_v", "split_v"])
     even = collector_coefficients(folder / f"collector{tag(fin)}.txt", fin)
@@ -882,9 +884,10 @@ def predict(folder, temp_c, corner):
                       f"rsense sigma {sense_sigma * 100:.4f} %, rref {reference_sigma * 100:.4f} %")
 
     # fit the pulse to the core's currents at each fin
-    cores, fits = {}, {}
+    cores, fits, start_bias = {}, {}, 0.52
     for fin in FINS_HZ:
-        core = cores[fin] = core_run(folder, target, fin)
+        core = cores[fin] = core_run(folder, target, fin, start_bias)
+        start_bias = core.bias
         dc, first, second, third = core.currents
         fit = fits[fin] = model.fit_core(third / dc, first / dc, dc, temp_c)
         fitted = model.pulse_ratios(fit.drive, fit.loading)
