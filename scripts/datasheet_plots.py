@@ -204,9 +204,11 @@ def plot_yield(run, out):
                   label=f"model, {corner}, {values.size} draws")
     values = np.sort(record)
     axes.step(values, 100 * np.arange(1, values.size + 1) / values.size, where="post", marker="o",
-              markersize=3, color="black", label=f"transistors, {corner_mc}, {values.size} draws ({origin[1].split()[0]} {origin[1].split()[1]})")
+              markersize=3, color="black",
+              label=f"transistors, {corner_mc}, {values.size} draws ({' '.join(origin[1].split()[:2])})")
     for limit in (30, 40):
         axes.axvline(limit, color="grey", linestyle="--", linewidth=0.8)
+    axes.set_xlim(20, 80)
     axes.set_ylim(0, 100)
     finish(figure, axes, "H3 over H2 after calibration (dB)", "draws at or under (%)",
            f"Calibrated H2 at {fin_mc / 1e9:g} GHz: model with the area residue, and Monte Carlo",
