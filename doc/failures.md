@@ -194,3 +194,37 @@ The lower bypass raises the bases' common-mode impedance at 2f0 (from about 5 to
 In the clean-clone CI run of commit b081ba1, trim_sweep at fast_hot ended fixed-seed sample 1 at code 16 while its staircase crossed zero at 17.19, 1.18 LSB away, and sample 2 at code 19 against 19.86 (0.86 LSB). At tt and slow_cold every run stayed within 0.33 LSB. The sensed step at fast_hot averages 2.0 mV an LSB in these runs (2.4 at tt and 2.9 at slow_cold). Both fast_hot errors point low, the direction of the comparator's own offset there (mean -0.82 mV over 30 draws, bench sign), and the crossing of sample 1 lies 0.69 code above 16.5, where the rounding search turns from 17 to 16. Its staircase reads +2.85 mV at code 16 and +0.34 mV at code 17, so about +1.6 mV half a code below 17, where the last trial decides, and an offset of about 1.6 mV or more gives this end code. The trials were not saved in this run, so the offset of this draw was not measured.
 
 Two changes moved the samples. The balun's 0.3 pF bypass (see "H2 floor from the core's base-collector capacitance mismatch") moved the current balance of both samples up, to codes 17 and 20 at every corner. The driver hold-off added an npn13G2, a PMOS and two MIMs to the bias generator, which stands ahead of the DAC and the comparator in the netlist, so their fixed-seed draws are not those of earlier runs. The row was met at 0.13 LSB before. This is the case that the analysis under "Calibration one code off at fast_hot" predicts for about 8 % of draws, and its three attempts still stand. No fourth attempt was made. The identical inverters on both latch nodes, which take the controller's load off the latch, are the next change of the comparator, and calibration_code_error is on the pending list until then.
+
+## Model left out the H2 that the trim cannot remove
+The model bench gave a calibrated yield of 100 % and a median of 55.6 dB at slow_cold, while 16 calibrations of unseen draws at slow_cold and 10 GHz (`make monte_carlo`, commit a8475bb) read a median of 46.2 dB and a least draw of 36.0 dB. The model turned each half's area draw into a base-emitter offset VT ln(Aa/Ab) alone, which the trim removes exactly. It left out what the draw does to the half's drive and to its Cbc, which "H2 floor from the core's base-collector capacitance mismatch" found to set the residue.
+
+Each half of relative area 1 + a now has the input admittance Y + a Yarea, and its devices' Cbc grows by a Cbc while the neutralisation MIMs stay fixed. That Cbc feeds j n w a Cbc Vc from its collector into its base at the collectors' f0 and 3f0 swing Vc. With the balun's impedance matrix Z at the bases, the base voltages of the two halves move by
+
+    dV = (1 + Z Y)^-1 Z (j n w Cbc Vc - Yarea V0) a
+
+at f0 and 3f0, where V0 is the nominal base swing. Each half's change enters its fitted pulse exp(x cos phi) as a perturbation of the exponent, scaled from the pin's swing to the fitted x. The pulse's derivatives then give the change of each half's Idc and complex I2. Because half b runs half a period behind, a common-mode 3f0 at the bases gives the halves opposite 2f0 changes, which appear at the output. The trim balances the halves' average currents including the residue's part, so what the residue adds to I2 beyond dI2/dIdc times its current stays, partly at right angles to the trim's direction. The split run's dIdc/dVb over the pulse's own slope scales the residue's current, as it does the bias's, because the drive falls as a half draws more.
+
+Every network value is taken at each fin from a small run at the corner. The table lists them.
+
+| Value | Run |
+|---|---|
+| base swing and large-signal input admittance of a half, pulse fit, dIdc/dVb | core run at the servo's current (balun and core) |
+| small-signal admittance of a half, Cbc of its devices, current of the neutralisation MIM | .ac of the core alone at its class-C bias |
+| Zaa and Zab of the balun at f0 and 3f0 | .ac of the balun with the source and bias network, core removed |
+| collector voltage for a differential collector current at f0 and 3f0, output transfer at 2f0 and 3f0 | .ac of the core's load chain (network run) |
+
+Three approximations are made. The core's admittance at 3f0 is its small-signal junction admittance there plus the large-signal excess at f0, with the conductance kept and the susceptance tripled. The bases' nominal differential 3f0 is taken as zero, because the neutralisation keeps it small. The pin's swing is scaled to the pulse's x with the same factor at every order.
+
+The residue was checked against the transistor runs of fixed sample 2 at slow_cold and 10 GHz in the note named above, whose areas the bench uses to print the model's figures for that draw.
+
+| Sample 2, slow_cold, 10 GHz | Model | Transistors |
+|---|---|---|
+| H3 over the H2 left at the current balance (floor) | 35.2 dB | 39.3 dB |
+| common-mode 3f0 a base | 2.90 mV | 2.34 mV |
+| distance between the balance and the H2 null | 0.38 code | 0.55 code |
+
+The model is therefore about 4 dB pessimistic on this draw, 1.9 dB of it from the larger common-mode 3f0. Over 10,000 draws at slow_cold and 10 GHz it reads a median of 42.45 dB after calibration against the record's 46.25 dB (the median of its 16 values), and 71.8 % of its draws lie under the record's median, inside the 28 to 72 % that 16 draws allow at 90 % confidence (row model_monte_carlo_share). Nothing in the model was fitted to the record. The calibrated yield at 30 and 40 dB is printed for every corner and at 8, 9 and 10 GHz.
+
+The transistor comparison now runs at 10 GHz as well. One whole-circuit transient holds code 8 at 9 GHz from 48 ns, steps the input to 10 GHz with its phase kept, holds code 8 there from 8 ns after the step, and then loads code 16 through test_load and holds it from 8 ns after that edge, each over 18 input periods. In sliding windows of earlier runs of this deck, the 10 GHz reading at code 8 settled within 0.03 dB by 8 ns after the step at every corner (fast_hot was the slowest), and the 9 GHz reading moved by 0.05 dB between 48 and 52 ns at slow_cold. At code 16 the reading still moved by about 1 dB over the 4 ns after such a wait, because H2 there sits near its null, so the agreement at code 16 is printed and judged by no row.
+
+The bench took 101.6, 110.3 and 106.8 CPU-seconds at tt, slow_cold and fast_hot (`signoff sim` of the model bench), against 80.1, 85.5 and 100.5 before, 1.20 times over the three corners. A copy of the bench with reltol 2e-3 in the whole-circuit deck took 74.6 CPU-seconds at tt, but it moved the transistors' H2 rejection at code 8 and 10 GHz by 0.15 dB, so it was not used.
