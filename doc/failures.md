@@ -225,6 +225,8 @@ The residue was checked against the transistor runs of fixed sample 2 at slow_co
 
 The model is therefore about 4 dB pessimistic on this draw, 1.9 dB of it from the larger common-mode 3f0. Over 10,000 draws at slow_cold and 10 GHz it reads a median of 42.45 dB after calibration against the record's 46.25 dB (the median of its 16 values), and 71.8 % of its draws lie under the record's median, inside the 28 to 72 % that 16 draws allow at 90 % confidence (row model_monte_carlo_share). Nothing in the model was fitted to the record. The calibrated yield at 30 and 40 dB is printed for every corner and at 8, 9 and 10 GHz.
 
+The common-mode 3f0 is the larger part of that difference, so a second version of the core run was tried. It injected a common-mode test current of 100 uA at 3f0 into both bases and took the core's admittance to that small signal about its pulses from the change of the bases' 3f0 voltage and current, in place of the small-signal junction admittance with the large-signal excess. At slow_cold and 10 GHz it read 2.46 + 46.7j mS against 1.95 + 45.5j mS, so the common-mode 3f0 of sample 2 stayed at 2.88 mV and the share under the record's median at 72.0 %. It cost three more transients and was not kept. The collectors' 3f0 swing from the network run and the core run, 0.43 V a side at slow_cold and 10 GHz, lies about 10 % above the 0.39 V that the isolation runs read with the 0.6 pF bypass, which would account for about 1 dB.
+
 The transistor comparison now runs at 10 GHz as well. One whole-circuit transient holds code 8 at 9 GHz from 48 ns, steps the input to 10 GHz with its phase kept, holds code 8 there from 8 ns after the step, and then loads code 16 through test_load and holds it from 8 ns after that edge, each over 18 input periods. In sliding windows of earlier runs of this deck, the 10 GHz reading at code 8 settled within 0.03 dB by 8 ns after the step at every corner (fast_hot was the slowest), and the 9 GHz reading moved by 0.05 dB between 48 and 52 ns at slow_cold. At code 16 the reading still moved by about 1 dB over the 4 ns after such a wait, because H2 there sits near its null, so the agreement at code 16 is printed and judged by no row.
 
 The bench took 101.6, 110.3 and 106.8 CPU-seconds at tt, slow_cold and fast_hot (`signoff sim` of the model bench), against 80.1, 85.5 and 100.5 before, 1.20 times over the three corners. A copy of the bench with reltol 2e-3 in the whole-circuit deck took 74.6 CPU-seconds at tt, but it moved the transistors' H2 rejection at code 8 and 10 GHz by 0.15 dB, so it was not used.
