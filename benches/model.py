@@ -721,13 +721,12 @@ def admittance_run(folder, biases):
     f0 and 3 f0, Y of base a and the imaginary currents into collectors a and
     b per volt on base a.
     """
-    sweeps, names, index = [], [], 1
+    sweeps, names = [], []
     for fin, bias in biases.items():
         for order in (1, 3):
             label = f"{tag(fin)}_{order}"
-            sweeps.append(ADMITTANCE_SWEEP.format(bias=bias, frequency=order * fin, label=label, index=index))
+            sweeps.append(ADMITTANCE_SWEEP.format(bias=bias, frequency=order * fin, label=label))
             names += [f"y{label}_re", f"y{label}_im", f"icol_a{label}_im", f"icol_b{label}_im"]
-            index += 1
     values = run("admittance", folder, ADMITTANCE_DECK.format(includes=includes(), sweeps="".join(sweeps)),
                  names)
     result = {}
@@ -741,13 +740,12 @@ def admittance_run(folder, biases):
 
 def balun_run(folder, fins):
     """Return (Zaa, Zab) of the balun at the bases, at f0 and 3 f0 of each fin."""
-    sweeps, names, index = [], [], 1
+    sweeps, names = [], []
     for fin in fins:
         for order in (1, 3):
             label = f"{tag(fin)}_{order}"
-            sweeps.append(BALUN_SWEEP.format(frequency=order * fin, label=label, index=index))
+            sweeps.append(BALUN_SWEEP.format(frequency=order * fin, label=label))
             names += [f"z{kind}{label}_{part}" for kind in ("aa", "ab") for part in ("re", "im")]
-            index += 1
     values = run("balun", folder, BALUN_DECK.format(includes=includes(), sweeps="".join(sweeps)), names)
     return {(fin, order): tuple(complex(values[f"z{kind}{tag(fin)}_{order}_re"],
                                         values[f"z{kind}{tag(fin)}_{order}_im"]) for kind in ("aa", "ab"))
