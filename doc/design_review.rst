@@ -361,8 +361,18 @@ failing case, the fix or the change that takes it, and the run that covers it.
      - The model holds only what the trim removes, so its 100 % calibrated yield at
        slow_cold is not an estimate of the part.
      - high
-     - Not mended yet. The model's drive and pulse shape for each half's area draw,
-       and the networks' 2f0 and 3f0 transfer at each fin, come with the next change
-       of the model. The Monte Carlo record it will be set against is made now.
-     - ``make monte_carlo`` (16 calibrations at slow_cold and 10 GHz, recorded in
-       doc/review_runs.md). The item model_area_residue is on ``signoff/pending``.
+     - The model carries each half's area draw into its base drive, through the
+       balun's impedance and the half's input admittance, and into its Cbc feedback
+       from the collectors' f0 and 3f0, which the neutralisation MIMs do not follow
+       (failure notes, "Model left out the H2 that the trim cannot remove"). The
+       balun, the admittances, the collector and output transfers and the pulse fit
+       come from block runs at each corner and at 8, 9 and 10 GHz. Nothing in the model
+       is fitted to the Monte Carlo record. At slow_cold and 10 GHz it reads a median
+       of 42.5 dB after calibration against the record's 46.25 dB, so it sits on the
+       pessimistic side, and 71.8 % of its draws lie under the record's median, inside
+       the 28 to 72 % that 16 draws allow but close to the edge.
+     - model bench at every corner: model_agreement (9 GHz) and the project row
+       model_agreement_10g (one transient that steps the LO from 9 to 10 GHz), the
+       agreement at the calibrated code printed, yield at 30 and 40 dB printed at
+       8, 9 and 10 GHz, and the project row model_monte_carlo_share at slow_cold
+       against ``make monte_carlo`` (16 calibrations, doc/review_runs.md).
