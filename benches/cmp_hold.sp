@@ -1,5 +1,5 @@
 * comparator hold after the rising clock edge
-.param delta=-60u
+.param delta=60u
 
 * supply and bias reference
 vcc vcc 0 {vdd}
@@ -7,7 +7,7 @@ bref vcc nbias i = 100u*tanh(max(v(vcc)-v(nbias)-0.15, 0)/20m)
 xref nbias nbias 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 iref vref 0 100u
 
-* tripler halves, half b draws 60 uA more, so the decision is low
+* tripler halves, half a draws 60 uA more, so the decision is high
 ia ct_a 0 {3m+delta/2}
 ra ct_a 0 20k
 ib ct_b 0 {3m-delta/2}
@@ -20,23 +20,25 @@ ven cmp_en 0 {vdd}
 
 xsense vcc ct_a ct_b sense_a sense_b sense_cm vref 0 sense_resistors
 xcmp vcc 0 sense_a sense_b clk cmp_en nbias cmp_out comparator
-cout cmp_out 0 5f
+* routed controller and its wire, as in the whole circuit
+cout cmp_out 0 32.5f
 
 .control
 tran 10p 16n
 let vcc_now = v(vcc)[0]
 let clk_mid = 0.6*vcc_now
-let out_low = 0.4*vcc_now
+let out_high = 0.6*vcc_now
 
-* decision low before the edge, then the time it holds after clk passes the controller's threshold
+* decision high before the edge, then the time it holds after clk passes the controller's threshold
+* The high decision is the one that precharge ends, because cmp_out is low in precharge.
 meas tran decided avg v(cmp_out) from=10.5n to=10.95n
 meas tran clk_rise when v(clk)=$&clk_mid rise=1 td=5n
-meas tran out_rise when v(cmp_out)=$&out_low rise=1 td=5n
-if decided gt out_low
-  echo "Error: the decision was not low before the edge"
+meas tran out_fall when v(cmp_out)=$&out_high fall=1 td=5n
+if decided lt out_high
+  echo "Error: the decision was not high before the edge"
   quit 1
 end
-let cmp_hold_ns = (out_rise - clk_rise)*1e9
+let cmp_hold_ns = (out_fall - clk_rise)*1e9
 print cmp_hold_ns
 .endc
 .end

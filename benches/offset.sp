@@ -23,7 +23,8 @@ ven cmp_en 0 {vdd}
 xsense vcc ct_a ct_b sense_a sense_b sense_cm vref 0 sense_resistors
 vcmp vcc vcc_cmp 0
 xcmp vcc_cmp 0 sense_a sense_b clk cmp_en nbias cmp_out comparator
-cout cmp_out 0 5f
+* routed controller and its wire, as in the whole circuit
+cout cmp_out 0 32.5f
 
 .control
 * search +/-170 uA, about +/-8.5 mV of sense difference
@@ -63,7 +64,7 @@ while trial < trials
   let ic = mean(i(vcmp))*1e6
   let decided = mean(v(cmp_out)*before)/mean(before)
   let side_a = mean(v(xcmp.out_a)*before)/mean(before)
-  let side_b = mean(v(cmp_out)*before)/mean(before)
+  let side_b = mean(v(xcmp.out_b)*before)/mean(before)
   let held = mean(v(cmp_out)*edge)/mean(edge)
   let high = 0.8*v(vcc)[0]
   let low = 0.2*v(vcc)[0]

@@ -27,17 +27,23 @@ xlt lat_s clk_n gnd gnd sg13_lv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u
 xia int_a pre_a lat_s gnd sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 xib int_b pre_b lat_s gnd sg13_lv_nmos w=24u l=1u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
 * cross-coupled pair of 4 um2, about 0.25 mV at the sense inputs
-xna out_a cmp_out int_a gnd sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
-xnb cmp_out out_a int_b gnd sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xna out_a out_b int_a gnd sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xnb out_b out_a int_b gnd sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
 * short for fast regeneration
-xqa out_a cmp_out vcc vcc sg13_lv_pmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xqb cmp_out out_a vcc vcc sg13_lv_pmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xqa out_a out_b vcc vcc sg13_lv_pmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+xqb out_b out_a vcc vcc sg13_lv_pmos w=4u l=0.25u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
 * precharge, resets within 5 ns at slow_cold
 xsa out_a clk_n vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xsb cmp_out clk_n vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xsb out_b clk_n vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* cmp_out straight from the latch
-* cmp_out is high when half a draws more, and high again in precharge. A dummy MIM on out_a
-* matches the controller's 5 fF input, because an unbalanced load on the latch moves its offset.
-xcoa out_a gnd cap_cmim w=1.83u l=1.83u
+* output inverters
+* One identical inverter on each latch node, so the latch sees the same load whatever the
+* controller and its wire put on cmp_out. cmp_out comes from out_a, so it is high when half a
+* draws more and low in precharge and while cmp_en is low. The other inverter drives nothing.
+* Minimum length and a 1:2 ratio keep each node's load near 2 fF, and still drive 30 fF in
+* well under a nanosecond at slow_cold.
+xbna cmp_out out_a gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbpa cmp_out out_a vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xbnb spare_out out_b gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xbpb spare_out out_b vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends comparator

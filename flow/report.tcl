@@ -27,6 +27,12 @@ foreach corner {slow fast} {
   }
 }
 
+# Record the comparator's load, pin and routed wire, at both corners
+foreach corner {slow fast} {
+  report_net -corner $corner -digits 4 cmp_out \
+    > $reports/sar_ctrl_cmp_out_load_${corner}.rpt
+}
+
 # Count the cells that the netlist holds
 set cells 0
 foreach instance [[ord::get_db_block] getInsts] {

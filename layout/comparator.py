@@ -41,7 +41,9 @@ INT_JOIN = -4.0
 OUT_JOIN = -3.0
 GATE_RISER = -4.0
 PULL_UP_X = -4.8
-MIM_X = -14.0
+INVERTER_X = -13.0
+INVERTER_NMOS_Y = 64.8
+INVERTER_INPUT_Y = 62.9
 CLK_N_LINE = 53.55
 
 BUS = 0.4
@@ -192,12 +194,10 @@ def draw():
     centre.wire("Metal4", -OUT_JOIN, GATE_CROSSING, GATE_RISER, GATE_CROSSING)
     centre.stack(-OUT_JOIN, GATE_CROSSING, "Metal3", "Metal4")
     centre.stack(GATE_RISER, GATE_CROSSING, "Metal2", "Metal4")
-    centre.label("Metal4", "cmp_out", 0, GATE_CROSSING)
 
     draw_clock(centre, sizes)
-    side = sizes["xcoa"]["w"]
     for half, frame in halves.items():
-        draw_mim(frame, side, half == "a")
+        draw_inverter(frame, sizes, half)
 
     # vcc from the loads up to the n-well tie
     centre.wire("Metal5", 0, LOAD_Y - 0.28, 0, NTAP_Y + 0.5)
@@ -315,34 +315,51 @@ def draw_clock(centre, sizes):
     centre.wire("Metal2", -19.71, CLK_N_LINE, 0, CLK_N_LINE)
 
 
-def draw_mim(frame, side, device):
-    """Dummy load on the latch output, top plate through a Metal5 island, bottom plate to ground.
+def draw_inverter(frame, sizes, own):
+    """Output inverter on the latch node of one half, NMOS below and PMOS in the latch's n-well.
 
-    Half b gets the same wiring and a bare Metal5 plate in place of the MIM, so that out_a and
-    cmp_out carry the same wire capacitance. Without them the drawn latch read about 1 mV off
-    at the typical corner.
+    Both halves are wired by the same steps, so out_a and out_b carry the same load. Only the
+    inverter of half a drives a pin (cmp_out).
     """
-    x, y = MIM_X, CROSS_Y + 0.5
-    if device:
-        frame.moved(x, y).place("cmim", {"w": f"{side}u", "l": f"{side}u"})
-    else:
-        frame.box("Metal5", x - 0.6, y - 0.6, x + side + 0.6, y + side + 0.6)
+    nmos = Mos(frame.moved(INVERTER_X, INVERTER_NMOS_Y), "nmos", sizes[f"xbn{own}"])
+    pmos = Mos(frame.moved(INVERTER_X, PMOS_Y + 2.0, flip=True), "pmos", sizes[f"xbp{own}"])
+    gate_x, low_pad = nmos.gate()
+    _, high_pad = pmos.gate()
+    x = INVERTER_X + gate_x[0]
+    frame.box("Metal1", x - 0.15, INVERTER_NMOS_Y + low_pad - 0.15, x + 0.15, PMOS_Y + 2.0 - high_pad + 0.15)
 
-    # top plate out to the latch output
-    island_x, island_y = x + side + 1.67, y + side / 2
-    frame.box("TopMetal1", x + 0.285, island_y - 0.82, island_x + 0.7, island_y + 0.82)
-    frame.box("Metal5", island_x - 0.7, island_y - 0.7, island_x + 0.7, island_y + 0.7)
-    frame.box("TopVia1", island_x - 0.21, island_y - 0.21, island_x + 0.21, island_y + 0.21)
-    frame.stack(island_x, island_y, "Metal4", "Metal5")
-    frame.wire("Metal4", island_x, island_y, OUT_JOIN, island_y)
-    frame.stack(OUT_JOIN, island_y, "Metal3", "Metal4")
-    frame.wire("Metal3", OUT_JOIN, island_y, OUT_JOIN, CROSS_Y + 1.7)
+    # latch node to both gates, on Metal4 from the node's Metal3 riser
+    riser_x = INVERTER_X - 0.65
+    pad_y = INVERTER_NMOS_Y + low_pad
+    frame.box("Metal1", riser_x - 0.15, INVERTER_INPUT_Y, riser_x + 0.15, pad_y + 0.15)
+    frame.box("Metal1", riser_x - 0.15, pad_y - 0.15, x, pad_y + 0.15)
+    frame.stack(riser_x, INVERTER_INPUT_Y, "Metal1", "Metal4")
+    frame.wire("Metal4", riser_x, INVERTER_INPUT_Y, OUT_JOIN, INVERTER_INPUT_Y)
+    frame.stack(OUT_JOIN, INVERTER_INPUT_Y, "Metal3", "Metal4")
+    frame.wire("Metal3", OUT_JOIN, INVERTER_INPUT_Y, OUT_JOIN, CROSS_Y + 1.7)
 
-    # bottom plate through its left margin down to the latch rail
-    plate_x = x - 0.3
-    frame.stack(plate_x, island_y, "Metal1", "Metal5")
-    frame.stack(plate_x, LATCH_RAIL + 0.5, "Metal1", "Metal3")
-    frame.wire("Metal3", plate_x, LATCH_RAIL + 0.5, plate_x, island_y)
+    # NMOS source down to the latch rail on Metal3
+    source_x = INVERTER_X + nmos.strip(0)
+    ground_y = INVERTER_NMOS_Y - 0.9
+    frame.box("Metal1", source_x - 0.08, ground_y, source_x + 0.08, INVERTER_NMOS_Y + 0.2)
+    frame.stack(source_x, ground_y, "Metal1", "Metal3")
+    frame.wire("Metal3", source_x, LATCH_RAIL + 0.5, source_x, ground_y)
+    frame.stack(source_x, LATCH_RAIL + 0.5, "Metal1", "Metal3")
+
+    # PMOS source up to the n-well tie
+    frame.box("Metal1", source_x - 0.08, PMOS_Y + 2.0, source_x + 0.08, NTAP_Y + 0.5)
+    frame.moved(INVERTER_X - 0.3, NTAP_Y).place("ntap1", {"w": "1u", "l": "1u"})
+    frame.box("Metal1", INVERTER_X - 0.3, NTAP_Y + 0.08, -5.0, NTAP_Y + 0.92)
+    frame.box("NWell", INVERTER_X - 0.9, PMOS_Y - 0.4, -5.3, NTAP_Y + 1.5)
+
+    # drains joined on Metal2
+    drain_x = INVERTER_X + nmos.strip(1)
+    low, high = INVERTER_NMOS_Y + nmos.height / 2, PMOS_Y + 2.0 - pmos.height / 2
+    frame.via1(drain_x, low)
+    frame.via1(drain_x, high)
+    frame.wire("Metal2", drain_x, low, drain_x, high)
+    if own == "a":
+        frame.label("Metal2", "cmp_out", drain_x, (low + high) / 2)
 
 
 draw()

@@ -6,6 +6,7 @@ module reset_tb;
 
     localparam realtime ClockPeriod = 20.0;
     localparam realtime Settle = 1.0;
+    localparam realtime Hold = 1.0;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -42,9 +43,22 @@ module reset_tb;
 
     always #(ClockPeriod / 2) clk = ~clk;
 
+    // Decide while clk is low
     always @(negedge clk) begin
         if (cmp_en === 1'b1) begin
             cmp_out <= (code > target);
+        end
+    end
+
+    // Return low in precharge, a hold time after clk rises, and while disabled
+    always @(posedge clk) begin
+        #(Hold);
+        cmp_out <= 1'b0;
+    end
+
+    always @(cmp_en) begin
+        if (cmp_en !== 1'b1) begin
+            cmp_out <= 1'b0;
         end
     end
 
