@@ -40,10 +40,11 @@ xsb out_b clk_n vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 * One identical inverter on each latch node, so the latch sees the same load whatever the
 * controller and its wire put on cmp_out. cmp_out comes from out_a, so it is high when half a
 * draws more and low in precharge and while cmp_en is low. The other inverter drives nothing.
-* Minimum length and a 1:2 ratio keep each node's load near 2 fF, and still drive 30 fF in
-* well under a nanosecond at slow_cold.
-xbna cmp_out out_a gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbpa cmp_out out_a vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xbnb spare_out out_b gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xbpb spare_out out_b vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* The gates also load each node, which lowered the offset sigma at fast_hot over 30 draws from
+* 0.90 mV with 0.5 and 1 um devices to 0.79 mV with 1 and 2 um and 0.73 mV with these.
+* Minimum length keeps them fast into the 32.5 fF of the controller and its wire.
+xbna cmp_out out_a gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xbpa cmp_out out_a vcc vcc sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+xbnb spare_out out_b gnd gnd sg13_lv_nmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+xbpb spare_out out_b vcc vcc sg13_lv_pmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 .ends comparator

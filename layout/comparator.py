@@ -42,7 +42,7 @@ OUT_JOIN = -3.0
 GATE_RISER = -4.0
 PULL_UP_X = -4.8
 INVERTER_X = -13.0
-INVERTER_NMOS_Y = 64.8
+INVERTER_NMOS_Y = 64.0
 INVERTER_INPUT_Y = 62.9
 CLK_N_LINE = 53.55
 
@@ -350,7 +350,7 @@ def draw_inverter(frame, sizes, own):
     frame.box("Metal1", source_x - 0.08, PMOS_Y + 2.0, source_x + 0.08, NTAP_Y + 0.5)
     frame.moved(INVERTER_X - 0.3, NTAP_Y).place("ntap1", {"w": "1u", "l": "1u"})
     frame.box("Metal1", INVERTER_X - 0.3, NTAP_Y + 0.08, -5.0, NTAP_Y + 0.92)
-    frame.box("NWell", INVERTER_X - 0.9, PMOS_Y - 0.4, -5.3, NTAP_Y + 1.5)
+    frame.box("NWell", INVERTER_X - 0.9, PMOS_Y - 1.4, -5.3, NTAP_Y + 1.5)
 
     # drains joined on Metal2
     drain_x = INVERTER_X + nmos.strip(1)
