@@ -7,7 +7,7 @@ bref vcc nbias i = 100u*tanh(max(v(vcc)-v(nbias)-0.15, 0)/20m)
 xref nbias nbias 0 0 sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 iref vref 0 100u
 
-* tripler halves, half a draws 60 uA more, so the decision is high
+* tripler halves, half a draws 60 uA more (3 mV at sense_a and sense_b), so the decision is high
 ia ct_a 0 {3m+delta/2}
 ra ct_a 0 20k
 ib ct_b 0 {3m-delta/2}
@@ -40,5 +40,12 @@ if decided lt out_high
 end
 let cmp_hold_ns = (out_fall - clk_rise)*1e9
 print cmp_hold_ns
+
+* time from clk falling to a valid high decision, which the flow's input delay on cmp_out covers
+let clk_low = 0.4*vcc_now
+meas tran clk_fall when v(clk)=$&clk_low fall=1
+meas tran out_rise when v(cmp_out)=$&out_high rise=1
+let cmp_decide_ns = (out_rise - clk_fall)*1e9
+print cmp_decide_ns
 .endc
 .end

@@ -28,12 +28,12 @@ set_input_delay -clock clk -min 0.0 [get_ports {rst_n enable test_load test_code
 set_false_path -hold -from [get_ports {rst_n enable}]
 
 # Comparator decision
-# The latch decides while clk is low. In schematic runs a low decision was valid within 1.3 ns
-# of clk falling (3 mV at every corner, down to 0.03 mV at tt and slow_cold), so it is taken
-# as valid 12 ns after clk rises. A low decision is held at least 1.96 ns after the next
+# The latch decides while clk is low, and cmp_out is low in precharge. A high decision of 3 mV
+# was valid within 1.34 ns of clk falling (cmp_hold bench, extracted, every corner), so it is
+# taken as valid 12 ns after clk rises. A high decision is held at least 2.43 ns after the next
 # rising edge (cmp_hold, extracted, worst corner), which bounds the hold side.
 set_input_delay -clock clk -max 12.0 [get_ports cmp_out]
-set_input_delay -clock clk -min 1.96 [get_ports cmp_out]
+set_input_delay -clock clk -min 2.43 [get_ports cmp_out]
 
 # Outputs to the DAC and the comparator
 # The code must reach the DAC within 2 ns of clk rising, so the sense path keeps the rest of

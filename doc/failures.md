@@ -194,3 +194,17 @@ The lower bypass raises the bases' common-mode impedance at 2f0 (from about 5 to
 In the clean-clone CI run of commit b081ba1, trim_sweep at fast_hot ended fixed-seed sample 1 at code 16 while its staircase crossed zero at 17.19, 1.18 LSB away, and sample 2 at code 19 against 19.86 (0.86 LSB). At tt and slow_cold every run stayed within 0.33 LSB. The sensed step at fast_hot averages 2.0 mV an LSB in these runs (2.4 at tt and 2.9 at slow_cold). Both fast_hot errors point low, the direction of the comparator's own offset there (mean -0.82 mV over 30 draws, bench sign), and the crossing of sample 1 lies 0.69 code above 16.5, where the rounding search turns from 17 to 16. Its staircase reads +2.85 mV at code 16 and +0.34 mV at code 17, so about +1.6 mV half a code below 17, where the last trial decides, and an offset of about 1.6 mV or more gives this end code. The trials were not saved in this run, so the offset of this draw was not measured.
 
 Two changes moved the samples. The balun's 0.3 pF bypass (see "H2 floor from the core's base-collector capacitance mismatch") moved the current balance of both samples up, to codes 17 and 20 at every corner. The driver hold-off added an npn13G2, a PMOS and two MIMs to the bias generator, which stands ahead of the DAC and the comparator in the netlist, so their fixed-seed draws are not those of earlier runs. The row was met at 0.13 LSB before. This is the case that the analysis under "Calibration one code off at fast_hot" predicts for about 8 % of draws, and its three attempts still stand. No fourth attempt was made. The identical inverters on both latch nodes, which take the controller's load off the latch, are the next change of the comparator, and calibration_code_error is on the pending list until then.
+
+## Controller load on the comparator's latch node
+cmp_out was the StrongARM's own latch node, balanced by a dummy MIM against the 5 fF that the benches put on it. The routed controller and the wire between the blocks are not 5 fF, and the latch's offset moved by 0.76 mV for 0.5 fF of imbalance at fast_hot. With 15 fF on cmp_out, trim_sweep at fast_hot ended both fixed-seed samples at code 9, 7.1 and 7.5 LSB from the staircase crossing.
+
+Each latch node now drives its own inverter of the same size, and cmp_out comes from the inverter on out_a, so it keeps its polarity (high when half a draws more) and is low in precharge and while cmp_en is low. The dummy MIM is gone. The benches load cmp_out with 32.5 fF: 5.0 fF from the routed sar_ctrl at both library corners (the input pin of an sg13g2_buf_1 and its routed wire, from the flow bench's sar_ctrl_cmp_out_load reports) and about 150 um of Metal3 at 0.183 fF/um from the kit's OpenROAD RC data. With inverters of 0.5 and 1 um, the extracted comparator's offset without mismatch moved by 0.02 mV at fast_hot when the load on cmp_out went from 0 to 30 fF.
+
+Those first inverters left each latch node lighter than before, and `signoff run` of the comparator's configuration read an offset sigma of 0.90 mV at fast_hot over 30 draws (0.56 mV at tt and 0.49 mV at slow_cold), against 0.8 mV. The mean at fast_hot fell from -0.82 to -0.17 mV. The inverters were then made larger, because their gates load both nodes alike. In `signoff sim` of cmp_offset at fast_hot (30 draws), 1 and 2 um read 0.79 mV, and 1.5 and 3 um read 0.73 mV with a mean of -0.15 mV, which is the drawn size. Without mismatch the extracted comparator then reads -0.22, -0.15 and -0.39 mV at tt, slow_cold and fast_hot (bench sign), -0.25, -0.17 and -0.45 mV with merged fingers. cmp_hold reads 3.15, 3.99 and 2.43 ns, now for a high decision, and a 3 mV high decision is valid 1.24 to 1.33 ns after clk falls, which the flow's input delays on cmp_out follow.
+
+## Calibration over one code off at slow_cold
+After the output inverters were drawn, trim_sweep (`signoff sim` of the main configuration, 9 GHz, both fixed-seed samples) ended sample 1 at code 17 at every corner, 0.18, 0.23 and 0.33 LSB from the crossing at fast_hot, tt and slow_cold. Sample 2 ended at code 19 at every corner, 0.85 LSB from the crossing at 19.86 at fast_hot, 0.99 LSB at tt, and 1.05 LSB from the crossing at 20.05 at slow_cold, against 1 LSB. The comparator's devices now come in another order in the extracted netlist, so both samples draw other comparator mismatch than before, while their crossings stayed within 0.01 code at fast_hot.
+
+The trials of sample 2 at slow_cold show the cause. At the trial of code 20, which the rounding unit places half a code lower, sense_a - sense_b read +1.14 mV over the last 1.3 ns before clk fell, so half b drew more, yet the comparator cleared the bit. The later trials (+7.9 and +4.6 mV) were decided right. A scratch copy of each sample's run at slow_cold held code 17 or 20 through test_load without calibration, put a voltage source in series with the comparator's input a, and stepped it by 0.4 mV a clock period (220 ns, about 4 CPU-minutes each). The comparator of sample 2 reports half a up to a sensed difference between +1.14 and +1.22 mV, taking the trial's decision too, and that of sample 1 up to between -0.03 and +0.37 mV.
+
+That offset is large for the block's own figure (mean -0.06 mV, sigma 0.38 mV at slow_cold), but the whole-circuit decks simulate the comparator with its fingers merged into one instance a device. The kit draws the length and width offsets of each instance without scaling them by its area, so the drawn fingers average their draws while a merged device takes a single one. The same 30 seeds of the comparator's bench at slow_cold read a sigma of 0.55 mV and a mean of -0.17 mV on the merged netlist, against 0.38 mV on the extraction, and sample 2 is 1.8 sigma out on that spread. The offset sigma of the drawn comparator is now within 0.8 mV at every corner, so no further attempt was made on its sizes, and calibration_code_error stays open.
