@@ -321,6 +321,7 @@ def draw_inverter(frame, sizes, own):
     Both halves are wired by the same steps, so out_a and out_b carry the same load. Only the
     inverter of half a drives a pin (cmp_out).
     """
+    # join both gate straps on Metal1
     nmos = Mos(frame.moved(INVERTER_X, INVERTER_NMOS_Y), "nmos", sizes[f"xbn{own}"])
     pmos = Mos(frame.moved(INVERTER_X, PMOS_Y + 2.0, flip=True), "pmos", sizes[f"xbp{own}"])
     gate_x, low_pad = nmos.gate()
