@@ -230,3 +230,17 @@ The common-mode 3f0 is the larger part of that difference, so a second version o
 The transistor comparison now runs at 10 GHz as well. One whole-circuit transient holds code 8 at 9 GHz from 48 ns, steps the input to 10 GHz with its phase kept, holds code 8 there from 8 ns after the step, and then loads code 16 through test_load and holds it from 8 ns after that edge, each over 18 input periods. In sliding windows of earlier runs of this deck, the 10 GHz reading at code 8 settled within 0.03 dB by 8 ns after the step at every corner (fast_hot was the slowest), and the 9 GHz reading moved by 0.05 dB between 48 and 52 ns at slow_cold. At code 16 the reading still moved by about 1 dB over the 4 ns after such a wait, because H2 there sits near its null, so the agreement at code 16 is printed and judged by no row.
 
 The bench took 101.6, 110.3 and 106.8 CPU-seconds at tt, slow_cold and fast_hot (`signoff sim` of the model bench), against 80.1, 85.5 and 100.5 before, 1.20 times over the three corners. A copy of the bench with reltol 2e-3 in the whole-circuit deck took 74.6 CPU-seconds at tt, but it moved the transistors' H2 rejection at code 8 and 10 GHz by 0.15 dB, so it was not used.
+
+## Controller load on the comparator's latch node
+cmp_out was the StrongARM's own latch node, balanced by a dummy MIM against the 5 fF that the benches put on it. The routed controller and the wire between the blocks are not 5 fF, and the latch's offset moved by 0.76 mV for 0.5 fF of imbalance at fast_hot. With 15 fF on cmp_out, trim_sweep at fast_hot ended both fixed-seed samples at code 9, 7.1 and 7.5 LSB from the staircase crossing.
+
+Each latch node now drives its own inverter of the same size, and cmp_out comes from the inverter on out_a, so it keeps its polarity (high when half a draws more) and is low in precharge and while cmp_en is low. The dummy MIM is gone. The benches load cmp_out with 32.5 fF: 5.0 fF from the routed sar_ctrl at both library corners (the input pin of an sg13g2_buf_1 and its routed wire, from the flow bench's sar_ctrl_cmp_out_load reports) and about 150 um of Metal3 at 0.183 fF/um from the kit's OpenROAD RC data. With inverters of 0.5 and 1 um, the extracted comparator's offset without mismatch moved by 0.02 mV at fast_hot when the load on cmp_out went from 0 to 30 fF.
+
+Those first inverters left each latch node lighter than before, and `signoff run` of the comparator's configuration read an offset sigma of 0.90 mV at fast_hot over 30 draws (0.56 mV at tt and 0.49 mV at slow_cold), against 0.8 mV. The mean at fast_hot fell from -0.82 to -0.17 mV. The inverters were then made larger, because their gates load both nodes alike. In `signoff sim` of cmp_offset at fast_hot (30 draws), 1 and 2 um read 0.79 mV, and 1.5 and 3 um read 0.73 mV with a mean of -0.15 mV, which is the drawn size. Without mismatch the extracted comparator then reads -0.22, -0.15 and -0.39 mV at tt, slow_cold and fast_hot (bench sign), -0.25, -0.17 and -0.45 mV with merged fingers. cmp_hold reads 3.15, 3.99 and 2.43 ns, now for a high decision, and a 3 mV high decision is valid 1.24 to 1.33 ns after clk falls, which the flow's input delays on cmp_out follow.
+
+## Calibration over one code off at slow_cold
+After the output inverters were drawn, trim_sweep (`signoff sim` of the main configuration, 9 GHz, both fixed-seed samples) ended sample 1 at code 17 at every corner, 0.18, 0.23 and 0.33 LSB from the crossing at fast_hot, tt and slow_cold. Sample 2 ended at code 19 at every corner, 0.85 LSB from the crossing at 19.86 at fast_hot, 0.99 LSB at tt, and 1.05 LSB from the crossing at 20.05 at slow_cold, against 1 LSB. The comparator's devices now come in another order in the extracted netlist, so both samples draw other comparator mismatch than before, while their crossings stayed within 0.01 code at fast_hot.
+
+The trials of sample 2 at slow_cold show the cause. At the trial of code 20, which the rounding unit places half a code lower, sense_a - sense_b read +1.14 mV over the last 1.3 ns before clk fell, so half b drew more, yet the comparator cleared the bit. The later trials (+7.9 and +4.6 mV) were decided right. A scratch copy of each sample's run at slow_cold held code 17 or 20 through test_load without calibration, put a voltage source in series with the comparator's input a, and stepped it by 0.4 mV a clock period (220 ns, about 4 CPU-minutes each). The comparator of sample 2 reports half a up to a sensed difference between +1.14 and +1.22 mV, taking the trial's decision too, and that of sample 1 up to between -0.03 and +0.37 mV.
+
+That offset is large for the block's own figure (mean -0.06 mV, sigma 0.38 mV at slow_cold), but the whole-circuit decks simulate the comparator with its fingers merged into one instance a device. The kit draws the length and width offsets of each instance without scaling them by its area, so the drawn fingers average their draws while a merged device takes a single one. The same 30 seeds of the comparator's bench at slow_cold read a sigma of 0.55 mV and a mean of -0.17 mV on the merged netlist, against 0.38 mV on the extraction, and sample 2 is 1.8 sigma out on that spread. The offset sigma of the drawn comparator is now within 0.8 mV at every corner, so no further attempt was made on its sizes, and calibration_code_error stays open.
