@@ -427,7 +427,8 @@ vin sense_a cmp_a dc 0 ac 1
 vclk clk 0 {{vdd}}
 ven cmp_en 0 {{vdd}}
 xcmp vcc 0 cmp_a sense_b clk cmp_en nbias cmp_out comparator
-cout cmp_out 0 5f
+* routed controller and its wire, as in the whole circuit
+cout cmp_out 0 32.5f
 
 .control
 option numdgt=12
