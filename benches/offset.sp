@@ -28,6 +28,8 @@ cout cmp_out 0 32.5f
 
 .control
 * search +/-170 uA, about +/-8.5 mV of sense difference
+* Nine halvings leave an interval of 0.66 uA, about 0.033 mV, whose middle is read, so the
+* offset is known to 0.017 mV, against sigmas of 0.4 to 0.8 mV.
 let lo = -170u
 let hi = 170u
 let vd_lo = 0
@@ -35,7 +37,7 @@ let vd_hi = 0
 let icmp = 0
 let failed = 0
 let trial = 0
-let trials = 12
+let trials = 9
 
 * bisect the flip of cmp_out in delta
 while trial < trials
