@@ -217,16 +217,16 @@ names a run not in CI says where its record is.
    * - D7
      - cmp_out returned to zero 0.5 ns after clk rose, an unconstrained hold margin.
      - medium
-     - The comparator's output is the latch node itself, which holds a high decision
-       through the precharge and a low one for 1.7 ns or more. The window is measured
-       for the flow's constraint on cmp_out.
+     - cmp_out comes from an inverter on one latch node (finding E3 below), so it is low
+       through the precharge and holds a high decision for 2.4 ns or more after clk
+       rises. The window is measured for the flow's constraint on cmp_out.
      - cmp_hold at every corner (row cmp_hold of the comparator's configuration). The
        flow's constraints (flow/constraint.sdc) give cmp_out a minimum input delay of
-       1.96 ns, the least extracted hold window, and a maximum of 12 ns, 2 ns after clk
-       falls. Scratch schematic runs of the comparator, not a bench, read its low
-       decision valid 0.99 to 1.30 ns after clk falls. The flow bench times it at the slow and fast corners with a 5 % derate
-       (rows flow_setup_slack and flow_hold_slack); a single-bench run read 2.02 ns of
-       hold slack on cmp_out at the fast corner.
+       2.43 ns, the least extracted hold window, at fast_hot, and a maximum of 12 ns,
+       2 ns after clk falls. The cmp_hold bench also prints when a 3 mV high decision
+       becomes valid, 1.24 to 1.33 ns after clk falls. The flow bench times it at the
+       slow and fast corners with a 5 % derate (rows flow_setup_slack and
+       flow_hold_slack).
    * - D8
      - The core's neutralisation matched one device's Cbc, not a half's.
      - medium
@@ -322,14 +322,18 @@ failing case, the fix or the change that takes it, and the run that covers it.
      - cmp_out is the latch node itself, balanced against the bench's ideal 5 fF. With
        15 fF on cmp_out, trim_sweep at fast_hot ended 7.1 and 7.5 LSB off.
      - high
-     - Not mended yet. Identical inverters on both latch nodes, with cmp_out from
-       one, come with the next change of the comparator. Until then the comparator's
-       offset at fast_hot also costs calibration_code_error there: after the balun's
-       bypass change the fixed samples' balance moved to codes 17 and 20, and
-       trim_sweep at fast_hot ended 1.18 and 0.86 LSB low (failure notes, "Calibration
-       over one code off at fast_hot again").
-     - Not built. The items comparator_output_inverters and
-       saptrim_tripler:spec:calibration_code_error are on ``signoff/pending``.
+     - Each latch node drives an identical inverter (1.5/0.13 um NMOS, 3/0.13 um PMOS)
+       and cmp_out comes from the one on out_a, so it keeps its polarity and is low in
+       precharge. The dummy MIM is gone. Every bench loads cmp_out with 32.5 fF, the
+       routed controller's input pin and wire (5.0 fF at both library corners, from the
+       flow bench's reports) and about 150 um of Metal3 between the blocks. The first
+       inverters of 0.5/1 um left the latch nodes lighter and read 0.90 mV of offset
+       sigma at fast_hot; the larger gates load both nodes alike (failure notes,
+       "Controller load on the comparator's latch node").
+     - The comparator's configuration with cmp_offset_sigma at every corner over 30
+       draws (0.44, 0.38 and 0.73 mV at tt, slow_cold and fast_hot in its own run),
+       DRC and LVS of the redrawn block; trim_sweep at every corner with both fixed
+       samples and the 32.5 fF load (calibration_code_error).
    * - E4
      - The driver's current is mirrored from one Nx = 1 replica into six Nx = 9
        instances, about 11 % sigma of driver current between parts, against 1.4 mW
