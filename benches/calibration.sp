@@ -20,6 +20,7 @@ set wr_vecnames
 option numdgt=12
 save v(rf_out_p) v(rf_out_n) v(irefpin) v(clk) v(code4) v(code3) v(code2) v(code1) v(code0) v(round_en) v(done)
 + v(cmp_out) v(xdut.sense_a) v(xdut.sense_b) v(xdut.col_a) v(xdut.col_b) v(xdut.drv_col_a) v(xdut.drv_col_b)
++ i(vsupply) i(vreflim)
 tran 1p 194n 0 2p
 
 * collector peaks over the whole run
@@ -39,6 +40,7 @@ if iref_pin_max gt vcc_bench - 0.15
 end
 
 wrdata rf_out.txt v(rf_out_p) v(rf_out_n)
+wrdata supply.txt i(vsupply) i(vreflim)
 wrdata code.txt v(code0) v(code1) v(code2) v(code3) v(code4) v(done)
 wrdata trials.txt v(clk) v(code0) v(code1) v(code2) v(code3) v(code4) v(round_en) v(cmp_out) v(xdut.sense_a) v(xdut.sense_b)
 .endc

@@ -5,6 +5,8 @@ import argparse
 import sys
 from pathlib import Path
 
+import numpy as np
+
 # let the script import saptrim when started as benches/post_calibration.py
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
@@ -14,6 +16,8 @@ WAVEFORM_FILE = "rf_out.txt"
 COLUMNS = ["v(rf_out_p)", "v(rf_out_n)"]
 DONE_COLUMN = "v(done)"
 DOMINANT_ORDERS = 5
+SUPPLY_FILE = "supply.txt"
+SUPPLY_COLUMNS = ["i(vsupply)", "i(vreflim)"]
 
 
 def parse_arguments():
@@ -38,6 +42,17 @@ def final_code(path, vdd):
         raise waveform.WaveformError(f"{path}: done is low at {last * 1e9:.3f} ns, "
                                      "calibration did not finish")
     return waveform.code_at(data, last, vdd)
+
+
+def window_power_mw(path, vdd, fin, start, periods):
+    """Return the supply power in mW averaged over whole input periods from start, with the reference's share."""
+    data = waveform.read_wrdata(path, SUPPLY_COLUMNS)
+    drawn = -(data["i(vsupply)"] + data["i(vreflim)"])
+    time, drawn = spectrum.check_samples(data["time"], drawn)
+    t_end = start + spectrum.whole_periods(periods) / fin
+    window_time, window_current = spectrum.clip_window(time, drawn, start, t_end)
+    average = np.trapezoid(window_current, window_time) / (t_end - start)
+    return 1000 * vdd * average
 
 
 def main():
@@ -65,6 +80,10 @@ def main():
         waveform.progress(f"{label} window from {start:g} ns: H2 {power[label][2]:.2f} dBm, "
                           f"H3 {power[label][3]:.2f} dBm")
 
+    # average the supply power over the calibrated window
+    power_mw = window_power_mw(folder / SUPPLY_FILE, vdd, fin, arguments.cal_start * 1e-9, arguments.periods)
+    waveform.progress(f"calibrated window: supply power {power_mw:.3f} mW")
+
     # find the strongest order after calibration
     dominant = spectrum.dominant_frequency(time, output, fin, arguments.cal_start * 1e-9,
                                            arguments.periods, DOMINANT_ORDERS)
@@ -75,6 +94,7 @@ def main():
     waveform.figure("p3_cal_dbm", calibrated[3])
     waveform.figure("output_ghz", dominant / 1e9)
     waveform.figure("cal_code", code)
+    waveform.figure("cal_power_mw", power_mw)
 
 
 if __name__ == "__main__":

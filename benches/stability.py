@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Driver stability factor."""
+"""Driver stability factor and ring after a kick."""
 
 import math
 import os
@@ -26,6 +26,12 @@ POINTS_PER_DECADE = 50
 PORTS = 4
 IREF_HEADROOM_V = 0.15
 DRIVER_ON_MA = 10.0
+BELOW_HZ = 150e9
+KICK_AT_S = 100e-12
+KICK_WINDOW_S = 2e-9
+KICK_TAIL_S = 1e-9
+KICK_DECAY_DB = 40.0
+KICK_COLUMNS = ["v(rf_out_p)", "v(rf_out_n)", "v(drv_in_a)", "v(drv_in_b)", "v(drv_col_a)", "v(drv_col_b)"]
 NGSPICE_TIMEOUT_S = 600
 
 # ngspice -b exits 0 after most errors, so its log is searched as well
@@ -81,12 +87,22 @@ echo "bias drv_col_a_v $&drv_col_a_v"
 echo "bias drv_col_b_v $&drv_col_b_v"
 echo "bias supply_ma $&supply_ma"
 
-* sweep the S-parameters
-sp dec {points} {start} {stop}
-wrdata {data} {columns}
+{analysis}
 .endc
 .end
 """
+
+SWEEP = """\
+* sweep the S-parameters
+sp dec {points} {start} {stop}
+wrdata {data} {columns}"""
+
+# A tight reltol resolves the ring 40 dB down on nodes that sit near 1 V.
+KICK = """\
+* kick one base and follow the ring
+option reltol=1e-5
+tran 0.25p {stop} 0 0.5p
+wrdata {data} {columns}"""
 
 # the ports are the 100 ohm load, so they need no coupling capacitor
 OUTER_PORTS = """\
@@ -115,6 +131,15 @@ cport1 port1 drv_in_a 1u
 cport2 port2 drv_in_b 1u
 cport3 port3 drv_col_a 1u
 cport4 port4 drv_col_b 1u"""
+
+# the LO is off and the driver biased as with RF, so only the kick moves it
+KICK_PORTS = f"""\
+* 100 ohm load, ground referenced
+rload_p rf_out_p 0 50
+rload_n rf_out_n 0 50
+
+* 10 fC in 1 ps into the base of side a
+ikick 0 drv_in_a pulse(0 10m {KICK_AT_S:.4g} 0.25p 0.25p 0.75p 1)"""
 
 RUNS = {"outer": OUTER_PORTS, "inner": INNER_PORTS}
 
@@ -207,17 +232,12 @@ def check_bias(label, bias, vdd):
                          f"of a driver that is on")
 
 
-def simulate(label, folder, vdd):
-    """Write and run the deck of one port placement and return its frequency and S-matrices."""
+def run_deck(label, folder, vdd, ports, analysis):
+    """Write and run one deck and return its operating point."""
     deck = folder / f"stability_{label}.sp"
     log = folder / f"stability_{label}.log"
-    data = folder / f"stability_{label}.txt"
-    for stale in (log, data):
-        stale.unlink(missing_ok=True)
     deck.write_text(CIRCUIT.format(label=label, header=signoff_path("SIGNOFF_HEADER"), cells=CELLS,
-                                   netlist=signoff_path("SIGNOFF_NETLIST"), ports=RUNS[label],
-                                   points=POINTS_PER_DECADE, start=f"{START_HZ:.6e}", stop=f"{sweep_stop():.6e}",
-                                   data=data.name, columns=" ".join(sparameter_columns())))
+                                   netlist=signoff_path("SIGNOFF_NETLIST"), ports=ports, analysis=analysis))
     waveform.progress(f"{label}: running ngspice on {deck.name}")
 
     # run single-threaded and read the whole log
@@ -239,15 +259,77 @@ def simulate(label, folder, vdd):
     waveform.progress(f"{label}: supply {bias['supply_ma']:.2f} mA, vb_drv {bias['vb_drv_v']:.4f} V, "
                       f"driver collectors {bias['drv_col_a_v']:.4f} V and {bias['drv_col_b_v']:.4f} V, "
                       f"iref pin {bias['irefpin_v']:.4f} V")
+    return bias
 
+
+def simulate(label, folder, vdd):
+    """Run the sweep of one port placement and return its frequency and S-matrices."""
+    data = folder / f"stability_{label}.txt"
+    data.unlink(missing_ok=True)
+    analysis = SWEEP.format(points=POINTS_PER_DECADE, start=f"{START_HZ:.6e}", stop=f"{sweep_stop():.6e}",
+                            data=data.name, columns=" ".join(sparameter_columns()))
+    run_deck(label, folder, vdd, RUNS[label], analysis)
     frequency, s = read_sparameters(data)
     waveform.progress(f"{label}: read {frequency.size} frequencies from {data.name}")
     return frequency, s
 
 
-def lowest(name, frequency, values):
-    index = int(np.argmin(values))
-    waveform.progress(f"{name}: least {values[index]:.4f} at {frequency[index] / 1e9:.3f} GHz")
+def kick_signals(data):
+    """Return the differential and common-mode signals of the kick run, each from its value before the kick."""
+    time = data["time"]
+    before = time < KICK_AT_S
+    if not before.any():
+        raise BenchError("kick run has no sample before the kick")
+    signals = {"output differential": data["v(rf_out_p)"] - data["v(rf_out_n)"]}
+    for name, positive, negative in (("base", "v(drv_in_a)", "v(drv_in_b)"),
+                                     ("collector", "v(drv_col_a)", "v(drv_col_b)")):
+        signals[f"{name} differential"] = data[positive] - data[negative]
+        signals[f"{name} common mode"] = (data[positive] + data[negative]) / 2
+
+    # The output's common mode is left out: the secondary's centre tap floats, and it stays near 1e-14 V.
+    return time, {name: value - value[before][-1] for name, value in signals.items()}
+
+
+def ring_decay(time, values):
+    """Return the decay in dB from the peak after the kick to the largest swing from KICK_WINDOW_S on,
+    and the time from the kick until the swing last stands above KICK_DECAY_DB under the peak."""
+    after = time >= KICK_AT_S
+    late = time >= KICK_AT_S + KICK_WINDOW_S
+    if time[-1] < KICK_AT_S + KICK_WINDOW_S + KICK_TAIL_S * (1 - 1e-6) or not late.any():
+        raise BenchError(f"kick run ends at {time[-1] * 1e9:.3f} ns, before its window closes")
+    swing = np.abs(values)
+    peak = swing[after].max()
+    tail = swing[late].max()
+    if not peak > 0 or not tail > 0:
+        raise BenchError(f"kick run reads a peak of {peak:.3g} V and a tail of {tail:.3g} V")
+    above = np.flatnonzero(after & (swing > peak * 10 ** (-KICK_DECAY_DB / 20)))
+    return 20 * math.log10(peak / tail), time[above[-1]] - KICK_AT_S
+
+
+def kick(folder, vdd):
+    """Kick one driver base and return the least decay over the signals and the longest time to decay."""
+    data_file = folder / "stability_kick.txt"
+    data_file.unlink(missing_ok=True)
+    analysis = KICK.format(stop=f"{KICK_AT_S + KICK_WINDOW_S + KICK_TAIL_S:.6e}", data=data_file.name,
+                           columns=" ".join(KICK_COLUMNS))
+    run_deck("kick", folder, vdd, KICK_PORTS, analysis)
+    time, signals = kick_signals(waveform.read_wrdata(data_file, KICK_COLUMNS))
+    decays = {}
+    for name, values in signals.items():
+        decays[name] = ring_decay(time, values)
+        waveform.progress(f"kick: {name} falls {decays[name][0]:.1f} dB by {KICK_WINDOW_S * 1e9:g} ns, "
+                          f"{KICK_DECAY_DB:g} dB down after {decays[name][1] * 1e9:.3f} ns")
+    return decays
+
+
+def lowest(name, frequency, values, top_hz=STOP_HZ):
+    """Return the least value at or below top_hz and its frequency."""
+    inside = np.flatnonzero(frequency <= top_hz * (1 + 1e-9))
+    if inside.size == 0:
+        raise BenchError(f"{name}: no point at or below {top_hz / 1e9:g} GHz")
+    index = inside[int(np.argmin(values[inside]))]
+    waveform.progress(f"{name}: least {values[index]:.5f} at {frequency[index] / 1e9:.3f} GHz "
+                      f"up to {top_hz / 1e9:g} GHz")
     return values[index], frequency[index]
 
 
@@ -265,23 +347,36 @@ def main():
         results[label] = (frequency, stability.mixed_mode(s, frequency))
 
     # reduce to mu of each mode
+    # The sweep's last point lies past STOP_HZ, and only the points up to it are read.
     outer_frequency, (outer_dd, _) = results["outer"]
     inner_frequency, (inner_dd, inner_cc) = results["inner"]
-    least = {
-        "mu_dd_outer_min": lowest("differential, outer ports", outer_frequency, stability.mu(outer_dd)),
-        "mu_dd_inner_min": lowest("differential, driver ports", inner_frequency, stability.mu(inner_dd)),
-        "mu_cc_inner_min": lowest("common mode, driver ports", inner_frequency, stability.mu(inner_cc)),
+    modes = {
+        "mu_dd_outer_min": ("differential, outer ports", outer_frequency, stability.mu(outer_dd)),
+        "mu_dd_inner_min": ("differential, driver ports", inner_frequency, stability.mu(inner_dd)),
+        "mu_cc_inner_min": ("common mode, driver ports", inner_frequency, stability.mu(inner_cc)),
     }
+    least = {name: lowest(*mode) for name, mode in modes.items()}
+    below = {name: lowest(*mode, top_hz=BELOW_HZ) for name, mode in modes.items()}
     worst = min(least, key=lambda name: least[name][0])
-    waveform.progress(f"worst case is {worst}")
+    worst_below = min(below, key=lambda name: below[name][0])
+    waveform.progress(f"worst case is {worst}, and {worst_below} below {BELOW_HZ / 1e9:g} GHz")
+
+    # kick one base with the LO off
+    decays = kick(folder, vdd)
+    slowest = min(decays, key=lambda name: decays[name][0])
+    waveform.progress(f"slowest ring is the {slowest}")
 
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     waveform.progress(f"ngspice CPU time {usage.ru_utime + usage.ru_stime:.2f} s")
 
     waveform.figure("mu_min", least[worst][0])
     waveform.figure("mu_min_ghz", least[worst][1] / 1e9)
+    waveform.figure("mu_min_below_150ghz", below[worst_below][0])
+    waveform.figure("mu_min_below_150ghz_at_ghz", below[worst_below][1] / 1e9)
     for name, (value, _) in least.items():
         waveform.figure(name, value)
+    waveform.figure("kick_decay_db", decays[slowest][0])
+    waveform.figure("kick_ring_ns", max(ring for _, ring in decays.values()) * 1e9)
 
 
 if __name__ == "__main__":
