@@ -69,6 +69,10 @@ xbias vcc 0 irefpin vref 0 vb_core vb_drv bias_gen
 
 {ports}
 
+* start the operating point near the driver's bias
+* From zero, the first Newton pass of the outer deck met a singular matrix at fast_hot.
+.nodeset v(vb_drv)=0.9 v(drv_in_a)=0.9 v(drv_in_b)=0.9
+
 .control
 set wr_singlescale
 set wr_vecnames
