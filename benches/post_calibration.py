@@ -16,7 +16,6 @@ WAVEFORM_FILE = "rf_out.txt"
 COLUMNS = ["v(rf_out_p)", "v(rf_out_n)"]
 DONE_COLUMN = "v(done)"
 DOMINANT_ORDERS = 5
-SUPPLY_FILE = "supply.txt"
 SUPPLY_COLUMNS = ["i(vsupply)", "i(vreflim)"]
 
 
@@ -31,6 +30,9 @@ def parse_arguments():
                         help="whole input periods in each window")
     parser.add_argument("--codefile", default="code.txt", metavar="FILE",
                         help="code bits and done written by the deck, in the run folder")
+    parser.add_argument("--supply", metavar="FILE",
+                        help="supply and reference currents written by the deck, in the run folder; "
+                             "prints the supply power over the calibrated window")
     return parser.parse_args()
 
 
@@ -81,8 +83,11 @@ def main():
                           f"H3 {power[label][3]:.2f} dBm")
 
     # average the supply power over the calibrated window
-    power_mw = window_power_mw(folder / SUPPLY_FILE, vdd, fin, arguments.cal_start * 1e-9, arguments.periods)
-    waveform.progress(f"calibrated window: supply power {power_mw:.3f} mW")
+    power_mw = None
+    if arguments.supply:
+        power_mw = window_power_mw(folder / arguments.supply, vdd, fin, arguments.cal_start * 1e-9,
+                                   arguments.periods)
+        waveform.progress(f"calibrated window: supply power {power_mw:.3f} mW")
 
     # find the strongest order after calibration
     dominant = spectrum.dominant_frequency(time, output, fin, arguments.cal_start * 1e-9,
@@ -94,7 +99,8 @@ def main():
     waveform.figure("p3_cal_dbm", calibrated[3])
     waveform.figure("output_ghz", dominant / 1e9)
     waveform.figure("cal_code", code)
-    waveform.figure("cal_power_mw", power_mw)
+    if power_mw is not None:
+        waveform.figure("cal_power_mw", power_mw)
 
 
 if __name__ == "__main__":

@@ -240,6 +240,13 @@ def write_calibration_run(folder, code=13, done=VDD):
     columns["v(done)"] = np.where(code_time >= 5e-9, done, 0.0)
     write_wrdata(folder / "code.txt", columns)
 
+    # 30 mA from the supply with a 3 mA ripple at 2 fin, 0.1 mA from the reference
+    supply_time = jittered_time(10e-9, 1e-12, seed=11)
+    write_wrdata(folder / "supply.txt", {
+        "time": supply_time,
+        "i(vsupply)": -30e-3 - 3e-3 * np.sin(2 * math.pi * 2 * FIN * supply_time),
+        "i(vreflim)": np.full(supply_time.size, -0.1e-3)})
+
 
 def test_calibration_end_to_end(tmp_path, post):
     write_calibration_run(tmp_path)
@@ -250,6 +257,36 @@ def test_calibration_end_to_end(tmp_path, post):
     assert figures["p3_cal_dbm"] == pytest.approx(10 * math.log10(0.25 ** 2 / 200 / 1e-3), abs=0.05)
     assert figures["output_ghz"] == pytest.approx(27.0)
     assert figures["cal_code"] == 13
+
+
+def test_calibration_supply_power(tmp_path, post):
+    write_calibration_run(tmp_path)
+    status, stderr, figures = post("post_calibration.py", CALIBRATION_ARGUMENTS + ["--supply", "supply.txt"])
+    assert status == 0
+    assert figures["cal_power_mw"] == pytest.approx(1000 * VDD * 30.1e-3, rel=1e-4)
+    assert figures["h2_rejection_db"] == pytest.approx(20 * math.log10(0.25 / 0.002), abs=0.1)
+
+
+def test_calibration_prints_no_power_without_supply_file(tmp_path, post):
+    write_calibration_run(tmp_path)
+    status, stderr, figures = post("post_calibration.py", CALIBRATION_ARGUMENTS)
+    assert status == 0
+    assert "cal_power_mw" not in figures
+
+
+@pytest.mark.parametrize("damage", ["missing", "short"])
+def test_calibration_bad_supply_file_fails(tmp_path, post, damage):
+    write_calibration_run(tmp_path)
+    path = tmp_path / "supply.txt"
+    if damage == "missing":
+        path.unlink()
+    else:
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    status, stderr, figures = post("post_calibration.py", CALIBRATION_ARGUMENTS + ["--supply", "supply.txt"])
+    assert status != 0
+    assert "supply.txt" in stderr or "outside" in stderr
+    assert not figures
 
 
 def test_calibration_other_code(tmp_path, post):

@@ -262,3 +262,60 @@ def test_bias_refused(name, value):
     bias[name] = value
     with pytest.raises(bench.BenchError):
         bench.check_bias("outer", bias, 1.2)
+
+
+def test_least_mu_is_read_up_to_the_row_top():
+    bench = load_bench()
+    frequency = bench.START_HZ * 10 ** (np.arange(bench.expected_points()) / bench.POINTS_PER_DECADE)
+    values = 1.1 - 0.05 * frequency / frequency[-1]
+    value, at = bench.lowest("falling", frequency, values)
+    print(f"least {value:.5f} at {at / 1e9:.2f} GHz, sweep ends at {frequency[-1] / 1e9:.2f} GHz")
+    assert frequency[-1] > bench.STOP_HZ
+    assert at <= bench.STOP_HZ
+    assert at == frequency[frequency <= bench.STOP_HZ][-1]
+    value, at = bench.lowest("falling", frequency, values, top_hz=bench.BELOW_HZ)
+    assert at <= bench.BELOW_HZ
+    with pytest.raises(bench.BenchError):
+        bench.lowest("falling", frequency, values, top_hz=bench.START_HZ / 2)
+
+
+def ringing(bench, decay_ns, step=0.5e-12, frequency=30e9):
+    time = np.arange(0.0, bench.KICK_AT_S + bench.KICK_WINDOW_S + bench.KICK_TAIL_S + step / 2, step)
+    since = np.clip(time - bench.KICK_AT_S, 0.0, None)
+    return time, np.where(time >= bench.KICK_AT_S,
+                          0.05 * np.exp(-since / (decay_ns * 1e-9)) * np.sin(2 * np.pi * frequency * since), 0.0)
+
+
+@pytest.mark.parametrize("decay_ns", [0.2, 0.4, 0.6])
+def test_ring_decay_of_a_damped_sine(decay_ns):
+    bench = load_bench()
+    time, values = ringing(bench, decay_ns)
+    decay_db, ring_s = bench.ring_decay(time, values)
+    expected = 20 * math.log10(math.e) * bench.KICK_WINDOW_S / (decay_ns * 1e-9)
+    print(f"time constant {decay_ns} ns: {decay_db:.1f} dB by 2 ns (expected {expected:.1f}), "
+          f"40 dB down after {ring_s * 1e9:.3f} ns")
+    assert decay_db == pytest.approx(expected, abs=1.5)
+    assert ring_s == pytest.approx(math.log(100) * decay_ns * 1e-9, abs=0.05e-9)
+
+
+def test_ring_decay_refuses_a_short_run_and_no_response():
+    bench = load_bench()
+    time, values = ringing(bench, 0.3)
+    with pytest.raises(bench.BenchError):
+        bench.ring_decay(time[: time.size // 2], values[: time.size // 2])
+    with pytest.raises(bench.BenchError):
+        bench.ring_decay(time, np.zeros_like(values))
+
+
+def test_kick_signals_start_from_the_bias():
+    bench = load_bench()
+    time, values = ringing(bench, 0.3)
+    data = {"time": time, "v(rf_out_p)": values, "v(rf_out_n)": -values,
+            "v(drv_in_a)": 0.9 + values, "v(drv_in_b)": 0.9 + 0.5 * values,
+            "v(drv_col_a)": 1.2 - values, "v(drv_col_b)": 1.2 + values}
+    _, signals = bench.kick_signals(data)
+    print("signals: " + ", ".join(signals))
+    assert "output common mode" not in signals
+    np.testing.assert_allclose(signals["base common mode"], 0.75 * values, atol=1e-12)
+    np.testing.assert_allclose(signals["collector differential"], -2 * values, atol=1e-12)
+    np.testing.assert_allclose(signals["collector common mode"], 0.0, atol=1e-12)
