@@ -194,3 +194,28 @@ The lower bypass raises the bases' common-mode impedance at 2f0 (from about 5 to
 In the clean-clone CI run of commit b081ba1, trim_sweep at fast_hot ended fixed-seed sample 1 at code 16 while its staircase crossed zero at 17.19, 1.18 LSB away, and sample 2 at code 19 against 19.86 (0.86 LSB). At tt and slow_cold every run stayed within 0.33 LSB. The sensed step at fast_hot averages 2.0 mV an LSB in these runs (2.4 at tt and 2.9 at slow_cold). Both fast_hot errors point low, the direction of the comparator's own offset there (mean -0.82 mV over 30 draws, bench sign), and the crossing of sample 1 lies 0.69 code above 16.5, where the rounding search turns from 17 to 16. Its staircase reads +2.85 mV at code 16 and +0.34 mV at code 17, so about +1.6 mV half a code below 17, where the last trial decides, and an offset of about 1.6 mV or more gives this end code. The trials were not saved in this run, so the offset of this draw was not measured.
 
 Two changes moved the samples. The balun's 0.3 pF bypass (see "H2 floor from the core's base-collector capacitance mismatch") moved the current balance of both samples up, to codes 17 and 20 at every corner. The driver hold-off added an npn13G2, a PMOS and two MIMs to the bias generator, which stands ahead of the DAC and the comparator in the netlist, so their fixed-seed draws are not those of earlier runs. The row was met at 0.13 LSB before. This is the case that the analysis under "Calibration one code off at fast_hot" predicts for about 8 % of draws, and its three attempts still stand. No fourth attempt was made. The identical inverters on both latch nodes, which take the controller's load off the latch, are the next change of the comparator, and calibration_code_error is on the pending list until then.
+
+## Driver current followed its own devices' area draws
+The driver's idle current was mirrored from one Nx = 1 replica into six Nx = 9 instances. The kit draws each instance's emitter area with a 10 % sigma, so each instance's current at a fixed Vbe moves about 9 %, and the six instances together still move about 3.7 % against the replica's 9 %. The driver_bias bench (the driver and its bias with the interstage and output networks as loads, LO off, operating point) read 13.0 to 20.1 mA over 30 draws at tt, a sigma of 10.7 % of the mean. Because the six instances alone give more than the 3.3 % sigma that a 3-sigma spread of 10 % allows, no replica size could meet it through a plain mirror.
+
+The driver's emitters now share one tail resistor of rppd (127 by 2 um, about 4.7 ohm) bypassed by a 6 pF MIM, and the replica has an emitter resistor of the same length at 1/63.5 of the width (2 by 2 um, about 294 ohm). Both drop about 0.1 V, which cuts the effect of every area draw to about a quarter. The MIM grounds the tail for the even harmonics, and the differential signal does not reach it.
+
+The held average current no longer rises when the driver is driven hard, and that cost P3. The first attempt (about 90 mV across the tail and 15.7 mA of idle current at tt) read a sigma of 2.4 to 2.9 % of the mean over the corners, but P3 at 9 GHz fell from 0.09 to -0.88 dBm at tt and the supply power at 10 GHz from 39.6 to 31.6 mW (`signoff sim` of harmonics at tt). A longer replica resistor (17.2 mA) gave -0.59, -0.80 and 0.13 dBm at tt, slow_cold and fast_hot. The replica's PMOS is now 150 um wide and both resistors are shorter, for 20.0 mA at tt, 17.8 mA at slow_cold and 21.9 mA at fast_hot. At about 0.15 V, the PMOS's drain-source voltage at slow_cold leaves little room for a larger drop.
+
+The table gives `signoff sim` of driver_bias (30 draws a corner) and of harmonics (no mismatch, worst over 8, 9 and 10 GHz unless a fin is named) on the final sizes. The last column is the circuit before the change, from driver_bias on its cells and from the `.ci/run` of commit b081ba1.
+
+| Figure | tt | slow_cold | fast_hot | Before, tt |
+|---|---|---|---|---|
+| Driver idle current, mean of 30 draws | 20.0 mA | 17.8 mA | 21.9 mA | 16.3 mA |
+| Its sigma over its mean | 2.52 % | 2.28 % | 2.71 % | 10.7 % |
+| P3 at 9 GHz | 0.10 dBm | -0.05 dBm | 0.78 dBm | 0.09 dBm |
+| P3 at 8 and 10 GHz, least | 1.02 dBm | 0.49 dBm | 1.25 dBm | 0.84 dBm |
+| Highest collector | 1.397 V | 1.387 V | 1.497 V | 1.395 V |
+| Supply power | 36.2 mW | 33.4 mW | 39.9 mW | 39.55 mW |
+
+On the calibration runs of both fixed samples at tt (`signoff sim` of the calibration bench, then its post script with the supply file on the same run folders), the supply power over the calibrated window reads 33.4 to 37.1 mW, the highest at 10 GHz on sample 1, and P3 after calibration -0.03 dBm at 9 GHz and at least 0.87 dBm at 8 and 10 GHz. The arithmetic puts about 2.1 % of the remaining sigma on the seven area draws (9.7 % times 26 mV over 26 plus 93 mV) and the rest on the MOS mirrors that feed the replica, which were left as they are.
+
+## Driver stability margin over mismatch
+The stability bench reads mu over the sweep's points up to 200 GHz (the last at 199.5 GHz), and prints the least below 150 GHz beside it. Without mismatch and on both fixed samples, at every corner, the least is 1.0011 to 1.0012 at 199.5 GHz and 1.0012 to 1.0013 at 144.5 GHz, both on the outer ports' differential mode, and the samples move it by about 1e-4. At tt the outer differential mu reads 1.024 at 1 GHz, 1.24 at 27.5 GHz, 1.0065 at 57.5 GHz and 1.0016 at 100 GHz, falling toward 1 as the ideal coils and MIMs become lossless. The common mode at the driver's ports stays above 1.027. No run went under 1, so the neutralisation MIMs were kept. The margin below 150 GHz is therefore about 0.001, the lossless limit of these networks, and the dip at 57 GHz is the place where a Cbc draw could take it.
+
+The same bench kicks one driver base with 10 fC in 1 ps, with the LO off and the driver biased as with RF. The output's differential ring is 40 dB down within 0.28 ns. The slowest part is the bases' common mode, which settles through the interstage's centre-tap network 40 dB down after 1.18 to 1.38 ns, and 51.3 to 58.1 dB down 2 ns after the kick, over the corners and both fixed samples (row driver_kick_decay, at least 40 dB).
