@@ -213,7 +213,7 @@ The table gives `signoff sim` of driver_bias (30 draws a corner) and of harmonic
 | Highest collector | 1.397 V | 1.387 V | 1.497 V | 1.395 V |
 | Supply power | 36.2 mW | 33.4 mW | 39.9 mW | 39.55 mW |
 
-On the calibration runs of both fixed samples at tt (`signoff sim` of the calibration bench, then its post script with the supply file on the same run folders), the supply power over the calibrated window reads 33.4 to 37.1 mW, the highest at 10 GHz on sample 1, and P3 after calibration -0.03 dBm at 9 GHz and at least 0.87 dBm at 8 and 10 GHz. The arithmetic puts about 2.1 % of the remaining sigma on the seven area draws (9.7 % times 26 mV over 26 plus 93 mV) and the rest on the MOS mirrors that feed the replica, which were left as they are.
+On the calibration runs of both fixed samples at tt (`signoff sim` of the calibration bench, then its post script with the supply file on the same run folders), the supply power over the calibrated window reads 33.4 to 37.1 mW, the highest at 10 GHz on sample 1. Over the three corners and both samples (`signoff sim` of the calibration bench at slow_cold and fast_hot), P3 after calibration is at least -0.20 dBm at 9 GHz (slow_cold, sample 2) and 0.33 dBm at 8 and 10 GHz, the highest collector 1.506 V (fast_hot, 8 GHz) and the calibrated H2 rejection at least 39.4 dB (slow_cold, 10 GHz, sample 2). At fast_hot, where the specification does not hold it, the supply power reaches 41.0 mW at 10 GHz. The arithmetic puts about 2.1 % of the remaining sigma on the seven area draws (9.7 % times 26 mV over 26 plus 93 mV) and the rest on the MOS mirrors that feed the replica, which were left as they are.
 
 ## Driver stability margin over mismatch
 The stability bench reads mu over the sweep's points up to 200 GHz (the last at 199.5 GHz), and prints the least below 150 GHz beside it. Without mismatch and on both fixed samples, at every corner, the least is 1.0011 to 1.0012 at 199.5 GHz and 1.0012 to 1.0013 at 144.5 GHz, both on the outer ports' differential mode, and the samples move it by about 1e-4. At tt the outer differential mu reads 1.024 at 1 GHz, 1.24 at 27.5 GHz, 1.0065 at 57.5 GHz and 1.0016 at 100 GHz, falling toward 1 as the ideal coils and MIMs become lossless. The common mode at the driver's ports stays above 1.027. No run went under 1, so the neutralisation MIMs were kept. The margin below 150 GHz is therefore about 0.001, the lossless limit of these networks, and the dip at 57 GHz is the place where a Cbc draw could take it.
