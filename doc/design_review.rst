@@ -339,17 +339,35 @@ failing case, the fix or the change that takes it, and the run that covers it.
        instances, about 11 % sigma of driver current between parts, against 1.4 mW
        left under 40 mW at tt and 10 GHz.
      - medium
-     - Not mended yet. A replica of several instances placed with the driver, and a
-       30-draw bench of the driver's current, come with the next change of the driver.
-     - Not built. The item driver_bias_spread is on ``signoff/pending``.
+     - The six driver instances alone vary about 3.7 % sigma, more than the 3.3 % that
+       a 3-sigma spread of 10 % allows, so no replica could meet it through a plain
+       mirror. The driver's emitters now share a 4.65 ohm rppd tail bypassed by 6 pF,
+       and the replica in bias_gen has the tail's 1:63.5 pair as its emitter resistor.
+       Both drop about 0.1 V, which cuts the effect of every area draw to about a
+       quarter. The held current no longer rises with drive, so the idle current was
+       raised to 20 mA at tt to keep P3 (failure notes, "Driver current followed its
+       own devices' area draws", three sizings). The driver_bias bench read a sigma
+       of 10.7 % of the mean over 30 draws before the change and 2.3 to 2.7 % after.
+     - driver_bias over 30 draws at every corner (project row driver_bias_spread,
+       sigma over mean at most 3.33 %); supply_power_calibrated, read on the
+       calibration runs of both fixed samples at tt and 8, 9 and 10 GHz, with P3
+       (p3_center_calibrated, p3_band_edges_calibrated) and cal_vce_max on the same
+       runs.
    * - E5
      - driver_stability reads 1.0011 at the top of a sweep that runs past 200 GHz,
        where mu tends to 1, and the bench runs without mismatch.
      - low
-     - Not mended yet. The bench on both fixed samples, read within 0.1 to 200 GHz
-       with the least mu below 150 GHz, and a current kick with the LO off come with
-       the next change of the driver.
-     - Not built. The item driver_stability_margin is on ``signoff/pending``.
+     - The stability bench reads mu up to 200 GHz only and prints the least below
+       150 GHz. Both fixed samples at every corner read 1.0011 to 1.0013, nowhere under
+       1, so the neutralisation MIMs were kept. The margin is about 0.001, the lossless
+       limit of the ideal coils and MIMs, and the outer differential mu dips to 1.0065
+       at 57.5 GHz at tt, where a Cbc draw would show first (failure notes, "Driver
+       stability margin over mismatch"). A 10 fC kick of 1 ps into one driver base with
+       the LO off falls at least 51 dB within 2 ns.
+     - stability on both fixed samples at every corner (project rows
+       driver_stability_samples and driver_stability_below_150ghz) beside the locked
+       driver_stability, and the kick in the same bench (project row
+       driver_kick_decay, at least 40 dB at 2 ns).
    * - E6
      - ``make demo`` stopped on a fresh clone at the missing core layout, and once
        built it showed tt at 9 GHz, where calibration changes nothing.

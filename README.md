@@ -22,11 +22,11 @@ rf_in --> input_balun --> tripler_core --> tripler_load --> driver --> output_tr
 | tripler_core | Four separate npn13G2 (Nx = 8) a side in one column in ABBA BAAB order with a dummy at each end, and cross-coupled 57 fF neutralisation MIMs, the Cbc of a half. | yes |
 | tripler_load | Double-tuned interstage transformer at 27 GHz. The primary's split centre tap ct_a, ct_b feeds each half through its own sense resistor. | no |
 | sense_resistors | rsense_a and rsense_b (50 ohm, five rppd units each), the 1.5 kohm reference resistor rref of six of the same units, 500 ohm and 0.94 pF low-pass filters and the servo's tap units, in one common-centroid row of 19 units. | yes |
-| driver | Neutralised differential common-emitter npn13G2 pair, class A, three Nx = 9 devices a side on a 1:27 replica, about 8.8 mA a side, with 1.6 ohm of rsil in each base lead. | no |
+| driver | Neutralised differential common-emitter npn13G2 pair, class A, three Nx = 9 devices a side over a shared 4.65 ohm rppd tail that a 6 pF MIM grounds for the even harmonics, about 10 mA a side at tt, with 1.6 ohm of rsil in each base lead. The tail's drop of about 0.1 V and the replica's matching emitter resistor make the idle current follow the seven devices' area draws about a quarter as much as a plain mirror would. | no |
 | output_transformer | Double-tuned output transformer into the 100 ohm load, 10 to 19 ohm at the driver's collectors. | no |
-| bias_gen | iref mirror, the servo amplifier that holds the mean sense drop at the drop of 100 uA on rref through 7/8 dividers of one rppd unit, a PMOS output stage onto vb_core that a MIM holds near off during the supply ramp, and the driver's replica bias. The replica is held off while vb_core sits near its class A level, which it holds without RF, and it wakes about 25 ns after the supply with the LO present, or about 25 ns after a later LO arrives. | no |
+| bias_gen | iref mirror, the servo amplifier that holds the mean sense drop at the drop of 100 uA on rref through 7/8 dividers of one rppd unit, a PMOS output stage onto vb_core that a MIM holds near off during the supply ramp, and the driver's replica bias, one Nx = 1 device over an emitter resistor that is the driver tail's 1:63.5 pair. The replica is held off while vb_core sits near its class A level, which it holds without RF, and it wakes about 25 ns after the supply with the LO present, or about 25 ns after a later LO arrives. | no |
 | trim_dac | 5-bit binary current-steering DAC of identical 0.5 um by 5 um fingers, 2 uA a unit into 250 ohm of rtrim (about 1 mV differential a code, 1.04 to 1.19 mV over the corners in the model bench's DAC run), a fixed two-unit source on side a, and a rounding unit of half a code on side a during the trials. | yes |
-| comparator | NMOS preamplifier with rppd loads and a StrongARM latch that decides while clk is low. cmp_out is the latch node itself. | yes |
+| comparator | NMOS preamplifier with rppd loads, a StrongARM latch that decides while clk is low, and identical inverters on both latch nodes. cmp_out comes from the inverter on out_a, so the latch sees equal loads whatever drives the controller. | yes |
 | sar_ctrl | Successive-approximation controller (logic/sar_ctrl.sv), placed and routed by the kit's stock OpenROAD flow (`flow/`). | by the flow |
 
 Coils are ideal inductors with a series resistor of omega L / 12 at the band centre and K couplings, because the kit has no inductor model for ngspice.
@@ -44,20 +44,20 @@ Coils are ideal inductors with a series resistor of omega L / 12 at the band cen
 | enable | in | each rising edge starts one calibration. Raise it at least 60 ns after the later of the supply and rf_in reaches full level, which is when the servo has settled at every corner (servo_settling with the LO present at power-up, lo_late_settling with the LO arriving later). Calibrate with the LO present, because the trim balances the halves as they run in class C. |
 | test_load, test_code[4:0] | in | while test_load is high the code register loads test_code on each clk edge |
 | done | out | calibration finished, code held |
-| code[4:0], code_n[4:0], round_en, cmp_en, cmp_out | internal | between sar_ctrl and the analog blocks. cmp_en is high from reset release until done, and again from the start of every calibration. cmp_en also powers the comparator's clock pull-up (up to 24 uA), so the controller's cmp_en driver must source it. cmp_out is high in precharge and while cmp_en is low. |
+| code[4:0], code_n[4:0], round_en, cmp_en, cmp_out | internal | between sar_ctrl and the analog blocks. cmp_en is high from reset release until done, and again from the start of every calibration. cmp_en also powers the comparator's clock pull-up (up to 24 uA), so the controller's cmp_en driver must source it. cmp_out is low in precharge and while cmp_en is low. |
 
-After enable rises, clk edges 1 and 2 synchronise it, edge 2 starts the search at code 16 with round_en high, edges 3 to 7 decide bits 4 to 0, and done rises on edge 7. A higher code raises the base bias of half a. The comparator gives 1 when half a draws more average current, and the controller then clears the trial bit. cmp_out holds a low decision for at least 1.9 ns after clk rises (cmp_hold, extracted, every corner) and a high one through the precharge.
+After enable rises, clk edges 1 and 2 synchronise it, edge 2 starts the search at code 16 with round_en high, edges 3 to 7 decide bits 4 to 0, and done rises on edge 7. A higher code raises the base bias of half a. The comparator gives 1 when half a draws more average current, and the controller then clears the trial bit. cmp_out holds a high decision for at least 2.4 ns after clk rises (cmp_hold, extracted, every corner) and a low one through the precharge.
 
 ## Drawn blocks
 
-Each drawn block has a configuration of kind analog in `signoff/` that checks DRC, LVS and extraction and holds one row on the block alone, from a short bench that loads it with its neighbours. `make layout` writes the GDS into `build/gds/`, and `make extracted` extracts each block and merges the fingers of every MOS back into one instance (`scripts/merge_fingers.py`) for the whole-circuit benches, which keeps every extracted capacitance and resistance and holds the RF decks to 40 PSP MOS. The block configurations sign off on the extraction as Magic writes it.
+Each drawn block has a configuration of kind analog in `signoff/` that checks DRC, LVS and extraction and holds one row on the block alone, from a short bench that loads it with its neighbours. `make layout` writes the GDS into `build/gds/`, and `make extracted` extracts each block and merges the fingers of every MOS back into one instance (`scripts/merge_fingers.py`) for the whole-circuit benches, which keeps every extracted capacitance and resistance and holds the RF decks to 45 PSP MOS. The block configurations sign off on the extraction as Magic writes it. Note that a merged device takes a single mismatch draw where the drawn fingers average theirs, because the kit draws the length and width offsets of each instance without scaling them by its area. The whole-circuit decks therefore see a larger comparator offset than the drawn block has (a sigma of 0.55 mV against 0.38 mV at slow_cold over the same 30 seeds of the comparator's bench), which errs on the safe side.
 
 | Block | Layout | Area | Row of its own configuration | Planted fault |
 |---|---|---|---|---|
 | tripler_core | ![core](doc/tripler_core_layout.png) | 3579 um2 | conduction_angle: 80 to 90 degrees from I3/Idc of the collector current at 3 mA a half | mim_own_base: a neutralisation MIM drawn to its own half's base, caught by LVS |
 | sense_resistors | ![sense](doc/sense_resistors_layout.png) | 12765 um2 | sense_ratio_error: mismatch of rsense_a to rsense_b, 3 sigma of 30 draws, at most 0.3 % | none |
 | trim_dac | ![dac](doc/trim_dac_layout.png) | 6049 um2 | dac_step: worst code step from one LSB, 3 sigma of 30 draws, at most 0.5 LSB | dac_bit2_swapped: code2 and code_n2 swapped on bit 2 in schematic and layout, caught by dac_step |
-| comparator | ![comparator](doc/comparator_layout.png) | 4708 um2 | cmp_offset_sigma (at most 0.8 mV, 30 draws) and cmp_hold (at least 1 ns) | none |
+| comparator | ![comparator](doc/comparator_layout.png) | 4708 um2 | cmp_offset_sigma (at most 0.8 mV, 30 draws, every corner) and cmp_hold (at least 1 ns) | none |
 
 The pictures are made by `layout/png.py`.
 
@@ -160,4 +160,4 @@ Runs that CI does not make are make targets, and their results are recorded:
 
 `saptrim/model.py` holds the errors and noise of the calibration loop. Each half's collector current is a pulse exp(x cos phi) with a series resistance, fitted to the simulated I1/Idc and I3/Idc of the core, and the clipped-cosine currents of the CMOS 24 to 30 GHz tripler paper (section 1, equations 1 and 2) are printed as its shape check. The odd harmonics of the halves add at the output and the even ones cancel, so H2 follows the difference of the halves' currents through the slope dI2/dIdc and the network's transfer at 2 f0 and 3 f0. The model draws the emitter area of each HBT, rsense, rref, the DAC's sources and the comparator's offset, adds the comparator's noise (an estimate from `.noise` of the preamplifier, because ngspice has no periodic noise analysis), and runs the controller's 5-bit search with its rounding step. The model bench (`benches/model.py`) takes every slope, the LSB and the network's transfer from block runs at the same corner, runs the whole circuit on transistors at code 8, eight LSBs from the nominal balance at code 16, and prints the agreement, the calibrated yield over 10,000 fixed-seed draws and the drift from calibrating at -40 C and running at 85 C (review finding D9).
 
-The model holds only the errors that the trim acts on, and leaves out the second harmonic that a bias trim cannot remove. That residue comes from each half's Cbc, which follows its own devices' area draws while the neutralisation MIMs do not (failure notes, "H2 floor from the core's base-collector capacitance mismatch"). The balun's 0.3 pF bias bypass lowers it, and the Monte Carlo of 16 calibrations at slow_cold and 10 GHz in doc/review_runs.md reads a median of 46.2 dB after calibration, with the least draw at 36.0 dB. The model does not carry the residue yet, so its calibrated yield is an upper bound.
+Each half's area draw also moves its base drive, through the balun's impedance and the half's input admittance, and its Cbc, which the neutralisation MIMs do not follow. That part of H2 is what the bias trim cannot remove (failure notes, "H2 floor from the core's base-collector capacitance mismatch" and "Model left out the H2 that the trim cannot remove"). The model bench takes the balun, the admittances, the collector and output transfers and the pulse fit from block runs at each corner and at 8, 9 and 10 GHz, and compares the model with the transistors at code 8 at 9 and 10 GHz in one transient that steps the LO. At slow_cold and 10 GHz it is set against the Monte Carlo of 16 calibrations in doc/review_runs.md: its share of draws under the record's median must lie within 28 to 72 % (row model_monte_carlo_share). Nothing in the model is fitted to that record. The model still leaves out the driver's and the bias generator's mismatch, the compression of the networks, whose transfer is small-signal, and the large-signal Cbc, for which it takes the small-signal value at the class-C bias.

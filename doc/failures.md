@@ -270,4 +270,4 @@ The stability bench reads mu over the sweep's points up to 200 GHz (the last at 
 
 The same bench kicks one driver base with 10 fC in 1 ps, with the LO off and the driver biased as with RF. The output's differential ring is 40 dB down within 0.28 ns. The slowest part is the bases' common mode, which settles through the interstage's centre-tap network 40 dB down after 1.18 to 1.38 ns, and 51.3 to 58.1 dB down 2 ns after the kick, over the corners and both fixed samples (row driver_kick_decay, at least 40 dB).
 
-The change makes the RF transients slower. ngspice on the run.sp of the harmonics bench at fast_hot and 9 GHz (66 ns, two runs at once by hand) took 144 CPU-s against 101 CPU-s with the driver and bias_gen before the change. With ideal resistors in place of the two rppd it took 129 CPU-s, and without the tail MIM 135 CPU-s, so neither part alone explains it. The cause was not found.
+A hand run of ngspice on the harmonics deck at fast_hot and 9 GHz (66 ns, two runs at once) took 144 CPU-s against 101 CPU-s with the driver and bias_gen before the change, and 129 and 135 CPU-s with ideal resistors in place of the two rppd or without the tail MIM. `signoff sim` of harmonics at 9 GHz without mismatch, on the circuit before and after the change side by side on an otherwise idle machine, took 102 and 96 CPU-s at tt and 120 and 128 CPU-s at fast_hot. The driver change therefore costs at most about 7 % in the RF transients, and the first hand runs were slowed by something else on the machine.
