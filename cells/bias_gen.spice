@@ -85,13 +85,9 @@ xcc vz vb_core cap_cmim w=50u l=50u
 * before the amplifier can act.
 xcsc vcc vctl cap_cmim w=24u l=24u
 
-* driver replica, one emitter unit against 27 a side, about 10 mA a side idle at tt
-* Its emitter resistor and the driver's tail resistor (in driver) are one pair at 1:63.5 in
-* width and both drop about 0.1 V, so the idle current follows the seven area draws about a
-* quarter as much as through a plain mirror. Draw them side by side.
-xmpdrv vb_drv pbias vcc vcc sg13_lv_pmos w=150u l=0.5u ng=15 as=27.5p ad=27.5p ps=86.3u pd=86.3u
-xqrd vb_drv vb_drv erd gnd npn13G2 Nx=1
-xrrd erd gnd gnd rppd w=2u l=2u b=0
+* driver replica at 1/27 of one driver side, about 8.8 mA a side idle
+xmpdrv vb_drv pbias vcc vcc sg13_lv_pmos w=130u l=0.5u ng=13 as=23.8p ad=23.8p ps=74.8u pd=74.8u
+xqrd vb_drv vb_drv gnd gnd npn13G2 Nx=1
 
 * driver held off without RF
 * Without RF the servo holds the core in class A, about 0.29 V above its RF bias. An LO that

@@ -6,22 +6,15 @@
 xrba base_a bq_a gnd rsil w=8u l=0.5u
 xrbb base_b bq_b gnd rsil w=8u l=0.5u
 
-* 27 emitter units a side against the replica's one, about 10 mA a side at tt
-xqa1 col_a bq_a tail gnd npn13G2 Nx=9
-xqa2 col_a bq_a tail gnd npn13G2 Nx=9
-xqa3 col_a bq_a tail gnd npn13G2 Nx=9
+* 27 emitter units a side against the replica's one, about 9.5 mA a side at tt
+xqa1 col_a bq_a gnd gnd npn13G2 Nx=9
+xqa2 col_a bq_a gnd gnd npn13G2 Nx=9
+xqa3 col_a bq_a gnd gnd npn13G2 Nx=9
 
 * half b
-xqb1 col_b bq_b tail gnd npn13G2 Nx=9
-xqb2 col_b bq_b tail gnd npn13G2 Nx=9
-xqb3 col_b bq_b tail gnd npn13G2 Nx=9
-
-* common emitter degeneration, 63.5 widths of the replica's emitter resistor in bias_gen
-* Each area draw moves an instance's current about 9 % at a fixed Vbe. The 93 mV across the
-* tail cuts the driver's share of that to a quarter. The MIM grounds the tail for the even
-* harmonics. Note that the held average current no longer rises with drive.
-xrtail tail gnd gnd rppd w=127u l=2u b=0
-xctail tail gnd cap_cmim w=63u l=63u
+xqb1 col_b bq_b gnd gnd npn13G2 Nx=9
+xqb2 col_b bq_b gnd gnd npn13G2 Nx=9
+xqb3 col_b bq_b gnd gnd npn13G2 Nx=9
 
 * neutralisation, about 10 % under Cbc of one side at typical
 * At 5.6 um, ff transistors with wcs MIMs over-neutralise the pair (mu 0.93 at 27.5 GHz).
