@@ -339,20 +339,19 @@ failing case, the fix or the change that takes it, and the run that covers it.
        instances, about 11 % sigma of driver current between parts, against 1.4 mW
        left under 40 mW at tt and 10 GHz.
      - medium
-     - The six driver instances alone vary about 3.7 % sigma, more than the 3.3 % that
-       a 3-sigma spread of 10 % allows, so no replica could meet it through a plain
-       mirror. The driver's emitters now share a 4.65 ohm rppd tail bypassed by 6 pF,
-       and the replica in bias_gen has the tail's 1:63.5 pair as its emitter resistor.
-       Both drop about 0.1 V, which cuts the effect of every area draw to about a
-       quarter. The held current no longer rises with drive, so the idle current was
-       raised to 20 mA at tt to keep P3 (failure notes, "Driver current followed its
-       own devices' area draws", three sizings). The driver_bias bench read a sigma
-       of 10.7 % of the mean over 30 draws before the change and 2.3 to 2.7 % after.
+     - Not mended. The six driver instances alone vary about 3.7 % sigma, more than the
+       3.3 % that a 3-sigma spread of 10 % allows, so no replica can meet it through a
+       plain mirror. A shared 4.65 ohm rppd tail under the driver's emitters, bypassed
+       by 6 pF, with its 1:63.5 pair under the replica, cut the spread from 10.7 % to
+       2.3 to 2.7 % sigma over the mean, but it took the model's agreement at code 8
+       past the specification's 3 dB at every corner in the clean-clone CI of commit
+       1c15339, so it was taken out again (failure notes, "Driver current followed its
+       own devices' area draws"). Both fixed samples' supply power is now held.
      - driver_bias over 30 draws at every corner (project row driver_bias_spread,
-       sigma over mean at most 3.33 %); supply_power_calibrated, read on the
-       calibration runs of both fixed samples at tt and 8, 9 and 10 GHz, with P3
-       (p3_center_calibrated, p3_band_edges_calibrated) and cal_vce_max on the same
-       runs.
+       sigma over mean at most 3.33 %, missed and on ``signoff/pending``);
+       supply_power_calibrated, read on the calibration runs of both fixed samples at
+       tt and 8, 9 and 10 GHz, with P3 (p3_center_calibrated, p3_band_edges_calibrated)
+       and cal_vce_max on the same runs.
    * - E5
      - driver_stability reads 1.0011 at the top of a sweep that runs past 200 GHz,
        where mu tends to 1, and the bench runs without mismatch.

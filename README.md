@@ -22,9 +22,9 @@ rf_in --> input_balun --> tripler_core --> tripler_load --> driver --> output_tr
 | tripler_core | Four separate npn13G2 (Nx = 8) a side in one column in ABBA BAAB order with a dummy at each end, and cross-coupled 57 fF neutralisation MIMs, the Cbc of a half. | yes |
 | tripler_load | Double-tuned interstage transformer at 27 GHz. The primary's split centre tap ct_a, ct_b feeds each half through its own sense resistor. | no |
 | sense_resistors | rsense_a and rsense_b (50 ohm, five rppd units each), the 1.5 kohm reference resistor rref of six of the same units, 500 ohm and 0.94 pF low-pass filters and the servo's tap units, in one common-centroid row of 19 units. | yes |
-| driver | Neutralised differential common-emitter npn13G2 pair, class A, three Nx = 9 devices a side over a shared 4.65 ohm rppd tail that a 6 pF MIM grounds for the even harmonics, about 10 mA a side at tt, with 1.6 ohm of rsil in each base lead. The tail's drop of about 0.1 V and the replica's matching emitter resistor make the idle current follow the seven devices' area draws about a quarter as much as a plain mirror would. | no |
+| driver | Neutralised differential common-emitter npn13G2 pair, class A, three Nx = 9 devices a side on a 1:27 replica, about 8.8 mA a side, with 1.6 ohm of rsil in each base lead. | no |
 | output_transformer | Double-tuned output transformer into the 100 ohm load, 10 to 19 ohm at the driver's collectors. | no |
-| bias_gen | iref mirror, the servo amplifier that holds the mean sense drop at the drop of 100 uA on rref through 7/8 dividers of one rppd unit, a PMOS output stage onto vb_core that a MIM holds near off during the supply ramp, and the driver's replica bias, one Nx = 1 device over an emitter resistor that is the driver tail's 1:63.5 pair. The replica is held off while vb_core sits near its class A level, which it holds without RF, and it wakes about 25 ns after the supply with the LO present, or about 25 ns after a later LO arrives. | no |
+| bias_gen | iref mirror, the servo amplifier that holds the mean sense drop at the drop of 100 uA on rref through 7/8 dividers of one rppd unit, a PMOS output stage onto vb_core that a MIM holds near off during the supply ramp, and the driver's replica bias. The replica is held off while vb_core sits near its class A level, which it holds without RF, and it wakes about 25 ns after the supply with the LO present, or about 25 ns after a later LO arrives. | no |
 | trim_dac | 5-bit binary current-steering DAC of identical 0.5 um by 5 um fingers, 2 uA a unit into 250 ohm of rtrim (about 1 mV differential a code, 1.04 to 1.19 mV over the corners in the model bench's DAC run), a fixed two-unit source on side a, and a rounding unit of half a code on side a during the trials. | yes |
 | comparator | NMOS preamplifier with rppd loads, a StrongARM latch that decides while clk is low, and identical inverters on both latch nodes. cmp_out comes from the inverter on out_a, so the latch sees equal loads whatever drives the controller. | yes |
 | sar_ctrl | Successive-approximation controller (logic/sar_ctrl.sv), placed and routed by the kit's stock OpenROAD flow (`flow/`). | by the flow |

@@ -265,9 +265,11 @@ The table gives `signoff sim` of driver_bias (30 draws a corner) and of harmonic
 
 On the calibration runs of both fixed samples at tt (`signoff sim` of the calibration bench, then its post script with the supply file on the same run folders), the supply power over the calibrated window reads 33.4 to 37.1 mW, the highest at 10 GHz on sample 1. Over the three corners and both samples (`signoff sim` of the calibration bench at slow_cold and fast_hot), P3 after calibration is at least -0.20 dBm at 9 GHz (slow_cold, sample 2) and 0.33 dBm at 8 and 10 GHz, the highest collector 1.506 V (fast_hot, 8 GHz) and the calibrated H2 rejection at least 39.4 dB (slow_cold, 10 GHz, sample 2). At fast_hot, where the specification does not hold it, the supply power reaches 41.0 mW at 10 GHz. The arithmetic puts about 2.1 % of the remaining sigma on the seven area draws (9.7 % times 26 mV over 26 plus 93 mV) and the rest on the MOS mirrors that feed the replica, which were left as they are.
 
+In the clean-clone `.ci/run` of commit 1c15339, with the degenerated driver and the buffered comparator, the model bench missed the specification's model agreement at every corner: 3.06 to 3.29 dB at code 8 and 9 GHz, against at most 3 dB, and 2.83 to 4.13 dB at 10 GHz. At tt the model read 28.47 dB and the transistors 31.52 dB at 9 GHz, where the plain mirror gave 29.31 and 31.26 dB. The model takes the driver's transfer at 2f0 and 3f0 from a small-signal run at its idle current, while the degenerated driver holds its average current under drive and compresses more, and the weak 2f0 loses more gain beside a strong 3f0 than the 3f0 itself. `signoff sim` of the model bench on the same commit with only the driver and bias_gen set back to the plain mirror read 1.95, 2.07 and 2.25 dB at code 8 and a Monte Carlo share of 71.84 %. The degenerated driver was therefore taken out again, and the driver's current spread is open until the model carries the driver's large-signal transfer or the spread is held by a slow loop on the driver's average current. driver_bias still runs in CI on the plain mirror and misses its row.
+
 ## Driver stability margin over mismatch
 The stability bench reads mu over the sweep's points up to 200 GHz (the last at 199.5 GHz), and prints the least below 150 GHz beside it. Without mismatch and on both fixed samples, at every corner, the least is 1.0011 to 1.0012 at 199.5 GHz and 1.0012 to 1.0013 at 144.5 GHz, both on the outer ports' differential mode, and the samples move it by about 1e-4. At tt the outer differential mu reads 1.024 at 1 GHz, 1.24 at 27.5 GHz, 1.0065 at 57.5 GHz and 1.0016 at 100 GHz, falling toward 1 as the ideal coils and MIMs become lossless. The common mode at the driver's ports stays above 1.027. No run went under 1, so the neutralisation MIMs were kept. The margin below 150 GHz is therefore about 0.001, the lossless limit of these networks, and the dip at 57 GHz is the place where a Cbc draw could take it.
 
 The same bench kicks one driver base with 10 fC in 1 ps, with the LO off and the driver biased as with RF. The output's differential ring is 40 dB down within 0.28 ns. The slowest part is the bases' common mode, which settles through the interstage's centre-tap network 40 dB down after 1.18 to 1.38 ns, and 51.3 to 58.1 dB down 2 ns after the kick, over the corners and both fixed samples (row driver_kick_decay, at least 40 dB).
 
-A hand run of ngspice on the harmonics deck at fast_hot and 9 GHz (66 ns, two runs at once) took 144 CPU-s against 101 CPU-s with the driver and bias_gen before the change, and 129 and 135 CPU-s with ideal resistors in place of the two rppd or without the tail MIM. `signoff sim` of harmonics at 9 GHz without mismatch, on the circuit before and after the change side by side on an otherwise idle machine, took 102 and 96 CPU-s at tt and 120 and 128 CPU-s at fast_hot. The driver change therefore costs at most about 7 % in the RF transients, and the first hand runs were slowed by something else on the machine.
+A hand run of ngspice on the harmonics deck at fast_hot and 9 GHz (66 ns, two runs at once) took 144 CPU-s with the degenerated driver against 101 CPU-s with the plain mirror, and 129 and 135 CPU-s with ideal resistors in place of the two rppd or without the tail MIM. `signoff sim` of harmonics at 9 GHz without mismatch, on both circuits side by side on an otherwise idle machine, took 96 and 102 CPU-s at tt and 128 and 120 CPU-s at fast_hot, so the degenerated driver cost at most about 7 % in the RF transients and the first hand runs were slowed by something else on the machine.
