@@ -2,11 +2,10 @@
 .param fin=9e9 iref_ua=100 iref_step_at=1 iref_step=1 clk_pulses=0 rf_level=1 rf_delay=0 supply_start=0 supply_rise=5n
 .include $ROOT/benches/whole_circuit.inc
 
-* supply ramped with the LO present, reset released once the supply is up
-* Enable rises at 40 ns, before the servo has settled (within 50 ns at every corner), because
-* the first trial is decided only before the third clk edge, at 81 ns.
+* supply ramped with the LO present, reset released once the supply is up,
+* enable after the servo has settled (within 50 ns at every corner)
 vrst_n rst_n 0 pwl(0 0 6n 0 6.1n {vdd})
-venable enable 0 pwl(0 0 40n 0 40.1n {vdd})
+venable enable 0 pwl(0 0 60n 0 60.1n {vdd})
 vburst clk_burst 0 0
 vtest_load test_load 0 0
 vtest_code4 test_code4 0 0
@@ -22,7 +21,7 @@ option numdgt=12
 save v(rf_out_p) v(rf_out_n) v(irefpin) v(clk) v(code4) v(code3) v(code2) v(code1) v(code0) v(round_en) v(done)
 + v(cmp_out) v(xdut.sense_a) v(xdut.sense_b) v(xdut.col_a) v(xdut.col_b) v(xdut.drv_col_a) v(xdut.drv_col_b)
 + i(vsupply) i(vreflim)
-tran 1p 174n 0 2p
+tran 1p 194n 0 2p
 
 * collector peaks over the whole run
 meas tran vce_core_a max v(xdut.col_a)

@@ -240,7 +240,7 @@ def simulate(arguments, out):
     command = ["signoff", "sim", CONFIG, BENCH, "--corner", arguments.corner, "--at", f"fin={arguments.fin}",
                "--seed", str(arguments.seed), "--samples", "2", "-j", str(arguments.cores), "--out", str(out)]
     progress("running " + " ".join(command))
-    progress(f"two calibration runs of 174 ns on {arguments.cores} cores, about 5 CPU-minutes each")
+    progress(f"two calibration runs of 194 ns on {arguments.cores} cores, about 5 CPU-minutes each")
     done = subprocess.run(command, cwd=ROOT)
     if done.returncode != 0:
         raise DemoError(f"signoff sim exited with status {done.returncode}; the runs and their logs are in "
