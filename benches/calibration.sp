@@ -17,7 +17,10 @@ vtest_code0 test_code0 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=12
+* reltol 2e-3 takes about a third less CPU time. Against 1e-3 at tt and 10 GHz on both fixed
+* samples the end codes stayed, P3 rose 0.2 dB, the supply power 0.5 mW and the calibrated H2
+* rejection fell by up to 1.8 dB, all far inside their rows.
+option numdgt=12 reltol=2e-3
 save v(rf_out_p) v(rf_out_n) v(irefpin) v(clk) v(code4) v(code3) v(code2) v(code1) v(code0) v(round_en) v(done)
 + v(cmp_out) v(xdut.sense_a) v(xdut.sense_b) v(xdut.col_a) v(xdut.col_b) v(xdut.drv_col_a) v(xdut.drv_col_b)
 + i(vsupply) i(vreflim)

@@ -19,9 +19,8 @@ vtest_code4 test_code4 0 pulse(0 {vdd} 274.75n 100p 100p 71.9n 144n)
 .control
 set wr_singlescale
 set wr_vecnames
-* Run at reltol 2e-3, which takes a fifth fewer steps. The end code and the staircase's sign change
-* moved by at most 0.031 LSB against 1e-3 at slow_cold and fast_hot, while the calibration deck's
-* H2 moved by 1.3 dB, so that deck keeps the default.
+* Run at reltol 2e-3, as the calibration deck, which takes a fifth fewer steps. The end code and
+* the staircase's sign change moved by at most 0.031 LSB against 1e-3 at slow_cold and fast_hot.
 option numdgt=12 reltol=2e-3
 save v(clk) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.sense_a) v(xdut.sense_b) v(irefpin)
 tran 1p 350n 0 2p

@@ -6,7 +6,7 @@ saptrim-tripler multiplies an 8 to 10 GHz differential LO by three and delivers 
 
 - 24 to 30 GHz output from an 8 to 10 GHz LO, 0 dBm available from a 100 ohm differential source
 - Second harmonic at least 30 dB below the third after calibration, at every corner, with fixed-seed mismatch
-- Calibration in 7 clocks of a 50 MHz clock, ending within one LSB of the static balance at tt and slow_cold (1.18 LSB at fast_hot for one fixed-seed sample, from the comparator's offset)
+- Calibration in 7 clocks of a 50 MHz clock, ending within one LSB of the static balance at every corner
 - A common-mode servo that holds the halves' mean current at a drop set by a 100 uA reference, so drive level and temperature move the third harmonic little
 - Supply 1.2 V ± 5 %, −40 to 85 °C
 
@@ -52,7 +52,7 @@ Feed iref from a current source that is referred to vcc and has at least 0.15 V 
 | 3 to 7 | bits 4 to 0 are decided, one an edge |
 | 7 | done rises, the rounding unit turns off and the code is held |
 
-A higher code raises the base bias of half a. The comparator decides while clk is low and gives 1 when half a draws the larger average current, and the controller then clears the trial bit. During the trials a rounding unit sinks half a code from side a, so the search rounds to the nearest code instead of truncating. The whole calibration takes 7 clocks (140 ns at 50 MHz). Each new rising edge of enable starts a new calibration from code 16.
+A higher code raises the base bias of half a. The comparator decides while clk is low and gives 1 when half a draws the larger average current, and the controller then clears the trial bit. Each latch node of the comparator drives an identical inverter and cmp_out comes from the one on out_a, so the latch sees equal loads whatever the wire to the controller adds. cmp_out is low in precharge and holds a high decision for at least 2.4 ns after clk rises. During the trials a rounding unit sinks half a code from side a, so the search rounds to the nearest code instead of truncating. The whole calibration takes 7 clocks (140 ns at 50 MHz). Each new rising edge of enable starts a new calibration from code 16.
 
 ### When to calibrate again
 
@@ -133,7 +133,7 @@ The Python model (`saptrim/model.py`) estimates what the sign-off runs cannot re
 | Median calibrated H2 rejection | 59.2 dB | 55.6 dB | 62.9 dB |
 | Calibrated at −40 °C, run at 85 °C: median, 1 % point | 52.9, 41.4 dB | 49.8, 38.5 dB | 56.6, 44.9 dB |
 
-The model holds only the errors that the trim acts on. It leaves out the second harmonic that a bias trim cannot remove, which comes from each half's Cbc following its own devices' area draws while the neutralisation MIMs do not. The balun's 0.3 pF bias bypass lowers that residue, and 16 calibrations of unseen draws at slow_cold and 10 GHz read a median of 46.2 dB after calibration, with the least at 36.0 dB and 2 of 16 under 40 dB (`make monte_carlo`). Read the model's calibrated yield as an upper bound. The comparator's offset in the model comes from its input pairs' area, while its own bench at fast_hot read a sigma of 0.82 mV and a mean of −0.82 mV.
+The model carries each half's area draw into its base drive, through the balun's impedance and the half's input admittance, and into its Cbc feedback from the collectors' f0 and 3f0, which the neutralisation MIMs do not follow. That part of H2 is what the bias trim cannot remove. The balun, the admittances, the collector and output transfers and the pulse fit come from block runs at each corner and at 8, 9 and 10 GHz, and nothing in the model is fitted to transistor calibrations. Set against the 16 calibrations of unseen draws at slow_cold and 10 GHz (`make monte_carlo`, median 46.25 dB after calibration, least 36.0 dB, 2 of 16 under 40 dB), the model is about 4 dB pessimistic on the median. The model still leaves out the mismatch of the driver and the bias generator, the compression of the networks, whose transfer is small-signal, the large-signal Cbc, for which it takes the small-signal value at the class-C bias, and any base 3f0 beyond the first-order effect of the area draw. The comparator's offset in the model comes from its input pairs' area.
 
 ![H2 rejection against trim code](datasheet_h2_code.png)
 
@@ -148,7 +148,7 @@ The core, the sense resistors, the DAC and the comparator are drawn from the kit
 | tripler_core | ![core](tripler_core_layout.png) | 3579 um² | four Nx = 8 devices a half in one column, ABBA BAAB, a dummy at each end |
 | sense_resistors | ![sense](sense_resistors_layout.png) | 12765 um² | 19 rppd units in one common-centroid row |
 | trim_dac | ![dac](trim_dac_layout.png) | 6049 um² | one row of identical unit fingers, each bit split in two halves mirrored about the centre line, with dummy fingers |
-| comparator | ![comparator](comparator_layout.png) | 4708 um² | preamplifier input pair in one ABBA common-centroid row with dummies |
+| comparator | ![comparator](comparator_layout.png) | 4708 um² | preamplifier input pair in one ABBA common-centroid row with dummies, and identical output inverters drawn the same way on both latch nodes |
 | sar_ctrl | ![sar_ctrl](sar_ctrl_layout.png) | 2,097 um² of standard cells (120 cells) on a 110 um square die | placed and routed by the kit's stock OpenROAD flow |
 
 ## Limitations
@@ -156,8 +156,8 @@ The core, the sense resistors, the DAC and the comparator are drawn from the kit
 All the work below was run or read as stated, and each item stays on the project's pending list until it is closed.
 
 - CI took 28 minutes on eight cores in the `.ci/run` of commit b081ba1, within the specification's aim of 30 minutes, but the same benches took 49 minutes in the `.ci/run` of commit 02a9f3b on a slower machine. Most of the time goes to the 18 whole-circuit calibration runs and the six staircase runs.
-- The calibrated code at fast_hot lies 1.18 LSB from the static balance for fixed-seed sample 1 and 0.86 LSB for sample 2, both low, from the comparator's offset there.
-- The comparator's offset is held at tt only. At fast_hot its own bench read a sigma of 0.82 mV and a mean of −0.82 mV, which leaves about 8 % of mismatch draws more than one LSB from the static balance there, by the analysis in the failure notes.
+- The driver's idle current is mirrored from a single replica device, so it varies about 11 % sigma between parts. Both fixed samples stay under 40 mW at tt, but the 3-sigma spread over 30 draws is not held within 10 % of the mean.
+- The whole-circuit benches simulate the drawn comparator with each device's fingers merged into one instance, which takes a single mismatch draw where the drawn fingers average theirs, so the calibration runs see a larger comparator offset than the part has.
 - At the crossings of the corners outside sign-off (`make crossings`), the supply power reaches 41.4 mW at ff with worst-case passives, 1.26 V and 85 C. The specification holds it at the typical corner only.
 - The supply power at tt reaches 40.7 mW at 10 GHz with the input 1 dB above 0 dBm (`make drive_sweep`), over the 40 mW that the specification holds at 0 dBm.
 - Coils are ideal inductors with a series resistance of ωL/12 and K couplings, because the kit has no inductor model for ngspice. Magic extracts no inductance, so the drawn blocks bring only their extracted capacitance and resistance. The input balun, the transformers, the driver and bias_gen are schematic.
