@@ -82,7 +82,7 @@ def require_tool(name):
 
 
 def run_bench(top, work_dir, counts_unknowns=False, sources=None):
-    """Compile tests/logic/TOP.sv with the controller and run it in work_dir.
+    """Compile tests/logic/TOP.sv with the comparator stand-in and the controller, and run it in work_dir.
 
     Returns a BenchResult. A compile error or warning, a crash and a time-out
     are recorded as problems, never raised.
@@ -90,7 +90,7 @@ def run_bench(top, work_dir, counts_unknowns=False, sources=None):
     work_dir = Path(work_dir).resolve()
     work_dir.mkdir(parents=True, exist_ok=True)
     image = work_dir / f"{top}.vvp"
-    sources = sources or [BENCHES / f"{top}.sv", RTL]
+    sources = sources or [BENCHES / f"{top}.sv", BENCHES / "comparator_stand_in.sv", RTL]
 
     # Compile the bench and the controller
     command = [require_tool("iverilog"), "-g2012", "-Wall", "-s", top, "-o", str(image),

@@ -13,7 +13,7 @@ module sar_ctrl_tb;
     logic       enable = 1'b0;
     logic       test_load = 1'b0;
     logic [4:0] test_code = '0;
-    logic       cmp_out = 1'b0;
+    logic       cmp_out;
     logic [4:0] code;
     logic [4:0] code_n;
     logic       round_en;
@@ -41,24 +41,13 @@ module sar_ctrl_tb;
 
     always #(ClockPeriod / 2) clk = ~clk;
 
-    // Decide while clk is low
-    always @(negedge clk) begin
-        if (cmp_en === 1'b1) begin
-            cmp_out <= (code > target);
-        end
-    end
-
-    // Return low in precharge, a hold time after clk rises, and while disabled
-    always @(posedge clk) begin
-        #(Hold);
-        cmp_out <= 1'b0;
-    end
-
-    always @(cmp_en) begin
-        if (cmp_en !== 1'b1) begin
-            cmp_out <= 1'b0;
-        end
-    end
+    comparator_stand_in #(.Hold(Hold)) comparator (
+        .clk     (clk),
+        .cmp_en  (cmp_en),
+        .code    (code),
+        .target  (target),
+        .cmp_out (cmp_out)
+    );
 
     // Compare code_n with code once both registers have settled
     always @(code or code_n) begin
