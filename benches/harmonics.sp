@@ -18,9 +18,9 @@ vtest_code0 test_code0 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-* reltol 2e-3 takes about a third fewer steps and moves H2 and H3 by about 0.1 dB, far inside
-* every row of this bench.
-option numdgt=12 reltol=2e-3
+* The default reltol is kept, because at 2e-3 the supply power at tt and 10 GHz read 0.5 mW
+* higher, past the 40 mW of supply_power.
+option numdgt=12
 save v(rf_out_p) v(rf_out_n) v(irefpin) i(vsupply) i(vreflim) v(vcc) v(xdut.vref) v(xdut.col_a) v(xdut.col_b) v(xdut.drv_col_a) v(xdut.drv_col_b) v(xdut.ct_a) v(xdut.ct_b) v(xdut.vb_core) v(xdut.vb_drv)
 tran 1p 66n 0 2p
 
