@@ -121,7 +121,7 @@ A fourth change raised reltol from 1e-3 to 2e-3 in the whole-circuit decks. In t
 
 A fifth change raised the staircase deck's largest time step from 2 ps to 4 ps. Over its six sign-off runs (three corners, two fixed-seed samples) it took 11 to 13 % fewer time points with the same end codes and the sign change moved by at most 0.036 LSB, but each run took as long or longer (376 to 557 s against 329 to 525 s, four runs at once), because with the limit raised the truncation error still holds the step near 2.2 ps on average (2.0 ps at the 2 ps limit). Why each step cost more was not measured. The limit stays at 2 ps.
 
-The buffered comparator, its offset at every corner, the model's 10 GHz comparison, the driver's benches and the degenerated driver then took the `.ci/run` of commit 1c15339 to 187.1 CPU-minutes, 1.23 times the 152.0 of commit 3c04157 measured the same morning on the same idle machine. The calibration deck now runs at reltol 2e-3 as well. Its calibrated H2 rejection sits 7 dB or more above its row since the balun's bypass change, where it sat 1.4 dB above it when this was first tried. `signoff sim` of the calibration bench at tt and 10 GHz on both fixed-seed samples, at 1e-3 and 2e-3 side by side, took 565 and 370 CPU-s, with the same end codes (17 and 19), P3 after calibration 0.21 dB higher, the supply power 0.5 mW higher (38.97 against 38.48 mW at most) and the calibrated H2 rejection 0.3 and 1.8 dB lower (45.9 and 48.1 dB against 46.2 and 49.9 dB). At slow_cold and 10 GHz the two read 37.8 and 43.6 dB against 38.8 and 44.0 dB, with P3 0.25 dB and the supply power 0.6 mW higher. The harmonics deck runs at 2e-3 too: at 9 GHz without mismatch P3 moved by 0.003 and 0.03 dB, the supply power by 0.1 mW and the servo's settling by 0.25 and 0.7 ns at tt and slow_cold. The comparator's offset benches now halve their search interval nine times instead of twelve, which reads the offset to 0.017 mV and took 193 CPU-s against 246 CPU-s for 30 draws at fast_hot, with a sigma of 0.725 against 0.726 mV. Raising enable at 40 ns instead of 60 ns in the calibration and staircase decks, with every later event 20 ns earlier, was also tried: the calibration at slow_cold and 10 GHz had not finished when the shortened run ended at 174 ns, on both samples. The controller leaves reset on the second clk edge after rst_n rises, at 41 ns, which likely hides the enable edge, but that was not looked into further, and the decks keep enable at 60 ns.
+The buffered comparator, its offset at every corner, the model's 10 GHz comparison, the driver's benches and the degenerated driver then took the `.ci/run` of commit 1c15339 to 187.1 CPU-minutes, 1.23 times the 152.0 of commit 3c04157 measured the same morning on the same idle machine. The calibration deck now runs at reltol 2e-3 as well. Its calibrated H2 rejection sits 7 dB or more above its row since the balun's bypass change, where it sat 1.4 dB above it when this was first tried. `signoff sim` of the calibration bench at tt and 10 GHz on both fixed-seed samples, at 1e-3 and 2e-3 side by side, took 565 and 370 CPU-s, with the same end codes (17 and 19), P3 after calibration 0.21 dB higher, the supply power 0.5 mW higher (38.97 against 38.48 mW at most) and the calibrated H2 rejection 0.3 and 1.8 dB lower (45.9 and 48.1 dB against 46.2 and 49.9 dB). At slow_cold and 10 GHz the two read 37.8 and 43.6 dB against 38.8 and 44.0 dB, with P3 0.25 dB and the supply power 0.6 mW higher. The harmonics deck was run at 2e-3 as well. At 9 GHz without mismatch P3 moved by 0.003 and 0.03 dB, the supply power by 0.1 mW and the servo's settling by 0.25 and 0.7 ns at tt and slow_cold, but in the `.ci/run` of commit 4aaeb73 the supply power at tt and 10 GHz read 40.07 mW against 39.55 mW at 1e-3, past the 40 mW of supply_power, so the harmonics deck keeps the default. That run took 154.9 CPU-minutes, 1.02 times commit 3c04157. The comparator's offset benches now halve their search interval nine times instead of twelve, which reads the offset to 0.017 mV and took 193 CPU-s against 246 CPU-s for 30 draws at fast_hot, with a sigma of 0.725 against 0.726 mV. Raising enable at 40 ns instead of 60 ns in the calibration and staircase decks, with every later event 20 ns earlier, was also tried: the calibration at slow_cold and 10 GHz had not finished when the shortened run ended at 174 ns, on both samples. The controller leaves reset on the second clk edge after rst_n rises, at 41 ns, which likely hides the enable edge, but that was not looked into further, and the decks keep enable at 60 ns.
 
 ## Driver collectors overshoot when the LO arrives late
 Without RF the servo holds the core at 3 mA a half in class A, with vb_core at 0.73 V at fast_hot, 0.80 V at tt and 0.87 V at slow_cold, about 0.29 V above its bias with RF. In the lo_late bench, where the LO starts 100 ns after the supply, the core's mean current jumped to about 18 mA a half within one period and the core saturated, and the driver's collectors reached 1.807 V at fast_hot and 8 GHz (106.5 ns), 1.636 V at tt and 8 GHz and 1.618 V at fast_hot and 10 GHz (scratch copies of the bench that also save the collectors, schematic blocks, no mismatch). The collectors peak while vb_core falls and the core leaves saturation, but at fast_hot they already reach 1.567 V (8 GHz) and 1.601 V (10 GHz) within the LO's first nanosecond, before anything that senses the core's current can act. Three changes were tried on scratch copies, at fast_hot and 8 GHz:
