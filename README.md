@@ -65,10 +65,15 @@ The pictures are made by `layout/png.py`.
 
 ### Drawn blocks
 
-Each figure below is extracted, from the block's own configuration in the `.ci/run` of commit b081ba1 on a clean clone with an empty HOME (verdict SIGNOFF PASS for each of the four, and the planted faults of the core and the DAC caught), made by `scripts/results_table.py --config signoff/BLOCK.toml` from that run's `spec/values.csv`. cmp_offset_sigma and dac_step are held at tt only. At fast_hot the comparator's own bench read an offset sigma of 0.82 mV over 30 draws, which is on the pending list.
+Each figure below is extracted, from the block's own configuration in the `.ci/run` of commit 4aaeb73 on a clean clone with an empty HOME (verdict SIGNOFF PASS for each of the four, and the planted faults of the core and the DAC caught), made by `scripts/results_table.py --config signoff/BLOCK.toml` from that run's `spec/values.csv`. dac_step is held at tt only. cmp_offset_sigma is held at every corner since the comparator drives cmp_out through an inverter.
 
 | Row | Limit | Bench | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
+| conduction_angle | min 80 and max 90 deg | core_angle | 85.58 | 81.49 | 89.49 | extracted |
+| sense_ratio_error | max 0.3 % | sense_ratio | 0.2003 | 0.1975 | 0.2089 | extracted |
+| dac_step | max 0.5 LSB | dac_steps | 0.208 | not held | not held | extracted |
+| cmp_offset_sigma | max 0.8 mV | cmp_offset | 0.4408 | 0.3758 | 0.7254 | extracted |
+| cmp_hold | min 1 ns | cmp_hold | 3.15 | 3.995 | 2.433 | extracted |
 
 ### Whole circuit
 
@@ -125,7 +130,7 @@ ngspice runs single-threaded. `.ci/run` runs `make demo` (two calibrations on tw
 | tripler_core, with its planted fault, on two cores beside it | 39 s | 0.8 minutes | 45 s, 0.8 minutes |
 | whole `.ci/run` | 1,708 s (28 minutes) | 171.6 minutes | 1,359 s (23 minutes), 160.7 minutes |
 
-The CPU time of `.ci/run` is 1.07 times that of commit 3c04157 on the same machine (171.6 against 160.7 CPU-minutes). The demo's two calibrations take about 8 CPU-minutes and the three lo_late runs about 5. The main configuration took no more CPU time than before, although it runs three more whole-circuit transients and three more devices in every RF deck. Most of the CPU time goes to the 18 calibration runs (194 ns each) and the six staircase runs (350 ns each, at reltol 2e-3). The same benches took 27 minutes and 188 CPU-minutes in the `.ci/run` of commit cc03d88 and 2,935 s and 348 CPU-minutes in that of commit 02a9f3b on the machines of those runs, so the time follows the machine, and only a ratio of two runs on one machine compares.
+The `.ci/run` of commit 05cccbf, with the buffered comparator, its offset at every corner, the model's 10 GHz comparison and the driver's benches, took 1,537 s and 156.7 CPU-minutes, 1.03 times the 152.0 CPU-minutes of commit 3c04157 measured the same day on the same idle machine, and ended SIGNOFF OPEN on the main configuration and SIGNOFF PASS on the four block configurations. The calibration and staircase decks run at reltol 2e-3 (failure notes, "CI over its time aim"). The table above is from the earlier run of commit b081ba1.
 
 ## Set-up
 
