@@ -20,8 +20,7 @@ ven cmp_en 0 {vdd}
 
 xsense vcc ct_a ct_b sense_a sense_b sense_cm vref 0 sense_resistors
 xcmp vcc 0 sense_a sense_b clk cmp_en nbias cmp_out comparator
-* routed controller and its wire, as in the whole circuit
-cout cmp_out 0 32.5f
+.include $ROOT/benches/controller_load.inc
 
 .control
 tran 10p 16n

@@ -23,8 +23,7 @@ ven cmp_en 0 {vdd}
 xsense vcc ct_a ct_b sense_a sense_b sense_cm vref 0 sense_resistors
 vcmp vcc vcc_cmp 0
 xcmp vcc_cmp 0 sense_a sense_b clk cmp_en nbias cmp_out comparator
-* routed controller and its wire, as in the whole circuit
-cout cmp_out 0 32.5f
+.include $ROOT/benches/controller_load.inc
 
 .control
 * search +/-170 uA, about +/-8.5 mV of sense difference

@@ -39,8 +39,7 @@ xload col_a col_b ct_a ct_b sec_a sec_b vb_drv 0 tripler_load
 xsense vcc ct_a ct_b sense_a sense_b sense_cm vref 0 sense_resistors
 vclk clk 0 {vdd}
 xcmp vcc 0 sense_a sense_b clk high nbias cmp_out comparator
-* routed controller and its wire, as in the whole circuit
-cout cmp_out 0 32.5f
+.include $ROOT/benches/controller_load.inc
 
 .control
 save v(sense_a) v(sense_b) v(bias_a) v(bias_b)

@@ -427,8 +427,7 @@ vin sense_a cmp_a dc 0 ac 1
 vclk clk 0 {{vdd}}
 ven cmp_en 0 {{vdd}}
 xcmp vcc 0 cmp_a sense_b clk cmp_en nbias cmp_out comparator
-* routed controller and its wire, as in the whole circuit
-cout cmp_out 0 32.5f
+.include {root}/benches/controller_load.inc
 
 .control
 option numdgt=12
@@ -765,7 +764,7 @@ def network_run(folder, bias, dc, fin):
 
 
 def comparator_run(folder, dc):
-    return run("comparator", folder, COMPARATOR_DECK.format(includes=includes(), dc=dc), ["gain", "onoise_v"])
+    return run("comparator", folder, COMPARATOR_DECK.format(includes=includes(), root=ROOT, dc=dc), ["gain", "onoise_v"])
 
 
 def transistor_rejection(folder, code, vdd, fin, start_ns):

@@ -30,11 +30,7 @@ xdut vcc 0 rf_in_p rf_in_n rf_out_p rf_out_n irefpin clk
 + code4 code3 code2 code1 code0 code_n4 code_n3 code_n2 code_n1 code_n0 round_en cmp_en cmp_out
 + saptrim_tripler
 
-* controller input load
-* The routed sar_ctrl puts 5.0 fF on cmp_out at both library corners, its input buffer's pin and
-* its routed wire (the flow bench's sar_ctrl_cmp_out_load reports). About 150 um of Metal3 at
-* 0.183 fF/um (the Metal3 figure of the kit's OpenROAD RC data) joins the blocks.
-ccmp_load cmp_out 0 32.5f
+.include $ROOT/benches/controller_load.inc
 
 * controller through d_cosim
 abridge_in [clk rst_n enable test_load test_code4 test_code3 test_code2 test_code1 test_code0 cmp_out]
