@@ -6,15 +6,17 @@
 vrst_n rst_n 0 pwl(0 0 6n 0 6.1n {vdd})
 venable enable 0 pwl(0 0 60n 0 60.1n {vdd})
 
-* staircase: a 222 MHz burst loads code k at 205 + 4.5k ns through test_load
-* Each dwell is read over its last 1.5 ns, after the trim node and the sense filter have settled.
-vburst clk_burst 0 pulse(0 {vdd} 205n 100p 100p 2.15n 4.5n 32)
+* staircase: a burst loads code k at 205 ns + k dwells through test_load
+* Each dwell is read over its last 1.5 ns. A 4.5 ns dwell read the sign change 0.06 to 0.1 code
+* late at slow_cold, because the step into an even code was still moving 0.3 mV/ns at its end.
+.param dwell=6n
+vburst clk_burst 0 pulse(0 {vdd} 205n 100p 100p {dwell/2-0.1n} {dwell} 32)
 vtest_load test_load 0 pwl(0 0 195n 0 195.1n {vdd})
-vtest_code0 test_code0 0 pulse(0 {vdd} 207.25n 100p 100p 4.4n 9n)
-vtest_code1 test_code1 0 pulse(0 {vdd} 211.75n 100p 100p 8.9n 18n)
-vtest_code2 test_code2 0 pulse(0 {vdd} 220.75n 100p 100p 17.9n 36n)
-vtest_code3 test_code3 0 pulse(0 {vdd} 238.75n 100p 100p 35.9n 72n)
-vtest_code4 test_code4 0 pulse(0 {vdd} 274.75n 100p 100p 71.9n 144n)
+vtest_code0 test_code0 0 pulse(0 {vdd} {205n+0.5*dwell} 100p 100p {dwell-0.1n} {2*dwell})
+vtest_code1 test_code1 0 pulse(0 {vdd} {205n+1.5*dwell} 100p 100p {2*dwell-0.1n} {4*dwell})
+vtest_code2 test_code2 0 pulse(0 {vdd} {205n+3.5*dwell} 100p 100p {4*dwell-0.1n} {8*dwell})
+vtest_code3 test_code3 0 pulse(0 {vdd} {205n+7.5*dwell} 100p 100p {8*dwell-0.1n} {16*dwell})
+vtest_code4 test_code4 0 pulse(0 {vdd} {205n+15.5*dwell} 100p 100p {16*dwell-0.1n} {32*dwell})
 
 .control
 set wr_singlescale
@@ -23,7 +25,7 @@ set wr_vecnames
 * the staircase's sign change moved by at most 0.031 LSB against 1e-3 at slow_cold and fast_hot.
 option numdgt=12 reltol=2e-3
 save v(clk) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.sense_a) v(xdut.sense_b) v(irefpin)
-tran 1p 350n 0 2p
+tran 1p 400n 0 2p
 meas tran iref_pin_max max v(irefpin)
 
 * reference compliance

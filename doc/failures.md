@@ -247,6 +247,10 @@ The trials of sample 2 at slow_cold show the cause. At the trial of code 20, whi
 
 That offset is large for the block's own figure (mean -0.06 mV, sigma 0.38 mV at slow_cold), but the whole-circuit decks simulate the comparator with its fingers merged into one instance a device. The kit draws the length and width offsets of each instance without scaling them by its area, so the drawn fingers average their draws while a merged device takes a single one. The same 30 seeds of the comparator's bench at slow_cold read a sigma of 0.55 mV and a mean of -0.17 mV on the merged netlist, against 0.38 mV on the extraction, and sample 2 is 1.8 sigma out on that spread. The offset sigma of the drawn comparator is now within 0.8 mV at every corner, so no further attempt was made on its sizes, and calibration_code_error stays open.
 
+The power-down switches later added five MOS to bias_gen, which sits ahead of the trim DAC and the comparator in the netlist, so both fixed samples now draw other DAC and comparator mismatch. In `signoff sim` of trim_sweep at slow_cold on that circuit (two samples, 9 GHz), sample 2 ends at code 20 against a crossing at 19.86 and sample 1 at code 17 against 17.29. The miss is gone with the draw that made it, not by a change to the comparator, and a comparator draw beyond about 2.4 sigma of the merged spread can still take the code one LSB off.
+
+The same runs showed that the staircase was not static. In sample 2's run the step into code 20 was still moving 0.3 mV/ns at the end of its 4.5 ns dwell, and the level kept falling by about 0.7 mV after it. With a 7 ns dwell on the same circuit the crossings read 17.22 and 19.76, 0.06 and 0.10 code earlier. For the old draw of sample 2 that alone would have read about 0.95 LSB. The staircase now dwells 6 ns, where the step into an even code is within 0.02 mV of its 7 ns value. trim_sweep takes about 15 % more CPU time for it (173 against 139 CPU-seconds a run at 7 and 4.5 ns, two runs on two cores).
+
 ## Driver current followed its own devices' area draws
 The driver's idle current was mirrored from one Nx = 1 replica into six Nx = 9 instances. The kit draws each instance's emitter area with a 10 % sigma, so each instance's current at a fixed Vbe moves about 9 %, and the six instances together still move about 3.7 % against the replica's 9 %. The driver_bias bench (the driver and its bias with the interstage and output networks as loads, LO off, operating point) read 13.0 to 20.1 mA over 30 draws at tt, a sigma of 10.7 % of the mean. Because the six instances alone give more than the 3.3 % sigma that a 3-sigma spread of 10 % allows, no replica size could meet it through a plain mirror.
 
