@@ -1,23 +1,16 @@
 * bias generator and common-mode servo
-.subckt bias_gen vcc gnd iref vref sense_cm vb_core vb_drv nbias pd pd_n
+.subckt bias_gen vcc gnd iref vref sense_cm vb_core vb_drv
 * reference, iref stays one Vgs above ground
 xmref iref iref gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.7e-6 pd=10.7e-6
-
-* mirror gates, cut from iref and grounded in power-down
-* Every mirror of iref (rref sink, replica feed, trim DAC, comparator tail) takes its gate from
-* nbias, so only the diode above carries the reference while pd is high. The pass device
-* carries no DC current, so the mirrors' ratios are unchanged.
-xmnbp iref pd_n nbias gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7e-6 pd=8.7e-6
-xmnbd nbias pd gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
 
 * rref sink
 * The series resistor brings its drain down near the diode's Vgs, which keeps the mirror's
 * ratio within 4 % over the corners.
 xrvd vref vrd gnd rppd w=1u l=18.5u b=0
-xmvref vrd nbias gnd gnd sg13_lv_nmos w=4.54u l=1u ng=1 as=1.5e-12 ad=1.5e-12 ps=9.9e-6 pd=9.9e-6
+xmvref vrd iref gnd gnd sg13_lv_nmos w=4.54u l=1u ng=1 as=1.5e-12 ad=1.5e-12 ps=9.9e-6 pd=9.9e-6
 
 * pmos mirror for the driver replica
-xmpd pbias nbias gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.7e-6 pd=10.7e-6
+xmpd pbias iref gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.7e-6 pd=10.7e-6
 xmpref pbias pbias vcc vcc sg13_lv_pmos w=40u l=0.5u ng=4 as=10.2p ad=6.8p ps=32u pd=21.4u
 
 * 1.9 pF on pbias, driver start delayed
@@ -34,14 +27,14 @@ xrga3 ga2 ga3 gnd rppd w=1u l=24u b=1
 xrga4 ga3 ga4 gnd rppd w=1u l=24u b=1
 xrga5 ga4 ga5 gnd rppd w=1u l=24u b=1
 xrga6 ga5 ga6 gnd rppd w=1u l=24u b=1
-xrga7 ga6 foot gnd rppd w=1u l=24u b=1
+xrga7 ga6 gnd gnd rppd w=1u l=24u b=1
 xrgb1 sense_cm gb1 gnd rppd w=1u l=24u b=1
 xrgb2 gb1 gb2 gnd rppd w=1u l=24u b=1
 xrgb3 gb2 gb3 gnd rppd w=1u l=24u b=1
 xrgb4 gb3 gb4 gnd rppd w=1u l=24u b=1
 xrgb5 gb4 gb5 gnd rppd w=1u l=24u b=1
 xrgb6 gb5 gb6 gnd rppd w=1u l=24u b=1
-xrgb7 gb6 foot gnd rppd w=1u l=24u b=1
+xrgb7 gb6 gnd gnd rppd w=1u l=24u b=1
 
 * reference string, a copy of one side's sense string
 * Its filter unit stands for the sense filter ahead of each tap. Its 10 uA adds to rref's
@@ -54,19 +47,13 @@ xrvg3 gr2 gr3 gnd rppd w=1u l=24u b=1
 xrvg4 gr3 gr4 gnd rppd w=1u l=24u b=1
 xrvg5 gr4 gr5 gnd rppd w=1u l=24u b=1
 xrvg6 gr5 gr6 gnd rppd w=1u l=24u b=1
-xrvg7 gr6 foot gnd rppd w=1u l=24u b=1
-
-* one foot switch under all three strings
-* A common foot lifts the sense taps and the reference tap alike, so the servo's target is
-* unchanged. 30 uA through about 40 ohm.
-xmfoot foot pd_n gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7e-12 ad=3.4e-12 ps=12.7e-6 pd=21.4e-6
+xrvg7 gr6 gnd gnd rppd w=1u l=24u b=1
 
 * servo amplifier
 * About 110 uA of tail into 3.8 pF of Miller capacitance slews the output at about 30 mV/ns,
 * four times the first servo's limit, and the loop crosses at 30 to 50 MHz.
 * 3.1 kohm tail
-xrtail tail tail_foot gnd rppd w=1u l=12u b=0
-xmtail tail_foot pd_n gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=1.7e-12 ad=3.4e-12 ps=12.7e-6 pd=21.4e-6
+xrtail tail gnd gnd rppd w=1u l=12u b=0
 
 * input pair, 4/1 um
 xm1 d1 vref_div tail gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7e-6 pd=8.7e-6
@@ -97,10 +84,6 @@ xcc vz vb_core cap_cmim w=50u l=50u
 * keeps vctl near vb_core while vcc rises, and the output drives vb_core past its RF point
 * before the amplifier can act.
 xcsc vcc vctl cap_cmim w=24u l=24u
-
-* output device off in power-down
-* vb_core then falls through the 7.8 kohm pull-down, and the replica loses its feed with nbias.
-xmvoff vctl pd_n vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.7e-6 pd=2.7e-6
 
 * driver replica at 1/27 of one driver side, about 8.8 mA a side idle
 xmpdrv vb_drv pbias vcc vcc sg13_lv_pmos w=130u l=0.5u ng=13 as=23.8p ad=23.8p ps=74.8u pd=74.8u
