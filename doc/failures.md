@@ -279,3 +279,7 @@ The stability bench reads mu over the sweep's points up to 200 GHz (the last at 
 The same bench kicks one driver base with 10 fC in 1 ps, with the LO off and the driver biased as with RF. The output's differential ring is 40 dB down within 0.28 ns. The slowest part is the bases' common mode, which settles through the interstage's centre-tap network 40 dB down after 1.18 to 1.38 ns, and 51.3 to 58.1 dB down 2 ns after the kick, over the corners and both fixed samples (row driver_kick_decay, at least 40 dB).
 
 A hand run of ngspice on the harmonics deck at fast_hot and 9 GHz (66 ns, two runs at once) took 144 CPU-s with the degenerated driver against 101 CPU-s with the plain mirror, and 129 and 135 CPU-s with ideal resistors in place of the two rppd or without the tail MIM. `signoff sim` of harmonics at 9 GHz without mismatch, on both circuits side by side on an otherwise idle machine, took 96 and 102 CPU-s at tt and 128 and 120 CPU-s at fast_hot, so the degenerated driver cost at most about 7 % in the RF transients and the first hand runs were slowed by something else on the machine.
+
+## Power-down switches left the divider strings without a DC path
+A first cut of the power-down mode put one NMOS switch under the common foot of the servo's three divider strings, a pass NMOS between iref and the mirrors' gates, a foot switch under the servo's tail resistor and a PMOS on the output device's gate. With pd tied low, startup at tt read bias_startup 1.04 and 0.40 % against 0.97 and 0.47 % before. In the `.ci/run` of commit c3c1468 the stability bench then stopped at slow_cold and at fast_hot sample 2 on "Warning: singular matrix" at the reference string's nodes (xbias.gr5, xbias.gr6) and at rref's. The strings and rref then reach ground only through MOS channels, which are off at the operating point's first iteration, and the bench treats the warning as a failure. The switches were taken out again. A foot switch needs a DC path that does not depend on a channel, for example a high-value rppd unit across each switch of the same type in every string, or a foot under each string that keeps the ratio.
+
