@@ -249,7 +249,9 @@ That offset is large for the block's own figure (mean -0.06 mV, sigma 0.38 mV at
 
 The power-down switches later added five MOS to bias_gen, which sits ahead of the trim DAC and the comparator in the netlist, so both fixed samples now draw other DAC and comparator mismatch. In `signoff sim` of trim_sweep at slow_cold on that circuit (two samples, 9 GHz), sample 2 ends at code 20 against a crossing at 19.86 and sample 1 at code 17 against 17.29. The miss is gone with the draw that made it, not by a change to the comparator, and a comparator draw beyond about 2.4 sigma of the merged spread can still take the code one LSB off.
 
-The same runs showed that the staircase was not static. In sample 2's run the step into code 20 was still moving 0.3 mV/ns at the end of its 4.5 ns dwell, and the level kept falling by about 0.7 mV after it. With a 7 ns dwell on the same circuit the crossings read 17.22 and 19.76, 0.06 and 0.10 code earlier. For the old draw of sample 2 that alone would have read about 0.95 LSB. The staircase now dwells 6 ns, where the step into an even code is within 0.02 mV of its 7 ns value. trim_sweep takes about 15 % more CPU time for it (173 against 139 CPU-seconds a run at 7 and 4.5 ns, two runs on two cores).
+The same runs showed that the staircase was not static. In sample 2's run the step into code 20 was still moving 0.3 mV/ns at the end of its 4.5 ns dwell, and the level kept falling by about 0.7 mV after it. With a 7 ns dwell on the same circuit the crossings read 17.22 and 19.76, 0.06 and 0.10 code earlier. For the old draw of sample 2 that alone would have read about 0.95 LSB. The staircase now dwells 6 ns. In the 7 ns run, code 20 read about -0.80 mV over 4.5 to 6 ns of its dwell against -0.76 mV over 5.5 to 7 ns, so a 6 ns dwell reads within about 0.05 mV of the 7 ns one. trim_sweep took 173 CPU-seconds a run at 7 ns and 139 at 4.5 ns (two runs on two cores). The 6 ns dwell was not timed on its own, and a line between those two runs puts it near 160 CPU-seconds, about 15 % more than at 4.5 ns.
+
+Those power-down switches were taken out again (see "Power-down switches left the divider strings without a DC path"). In the `.ci/run` of commit 9786d56, on the circuit without them and with the 6 ns staircase, calibration_code_error was met at every corner and sample. That run's record shows only that the row passed, not its figures.
 
 ## Driver current followed its own devices' area draws
 The driver's idle current was mirrored from one Nx = 1 replica into six Nx = 9 instances. The kit draws each instance's emitter area with a 10 % sigma, so each instance's current at a fixed Vbe moves about 9 %, and the six instances together still move about 3.7 % against the replica's 9 %. The driver_bias bench (the driver and its bias with the interstage and output networks as loads, LO off, operating point) read 13.0 to 20.1 mA over 30 draws at tt, a sigma of 10.7 % of the mean. Because the six instances alone give more than the 3.3 % sigma that a 3-sigma spread of 10 % allows, no replica size could meet it through a plain mirror.
