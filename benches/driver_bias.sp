@@ -17,7 +17,7 @@ xsense vcc ct_a ct_b sense_a sense_b sense_tap vref 0 sense_resistors
 xdriver drv_col_a drv_col_b drv_in_a drv_in_b 0 driver
 vdrv vcc drv_vcc 0
 xout drv_col_a drv_col_b drv_vcc rf_out_p rf_out_n 0 output_transformer
-xbias vcc 0 irefpin vref 0 vb_core vb_drv bias_gen
+xbias vcc 0 irefpin vref 0 vb_core vb_drv 0 vcc bias_gen
 
 * 100 ohm load, ground referenced
 rload_p rf_out_p 0 50

@@ -299,7 +299,7 @@ xload col_a col_b ct_a ct_b drv_in_a drv_in_b vb_drv 0 tripler_load
 xsense vcc ct_a ct_b sense_a sense_b sense_tap vref 0 sense_resistors
 xdriver drv_col_a drv_col_b drv_in_a drv_in_b 0 driver
 xout drv_col_a drv_col_b vcc rf_out_p rf_out_n 0 output_transformer
-xbias vcc 0 irefpin vref 0 vb_core vb_drv bias_gen
+xbias vcc 0 irefpin vref 0 vb_core vb_drv 0 vcc bias_gen
 rload_p rf_out_p 0 50
 rload_n rf_out_n 0 50
 

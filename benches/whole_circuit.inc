@@ -27,7 +27,7 @@ vclk clk_src clk_burst pulse(0 {vdd} 1n 100p 100p 9.9n 20n {clk_pulses})
 rclk clk_src clk 50
 
 xdut vcc 0 rf_in_p rf_in_n rf_out_p rf_out_n irefpin clk
-+ code4 code3 code2 code1 code0 code_n4 code_n3 code_n2 code_n1 code_n0 round_en cmp_en cmp_out
++ code4 code3 code2 code1 code0 code_n4 code_n3 code_n2 code_n1 code_n0 round_en cmp_en cmp_out 0 vcc
 + saptrim_tripler
 
 .include $ROOT/benches/controller_load.inc

@@ -1,5 +1,5 @@
 * bias generator and common-mode servo
-.subckt bias_gen vcc gnd iref vref sense_cm vb_core vb_drv
+.subckt bias_gen vcc gnd iref vref sense_cm vb_core vb_drv pd pd_n
 * reference, iref stays one Vgs above ground
 xmref iref iref gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.7e-6 pd=10.7e-6
 
@@ -27,14 +27,14 @@ xrga3 ga2 ga3 gnd rppd w=1u l=24u b=1
 xrga4 ga3 ga4 gnd rppd w=1u l=24u b=1
 xrga5 ga4 ga5 gnd rppd w=1u l=24u b=1
 xrga6 ga5 ga6 gnd rppd w=1u l=24u b=1
-xrga7 ga6 gnd gnd rppd w=1u l=24u b=1
+xrga7 ga6 gfs gnd rppd w=1u l=24u b=1
 xrgb1 sense_cm gb1 gnd rppd w=1u l=24u b=1
 xrgb2 gb1 gb2 gnd rppd w=1u l=24u b=1
 xrgb3 gb2 gb3 gnd rppd w=1u l=24u b=1
 xrgb4 gb3 gb4 gnd rppd w=1u l=24u b=1
 xrgb5 gb4 gb5 gnd rppd w=1u l=24u b=1
 xrgb6 gb5 gb6 gnd rppd w=1u l=24u b=1
-xrgb7 gb6 gnd gnd rppd w=1u l=24u b=1
+xrgb7 gb6 gfs gnd rppd w=1u l=24u b=1
 
 * reference string, a copy of one side's sense string
 * Its filter unit stands for the sense filter ahead of each tap. Its 10 uA adds to rref's
@@ -47,13 +47,13 @@ xrvg3 gr2 gr3 gnd rppd w=1u l=24u b=1
 xrvg4 gr3 gr4 gnd rppd w=1u l=24u b=1
 xrvg5 gr4 gr5 gnd rppd w=1u l=24u b=1
 xrvg6 gr5 gr6 gnd rppd w=1u l=24u b=1
-xrvg7 gr6 gnd gnd rppd w=1u l=24u b=1
+xrvg7 gr6 gfr gnd rppd w=1u l=24u b=1
 
 * servo amplifier
 * About 110 uA of tail into 3.8 pF of Miller capacitance slews the output at about 30 mV/ns,
 * four times the first servo's limit, and the loop crosses at 30 to 50 MHz.
 * 3.1 kohm tail
-xrtail tail gnd gnd rppd w=1u l=12u b=0
+xrtail tail gft gnd rppd w=1u l=12u b=0
 
 * input pair, 4/1 um
 xm1 d1 vref_div tail gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7e-6 pd=8.7e-6
@@ -104,6 +104,25 @@ xqdark lit dark_b gnd gnd npn13G2 Nx=1
 xrlit vcc lit gnd rppd w=1u l=385u b=0
 xclit lit gnd cap_cmim w=11.5u l=11.5u
 xmhold pbias lit vcc vcc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7e-6 pd=8.7e-6
+
+* power-down
+* Pulling the mirrors' common gate to ground turns off the rref sink, the pbias mirror, the DAC
+* sources and the comparator's tail, while the reference current flows into this switch.
+xmoffref iref pd gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7e-6 pd=8.7e-6
+
+* string feet, one 2 um finger for each string
+* The two sense strings share a foot of two fingers, as they share sense_cm, so every string
+* sees the same foot and the servo's target keeps its ratio.
+xmfoots gfs pd_n gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.04e-12 ad=0.68e-12 ps=7.0e-6 pd=4.7e-6
+xmfootr gfr pd_n gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
+
+* tail foot, about 60 ohm under the 3.1 kohm tail
+xmfoott gft pd_n gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=2.6e-12 ad=1.7e-12 ps=16.0e-6 pd=10.7e-6
+
+* output device held off
+* vb_core then falls through the 7.8 kohm pull-down, and pbias floats up to vcc with the
+* replica off.
+xmoffout vctl pd_n vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
 
 * estimated wire loads
 xwl1 vb_core gnd cparasitic c=20f
