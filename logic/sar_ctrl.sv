@@ -9,11 +9,14 @@ module sar_ctrl (
     input  logic       test_load,
     input  logic [4:0] test_code,
     input  logic       cmp_out,
+    input  logic       pd,
     output logic [4:0] code,
     output logic [4:0] code_n,
     output logic       round_en,
     output logic       cmp_en,
-    output logic       done
+    output logic       done,
+    output logic       pd_analog,
+    output logic       pd_analog_n
 );
 
     localparam logic [4:0] MidCode = 5'b10000;
@@ -22,7 +25,10 @@ module sar_ctrl (
     logic       reset_sync_n;
     logic       enable_meta;
     logic       enable_sync;
+    logic       pd_meta;
+    logic       pd_sync;
     logic       released;
+    logic       comparator_on;
     logic [4:0] trial;
     logic [4:0] next_code;
     logic       start;
@@ -49,6 +55,19 @@ module sar_ctrl (
         end
     end
 
+    // Synchronise power-down
+    // These flops take rst_n itself, so pd_sync is valid on the edge that releases the search,
+    // and an enable held high through reset cannot start a search while pd is high.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            pd_meta <= 1'b0;
+            pd_sync <= 1'b0;
+        end else begin
+            pd_meta <= pd;
+            pd_sync <= pd_meta;
+        end
+    end
+
     assign start = enable_meta & ~enable_sync;
 
     // Decide the trial bit and set the next one
@@ -59,42 +78,52 @@ module sar_ctrl (
     // Run the search
     always_ff @(posedge clk or negedge reset_sync_n) begin
         if (!reset_sync_n) begin
-            released <= 1'b0;
-            trial    <= '0;
-            code     <= MidCode;
-            code_n   <= ~MidCode;
-            round_en <= 1'b0;
-            cmp_en   <= 1'b0;
-            done     <= 1'b0;
+            released      <= 1'b0;
+            trial         <= '0;
+            code          <= MidCode;
+            code_n        <= ~MidCode;
+            round_en      <= 1'b0;
+            comparator_on <= 1'b0;
+            done          <= 1'b0;
         end else begin
-            released <= 1'b1;
+            released      <= 1'b1;
             if (!released) begin
-                cmp_en <= 1'b1;
+                comparator_on <= 1'b1;
             end
 
             if (test_load) begin
-                trial    <= '0;
-                code     <= test_code;
-                code_n   <= ~test_code;
-                round_en <= 1'b0;
+                trial         <= '0;
+                code          <= test_code;
+                code_n        <= ~test_code;
+                round_en      <= 1'b0;
+            end else if (pd_sync) begin
+                trial         <= '0;
+                round_en      <= 1'b0;
             end else if (start) begin
-                trial    <= MidCode;
-                code     <= MidCode;
-                code_n   <= ~MidCode;
-                round_en <= 1'b1;
-                cmp_en   <= 1'b1;
-                done     <= 1'b0;
+                trial         <= MidCode;
+                code          <= MidCode;
+                code_n        <= ~MidCode;
+                round_en      <= 1'b1;
+                comparator_on <= 1'b1;
+                done          <= 1'b0;
             end else if (trial != '0) begin
-                trial  <= trial >> 1;
-                code   <= next_code;
-                code_n <= ~next_code;
+                trial         <= trial >> 1;
+                code          <= next_code;
+                code_n        <= ~next_code;
                 if (trial[0]) begin
-                    round_en <= 1'b0;
-                    cmp_en   <= 1'b0;
-                    done     <= 1'b1;
+                    round_en      <= 1'b0;
+                    comparator_on <= 1'b0;
+                    done          <= 1'b1;
                 end
             end
         end
     end
+
+    // Power down the analog at once
+    // pd reaches the bias switches and the comparator without a clock edge, so the IP powers
+    // down even while clk is stopped.
+    assign pd_analog   = pd;
+    assign pd_analog_n = ~pd;
+    assign cmp_en      = comparator_on & ~pd;
 
 endmodule

@@ -3,18 +3,19 @@
 `timescale 1ns/1ps
 
 // d_cosim element k drives or reads bit (width - 1 - k), so the lists read MSB first
-// inputs  [clk rst_n enable test_load test_code4 .. test_code0 cmp_out] = d_in[9:0]
-// outputs [code4 .. code0 code_n4 .. code_n0 round_en cmp_en done]     = d_out[12:0]
+// inputs  [clk rst_n enable test_load test_code4 .. test_code0 cmp_out pd]   = d_in[10:0]
+// outputs [code4 .. code0 code_n4 .. code_n0 round_en cmp_en done
+//          pd_analog pd_analog_n]                                          = d_out[14:0]
 module sar_ctrl_cosim (
-    input  logic [9:0]  d_in,
-    output logic [12:0] d_out
+    input  logic [10:0] d_in,
+    output logic [14:0] d_out
 );
 
-    logic [9:0] held;
+    logic [10:0] held;
 
     // Keep the last defined level of each input
     task automatic sample_inputs;
-        for (int index = 0; index < 10; index++) begin
+        for (int index = 0; index < 11; index++) begin
             if (!$isunknown(d_in[index])) begin
                 held[index] = d_in[index];
             end
@@ -34,17 +35,20 @@ module sar_ctrl_cosim (
     end
 
     sar_ctrl core (
-        .clk       (held[9]),
-        .rst_n     (held[8]),
-        .enable    (held[7]),
-        .test_load (held[6]),
-        .test_code (held[5:1]),
-        .cmp_out   (held[0]),
-        .code      (d_out[12:8]),
-        .code_n    (d_out[7:3]),
-        .round_en  (d_out[2]),
-        .cmp_en    (d_out[1]),
-        .done      (d_out[0])
+        .clk         (held[10]),
+        .rst_n       (held[9]),
+        .enable      (held[8]),
+        .test_load   (held[7]),
+        .test_code   (held[6:2]),
+        .cmp_out     (held[1]),
+        .pd          (held[0]),
+        .code        (d_out[14:10]),
+        .code_n      (d_out[9:5]),
+        .round_en    (d_out[4]),
+        .cmp_en      (d_out[3]),
+        .done        (d_out[2]),
+        .pd_analog   (d_out[1]),
+        .pd_analog_n (d_out[0])
     );
 
 endmodule

@@ -19,25 +19,28 @@ vtest_code3 test_code3 0 0
 vtest_code2 test_code2 0 0
 vtest_code1 test_code1 0 0
 vtest_code0 test_code0 0 0
+vpd pd 0 0
 
 * Comparator decisions, each set while clk is low
 vcmp_out cmp_out 0 pwl(0 0 161n 0 161.1n {vcc} 181n {vcc} 181.1n 0 201n 0 201.1n {vcc} 241n {vcc} 241.1n 0)
 
 * Analog to digital
-abridge_in [clk rst_n enable test_load test_code4 test_code3 test_code2 test_code1 test_code0 cmp_out]
-+ [d_clk d_rst_n d_enable d_test_load d_test_code4 d_test_code3 d_test_code2 d_test_code1 d_test_code0 d_cmp_out]
+abridge_in [clk rst_n enable test_load test_code4 test_code3 test_code2 test_code1 test_code0 cmp_out pd]
++ [d_clk d_rst_n d_enable d_test_load d_test_code4 d_test_code3 d_test_code2 d_test_code1 d_test_code0 d_cmp_out d_pd]
 + bridge_in
 .model bridge_in adc_bridge(in_low={0.4*vcc} in_high={0.6*vcc} rise_delay=1p fall_delay=1p)
 
 * Controller
-actrl [d_clk d_rst_n d_enable d_test_load d_test_code4 d_test_code3 d_test_code2 d_test_code1 d_test_code0 d_cmp_out]
-+ [d_code4 d_code3 d_code2 d_code1 d_code0 d_code_n4 d_code_n3 d_code_n2 d_code_n1 d_code_n0 d_round_en d_cmp_en d_done]
+actrl [d_clk d_rst_n d_enable d_test_load d_test_code4 d_test_code3 d_test_code2 d_test_code1 d_test_code0 d_cmp_out d_pd]
++ [d_code4 d_code3 d_code2 d_code1 d_code0 d_code_n4 d_code_n3 d_code_n2 d_code_n1 d_code_n0 d_round_en d_cmp_en d_done
++ d_pd_analog d_pd_analog_n]
 + sar_ctrl
 .model sar_ctrl d_cosim(simulation="ivlng" sim_args=["build/logic/sar_ctrl.vvp"] delay=10p)
 
 * Digital to analog
-abridge_out [d_code4 d_code3 d_code2 d_code1 d_code0 d_code_n4 d_code_n3 d_code_n2 d_code_n1 d_code_n0 d_round_en d_cmp_en d_done]
-+ [code4 code3 code2 code1 code0 code_n4 code_n3 code_n2 code_n1 code_n0 round_en cmp_en done]
+abridge_out [d_code4 d_code3 d_code2 d_code1 d_code0 d_code_n4 d_code_n3 d_code_n2 d_code_n1 d_code_n0 d_round_en d_cmp_en d_done
++ d_pd_analog d_pd_analog_n]
++ [code4 code3 code2 code1 code0 code_n4 code_n3 code_n2 code_n1 code_n0 round_en cmp_en done pd_analog pd_analog_n]
 + bridge_out
 .model bridge_out dac_bridge(out_low=0 out_high={vcc} t_rise=50p t_fall=50p)
 

@@ -19,6 +19,9 @@ module reset_tb;
     logic       round_en;
     logic       cmp_en;
     logic       done;
+    logic       pd = 1'b0;
+    logic       pd_analog;
+    logic       pd_analog_n;
 
     logic [4:0] target = 5'd21;
     logic       watching = 1'b0;
@@ -28,17 +31,20 @@ module reset_tb;
     int         failed = 0;
 
     sar_ctrl dut (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .enable    (enable),
-        .test_load (test_load),
-        .test_code (test_code),
-        .cmp_out   (cmp_out),
-        .code      (code),
-        .code_n    (code_n),
-        .round_en  (round_en),
-        .cmp_en    (cmp_en),
-        .done      (done)
+        .clk         (clk),
+        .rst_n       (rst_n),
+        .enable      (enable),
+        .test_load   (test_load),
+        .test_code   (test_code),
+        .cmp_out     (cmp_out),
+        .pd          (pd),
+        .code        (code),
+        .code_n      (code_n),
+        .round_en    (round_en),
+        .cmp_en      (cmp_en),
+        .done        (done),
+        .pd_analog   (pd_analog),
+        .pd_analog_n (pd_analog_n)
     );
 
     always #(ClockPeriod / 2) clk = ~clk;
@@ -52,11 +58,11 @@ module reset_tb;
     );
 
     function automatic int count_unknown;
-        logic [12:0] outputs;
+        logic [14:0] outputs;
         int          count;
-        outputs = {code, code_n, round_en, cmp_en, done};
+        outputs = {code, code_n, round_en, cmp_en, done, pd_analog, pd_analog_n};
         count = 0;
-        for (int index = 0; index < 13; index++) begin
+        for (int index = 0; index < 15; index++) begin
             if ($isunknown(outputs[index])) begin
                 count++;
             end
@@ -70,13 +76,13 @@ module reset_tb;
         samples++;
         if (count != 0) begin
             unknown_outputs += count;
-            $display("  FAIL %0d unknown outputs %s at %0t: code=%b code_n=%b round_en=%b cmp_en=%b done=%b",
-                     count, where, $realtime, code, code_n, round_en, cmp_en, done);
+            $display("  FAIL %0d unknown outputs %s at %0t: code=%b code_n=%b round_en=%b cmp_en=%b done=%b pd_analog=%b pd_analog_n=%b",
+                     count, where, $realtime, code, code_n, round_en, cmp_en, done, pd_analog, pd_analog_n);
         end
     endtask
 
     // Sample on every output change and every 250 ps once reset has been asserted
-    always @(code or code_n or round_en or cmp_en or done) begin
+    always @(code or code_n or round_en or cmp_en or done or pd_analog or pd_analog_n) begin
         if (watching) begin
             sample("on change");
         end
@@ -179,6 +185,23 @@ module reset_tb;
         #1.5;
         rst_n = 1'b1;
         follow_release(5'd29, "release after a short pulse");
+
+        $display("reset_tb: rst_n falls in power-down, pd falls after release");
+        pd = 1'b1;
+        repeat (2) next_edge();
+        #3.0;
+        assert_reset("in power-down");
+        repeat (2) @(posedge clk);
+        #5.0;
+        rst_n = 1'b1;
+        repeat (6) next_edge();
+        check(code === 5'd16 && round_en === 1'b0 && done === 1'b0 && cmp_en === 1'b0,
+              "no search in power-down after release");
+        pd = 1'b0;
+        #0.001;
+        check(cmp_en === 1'b1 && pd_analog === 1'b0 && pd_analog_n === 1'b1, "comparator on once pd falls");
+        repeat (4) next_edge();
+        check(code === 5'd16 && round_en === 1'b0 && done === 1'b0, "no search after pd falls");
 
         $display("reset_tb: %0d samples", samples);
         $display("unknown_outputs = %0d", unknown_outputs);
