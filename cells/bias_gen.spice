@@ -120,9 +120,23 @@ xmfootr gfr pd_n gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 
 xmfoott gft pd_n gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=2.6e-12 ad=1.7e-12 ps=16.0e-6 pd=10.7e-6
 
 * output device held off
-* vb_core then falls through the 7.8 kohm pull-down, and pbias floats up to vcc with the
-* replica off.
+* pbias floats up to vcc with the replica off.
 xmoffout vctl pd_n vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
+
+* Miller node held at vcc, four 2 um fingers
+* Through rz alone the Miller capacitor charged with a 6 ns time constant, and its current
+* stood in the power-down current for 30 ns after the supply ramp.
+xmoffz vz pd_n vcc vcc sg13_lv_pmos w=8u l=0.13u ng=4 as=1.72e-12 ad=1.36e-12 ps=11.7e-6 pd=9.4e-6
+
+* vb_core held at ground
+* The Miller capacitor couples vctl's rise into vb_core, which would then fall through the
+* 7.8 kohm pull-down over about 30 ns and draw that capacitor's current from vcc meanwhile.
+xmoffcore vb_core pd gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
+
+* lit held at vcc
+* lit would otherwise charge through 100 kohm for about 100 ns after a supply ramp in power-down.
+* Held high, it lets the replica go as soon as pbias is released, however short the power-down.
+xmlitup lit pd_n vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34e-12 ad=0.34e-12 ps=2.68e-6 pd=2.68e-6
 
 * estimated wire loads
 xwl1 vb_core gnd cparasitic c=20f
