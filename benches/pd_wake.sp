@@ -4,8 +4,10 @@
 .param trim_code=20
 .include $ROOT/benches/whole_circuit.inc
 
-* pd high through the supply ramp with the LO running, released at pd_fall
-.param pd_level=1 pd_fall=30n
+* pd high through the supply ramp with the LO running, released at 40 ns
+* The run ends 110 ns after pd falls, so a wake of up to 100 ns is read against a settled
+* window of 10 ns at the end.
+.param pd_level=1 pd_fall=40n
 
 * code loaded through test_load in power-down
 * Four burst edges in the clock's first low phase (12.5 to 18.5 ns) release the reset and load
@@ -24,19 +26,22 @@ vtest_code0 test_code0 0 {vdd*(trim_code-2*floor(trim_code/2))}
 set wr_singlescale
 set wr_vecnames
 option numdgt=12
-save v(rf_out_p) v(rf_out_n) v(irefpin) i(vsupply) i(vreflim) v(vcc) v(pd) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xdut.col_a) v(xdut.col_b) v(xdut.drv_col_a) v(xdut.drv_col_b) v(xdut.vb_drv) v(xdut.xbias.lit)
-+ v(xdut.ct_a) v(xdut.ct_b) v(xdut.vref) v(xdut.vb_core) v(xdut.xbias.pbias) v(xdut.xbias.vctl) v(xdut.sense_cm) v(xdut.xbias.vref_div)
-tran 1p 160n 0 4p
+save v(rf_out_p) v(rf_out_n) v(pd) v(code4) v(code3) v(code2) v(code1) v(code0) v(irefpin)
++ i(vsupply) i(vreflim) v(xdut.col_a) v(xdut.col_b) v(xdut.drv_col_a) v(xdut.drv_col_b) v(xdut.vb_drv)
++ v(xdut.xbias.lit)
+tran 1p 150n 0 4p
 
-* power-down current from vcc and the reference current, over the last clock period before wake
-meas tran supply_pd avg i(vsupply) from=20n to=30n
-meas tran reference_pd avg i(vreflim) from=20n to=30n
+* current in power-down, from vcc and into iref, over 80 LO periods before pd falls
+* The Miller capacitor's charge after the supply ramp has died away by 30 ns at every corner.
+meas tran supply_pd avg i(vsupply) from=30n to=40n
+meas tran reference_pd avg i(vreflim) from=30n to=40n
 let pd_current_ua = -1e6 * supply_pd
 let reference_ua = -1e6 * reference_pd
 print pd_current_ua reference_ua
 
 * highest collector voltage of every HBT over the whole run
+* The core, the driver, the driver's replica (vb_drv) and the no-RF detector (lit) have their
+* emitters at ground.
 meas tran vce_core_a max v(xdut.col_a)
 meas tran vce_core_b max v(xdut.col_b)
 meas tran vce_drv_a max v(xdut.drv_col_a)
@@ -55,6 +60,5 @@ if iref_pin_max gt vcc_bench - 0.15
 end
 
 wrdata pd_wake.txt v(rf_out_p) v(rf_out_n) v(pd) v(code4) v(code3) v(code2) v(code1) v(code0)
-wrdata probe.txt v(vcc) v(xdut.ct_a) v(xdut.ct_b) v(xdut.vref) v(xdut.vb_core) v(xdut.xbias.pbias) v(xdut.xbias.lit) v(xdut.vb_drv) v(irefpin) v(xdut.xbias.vctl) v(xdut.sense_cm) v(xdut.xbias.vref_div) i(vsupply)
 .endc
 .end

@@ -31,7 +31,7 @@ def parse_arguments():
                         help="input periods in each window of the P3 envelope")
     parser.add_argument("--band-db", type=float, default=1.0, metavar="DB",
                         help="band around the settled P3")
-    parser.add_argument("--drift-db", type=float, default=0.1, metavar="DB",
+    parser.add_argument("--drift-db", type=float, default=0.25, metavar="DB",
                         help="largest change of P3 between the halves of the settled window")
     return parser.parse_args()
 

@@ -102,7 +102,7 @@ def test_code_change_after_wake_is_reported(tmp_path, post):
 
 
 def test_unsettled_record_fails(tmp_path, post):
-    write_wake(tmp_path, wake=38e-9)
+    write_wake(tmp_path, wake=60e-9)
     status, stderr, figures = post("post_pd_wake.py", ARGUMENTS)
     assert status != 0
     assert "wake_ns" not in figures
