@@ -285,3 +285,20 @@ A hand run of ngspice on the harmonics deck at fast_hot and 9 GHz (66 ns, two ru
 ## Power-down switches left the divider strings without a DC path
 A first cut of the power-down mode put one NMOS switch under the common foot of the servo's three divider strings, a pass NMOS between iref and the mirrors' gates, a foot switch under the servo's tail resistor and a PMOS on the output device's gate. With pd tied low, startup at tt read bias_startup 1.04 and 0.40 % against 0.97 and 0.47 % before. In the `.ci/run` of commit c3c1468 the stability bench then stopped at slow_cold and at fast_hot sample 2 on "Warning: singular matrix" at the reference string's nodes (xbias.gr5, xbias.gr6) and at rref's. The strings and rref then reach ground only through MOS channels, which are off at the operating point's first iteration, and the bench treats the warning as a failure. The switches were taken out again. A foot switch needs a DC path that does not depend on a channel, for example a high-value rppd unit across each switch of the same type in every string, or a foot under each string that keeps the ratio.
 
+
+## Power-down current held up by the Miller capacitor
+With the first power-down switches, pd pulls the output device's gate (vctl) to vcc, and the servo's 3.8 pF Miller capacitor runs from vctl, through rz, to vb_core. In the first draft of pd_wake (pd high from the start, released at 60 ns), the supply ramp coupled vb_core up to about 1.1 V through that capacitor, and vb_core then fell through its 7.8 kohm pull-down with a time constant of about 30 ns, drawing the capacitor's current from vcc. vb_core still sat at 0.23 V at tt when pd fell, and the current from vcc averaged 42.8 uA at tt and 35.9 uA at slow_cold between 40 and 60 ns (read from the saved waveforms of `signoff sim signoff/saptrim_tripler.toml pd_wake --corner tt` and `--corner slow_cold` on that draft, whose own measure of the current failed).
+
+Three devices in the power-down group now set every node that power-down would otherwise leave to drift:
+1. An NMOS (2 um) holds vb_core at ground. With it and pd released at 30 ns, the current over 20 to 30 ns read 66.3 uA at tt and 81.1 uA at slow_cold, because the 2 um PMOS on vctl charged the Miller capacitor through its own channel for about 10 ns, and the output device meanwhile drove vb_core against the new switch.
+2. Widening that PMOS to 8 um gave 42.1 and 57.5 uA, because the capacitor then charged through rz (1.6 kohm) with a time constant of about 6 ns.
+3. A PMOS of four 2 um fingers now holds the Miller node vz at vcc, and the PMOS on vctl is back to 2 um. The current over 20 to 30 ns fell to 3.84 uA at slow_cold and 0.87 uA at fast_hot, and the slow_cold figure still held the tail of the charge (12 uA at 20 ns, 1 uA at 30 ns).
+
+A PMOS on lit also holds it at vcc in power-down. It would otherwise charge through 100 kohm for about 100 ns after a supply ramp in power-down, and add its current to the figure.
+
+The bench now releases pd at 40 ns and averages the current over 30 to 40 ns. `signoff sim signoff/saptrim_tripler.toml pd_wake --corner tt,slow_cold,fast_hot` reads 0.25, 0.30 and 0.79 uA (pd_current, at most 10 uA at fast_hot), while the 100 uA of the reference flows into its switch.
+
+## Wake from power-down slewed by the servo
+In power-down the Miller capacitor holds the whole supply (vz at vcc, vb_core at ground), while in operation it holds about 0.2 V. When pd falls, the servo must take vctl down from vcc to the output device's threshold, then raise vb_core from ground to its RF bias (0.51 V at tt, 0.57 V at slow_cold) against the capacitor. Its tail alone did that at about 10 mV/ns. In `signoff sim signoff/saptrim_tripler.toml pd_wake` on the draft with pd released at 30 ns and the three holding devices above, P3 came within 1 dB of its settled level 109.9 ns after pd fell at slow_cold and 78.6 ns after it at fast_hot, against the 100 ns of pd_wake_time. At slow_cold, vctl reached the output device's threshold 29 ns after pd fell, the capacitor pushed vb_core down to -65 mV meanwhile, and vb_core then rose from 0 to 0.5 V between 39 and 89 ns after the fall. The pbias delay and lit did not set the wake: the replica was on (vb_drv at 0.75 V) 19 ns after the fall, long before the core had its bias, and lit stayed high.
+
+A second tail device now boosts the servo's slew for a while after wake. pd_n's rising edge kicks its gate to about 1 V through a 0.5 pF MIM, and the gate decays through about 170 kohm of rhigh, so the extra tail current fades over 60 to 100 ns and the loop settles on its own tail. In scratch copies of the slow_cold run, the wake took 65.9 ns with a 4 um boost device and 55.1 ns with an 8 um one, which was kept, and the collectors peaked at 1.313 and 1.319 V. The benches drive pd_n from the controller, high from the start, so the boost never acts in the other benches. `signoff sim signoff/saptrim_tripler.toml pd_wake --corner tt,slow_cold,fast_hot` on the final deck reads wake times of 55.25, 56.5 and 51.5 ns, a held code of 20 at every corner and collector peaks of 1.403, 1.316 and 1.498 V. P3 rises without overshoot.
