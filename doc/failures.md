@@ -299,6 +299,6 @@ A PMOS on lit also holds it at vcc in power-down. It would otherwise charge thro
 The bench now releases pd at 40 ns and averages the current over 30 to 40 ns. `signoff sim signoff/saptrim_tripler.toml pd_wake --corner tt,slow_cold,fast_hot` reads 0.25, 0.30 and 0.79 uA (pd_current, at most 10 uA at fast_hot), while the 100 uA of the reference flows into its switch.
 
 ## Wake from power-down slewed by the servo
-In power-down the Miller capacitor holds the whole supply (vz at vcc, vb_core at ground), while in operation it holds about 0.2 V. When pd falls, the servo must take vctl down from vcc to the output device's threshold, then raise vb_core from ground to its RF bias (0.51 V at tt, 0.57 V at slow_cold) against the capacitor. Its tail alone did that at about 10 mV/ns. In `signoff sim signoff/saptrim_tripler.toml pd_wake` on the draft with pd released at 30 ns and the three holding devices above, P3 came within 1 dB of its settled level 109.9 ns after pd fell at slow_cold and 78.6 ns after it at fast_hot, against the 100 ns of pd_wake_time. At slow_cold, vctl reached the output device's threshold 29 ns after pd fell, the capacitor pushed vb_core down to -65 mV meanwhile, and vb_core then rose from 0 to 0.5 V between 39 and 89 ns after the fall. The pbias delay and lit did not set the wake: the replica was on (vb_drv at 0.75 V) 19 ns after the fall, long before the core had its bias, and lit stayed high.
+In power-down the Miller capacitor holds the whole supply (vz at vcc, vb_core at ground), while in operation it holds about 0.2 V. When pd falls, the servo must take vctl down from vcc to the output device's threshold, then raise vb_core from ground to its RF bias (0.51 V at tt, 0.57 V at slow_cold) against the capacitor. Its tail alone did that at about 10 mV/ns. In `signoff sim signoff/saptrim_tripler.toml pd_wake` on the draft with pd released at 30 ns and the three holding devices above, P3 came within 1 dB of its settled level 109.9 ns after pd fell at slow_cold and 78.6 ns after it at fast_hot, against the 100 ns of pd_wake_time. At slow_cold, vctl took about 34 ns to come down to the output device's threshold, the capacitor pushed vb_core down to -68 mV meanwhile, and vb_core then rose from 0 to 0.5 V between 44 and 94 ns after the fall. The pbias delay and lit did not set the wake: the replica was on (vb_drv at 0.88 V) 20 ns after the fall, long before the core had its bias, and lit stayed high.
 
 A second tail device now boosts the servo's slew for a while after wake. pd_n's rising edge kicks its gate to about 1 V through a 0.5 pF MIM, and the gate decays through about 170 kohm of rhigh, so the extra tail current fades over 60 to 100 ns and the loop settles on its own tail. In scratch copies of the slow_cold run, the wake took 65.9 ns with a 4 um boost device and 55.1 ns with an 8 um one, which was kept, and the collectors peaked at 1.313 and 1.319 V. The benches drive pd_n from the controller, high from the start, so the boost never acts in the other benches. `signoff sim signoff/saptrim_tripler.toml pd_wake --corner tt,slow_cold,fast_hot` on the final deck reads wake times of 55.25, 56.5 and 51.5 ns, a held code of 20 at every corner and collector peaks of 1.403, 1.316 and 1.498 V. P3 rises without overshoot.
