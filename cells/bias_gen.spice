@@ -142,11 +142,12 @@ xmlitup lit pd_n vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34e-12 ad=0.34e-12 
 * Out of power-down the Miller capacitor must swing about 1 V while vb_core climbs from ground,
 * and the tail alone slewed it at about 10 mV/ns, so P3 took 110 ns to settle at slow_cold.
 * pd_n's rise kicks the gate of a second tail device to about 1 V through 0.5 pF, and the gate
-* decays through about 170 kohm of rhigh, which sets only this delay. The extra tail current
-* fades over 60 to 100 ns, so the loop settles on its own tail.
-xcboost pd_n kick cap_cmim w=18.3u l=18.3u
-xrboost kick gnd gnd rhigh w=1u l=118u b=0
+* decays through about 40 kohm of rhigh, which sets only this delay (about 25 ns at tt). The
+* boost also acts after a supply ramp. A slower decay (170 kohm) kept it on while the loop
+* reached its target there, and the loop rang, so the boost must be gone by then.
 xmboost tail kick gnd gnd sg13_lv_nmos w=8u l=1u ng=4 as=1.72e-12 ad=1.36e-12 ps=11.7e-6 pd=9.4e-6
+xcboost pd_n kick cap_cmim w=18.3u l=18.3u
+xrboost kick gnd gnd rhigh w=1u l=30u b=0
 
 * estimated wire loads
 xwl1 vb_core gnd cparasitic c=20f
