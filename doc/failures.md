@@ -296,9 +296,25 @@ Three devices in the power-down group now set every node that power-down would o
 
 A PMOS on lit also holds it at vcc in power-down. It would otherwise charge through 100 kohm for about 100 ns after a supply ramp in power-down, and add its current to the figure.
 
-The bench now releases pd at 40 ns and averages the current over 30 to 40 ns. `signoff sim signoff/saptrim_tripler.toml pd_wake --corner tt,slow_cold,fast_hot` reads 0.25, 0.30 and 0.79 uA (pd_current, at most 10 uA at fast_hot), while the 100 uA of the reference flows into its switch.
+The bench now releases pd at 40 ns and averages the current over 30 to 40 ns. `signoff sim signoff/saptrim_tripler.toml pd_wake --corner tt,slow_cold,fast_hot` reads 0.25, 0.30 and 0.78 uA (pd_current, at most 10 uA at fast_hot), while the 100 uA of the reference flows into its switch.
 
 ## Wake from power-down slewed by the servo
 In power-down the Miller capacitor holds the whole supply (vz at vcc, vb_core at ground), while in operation it holds about 0.2 V. When pd falls, the servo must take vctl down from vcc to the output device's threshold, then raise vb_core from ground to its RF bias (0.51 V at tt, 0.57 V at slow_cold) against the capacitor. Its tail alone did that at about 10 mV/ns. In `signoff sim signoff/saptrim_tripler.toml pd_wake` on the draft with pd released at 30 ns and the three holding devices above, P3 came within 1 dB of its settled level 109.9 ns after pd fell at slow_cold and 78.6 ns after it at fast_hot, against the 100 ns of pd_wake_time. At slow_cold, vctl took about 34 ns to come down to the output device's threshold, the capacitor pushed vb_core down to -68 mV meanwhile, and vb_core then rose from 0 to 0.5 V between 44 and 94 ns after the fall. The pbias delay and lit did not set the wake: the replica was on (vb_drv at 0.88 V) 20 ns after the fall, long before the core had its bias, and lit stayed high.
 
-A second tail device now boosts the servo's slew for a while after wake. pd_n's rising edge kicks its gate to about 1 V through a 0.5 pF MIM, and the gate decays through about 170 kohm of rhigh, so the extra tail current fades over 60 to 100 ns and the loop settles on its own tail. In scratch copies of the slow_cold run, the wake took 65.9 ns with a 4 um boost device and 55.1 ns with an 8 um one, which was kept, and the collectors peaked at 1.313 and 1.319 V. The benches drive pd_n from the controller, high from the start, so the boost never acts in the other benches. `signoff sim signoff/saptrim_tripler.toml pd_wake --corner tt,slow_cold,fast_hot` on the final deck reads wake times of 55.25, 56.5 and 51.5 ns, a held code of 20 at every corner and collector peaks of 1.403, 1.316 and 1.498 V. P3 rises without overshoot.
+A second tail device now boosts the servo's slew for a while after wake. pd_n's rising edge kicks its gate to about 1 V through a 0.5 pF MIM, and the gate decays through a resistor of rhigh that sets only this delay. Three decays were tried. The boost device is 8 um wide in each.
+1. About 170 kohm (rhigh 1 by 118 um). `signoff sim signoff/saptrim_tripler.toml pd_wake --corner tt,slow_cold,fast_hot` read wake times of 55.25, 56.5 and 51.5 ns. The boost also acts after a supply ramp, because pd_n rises there too, and it was still on when the loop reached its target. The loop then rang with a period of about 10 ns: `signoff sim signoff/saptrim_tripler.toml startup --corner slow_cold` read 42.9 % without RF (bias_startup, at most 10 %), and at tt the servo took 73 ns to settle with the LO present, against 36 ns before.
+2. About 60 kohm (1 by 45 um), in scratch copies of the slow_cold runs: a wake of 77.75 ns, but the start-up without RF still rang and settled at 85.4 ns (2.50 %).
+3. About 40 kohm (1 by 30 um), kept: the boost is gone before the loop nears its target after a supply ramp.
+
+| Final circuit | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| pd_wake_time | 81.75 ns | 89.375 ns | 73.0 ns |
+| pd_current | 0.245 uA | 0.296 uA | 0.784 uA |
+| pd_vce_max | 1.400 V | 1.309 V | 1.497 V |
+| bias_startup without and with RF | 1.04 and 0.43 % | 1.92 and 0.77 % | 0.43 and 2.40 % |
+| start-up settling without and with RF | 43.8 and 41.1 ns | 58.9 and 50.0 ns | 28.5 and 48.1 ns |
+
+The pd_wake figures are from `signoff sim signoff/saptrim_tripler.toml pd_wake --corner tt,slow_cold,fast_hot`, with a held code of 20 at every corner and P3 rising without overshoot. The start-up figures are from `signoff sim signoff/saptrim_tripler.toml startup --corner tt,slow_cold,fast_hot` with the same bias generator in an earlier netlist order. Without the boost the same bench read 1.69 % and 75.1 ns at slow_cold without RF, in a scratch copy.
+
+## Stability bench stopped on a singular matrix after the power-down devices
+The stability bench runs an operating point of the driver with the bias generator, and it fails on ngspice's "singular matrix" warning, which comes from the first Newton pass before gmin stepping converges. With pd tied low, many nodes of the bias generator reach ground or vcc only through MOS channels in that first pass (the servo's tail under its foot switch, vctl and vz, d1, pbias, iref). Whether the pass meets a zero pivot then depends on the netlist, not on the circuit. `signoff sim signoff/saptrim_tripler.toml stability` failed at fast_hot sample 2 (inner deck, at xbias.xrvf) and at tt samples 1 and 2 (outer deck, at sense_tap) with the tail boost's first sizing. In operating-point copies of the bench's 22 decks (tt, slow_cold and fast_hot, nominal and both fixed samples), the bias generator as it stood before the power-down work met no warning. Adding the power-down devices, each of the following met one in one to three decks: removing any one of the new devices, a 1 Mohm rhigh bleeder under the tail foot or under each string foot, and three of the six orders of the boost's three lines. The order with the boost device first, then its MIM and resistor, met none, and the bench passes at every corner and sample with it (`signoff sim signoff/saptrim_tripler.toml stability --corner tt,slow_cold,fast_hot`, mu_min 1.0011 to 1.0012, kick decay 70.5 to 72.2 dB). Any later change to the bias generator, its layout's extraction included, can bring the warning back. The cure belongs in the bench, for example a nodeset on the servo's nodes, and is not in place.
