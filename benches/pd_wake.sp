@@ -32,7 +32,7 @@ save v(rf_out_p) v(rf_out_n) v(pd) v(code4) v(code3) v(code2) v(code1) v(code0) 
 tran 1p 150n 0 4p
 
 * current in power-down, from vcc and into iref, over 80 LO periods before pd falls
-* The Miller capacitor's charge after the supply ramp has died away by 30 ns at every corner.
+* The Miller capacitor's charging current after the supply ramp is under 1 uA by 30 ns at every corner.
 meas tran supply_pd avg i(vsupply) from=30n to=40n
 meas tran reference_pd avg i(vreflim) from=30n to=40n
 let pd_current_ua = -1e6 * supply_pd
