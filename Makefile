@@ -40,10 +40,14 @@ logic:
 	$(MAKE) -C logic
 
 # Draw every laid-out block into build/gds, one PCell session at a time
+# klayout exits 0 when a script raises SystemExit, so each script's GDS is removed first and
+# must be there again afterwards.
 layout:
 	@for script in $(LAYOUTS); do \
 	  echo "== $$script"; \
+	  gds=build/gds/$$(basename $$script .py).gds; rm -f $$gds; \
 	  $(KLAYOUT) -zz -r $$script || exit 1; \
+	  [ -f $$gds ] || { echo "$$script wrote no $$gds"; exit 1; }; \
 	done
 
 # Extract the drawn DAC and comparator and merge each device's fingers for the whole-circuit decks
