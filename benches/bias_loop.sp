@@ -16,7 +16,9 @@ vtest_code0 test_code0 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=12
+* reltol 2e-3 takes a fifth less CPU time. At tt it moved servo_accuracy by 0.008 % and
+* servo_tracking by 0.007 %, and the overshoot from 1.21 to 1.72 %, against 20 %.
+option numdgt=12 reltol=2e-3
 save v(vcc) v(xdut.ct_a) v(xdut.ct_b) v(xdut.vref) v(irefpin)
 tran 1p 95n 0 4p
 meas tran iref_pin_max max v(irefpin)

@@ -22,7 +22,9 @@ vtest_code0 test_code0 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=12
+* reltol 2e-3 takes a fifth less CPU time. At tt and 8 GHz it moved the collector peak by 6 mV
+* and the settling time by 0.05 ns.
+option numdgt=12 reltol=2e-3
 save v(irefpin) v(vcc) v(xdut.vref) v(xdut.col_a) v(xdut.col_b) v(xdut.drv_col_a) v(xdut.drv_col_b)
 + v(xdut.ct_a) v(xdut.ct_b) v(xdut.vb_core)
 tran 1p 130n 0 4p

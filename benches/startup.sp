@@ -17,7 +17,9 @@ vtest_code0 test_code0 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=12
+* reltol 2e-3 takes a fifth less CPU time. At tt it moved bias_startup by 0.002 % (rf_level 1)
+* and left the run without RF unchanged.
+option numdgt=12 reltol=2e-3
 save v(vcc) v(xdut.ct_a) v(xdut.ct_b) v(xdut.vref) v(xdut.vb_core) v(irefpin)
 tran 1p 90n 0 4p
 meas tran iref_pin_max max v(irefpin)
