@@ -28,12 +28,6 @@ def parse_arguments():
         description="Print the calibration clock count and the staircase figures of sweep.txt.")
     parser.add_argument("--enable-ns", type=float, required=True, metavar="T",
                         help="time in ns at which enable rises")
-    parser.add_argument("--sweep-start", type=float, required=True, metavar="NS",
-                        help="time in ns at which code 0 of the staircase is applied")
-    parser.add_argument("--dwell", type=float, required=True, metavar="NS",
-                        help="time in ns that each code is held")
-    parser.add_argument("--settle", type=float, required=True, metavar="NS",
-                        help="time in ns left out at the start of each dwell")
     return parser.parse_args()
 
 
@@ -54,17 +48,14 @@ def calibration_clocks(data, enable, vdd):
     return clocks, done_rise
 
 
-def staircase_levels(data, fin, vdd, sweep_start, dwell, settle):
-    """Return the mean of v(sense_a) - v(sense_b) in each dwell, checking the code held."""
-    if not 0 <= settle < dwell:
-        raise ValueError(f"settle {settle * 1e9:g} ns must be at least 0 and shorter "
-                         f"than the dwell of {dwell * 1e9:g} ns")
+def staircase_levels(data, fin, vdd):
+    """Return the mean of v(sense_a) - v(sense_b) at the end of each dwell, checking the code held."""
     time = data["time"]
     sensed = data["v(xdut.sense_a)"] - data["v(xdut.sense_b)"]
+    starts, dwells = staircase.schedule()
 
     levels = []
-    for code in range(staircase.CODE_COUNT):
-        start = sweep_start + code * dwell
+    for code, (start, dwell) in enumerate(zip(starts, dwells)):
         end = start + dwell
 
         # check the code held in the middle of the dwell
@@ -73,14 +64,14 @@ def staircase_levels(data, fin, vdd, sweep_start, dwell, settle):
             raise waveform.WaveformError(f"code bits read {held} in the dwell of code {code} "
                                          f"({start * 1e9:.3f} to {end * 1e9:.3f} ns)")
 
-        # average over the last whole periods after settling
-        periods = math.floor((end - start - settle) * fin + 1e-6)
+        # average over the whole periods of the read time
+        periods = math.floor(staircase.READ_TIME * fin + 1e-6)
         if periods < 1:
-            raise ValueError(f"no whole input period fits in the {(dwell - settle) * 1e9:g} ns "
-                             "left after settling")
+            raise ValueError(f"no whole input period fits in the read time of {staircase.READ_TIME * 1e9:g} ns")
         mean = spectrum.harmonics(time, sensed, fin, end - periods / fin, periods, [0])[0]
         levels.append(mean)
-        waveform.progress(f"code {code:2d}: {mean * 1e3:+.4f} mV over {periods} periods")
+        waveform.progress(f"code {code:2d}: {mean * 1e3:+.4f} mV over {periods} periods of a "
+                          f"{dwell * 1e9:g} ns dwell")
     return levels
 
 
@@ -100,10 +91,10 @@ def main():
     waveform.progress(f"done rises at {done_rise * 1e9:.3f} ns after {clocks} clocks, code {code}")
 
     # measure the staircase
-    levels = staircase_levels(data, fin, vdd, arguments.sweep_start * 1e-9,
-                              arguments.dwell * 1e-9, arguments.settle * 1e-9)
+    levels = staircase_levels(data, fin, vdd)
     codes = list(range(staircase.CODE_COUNT))
     crossings = staircase.crossing(codes, levels)
+    staircase.check_settled(crossings)
     worst_step, mean_step = staircase.step_per_lsb(codes, levels)
     waveform.progress("sign changes at code " + ", ".join(f"{position:.3f}" for position in crossings))
 

@@ -6,17 +6,12 @@
 vrst_n rst_n 0 pwl(0 0 6n 0 6.1n {vdd})
 venable enable 0 pwl(0 0 60n 0 60.1n {vdd})
 
-* staircase: a burst loads code k at 205 ns + k dwells through test_load
-* Each dwell is read over its last 1.5 ns. A 4.5 ns dwell read the sign change 0.06 to 0.1 code
-* late at slow_cold, because the step into an even code was still moving 0.3 mV/ns at its end.
-.param dwell=6n
-vburst clk_burst 0 pulse(0 {vdd} 205n 100p 100p {dwell/2-0.1n} {dwell} 32)
+* staircase: a burst loads each code in turn through test_load, from 205 ns
+* A 4.5 ns dwell read the sign change 0.06 to 0.1 code late at slow_cold, because the step into an
+* even code was still moving 0.3 mV/ns at its end, so codes 8 to 24 dwell 6 ns. The others dwell
+* 3 ns, because their sign is not in doubt, and a sign change there fails the bench.
 vtest_load test_load 0 pwl(0 0 195n 0 195.1n {vdd})
-vtest_code0 test_code0 0 pulse(0 {vdd} {205n+0.5*dwell} 100p 100p {dwell-0.1n} {2*dwell})
-vtest_code1 test_code1 0 pulse(0 {vdd} {205n+1.5*dwell} 100p 100p {2*dwell-0.1n} {4*dwell})
-vtest_code2 test_code2 0 pulse(0 {vdd} {205n+3.5*dwell} 100p 100p {4*dwell-0.1n} {8*dwell})
-vtest_code3 test_code3 0 pulse(0 {vdd} {205n+7.5*dwell} 100p 100p {8*dwell-0.1n} {16*dwell})
-vtest_code4 test_code4 0 pulse(0 {vdd} {205n+15.5*dwell} 100p 100p {16*dwell-0.1n} {32*dwell})
+.include $ROOT/benches/trim_sweep_staircase.inc
 
 .control
 set wr_singlescale
@@ -25,7 +20,7 @@ set wr_vecnames
 * the staircase's sign change moved by at most 0.031 LSB against 1e-3 at slow_cold and fast_hot.
 option numdgt=12 reltol=2e-3
 save v(clk) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(xdut.sense_a) v(xdut.sense_b) v(irefpin)
-tran 1p 400n 0 2p
+tran 1p $&sweep_stop 0 2p
 meas tran iref_pin_max max v(irefpin)
 
 * reference compliance

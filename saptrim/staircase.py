@@ -4,6 +4,39 @@ import numpy as np
 
 CODE_COUNT = 32
 
+# sweep timing
+# Codes far from mid-scale keep their sign however far their step has settled, so they dwell
+# half as long. A sign change is read only between two long dwells after the first, because
+# the first long code still carries what the short dwell before it left unsettled.
+SWEEP_START = 205e-9
+LONG_DWELL = 6e-9
+SHORT_DWELL = 3e-9
+READ_TIME = 1.5e-9
+LONG_CODES = range(8, 25)
+EDGE = 0.1e-9
+
+
+def schedule():
+    """Return the start time and the dwell of each code, in code order."""
+    dwells = [LONG_DWELL if code in LONG_CODES else SHORT_DWELL for code in range(CODE_COUNT)]
+    starts = SWEEP_START + np.concatenate(([0.0], np.cumsum(dwells[:-1])))
+    return starts, np.array(dwells)
+
+
+def sweep_end():
+    """Return the time at which the last code's dwell ends."""
+    starts, dwells = schedule()
+    return float(starts[-1] + dwells[-1])
+
+
+def check_settled(crossings):
+    """Raise ValueError for a crossing outside the codes that dwell long enough to settle."""
+    low, high = LONG_CODES.start + 1, LONG_CODES.stop - 1
+    for position in np.atleast_1d(crossings):
+        if not low <= position <= high:
+            raise ValueError(f"the sign change at code {position:.3f} lies outside codes {low} to {high}, "
+                             f"where the staircase dwells {LONG_DWELL * 1e9:g} ns and has settled")
+
 
 def levels_by_code(codes, diffs):
     """Return the sensed differences ordered by code, after checking the codes."""
@@ -57,7 +90,9 @@ def code_error(cal_code, crossings):
 def step_per_lsb(codes, diffs):
     """Return the smallest step magnitude and the mean step, in volts per LSB.
 
-    The mean is signed, positive when the sensed difference rises with code.
+    Only the settled codes, from the second long dwell on, count. The mean is signed,
+    positive when the sensed difference rises with code.
     """
-    steps = np.diff(levels_by_code(codes, diffs))
+    levels = levels_by_code(codes, diffs)[LONG_CODES.start + 1:LONG_CODES.stop]
+    steps = np.diff(levels)
     return float(np.min(np.abs(steps))), float(np.mean(steps))

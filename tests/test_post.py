@@ -12,6 +12,10 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from saptrim import staircase  # noqa: E402
+
 FIN = 9e9
 VDD = 1.2
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -326,21 +330,21 @@ CLOCK_PERIOD = 4e-9
 FIRST_CLOCK = 1e-9
 ENABLE = 6e-9
 DONE_RISE = 33.3e-9
-SWEEP_START = 50e-9
-DWELL = 3e-9
-SWEEP_ARGUMENTS = ["--enable-ns", "6", "--sweep-start", "50", "--dwell", "3", "--settle", "1"]
+SWEEP_ARGUMENTS = ["--enable-ns", "6"]
+SWEEP_STARTS, SWEEP_DWELLS = staircase.schedule()
 
 
-def staircase_levels():
-    """Return a falling staircase of 3 mV steps, one of 2 mV, through zero at code 13.4."""
+def staircase_levels(crossing=13.4):
+    """Return a falling staircase of 3 mV steps, one of 2 mV, through zero at crossing."""
     steps = np.full(31, -3e-3)
     steps[20] = -2e-3
     levels = np.concatenate(([0.0], np.cumsum(steps)))
-    return levels - (levels[13] + 0.4 * (levels[14] - levels[13]))
+    low = int(crossing)
+    return levels - (levels[low] + (crossing - low) * (levels[low + 1] - levels[low]))
 
 
-def write_sweep_run(folder, done_rises=True, wrong_dwell=None):
-    time = jittered_time(SWEEP_START + 32 * DWELL + 1e-9, 10e-12, seed=13)
+def write_sweep_run(folder, done_rises=True, wrong_dwell=None, crossing=13.4):
+    time = jittered_time(staircase.sweep_end() + 1e-9, 10e-12, seed=13)
 
     # clock with 100 ps edges, rising through half supply 50 ps after each period start
     phase = np.mod(time - FIRST_CLOCK, CLOCK_PERIOD)
@@ -349,18 +353,18 @@ def write_sweep_run(folder, done_rises=True, wrong_dwell=None):
     # done rises after the seventh clock from enable
     done = VDD * np.clip((time - DONE_RISE) / 0.2e-9 + 0.5, 0, 1) if done_rises else np.zeros_like(time)
 
-    # code 16, then 13 from the seventh clock, then the staircase codes
-    sweep_code = np.clip(np.floor((time - SWEEP_START) / DWELL), 0, 31).astype(int)
+    # code 16, then 13 from the seventh clock, then the staircase codes on their schedule
+    sweep_code = np.clip(np.searchsorted(SWEEP_STARTS, time, side="right") - 1, 0, 31)
+    held_code = sweep_code.copy()
     if wrong_dwell is not None:
-        sweep_code[sweep_code == wrong_dwell] = wrong_dwell ^ 4
-    codes = np.where(time < 33.05e-9, 16, np.where(time < SWEEP_START, 13, sweep_code))
+        held_code[held_code == wrong_dwell] = wrong_dwell ^ 4
+    codes = np.where(time < 33.05e-9, 16, np.where(time < staircase.SWEEP_START, 13, held_code))
 
     # sensed difference settling in each dwell, with ripple at the input frequency
-    levels = staircase_levels()
-    index = np.clip(sweep_code, 0, 31)
-    previous = levels[np.maximum(index - 1, 0)]
-    elapsed = time - (SWEEP_START + index * DWELL)
-    sensed = levels[index] + (previous - levels[index]) * np.exp(-np.maximum(elapsed, 0) / 0.1e-9)
+    levels = staircase_levels(crossing)
+    previous = levels[np.maximum(sweep_code - 1, 0)]
+    elapsed = time - SWEEP_STARTS[sweep_code]
+    sensed = levels[sweep_code] + (previous - levels[sweep_code]) * np.exp(-np.maximum(elapsed, 0) / 0.1e-9)
     sensed = sensed + 0.5e-3 * np.sin(2 * math.pi * FIN * time + 0.2)
 
     columns = {"time": time, "v(clk)": clock, "v(done)": done}
@@ -380,8 +384,16 @@ def test_trim_sweep_end_to_end(tmp_path, post):
     assert figures["cal_code"] == 13
     assert figures["code_error_lsb"] == pytest.approx(0.4, abs=0.01)
     assert figures["step_mv_per_lsb"] == pytest.approx(2.0, abs=0.01)
-    assert figures["step_mean_mv_per_lsb"] == pytest.approx((levels[31] - levels[0]) / 31 * 1e3, abs=0.01)
+    assert figures["step_mean_mv_per_lsb"] == pytest.approx((levels[24] - levels[9]) / 15 * 1e3, abs=0.01)
     assert figures["crossings"] == 1
+
+
+def test_trim_sweep_crossing_in_short_dwells_fails(tmp_path, post):
+    write_sweep_run(tmp_path, crossing=5.4)
+    status, stderr, figures = post("post_trim_sweep.py", SWEEP_ARGUMENTS)
+    assert status != 0
+    assert "outside codes 9 to 24" in stderr
+    assert not figures
 
 
 def test_trim_sweep_done_never_rises_fails(tmp_path, post):
@@ -405,7 +417,7 @@ def test_trim_sweep_short_file_fails(tmp_path, post):
     # end the file inside the dwell of code 31
     path = tmp_path / "sweep.txt"
     lines = path.read_text().splitlines(keepends=True)
-    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) <= 145.5e-9]
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) <= staircase.sweep_end() - 1.5e-9]
     path.write_text("".join(kept))
 
     status, stderr, figures = post("post_trim_sweep.py", SWEEP_ARGUMENTS)

@@ -1,12 +1,14 @@
 """Staircase sign-change tests."""
 
+import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 
 from saptrim import staircase  # noqa: E402
 
@@ -91,14 +93,42 @@ def test_code_error_picks_the_worst():
         staircase.code_error(13, [])
 
 
-@pytest.mark.parametrize("small_step_at", [0, 20, 30])
+@pytest.mark.parametrize("small_step_at", [9, 16, 23])
 def test_worst_step(small_step_at):
     levels = falling(small_step_at=small_step_at)
     codes, shuffled_levels = shuffled(levels)
     worst, mean = staircase.step_per_lsb(codes, shuffled_levels)
     print(f"2 mV step at {small_step_at}: worst {worst * 1e3:.4f} mV, mean {mean * 1e3:.4f} mV")
     assert worst == pytest.approx(2e-3, rel=1e-9)
-    assert mean == pytest.approx(-(30 * 3e-3 + 2e-3) / 31, rel=1e-9)
+    assert mean == pytest.approx(-(14 * 3e-3 + 2e-3) / 15, rel=1e-9)
+
+
+@pytest.mark.parametrize("small_step_at", [0, 8, 24, 30])
+def test_steps_of_short_dwells_left_out(small_step_at):
+    worst, mean = staircase.step_per_lsb(CODES, falling(small_step_at=small_step_at))
+    assert worst == pytest.approx(3e-3) and mean == pytest.approx(-3e-3)
+
+
+def test_schedule():
+    starts, dwells = staircase.schedule()
+    print(f"staircase from {starts[0] * 1e9:g} to {staircase.sweep_end() * 1e9:g} ns")
+    assert starts[0] == pytest.approx(staircase.SWEEP_START)
+    assert np.allclose(starts[1:], starts[:-1] + dwells[:-1])
+    assert np.count_nonzero(dwells == staircase.LONG_DWELL) == len(staircase.LONG_CODES)
+    assert dwells[7] == staircase.SHORT_DWELL and dwells[8] == staircase.LONG_DWELL
+    assert dwells[24] == staircase.LONG_DWELL and dwells[25] == staircase.SHORT_DWELL
+    assert staircase.sweep_end() == pytest.approx(starts[-1] + staircase.SHORT_DWELL)
+
+
+@pytest.mark.parametrize("position", [9.0, 16.5, 24.0])
+def test_settled_crossing_accepted(position):
+    staircase.check_settled([position])
+
+
+@pytest.mark.parametrize("position", [3.2, 8.6, 24.4, 30.0])
+def test_crossing_in_short_dwells_refused(position):
+    with pytest.raises(ValueError, match="outside codes 9 to 24"):
+        staircase.check_settled([17.0, position])
 
 
 def test_step_sign():
@@ -106,3 +136,10 @@ def test_step_sign():
     assert worst == pytest.approx(3e-3) and mean == pytest.approx(-3e-3)
     worst, mean = staircase.step_per_lsb(CODES, -falling())
     assert worst == pytest.approx(3e-3) and mean == pytest.approx(3e-3)
+
+
+def test_staircase_sources_match_their_generator(tmp_path):
+    written = tmp_path / "staircase.inc"
+    subprocess.run([sys.executable, str(ROOT / "scripts" / "staircase_deck.py"), str(written)], check=True)
+    committed = ROOT / "benches" / "trim_sweep_staircase.inc"
+    assert written.read_text() == committed.read_text(), "run scripts/staircase_deck.py again"
