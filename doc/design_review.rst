@@ -203,9 +203,12 @@ names a run not in CI says where its record is.
      - The DAC step settled in 3.7 ns, so the 5 ns staircase read late.
      - medium
      - rtrim 250 ohm, centre-tap MIM 1.2 pF, sense filter 500 ohm. The staircase
-       dwells 6 ns and reads the last 1.5 ns of each code. A 4.5 ns dwell still read the
-       sign change 0.06 to 0.1 code late at slow_cold (failure notes, "Calibration over
-       one code off at slow_cold").
+       dwells 6 ns on codes 8 to 24 and reads the last 1.5 ns of each code. A 4.5 ns dwell
+       still read the sign change 0.06 to 0.1 code late at slow_cold (failure notes,
+       "Calibration over one code off at slow_cold"). Codes 0 to 7 and 25 to 31 dwell
+       3 ns, and a sign change there, or on code 8, fails the bench. In ``signoff sim`` of
+       trim_sweep at slow_cold (both fixed samples) this moved the code error by at most
+       0.003 LSB against a uniform 6 ns staircase and took 14 % less CPU time.
      - trim_sweep at every corner (calibration_code_error). The dac_settle bench
        prints the settling of a 16-code step; no row holds it, so CI does not run it.
        Run by hand with ``signoff sim`` at tt, the trim node settled in 3.4 ns and the
