@@ -39,11 +39,13 @@ COLLECTOR_BUS = -4.625
 BASE_BUS = 2.775
 GROUND_BUSES = [-6.475, -0.925, 0.925, 6.475]
 BUS_WIDTH = 0.8
+# pads on the collector and base strips, three vias wide
+PAD_WIDTH = 1.6
 
 # substrate ties either side of the column
 TIE_X = 12.0
 TIE_WIDTH = 1.0
-STRAP_WIDTH = 0.5
+STRAP_WIDTH = 1.0
 GROUND_STRAP_SLOTS = [-4, 0, 4]
 
 # neutralisation MIM left of the column, base resistor right of it, in the frame of half a
@@ -176,8 +178,8 @@ def draw():
 def draw_device(half, nx, y, collector_x, base_x):
     """One npn13G2 with its collector, base and emitter dropped onto the buses at collector_x, base_x and ground."""
     half.place("npn13G2", {"Nx": nx}, -EMITTER_X, y)
-    half.stack(collector_x, y + COLLECTOR_Y, "Metal1", "Metal3", width=BUS_WIDTH)
-    half.stack(base_x, y + BASE_Y, "Metal1", "Metal3", width=BUS_WIDTH, height=0.2)
+    half.stack(collector_x, y + COLLECTOR_Y, "Metal1", "Metal3", width=PAD_WIDTH)
+    half.stack(base_x, y + BASE_Y, "Metal1", "Metal3", width=PAD_WIDTH, height=0.2)
     for x in GROUND_BUSES:
         half.stack(x, y, "Metal2", "Metal3", width=BUS_WIDTH, height=1.2)
 
@@ -218,7 +220,7 @@ def draw_resistor(half, size):
     for metal in ("Metal2", "Metal3"):
         half.box(metal, x1, strip_y - 0.13, x2, strip_y + 0.13)
     half.wire("Metal4", BASE_BUS, strip_y, x2, strip_y, STRAP_WIDTH)
-    half.stack(BASE_BUS, strip_y, "Metal3", "Metal4", width=BUS_WIDTH)
+    half.stack(BASE_BUS, strip_y, "Metal3", "Metal4", width=PAD_WIDTH, height=STRAP_WIDTH)
 
     # upper strip is the port
     port_y = strip_y + 0.2 + size["l"] + 0.2
@@ -233,21 +235,25 @@ def draw_mim(half, side):
     half.place("cmim", {"w": f"{side}u", "l": f"{side}u"}, outer_x, MIM_Y)
 
     # top plate out to a Metal5 island beyond the outer edge
-    island_x = outer_x - 1.6
+    # Every via of this path and of the bottom plate's is an array, because series resistance in
+    # the neutralisation path takes mu under 1 (26 ohm did).
+    island_x = outer_x - 1.9
     island_y = MIM_Y + 1.3
-    half.box("TopMetal1", outer_x - 2.5, MIM_Y + 0.48, inner_x - 0.48, MIM_Y + 0.48 + 1.64)
-    half.box("Metal5", island_x - 0.7, island_y - 0.7, island_x + 0.7, island_y + 0.7)
-    half.box("TopVia1", island_x - 0.21, island_y - 0.21, island_x + 0.21, island_y + 0.21)
-    half.stack(island_x, island_y, "Metal4", "Metal5")
+    half.box("TopMetal1", outer_x - 3.0, MIM_Y + 0.48, inner_x - 0.48, MIM_Y + 0.48 + 1.64)
+    for x in (island_x - 0.42, island_x + 0.42):
+        half.box("TopVia1", x - 0.21, island_y - 0.21, x + 0.21, island_y + 0.21)
+    half.stack(island_x, island_y, "Metal4", "Metal5", width=2.0, height=1.4)
     half.wire("Metal4", island_x, island_y, COLLECTOR_BUS, island_y, STRAP_WIDTH)
-    half.stack(COLLECTOR_BUS, island_y, "Metal3", "Metal4", width=BUS_WIDTH)
+    half.stack(COLLECTOR_BUS, island_y, "Metal3", "Metal4", width=PAD_WIDTH, height=STRAP_WIDTH)
 
-    # bottom plate through its inner margin to the other half's base bus
+    # bottom plate through a row of vias in its inner margin, above the top plate's strap
     plate_x = inner_x + 0.3
+    plate_low, plate_high = island_y + STRAP_WIDTH / 2 + 0.6, MIM_Y + side - 0.3
+    half.vias("Via4", plate_x - 0.2, plate_low, plate_x + 0.2, plate_high)
+    half.box("Metal4", plate_x - 0.2, plate_low, plate_x + 0.2, plate_high)
     plate_y = MIM_Y + side - 0.8
-    half.stack(plate_x, plate_y, "Metal4", "Metal5")
     half.wire("Metal4", plate_x, plate_y, -BASE_BUS, plate_y, STRAP_WIDTH)
-    half.stack(-BASE_BUS, plate_y, "Metal3", "Metal4", width=BUS_WIDTH)
+    half.stack(-BASE_BUS, plate_y, "Metal3", "Metal4", width=PAD_WIDTH, height=STRAP_WIDTH)
 
 
 try:
