@@ -18,6 +18,8 @@ xqb3 col_b bq_b gnd gnd npn13G2 Nx=9
 
 * neutralisation, about 10 % under Cbc of one side at typical
 * At 5.6 um, ff transistors with wcs MIMs over-neutralise the pair (mu 0.93 at 27.5 GHz).
-xcn_a col_a bq_b cap_cmim w=5.32u l=5.32u
-xcn_b col_b bq_a cap_cmim w=5.32u l=5.32u
+* The drawn wiring adds a net 2.8 fF from each collector to the other base, so the MIMs are
+* 5.1 um. At 5.2 um the drawn driver reads mu 0.9999 with ff transistors and wcs MIMs.
+xcn_a col_a bq_b cap_cmim w=5.1u l=5.1u
+xcn_b col_b bq_a cap_cmim w=5.1u l=5.1u
 .ends driver

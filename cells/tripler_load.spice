@@ -27,7 +27,9 @@ xrp col_a pdamp gnd rppd w=1u l=4.9u
 xcpd pdamp col_b cap_cmim w=36u l=36u
 
 * secondary tank and damping for the 22.8 to 31.5 GHz band
-xcs sec_a sec_b cap_cmim w=3.7u l=3.7u
+* The drawn driver's base wiring adds about 17 fF from each base to ground, so the tank MIM
+* is 2.8 um where the driver's schematic needed 3.7 um.
+xcs sec_a sec_b cap_cmim w=2.8u l=2.8u
 xrs sec_a sec_b gnd rppd w=2u l=1u
 
 * common-mode damping of the driver bases, a few mV of base-current drop
