@@ -46,12 +46,15 @@ layout:
 	  $(KLAYOUT) -zz -r $$script || exit 1; \
 	done
 
-# Extract the drawn DAC and comparator and merge each device's fingers for the whole-circuit decks
+# Extract the drawn DAC and comparator and merge each device's fingers for the whole-circuit decks,
+# and extract the drawn driver without its dummies
 extracted: layout
 	@for cell in $(DRAWN); do \
 	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
 	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+	signoff extract signoff/driver.toml driver
+	$(PYTHON) scripts/drop_dummies.py build/extracted/driver.spice build/merged/driver.spice
 
 # Run the unit tests, then sign-off on every configuration, then show what is open
 test: logic extracted
