@@ -283,3 +283,31 @@ A hand run of ngspice on the harmonics deck at fast_hot and 9 GHz (66 ns, two ru
 ## Power-down switches left the divider strings without a DC path
 A first cut of the power-down mode put one NMOS switch under the common foot of the servo's three divider strings, a pass NMOS between iref and the mirrors' gates, a foot switch under the servo's tail resistor and a PMOS on the output device's gate. With pd tied low, startup at tt read bias_startup 1.04 and 0.40 % against 0.97 and 0.47 % before. In the `.ci/run` of commit c3c1468 the stability bench then stopped at slow_cold and at fast_hot sample 2 on "Warning: singular matrix" at the reference string's nodes (xbias.gr5, xbias.gr6) and at rref's. The strings and rref then reach ground only through MOS channels, which are off at the operating point's first iteration, and the bench treats the warning as a failure. The switches were taken out again. A foot switch needs a DC path that does not depend on a channel, for example a high-value rppd unit across each switch of the same type in every string, or a foot under each string that keeps the ratio.
 
+
+## Drawn driver lost P3 and over-neutralised at a crossing
+The driver's first extraction (capacitance only, the schematic's sizes) read P3 of -0.48 dBm at tt and 9 GHz, against 0.09 dBm with the schematic driver (`signoff sim` of harmonics without mismatch). The stability bench at the crossing with ff transistors, wcs passives, 1.26 V and 85 C read mu 0.984 at 27.5 GHz, against 1.0006 with the schematic, in a scratch copy of signoff/driver.toml that holds the crossing corners.
+
+Extraction puts 16.8 fF from each base net (bq_a, bq_b) to ground and 14.5 fF from each collector. Nearly all of it sits in the npn13G2 cells' own base and collector strips: halving the width of the buses, of the straps or of the pads moved these by less than 0.8 fF. Each collector also couples 3.5 fF to the other half's base and 0.7 fF to its own, so the wiring adds a net 2.8 fF to the neutralisation.
+
+The neutralisation MIMs were swept at that crossing on the drawn driver. The least mu was 0.9984 at 5.25 um (57.5 GHz), 0.99991 at 5.2 um (66 GHz), 1.0008 at 5.15 um and 1.0011 at 5.1, 5.0 and 4.8 um. The crossing with ss transistors and bcs passives read at least 1.0012 and slow_cold_high 1.0011 at every size. The MIMs are now 5.1 um, which lowered P3 at tt and 9 GHz to -0.72 dBm.
+
+The interstage's secondary MIM (xcs) was then swept at tt and 9 GHz. P3 read -0.72, -0.49, -0.28, -0.09 and +0.09 dBm at 3.7, 3.4, 3.1, 2.8 and 2.5 um. A 12.6 um primary MIM in the output transformer in place of 12.8 um raised it by only 0.02 dB, so the loss is at the bases. xcs is now 2.8 um, which takes out about what the two base nets add across the secondary (16.8 fF to ground each, 8.4 fF in series, against 20.5 fF at 3.7 um). A smaller MIM raises P3 at 9 GHz further (2.5 um: 0.53 dBm at slow_cold and 0.52 dBm at fast_hot), but it tunes the secondary above the place where the schematic put it, so it was not kept.
+
+The table gives `signoff sim signoff/saptrim_tripler.toml harmonics --samples 0` on commit 70b6aae, against the same bench with the schematic driver and the former xcs of 3.7 um.
+
+| Harmonics, no mismatch | Schematic driver | Drawn, 5.1 um MIMs, xcs 3.7 um | Drawn, 5.1 um MIMs, xcs 2.8 um |
+|---|---|---|---|
+| P3 at 9 GHz, tt | 0.09 dBm | -0.72 dBm | -0.09 dBm |
+| P3 at 9 GHz, slow_cold | 0.92 dBm | -0.33 dBm | 0.34 dBm |
+| P3 at 9 GHz, fast_hot | 0.85 dBm | not run | 0.37 dBm |
+| P3 at 8 and 10 GHz, tt | 0.41 and 2.70 dBm | not run | 0.63 and 2.84 dBm |
+| Fundamental under P3 at 9 GHz, tt | 34.28 dB | 33.23 dB | 34.02 dB |
+| Supply power at 10 GHz, tt | 39.23 mW | not run | 39.21 mW |
+| Highest collector at 8 GHz, fast_hot | 1.501 V | 1.474 V | 1.487 V |
+
+The fifth harmonic at fast_hot and 8 GHz reads 24.05 dB under P3, against 23.55 dB with the schematic driver; its stretch row holds at tt only. The stability bench of the main configuration reads a mu of 1.0011 to 1.0012 at the three corners on both fixed samples, and the crossing with ff transistors and wcs passives 1.0011.
+
+The wiring's resistance is not simulated (see the driver's entry in the main configuration). Counted with the kit's Magic values (9 ohm a via, 0.088 ohm a square of Metal2 to Metal5), each device's base pad stack adds about 6 ohm, about 2 ohm for the three in parallel, and the strap from the rsil to the base bus about 2 ohm, beside the 1.6 ohm of the rsil itself. Every strap to a MIM or to an rsil has via arrays for that reason.
+
+## Stability run stopped on a singular-matrix warning with the driver's dummies
+With the extraction as Magic writes it, the stability bench of the main configuration at tt stopped on fixed sample 2: ngspice reported "singular matrix: check node xload.pdamp" in the first iterations of the inner deck's operating point, and converged by gmin stepping, which the bench refuses. The node reaches DC only through the interstage's damping rppd. The three dummies take mismatch draws and so move the draws of every later instance. Without them (`scripts/drop_dummies.py`, run by `make extracted`), both samples run at all three corners. The dummies carry no current and LVS drops them too. Note that the warning depends on the draws and on the starting point, so dropping the dummies avoided it on these samples and did not remove its cause.
