@@ -307,7 +307,7 @@ The table gives `signoff sim signoff/saptrim_tripler.toml harmonics --samples 0`
 
 The fifth harmonic at fast_hot and 8 GHz reads 24.05 dB under P3, against 23.55 dB with the schematic driver; its stretch row holds at tt only. The stability bench of the main configuration reads a mu of 1.0011 to 1.0012 at the three corners on both fixed samples, and the crossing with ff transistors and wcs passives 1.0011.
 
-The wiring's resistance is not simulated (see the driver's entry in the main configuration). Counted with the kit's Magic values (9 ohm a via, 0.088 ohm a square of Metal2 to Metal5), each device's base pad stack adds about 6 ohm, about 2 ohm for the three in parallel, and the path from the rsil to the base bus about 5 ohm (1.7 ohm in the via arrays on the rsil's strip, 1.7 ohm of strap and 1.5 ohm of Via3 at the bus), beside the 1.6 ohm of the rsil itself. The kit's resistance extraction (a scratch configuration with parasitics "rc") reads 8.9 ohm from the rsil to the far MIM via of the same net, which holds the strap, the bus and the MIM's own vias. Every strap to a MIM or to an rsil has via arrays for that reason.
+The wiring's resistance is not simulated (see the driver's entry in the main configuration). Counted with the kit's Magic values (9 ohm a via, 0.088 ohm a square of Metal2 to Metal5), each device's base pad stack adds about 6 ohm, about 2 ohm for the three in parallel, and the path from the rsil to the base bus about 5 ohm (1.7 ohm in the via arrays on the rsil's strip, 1.7 ohm of strap and 1.5 ohm of Via3 at the bus), beside the 1.6 ohm of the rsil itself. The kit's resistance extraction (a scratch configuration with parasitics "rc") reads 11.7 ohm from the rsil's terminal to the MIM's on the same net, which holds the strap, the bus and the MIM's own vias. Every strap to a MIM or to an rsil has via arrays for that reason.
 
 ## Stability run stopped on a singular-matrix warning with the driver's dummies
 With the extraction as Magic writes it, the stability bench of the main configuration at tt stopped on fixed sample 2: ngspice reported "singular matrix: check node xload.pdamp" in the first iterations of the inner deck's operating point, and converged by gmin stepping, which the bench refuses. The node reaches DC only through the interstage's damping rppd. The three dummies take mismatch draws and so move the draws of every later instance. Without them (`scripts/drop_dummies.py`, run by `make extracted`), both samples run at all three corners. The dummies carry no current and LVS drops them too. Note that the warning depends on the draws and on the starting point, so dropping the dummies avoided it on these samples and did not remove its cause.
