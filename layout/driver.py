@@ -29,7 +29,6 @@ PITCH = 7.9
 EMITTER_X = 7.4
 COLLECTOR_Y = 1.24
 BASE_Y = -1.14
-DEVICE_BOTTOM = -3.33
 DEVICE_TOP = 3.78
 
 # vertical Metal3 buses between emitter fingers, in the frame of half a
