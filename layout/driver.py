@@ -258,5 +258,6 @@ def draw_mim(half, side):
 try:
     draw()
 except BaseException as error:  # klayout -zz exits 0 on SystemExit, so every error ends here
-    print(f"driver.py: error: {error}", file=sys.stderr, flush=True)
+    message = str(error) if str(error).startswith("error") else f"error: {error!r}"
+    print(f"driver.py: {message}", file=sys.stderr, flush=True)
     os._exit(1)
