@@ -40,18 +40,25 @@ logic:
 	$(MAKE) -C logic
 
 # Draw every laid-out block into build/gds, one PCell session at a time
+# klayout exits 0 when a script raises SystemExit, so each script's GDS is removed first and
+# must be there again afterwards.
 layout:
 	@for script in $(LAYOUTS); do \
 	  echo "== $$script"; \
+	  gds=build/gds/$$(basename $$script .py).gds; rm -f $$gds; \
 	  $(KLAYOUT) -zz -r $$script || exit 1; \
+	  [ -f $$gds ] || { echo "$$script wrote no $$gds"; exit 1; }; \
 	done
 
-# Extract the drawn DAC and comparator and merge each device's fingers for the whole-circuit decks
+# Extract the drawn DAC and comparator and merge each device's fingers for the whole-circuit decks,
+# and extract the drawn driver without its dummies
 extracted: layout
 	@for cell in $(DRAWN); do \
 	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
 	  $(PYTHON) scripts/merge_fingers.py build/extracted/$$cell.spice build/merged/$$cell.spice || exit 1; \
 	done
+	signoff extract signoff/driver.toml driver
+	$(PYTHON) scripts/drop_dummies.py build/extracted/driver.spice build/merged/driver.spice
 
 # Run the unit tests, then sign-off on every configuration, then show what is open
 test: logic extracted
