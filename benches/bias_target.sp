@@ -1,5 +1,7 @@
 * bias generator's servo target without RF
 .param iref_ua=100
+.csparam vcc_bench={vdd}
+.csparam iref_nominal={iref_ua*1u}
 
 * supply ramp and the reference from a source that tops out at vcc - 0.15 V
 vsupply vcc 0 pwl(0 0 5n {vdd})
@@ -47,16 +49,19 @@ meas tran half_a_early avg i(vprobe_a) from=160n to=180n
 meas tran half_b_early avg i(vprobe_b) from=160n to=180n
 meas tran supply_current avg i(vprobe_vcc) from=180n to=200n
 meas tran rref_current avg i(vprobe_ref) from=180n to=200n
-meas tran drop_a avg v(vcc_sense)-v(ct_a) from=180n to=200n
-meas tran drop_b avg v(vcc_sense)-v(ct_b) from=180n to=200n
-meas tran drop_ref avg v(vcc_sense)-v(vref) from=180n to=200n
+let sense_drop_a = v(vcc_sense) - v(ct_a)
+let sense_drop_b = v(vcc_sense) - v(ct_b)
+let ref_drop = v(vcc_sense) - v(vref)
+meas tran drop_a avg sense_drop_a from=180n to=200n
+meas tran drop_b avg sense_drop_b from=180n to=200n
+meas tran drop_ref avg ref_drop from=180n to=200n
 meas tran sink_drain avg v(xdut.vrd) from=180n to=200n
 meas tran iref_pin avg v(irefpin) from=180n to=200n
 meas tran iref_pin_max max v(irefpin)
 meas tran vb_core_v avg v(vb_core) from=180n to=200n
 
 * reference compliance
-if iref_pin_max gt {vdd} - 0.15
+if iref_pin_max gt vcc_bench - 0.15
   echo "error: iref pin above its source's compliance"
   quit 1
 end
@@ -68,12 +73,12 @@ let rsense = (drop_a + drop_b)/(supply_current - rref_current)
 let rref = drop_ref/rref_current
 let resistor_ratio = rref/rsense
 let half_current_ma = (half_a + half_b)/2*1000
-let target_ma = {iref_ua}*1e-3*resistor_ratio
+let target_ma = iref_nominal*1000*resistor_ratio
 let servo_target_error_pct = abs(half_current_ma/target_ma - 1)*100
 let servo_target_signed_pct = (half_current_ma/target_ma - 1)*100
 let half_drift_pct = abs((half_a + half_b)/(half_a_early + half_b_early) - 1)*100
 let rref_current_ua = rref_current*1e6
-let sink_ratio = rref_current/({iref_ua}*1e-6)
+let sink_ratio = rref_current/iref_nominal
 print resistor_ratio half_current_ma target_ma servo_target_signed_pct servo_target_error_pct
 print half_drift_pct rref_current_ua sink_ratio sink_drain iref_pin vb_core_v
 .endc

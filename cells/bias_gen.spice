@@ -4,10 +4,17 @@
 xmref iref iref gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.7e-6 pd=10.7e-6
 
 * rref sink
-* The series resistor brings its drain down near the diode's Vgs, which keeps the mirror's
-* ratio within 4 % over the corners.
-xrvd vref vrd gnd rppd w=1u l=18.5u b=0
-xmvref vrd iref gnd gnd sg13_lv_nmos w=4.54u l=1u ng=1 as=1.5e-12 ad=1.5e-12 ps=9.9e-6 pd=9.9e-6
+* The regulated cascode holds the sink's drain at xma's Vgs, which runs at the reference diode's
+* current density, so the sink sees the diode's own Vds at every corner. With a series resistor
+* in its place the drain sat 89 mV under the diode's at slow_cold and 157 mV over it at
+* fast_hot, and the sink passed 0.963 and 1.044 times its share of iref.
+* The sink is 10 uA short of iref because the reference string draws that much from vref.
+xmvref vrd iref gnd gnd sg13_lv_nmos w=4.57u l=1u ng=1 as=1.55e-12 ad=1.55e-12 ps=9.9e-6 pd=9.9e-6
+xmvc vref vcg vrd gnd sg13_lv_nmos w=40u l=0.5u ng=4 as=7.6e-12 ad=6.8e-12 ps=48.4e-6 pd=32.7e-6
+xma vcg vrd gnd gnd sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7e-6 pd=1.7e-6
+
+* xma's load, about 10 uA from the servo's mirror
+xml vcg d1 vcc vcc sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.7e-6 pd=10.7e-6
 
 * pmos mirror for the driver replica
 xmpd pbias iref gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.7e-6 pd=10.7e-6
@@ -52,26 +59,30 @@ xrvg7 gr6 gfr gnd rppd w=1u l=24u b=1
 * servo amplifier
 * About 110 uA of tail into 3.8 pF of Miller capacitance slews the output at about 30 mV/ns,
 * four times the first servo's limit, and the loop crosses at 30 to 50 MHz.
-* 3.1 kohm tail
-xrtail tail gft gnd rppd w=1u l=12u b=0
+* tail, mirrored from iref
+* A fixed tail keeps the mirror's current density near the output device's at every corner.
+* The 3.1 kohm tail resistor ran 84 uA at slow_cold and 140 uA at fast_hot, so d1 and vctl
+* parted by 57 mV there and the servo aimed 4.8 mV high.
+xmtail tail iref gft gnd sg13_lv_nmos w=5.5u l=1u ng=1 as=1.87e-12 ad=1.87e-12 ps=11.7e-6 pd=11.7e-6
 
-* input pair, 4/1 um
-xm1 d1 vref_div tail gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7e-6 pd=8.7e-6
-xm2 vctl sense_cm tail gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7e-6 pd=8.7e-6
+* input pair, 4/1 um in two fingers each
+* The fingers are placed as ABBA with the mirror's, so both pairs share one centroid.
+xm1 d1 vref_div tail gnd sg13_lv_nmos w=4u l=1u ng=2 as=0.88e-12 ad=0.68e-12 ps=6.9e-6 pd=4.7e-6
+xm2 vctl sense_cm tail gnd sg13_lv_nmos w=4u l=1u ng=2 as=0.88e-12 ad=0.68e-12 ps=6.9e-6 pd=4.7e-6
 
 * mirror, 28/0.5 um at the output device's current density
 xm3 d1 d1 vcc vcc sg13_lv_pmos w=28u l=0.5u ng=4 as=3.6e-12 ad=4.8e-12 ps=17.6e-6 pd=14.1e-6
 xm4 vctl d1 vcc vcc sg13_lv_pmos w=28u l=0.5u ng=4 as=3.6e-12 ad=4.8e-12 ps=17.6e-6 pd=14.1e-6
 
-* output device, 80/0.5 um
+* output device, 60/0.5 um
 * A pmos reaches the bias that holds 3 mA without RF at slow_cold, where an nmos follower
-* cannot. Its current density matches the mirror's, so d1 and vctl sit within 40 mV of each
-* other and the mirror's offset stays small at every corner.
-xmout vb_core vctl vcc vcc sg13_lv_pmos w=80u l=0.5u ng=16 as=12.2e-12 ad=13.6e-12 ps=95.2e-6 pd=82.8e-6
+* cannot. Its current density matches the mirror's, so d1 and vctl sit within 15 mV of each
+* other and the mirror's offset stays under 0.7 mV at every corner.
+xmout vb_core vctl vcc vcc sg13_lv_pmos w=60u l=0.5u ng=12 as=9.2e-12 ad=10.2e-12 ps=71.4e-6 pd=62.1e-6
 
 * 7.8 kohm pull-down and 0.15 pF
-* The larger output device still holds the bias without RF at slow_cold against this
-* pull-down, which the 3.1 kohm attempt could not.
+* The output device holds the bias without RF at slow_cold against this pull-down, which it
+* could not against the 3.1 kohm of an earlier attempt.
 xrpd vb_core gnd gnd rppd w=1u l=30u b=0
 xcvb vb_core gnd cap_cmim w=10u l=10u
 
@@ -116,7 +127,7 @@ xmoffref iref pd gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 
 xmfoots gfs pd_n gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.04e-12 ad=0.68e-12 ps=7.0e-6 pd=4.7e-6
 xmfootr gfr pd_n gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
 
-* tail foot, about 60 ohm under the 3.1 kohm tail
+* tail foot, about 60 ohm under the tail mirror
 xmfoott gft pd_n gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=2.6e-12 ad=1.7e-12 ps=16.0e-6 pd=10.7e-6
 
 * output device held off
