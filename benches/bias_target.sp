@@ -18,9 +18,13 @@ vprobe_ref vref_sense vref 0
 xsense vcc_sense ct_a ct_b sense_a sense_b sense_cm vref_sense 0 sense_resistors
 
 * core stand-in, four Nx = 8 devices a half behind the 250 ohm trim resistor
-* No DAC sinks and no balun: the target does not depend on the path to the bases.
 rtrim_a vb_core base_a 250
 rtrim_b vb_core base_b 250
+
+* the DAC's sinks at code 16, 16 units of 2 uA a side mirrored from iref
+* They add 64 uA to the output device's current, which sets vctl against d1.
+xdac_a base_a irefpin 0 0 sg13_lv_nmos w=8u l=5u ng=16 as=1.53e-12 ad=1.36e-12 ps=15.3e-6 pd=13.6e-6
+xdac_b base_b irefpin 0 0 sg13_lv_nmos w=8u l=5u ng=16 as=1.53e-12 ad=1.36e-12 ps=15.3e-6 pd=13.6e-6
 vprobe_a ct_a col_a 0
 vprobe_b ct_b col_b 0
 xqa1 col_a base_a 0 0 npn13G2 Nx=8

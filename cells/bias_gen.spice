@@ -10,11 +10,11 @@ xmref iref iref gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.
 * fast_hot, and the sink passed 0.963 and 1.044 times its share of iref.
 * The sink is 10 uA short of iref because the reference string draws that much from vref.
 xmvref vrd iref gnd gnd sg13_lv_nmos w=4.57u l=1u ng=1 as=1.55e-12 ad=1.55e-12 ps=9.9e-6 pd=9.9e-6
-xmvc vref vcg vrd gnd sg13_lv_nmos w=40u l=0.5u ng=4 as=7.6e-12 ad=6.8e-12 ps=48.4e-6 pd=32.7e-6
+xmvc vref vcg vrd gnd sg13_lv_nmos w=80u l=0.5u ng=8 as=13.6e-12 ad=12.2e-12 ps=88.4e-6 pd=72.4e-6
 xma vcg vrd gnd gnd sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7e-6 pd=1.7e-6
 
 * xma's load, about 10 uA from the servo's mirror
-xml vcg d1 vcc vcc sg13_lv_pmos w=5u l=0.5u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.7e-6 pd=10.7e-6
+xml vcg d1 vcc vcc sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7e-6 pd=8.7e-6
 
 * pmos mirror for the driver replica
 xmpd pbias iref gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.7e-6 pd=10.7e-6
@@ -57,13 +57,13 @@ xrvg6 gr5 gr6 gnd rppd w=1u l=24u b=1
 xrvg7 gr6 gfr gnd rppd w=1u l=24u b=1
 
 * servo amplifier
-* About 110 uA of tail into 3.8 pF of Miller capacitance slews the output at about 30 mV/ns,
-* four times the first servo's limit, and the loop crosses at 30 to 50 MHz.
+* About 140 uA of tail into 3.8 pF of Miller capacitance slews the output at about 37 mV/ns,
+* and the loop crosses at 30 to 50 MHz.
 * tail, mirrored from iref
 * A fixed tail keeps the mirror's current density near the output device's at every corner.
 * The 3.1 kohm tail resistor ran 84 uA at slow_cold and 140 uA at fast_hot, so d1 and vctl
 * parted by 57 mV there and the servo aimed 4.8 mV high.
-xmtail tail iref gft gnd sg13_lv_nmos w=5.5u l=1u ng=1 as=1.87e-12 ad=1.87e-12 ps=11.7e-6 pd=11.7e-6
+xmtail tail iref gft gnd sg13_lv_nmos w=7u l=1u ng=1 as=2.38e-12 ad=2.38e-12 ps=14.7e-6 pd=14.7e-6
 
 * input pair, 4/1 um in two fingers each
 * The fingers are placed as ABBA with the mirror's, so both pairs share one centroid.
@@ -74,11 +74,11 @@ xm2 vctl sense_cm tail gnd sg13_lv_nmos w=4u l=1u ng=2 as=0.88e-12 ad=0.68e-12 p
 xm3 d1 d1 vcc vcc sg13_lv_pmos w=28u l=0.5u ng=4 as=3.6e-12 ad=4.8e-12 ps=17.6e-6 pd=14.1e-6
 xm4 vctl d1 vcc vcc sg13_lv_pmos w=28u l=0.5u ng=4 as=3.6e-12 ad=4.8e-12 ps=17.6e-6 pd=14.1e-6
 
-* output device, 60/0.5 um
+* output device, 80/0.5 um
 * A pmos reaches the bias that holds 3 mA without RF at slow_cold, where an nmos follower
-* cannot. Its current density matches the mirror's, so d1 and vctl sit within 15 mV of each
-* other and the mirror's offset stays under 0.7 mV at every corner.
-xmout vb_core vctl vcc vcc sg13_lv_pmos w=60u l=0.5u ng=12 as=9.2e-12 ad=10.2e-12 ps=71.4e-6 pd=62.1e-6
+* cannot. It carries the pull-down's 100 uA and the DAC's 64 uA at the mirror's current
+* density, so d1 and vctl sit within 10 mV of each other at every corner.
+xmout vb_core vctl vcc vcc sg13_lv_pmos w=80u l=0.5u ng=16 as=12.2e-12 ad=13.6e-12 ps=95.2e-6 pd=82.8e-6
 
 * 7.8 kohm pull-down and 0.15 pF
 * The output device holds the bias without RF at slow_cold against this pull-down, which it
