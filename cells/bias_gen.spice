@@ -66,11 +66,12 @@ xrvg7 gr6 gfr gnd rppd w=1u l=24u b=1
 xmtail tail iref gft gnd sg13_lv_nmos w=7u l=1u ng=1 as=2.38e-12 ad=2.38e-12 ps=14.7e-6 pd=14.7e-6
 
 * input pair, 4/1 um in two fingers each
-* The fingers are placed as ABBA with the mirror's, so both pairs share one centroid.
+* The fingers are placed as ABBA, each a device of its own that the match merges back.
 xm1 d1 vref_div tail gnd sg13_lv_nmos w=4u l=1u ng=2 as=0.88e-12 ad=0.68e-12 ps=6.9e-6 pd=4.7e-6
 xm2 vctl sense_cm tail gnd sg13_lv_nmos w=4u l=1u ng=2 as=0.88e-12 ad=0.68e-12 ps=6.9e-6 pd=4.7e-6
 
 * mirror, 28/0.5 um at the output device's current density
+* Its fingers are placed as ABBAABBA, each a device of its own that the match merges back.
 xm3 d1 d1 vcc vcc sg13_lv_pmos w=28u l=0.5u ng=4 as=3.6e-12 ad=4.8e-12 ps=17.6e-6 pd=14.1e-6
 xm4 vctl d1 vcc vcc sg13_lv_pmos w=28u l=0.5u ng=4 as=3.6e-12 ad=4.8e-12 ps=17.6e-6 pd=14.1e-6
 
@@ -110,9 +111,24 @@ xqrd vb_drv vb_drv gnd gnd npn13G2 Nx=1
 * the pbias delay. The MIM goes to ground so that lit also starts low: with it to vcc, an LO
 * arriving 20 ns after the supply at tt met a driver that was already on and a core still on its
 * way to class A. 25 kohm in xqdark's base limits what it draws from vb_core once it saturates.
-xrdark vb_core dark_b gnd rppd w=1u l=96u b=0
+* The base resistor is four 24 um units and the 100 kohm eleven 35 um units, in series, so that
+* they fold into the row's height.
+xrdark1 vb_core rd1 gnd rppd w=1u l=24u b=0
+xrdark2 rd1 rd2 gnd rppd w=1u l=24u b=0
+xrdark3 rd2 rd3 gnd rppd w=1u l=24u b=0
+xrdark4 rd3 dark_b gnd rppd w=1u l=24u b=0
 xqdark lit dark_b gnd gnd npn13G2 Nx=1
-xrlit vcc lit gnd rppd w=1u l=385u b=0
+xrlit1 vcc rl1 gnd rppd w=1u l=35u b=0
+xrlit2 rl1 rl2 gnd rppd w=1u l=35u b=0
+xrlit3 rl2 rl3 gnd rppd w=1u l=35u b=0
+xrlit4 rl3 rl4 gnd rppd w=1u l=35u b=0
+xrlit5 rl4 rl5 gnd rppd w=1u l=35u b=0
+xrlit6 rl5 rl6 gnd rppd w=1u l=35u b=0
+xrlit7 rl6 rl7 gnd rppd w=1u l=35u b=0
+xrlit8 rl7 rl8 gnd rppd w=1u l=35u b=0
+xrlit9 rl8 rl9 gnd rppd w=1u l=35u b=0
+xrlit10 rl9 rl10 gnd rppd w=1u l=35u b=0
+xrlit11 rl10 lit gnd rppd w=1u l=35u b=0
 xclit lit gnd cap_cmim w=11.5u l=11.5u
 xmhold pbias lit vcc vcc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7e-6 pd=8.7e-6
 
