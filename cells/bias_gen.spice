@@ -111,24 +111,27 @@ xqrd vb_drv vb_drv gnd gnd npn13G2 Nx=1
 * the pbias delay. The MIM goes to ground so that lit also starts low: with it to vcc, an LO
 * arriving 20 ns after the supply at tt met a driver that was already on and a core still on its
 * way to class A. 25 kohm in xqdark's base limits what it draws from vb_core once it saturates.
-* The base resistor is four 24 um units and the 100 kohm eleven 35 um units, in series, so that
+* The base resistor is four 24 um units and the 100 kohm fourteen 27.5 um units, in series, so that
 * they fold into the row's height.
 xrdark1 vb_core rd1 gnd rppd w=1u l=24u b=0
 xrdark2 rd1 rd2 gnd rppd w=1u l=24u b=0
 xrdark3 rd2 rd3 gnd rppd w=1u l=24u b=0
 xrdark4 rd3 dark_b gnd rppd w=1u l=24u b=0
 xqdark lit dark_b gnd gnd npn13G2 Nx=1
-xrlit1 vcc rl1 gnd rppd w=1u l=35u b=0
-xrlit2 rl1 rl2 gnd rppd w=1u l=35u b=0
-xrlit3 rl2 rl3 gnd rppd w=1u l=35u b=0
-xrlit4 rl3 rl4 gnd rppd w=1u l=35u b=0
-xrlit5 rl4 rl5 gnd rppd w=1u l=35u b=0
-xrlit6 rl5 rl6 gnd rppd w=1u l=35u b=0
-xrlit7 rl6 rl7 gnd rppd w=1u l=35u b=0
-xrlit8 rl7 rl8 gnd rppd w=1u l=35u b=0
-xrlit9 rl8 rl9 gnd rppd w=1u l=35u b=0
-xrlit10 rl9 rl10 gnd rppd w=1u l=35u b=0
-xrlit11 rl10 lit gnd rppd w=1u l=35u b=0
+xrlit1 vcc rl1 gnd rppd w=1u l=27.5u b=0
+xrlit2 rl1 rl2 gnd rppd w=1u l=27.5u b=0
+xrlit3 rl2 rl3 gnd rppd w=1u l=27.5u b=0
+xrlit4 rl3 rl4 gnd rppd w=1u l=27.5u b=0
+xrlit5 rl4 rl5 gnd rppd w=1u l=27.5u b=0
+xrlit6 rl5 rl6 gnd rppd w=1u l=27.5u b=0
+xrlit7 rl6 rl7 gnd rppd w=1u l=27.5u b=0
+xrlit8 rl7 rl8 gnd rppd w=1u l=27.5u b=0
+xrlit9 rl8 rl9 gnd rppd w=1u l=27.5u b=0
+xrlit10 rl9 rl10 gnd rppd w=1u l=27.5u b=0
+xrlit11 rl10 rl11 gnd rppd w=1u l=27.5u b=0
+xrlit12 rl11 rl12 gnd rppd w=1u l=27.5u b=0
+xrlit13 rl12 rl13 gnd rppd w=1u l=27.5u b=0
+xrlit14 rl13 lit gnd rppd w=1u l=27.5u b=0
 xclit lit gnd cap_cmim w=11.5u l=11.5u
 xmhold pbias lit vcc vcc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7e-6 pd=8.7e-6
 
@@ -151,8 +154,4 @@ xmfoott gft pd_n gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=2.6e-12 ad=1.7e-12 p
 * replica off.
 xmoffout vctl pd_n vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
 
-* estimated wire loads
-xwl1 vb_core gnd cparasitic c=20f
-xwl2 iref gnd cparasitic c=30f
-xwl3 vb_drv gnd cparasitic c=20f
 .ends bias_gen
