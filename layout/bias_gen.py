@@ -198,6 +198,7 @@ def draw_mos(frame, device, size, drain, gate, source, rail, rail_net):
 
     # sources and drains, on separate Metal2 bars where the fingers leave room
     low, high = (height * 0.3, height * 0.7) if height >= 1.3 else (height / 2, height / 2)
+    low, high = round(low / 0.05) * 0.05, round(high / 0.05) * 0.05
     if height < 1.3 and fingers > 1:
         raise RuntimeError(f"{device} fingers of {height} um leave no room for two bars")
     if source == rail_net:
