@@ -10,7 +10,7 @@ KLAYOUT ?= klayout
 TIME ?= /usr/bin/time
 LAYOUTS := $(filter-out layout/kit.py layout/png.py,$(wildcard layout/*.py))
 export KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
-DRAWN := trim_dac comparator
+DRAWN := trim_dac comparator bias_gen
 # The review runs take two cores under nice, because the build machine is shared.
 REVIEW_SIM = $(TIME) -f "%e %U %S" -o build/$@.time nice signoff sim -j 2
 REVIEW_MISSED = { echo "== $@: a run failed or a row missed its limit, recorded in doc/review_runs.md"; \
@@ -46,7 +46,8 @@ layout:
 	  $(KLAYOUT) -zz -r $$script || exit 1; \
 	done
 
-# Extract the drawn DAC and comparator and merge each device's fingers for the whole-circuit decks
+# Extract the drawn DAC, comparator and bias generator and merge each device's fingers for the
+# whole-circuit decks
 extracted: layout
 	@for cell in $(DRAWN); do \
 	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
