@@ -9,12 +9,12 @@ xmref iref iref gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.
 * in its place the drain sat 89 mV under the diode's at slow_cold and 157 mV over it at
 * fast_hot, and the sink passed 0.963 and 1.044 times its share of iref.
 * The sink is 10 uA short of iref because the reference string draws that much from vref.
-xmvref vrd iref gnd gnd sg13_lv_nmos w=4.57u l=1u ng=1 as=1.55e-12 ad=1.55e-12 ps=9.9e-6 pd=9.9e-6
+xmvref vrd iref gnd gnd sg13_lv_nmos w=4.6u l=1u ng=1 as=1.56e-12 ad=1.56e-12 ps=9.9e-6 pd=9.9e-6
 xmvc vref vcg vrd gnd sg13_lv_nmos w=80u l=0.5u ng=8 as=13.6e-12 ad=12.2e-12 ps=88.4e-6 pd=72.4e-6
 xma vcg vrd gnd gnd sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7e-6 pd=1.7e-6
 
 * xma's load, about 10 uA from the servo's mirror
-xml vcg d1 vcc vcc sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7e-6 pd=8.7e-6
+xml vcg d1 vcc vcc sg13_lv_pmos w=4.5u l=0.5u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.7e-6 pd=9.7e-6
 
 * pmos mirror for the driver replica
 xmpd pbias iref gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.7e-6 pd=10.7e-6
@@ -57,23 +57,24 @@ xrvg6 gr5 gr6 gnd rppd w=1u l=24u b=1
 xrvg7 gr6 gfr gnd rppd w=1u l=24u b=1
 
 * servo amplifier
-* About 140 uA of tail into 3.8 pF of Miller capacitance slews the output at about 37 mV/ns,
+* About 110 uA of tail into 3.8 pF of Miller capacitance slews the output at about 30 mV/ns,
 * and the loop crosses at 30 to 50 MHz.
 * tail, mirrored from iref
 * A fixed tail keeps the mirror's current density near the output device's at every corner.
 * The 3.1 kohm tail resistor ran 84 uA at slow_cold and 140 uA at fast_hot, so d1 and vctl
-* parted by 57 mV there and the servo aimed 4.8 mV high.
-xmtail tail iref gft gnd sg13_lv_nmos w=7u l=1u ng=1 as=2.38e-12 ad=2.38e-12 ps=14.7e-6 pd=14.7e-6
+* parted by 57 mV there and the servo aimed 4.8 mV high. A 140 uA tail left the loop ringing
+* at slow_cold without RF.
+xmtail tail iref gft gnd sg13_lv_nmos w=5.5u l=1u ng=1 as=1.87e-12 ad=1.87e-12 ps=11.7e-6 pd=11.7e-6
 
 * input pair, 4/1 um in two fingers each
 * The fingers are placed as ABBA, each a device of its own that the match merges back.
 xm1 d1 vref_div tail gnd sg13_lv_nmos w=4u l=1u ng=2 as=0.88e-12 ad=0.68e-12 ps=6.9e-6 pd=4.7e-6
 xm2 vctl sense_cm tail gnd sg13_lv_nmos w=4u l=1u ng=2 as=0.88e-12 ad=0.68e-12 ps=6.9e-6 pd=4.7e-6
 
-* mirror, 28/0.5 um at the output device's current density
+* mirror, 25/0.5 um at the output device's current density
 * Its fingers are placed as ABBAABBA, each a device of its own that the match merges back.
-xm3 d1 d1 vcc vcc sg13_lv_pmos w=28u l=0.5u ng=4 as=3.6e-12 ad=4.8e-12 ps=17.6e-6 pd=14.1e-6
-xm4 vctl d1 vcc vcc sg13_lv_pmos w=28u l=0.5u ng=4 as=3.6e-12 ad=4.8e-12 ps=17.6e-6 pd=14.1e-6
+xm3 d1 d1 vcc vcc sg13_lv_pmos w=25u l=0.5u ng=4 as=3.2e-12 ad=4.3e-12 ps=16.0e-6 pd=12.8e-6
+xm4 vctl d1 vcc vcc sg13_lv_pmos w=25u l=0.5u ng=4 as=3.2e-12 ad=4.3e-12 ps=16.0e-6 pd=12.8e-6
 
 * output device, 80/0.5 um
 * A pmos reaches the bias that holds 3 mA without RF at slow_cold, where an nmos follower
@@ -87,8 +88,10 @@ xmout vb_core vctl vcc vcc sg13_lv_pmos w=80u l=0.5u ng=16 as=12.2e-12 ad=13.6e-
 xrpd vb_core gnd gnd rppd w=1u l=30u b=0
 xcvb vb_core gnd cap_cmim w=10u l=10u
 
-* miller compensation, 1.6 kohm and 3.8 pF
-xrz vctl vz gnd rppd w=2u l=12u b=0
+* miller compensation, 1.1 kohm and 3.8 pF
+* The zero resistor and the 1.3 pF on vctl make a pole near the loop's crossing. With 1.6 kohm
+* the extracted loop rang at slow_cold without RF, and with 3.2 kohm it oscillated.
+xrz vctl vz gnd rppd w=2u l=8u b=0
 xcc vz vb_core cap_cmim w=50u l=50u
 
 * 0.9 pF from vcc to the output gate

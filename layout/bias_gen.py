@@ -20,20 +20,22 @@ GROUND_RAIL = (0.0, 1.0)
 LOWER_Y = 2.5
 CHANNEL_Y = 35.5
 TRACK_PITCH = 0.8
-TRACK_WIDTH = 0.36
+TRACK_WIDTH = 0.4
 TRACK_GAP = 1.0
-CHANNEL_TRACKS = 22
+QUIET = ["sense_cm", "vref_div", "vctl", "d1", "vz"]
+CHANNEL_TRACKS = 26
 UPPER_GAP = 2.0
 PMOS_DROP = 2.0
 RAIL_HEIGHT = 1.0
 
 # divider strings in one row of bent units, by slot
 # The two sense strings mirror each other about the row's centre and the reference string is
-# symmetric about it, so all three share a centroid. Its tap unit xrvt sits at the centre.
+# symmetric about it, so all three share a centroid. The units at sense_cm and the reference's tap
+# unit sit at the centre, so the servo's input nets stay short.
 STRING_SLOTS = {
-    "xrga1": 1, "xrga2": 3, "xrga3": 4, "xrga4": 5, "xrga5": 7, "xrga6": 8, "xrga7": 10,
-    "xrgb1": 22, "xrgb2": 20, "xrgb3": 19, "xrgb4": 18, "xrgb5": 16, "xrgb6": 15, "xrgb7": 13,
-    "xrvt": 11, "xrvg1": 12, "xrvg2": 9, "xrvg3": 14, "xrvg4": 6, "xrvg5": 17, "xrvg6": 2, "xrvg7": 21,
+    "xrga1": 10, "xrga2": 9, "xrga3": 7, "xrga4": 6, "xrga5": 4, "xrga6": 3, "xrga7": 1,
+    "xrgb1": 13, "xrgb2": 14, "xrgb3": 16, "xrgb4": 17, "xrgb5": 19, "xrgb6": 20, "xrgb7": 22,
+    "xrvt": 11, "xrvg1": 8, "xrvg2": 5, "xrvg3": 2, "xrvg4": 12, "xrvg5": 15, "xrvg6": 18, "xrvg7": 21,
 }
 STRING_DUMMIES = [0, 23]
 STRING_PITCH = 3.2
@@ -46,8 +48,9 @@ MIRROR_ROW = ["dummy", "xm3", "xm4", "xm4", "xm3", "xm3", "xm4", "xm4", "xm3", "
 # device order along each row
 MIRRORS = ["xmref", "xmvref", "xmpd", "xmtail", "xma"]
 SWITCHES = ["xmoffref", "xmfoots", "xmfootr", "xmfoott"]
-PMOS = ["xmout", "xmpref", "xmpdrv", "xml", "xmhold", "xmoffout"]
-MIMS = ["xcc", "xcpb", "xcsc", "xclit", "xcvb"]
+PMOS = ["xmout", "xmoffout", "xml", "xmpref", "xmpdrv", "xmhold"]
+MIMS_LEFT = ["xcpb", "xclit", "xcvb", "xcsc"]
+MIMS_RIGHT = ["xcc"]
 
 # spacing
 PIN_REACH = 0.75
@@ -291,28 +294,13 @@ def draw():
     rail_local = GROUND_RAIL[1] - 0.1 - LOWER_Y
     x = 1.0
 
-    # divider strings, bent units turned so that both ends face the channel
-    unit = sizes["xrga1"]
-    slots = {slot: name for name, slot in STRING_SLOTS.items()}
-    if sorted(slots) != sorted(set(range(24)) - set(STRING_DUMMIES)):
-        raise RuntimeError("the string row does not fill its slots")
-    for slot in range(24):
-        name = slots.get(slot)
-        if name and (sizes[name]["w"], sizes[name]["l"]) != (unit["w"], unit["l"]):
-            raise RuntimeError(f"{name} differs from the strings' unit")
-        params = {"w": f"{unit['w']}u", "l": f"{unit['l']}u", "b": int(unit["b"])}
-        pcell = board.layout.create_cell("rppd", "SG13_dev", params)
-        body = pcell.dbbox()
-        trans = pya.DCplxTrans(1, 180, False, x + slot * STRING_PITCH + body.right - 0.2, LOWER_Y + body.top - 0.2)
-        board.cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
-        centres, _ = terminals(pcell, trans)
-        ends = nets[name][:2] if name else ["gnd", "gnd"]
-        for net, centre in zip(ends, sorted(centres, key=lambda point: point.x)):
-            board.pins.append(Pin(net, centre.x, centre.y, "Metal1"))
-    x += 24 * STRING_PITCH + GROUP_GAP
+    # lit resistor, then the divider strings with the input pair beside their centre
+    x += draw_chain(lower, board, [f"xrlit{index}" for index in range(1, 15)], sizes, nets, x) + GROUP_GAP
+    x = draw_strings(board, sizes, nets, x)
+    x = draw_nmos_row(lower, sizes, nets, PAIR_ROW, x, rail_local) + GROUP_GAP
 
-    # reference filter unit and Miller zero, lying flat
-    for name in ("xrvf", "xrz"):
+    # Miller zero and reference filter unit, lying flat
+    for name in ("xrz", "xrvf"):
         size = sizes[name]
         params = {"w": f"{size['w']}u", "l": f"{size['l']}u", "b": 0}
         pcell, trans = lower.place("rppd", params, x + size["l"] + 0.43, LOWER_Y + 1.0, rotation=90)
@@ -320,10 +308,6 @@ def draw():
         for net, centre in zip(nets[name][:2], sorted(centres, key=lambda point: point.x)):
             board.pins.append(Pin(net, centre.x, centre.y, "Metal1"))
         x += size["l"] + 0.86 + GROUP_GAP
-
-    # xqdark's base resistor and the lit resistor, each a chain
-    x += draw_chain(lower, board, [f"xrdark{index}" for index in range(1, 5)], sizes, nets, x) + GROUP_GAP
-    x += draw_chain(lower, board, [f"xrlit{index}" for index in range(1, 15)], sizes, nets, x) + GROUP_GAP
 
     # pull-down on vb_core, ground end on the rail
     size = sizes["xrpd"]
@@ -337,24 +321,11 @@ def draw():
     board.pins.append(Pin(nets["xrpd"][0], centres[top].x, centres[top].y, "Metal1"))
     x += size["w"] + GROUP_GAP
 
-    # nmos mirrors from iref, the sink's cascode and the power-down switches
-    for name in MIRRORS + ["xmvc"] + SWITCHES:
-        drain, gate, source = nets[name][:3]
-        width = draw_mos(lower.moved(x + PIN_REACH, LOWER_Y), "nmos", sizes[name], drain, gate, source,
-                         rail_local, "gnd")
-        x += width + 2 * PIN_REACH + SLOT_GAP
-    x += GROUP_GAP
+    # xqdark's base resistor
+    x += draw_chain(lower, board, [f"xrdark{index}" for index in range(1, 5)], sizes, nets, x) + GROUP_GAP
 
-    # input pair, ABBA with a dummy at each end
-    pair = sizes["xm1"]
-    finger = dict(pair, w=pair["w"] / pair["ng"], ng=1)
-    if 2 * PAIR_ROW.count("xm1") != 2 * pair["ng"]:
-        raise RuntimeError("the pair row does not hold every finger of xm1")
-    for name in PAIR_ROW:
-        terminal = ["gnd"] * 3 if name == "dummy" else nets[name][:3]
-        width = draw_mos(lower.moved(x + PIN_REACH, LOWER_Y), "nmos", finger, *terminal, rail_local, "gnd")
-        x += width + 2 * PIN_REACH + SLOT_GAP
-    x += GROUP_GAP
+    # nmos mirrors from iref, the sink's cascode and the power-down switches
+    x = draw_nmos_row(lower, sizes, nets, MIRRORS + ["xmvc"] + SWITCHES, x, rail_local) + GROUP_GAP
 
     # npn, replica and dark detector
     for name in ("xqrd", "xqdark"):
@@ -375,33 +346,69 @@ def draw():
     kit.write(board.layout, board.cell, OUTPUT)
 
 
+def draw_strings(board, sizes, nets, x):
+    """The divider strings' row of bent units, turned so that both ends face the channel."""
+    unit = sizes["xrga1"]
+    slots = {slot: name for name, slot in STRING_SLOTS.items()}
+    if sorted(slots) != sorted(set(range(24)) - set(STRING_DUMMIES)):
+        raise RuntimeError("the string row does not fill its slots")
+    for slot in range(24):
+        name = slots.get(slot)
+        if name and (sizes[name]["w"], sizes[name]["l"]) != (unit["w"], unit["l"]):
+            raise RuntimeError(f"{name} differs from the strings' unit")
+        params = {"w": f"{unit['w']}u", "l": f"{unit['l']}u", "b": int(unit["b"])}
+        pcell = board.layout.create_cell("rppd", "SG13_dev", params)
+        body = pcell.dbbox()
+        trans = pya.DCplxTrans(1, 180, False, x + slot * STRING_PITCH + body.right - 0.2, LOWER_Y + body.top - 0.2)
+        board.cell.insert(pya.DCellInstArray(pcell.cell_index(), trans))
+        centres, _ = terminals(pcell, trans)
+        ends = nets[name][:2] if name else ["gnd", "gnd"]
+        for net, centre in zip(ends, sorted(centres, key=lambda point: point.x)):
+            board.pins.append(Pin(net, centre.x, centre.y, "Metal1"))
+    return x + 24 * STRING_PITCH + GROUP_GAP
+
+
+def draw_nmos_row(frame, sizes, nets, names, x, rail_local):
+    """Nmos devices side by side; a name that repeats is one finger of a split device, and a dummy
+    is a finger of the row's first device."""
+    for name in names:
+        device = name if name != "dummy" else next(other for other in names if other != "dummy")
+        size = sizes[device]
+        if names.count(device) > 1:
+            if names.count(device) != size["ng"]:
+                raise RuntimeError(f"the row does not hold every finger of {device}")
+            size = dict(size, w=size["w"] / size["ng"], ng=1)
+        terminal = ["gnd"] * 3 if name == "dummy" else nets[name][:3]
+        width = draw_mos(frame.moved(x + PIN_REACH, LOWER_Y), "nmos", size, *terminal, rail_local, "gnd")
+        x += width + 2 * PIN_REACH + SLOT_GAP
+    return x
+
+
 def draw_upper(board, sizes, nets, upper_y):
-    """Pmos row hanging from the vcc rail, and the MIMs to its right."""
+    """MIMs either side of the pmos row, which hangs from the vcc rail."""
+    mims = board.frame()
     x = 1.0
+    for name in MIMS_LEFT:
+        x += draw_mim(mims, board, nets, sizes, name, x, upper_y + 3.0) + MIM_GAP
+    x += 1.0
     tallest = max(sizes[name]["w"] / sizes[name]["ng"] for name in PMOS + ["xm3"])
     rail_bottom = upper_y + PMOS_DROP + tallest + 1.0
     upper = board.frame(0, rail_bottom, flip=True)
-    rail_local = -0.1
+    rail_local = -0.1 - PMOS_DROP
     start = x
 
-    # mirror, ABBAABBA with a dummy at each end
+    # mirror, ABBAABBA with a dummy at each end, then the output device, replica mirror and switches
     mirror = sizes["xm3"]
-    finger = dict(mirror, w=mirror["w"] / mirror["ng"], ng=1)
     if MIRROR_ROW.count("xm3") != mirror["ng"]:
         raise RuntimeError("the mirror row does not hold every finger of xm3")
-    for name in MIRROR_ROW:
+    finger = dict(mirror, w=mirror["w"] / mirror["ng"], ng=1)
+    for name in MIRROR_ROW + PMOS:
+        size = finger if name in ("dummy", "xm3", "xm4") else sizes[name]
         terminal = ["vcc"] * 3 if name == "dummy" else nets[name][:3]
-        width = draw_mos(upper.moved(x + PIN_REACH, PMOS_DROP), "pmos", finger, *terminal, rail_local - PMOS_DROP,
-                         "vcc")
+        width = draw_mos(upper.moved(x + PIN_REACH, PMOS_DROP), "pmos", size, *terminal, rail_local, "vcc")
         x += width + 2 * PIN_REACH + SLOT_GAP
-    x += GROUP_GAP
-
-    # output device, replica mirror and the switches
-    for name in PMOS:
-        drain, gate, source = nets[name][:3]
-        width = draw_mos(upper.moved(x + PIN_REACH, PMOS_DROP), "pmos", sizes[name], drain, gate, source,
-                         rail_local - PMOS_DROP, "vcc")
-        x += width + 2 * PIN_REACH + SLOT_GAP
+        if name == MIRROR_ROW[-1]:
+            x += GROUP_GAP
     end = x
 
     # n-well over the row, tied along the rail
@@ -415,10 +422,9 @@ def draw_upper(board, sizes, nets, upper_y):
     upper.label("Metal1", "vcc", start + 0.5, -0.65)
     board.pins.append(Pin("vcc", end + 1.0, rail_bottom + 0.65, "Metal1"))
 
-    # MIMs with their lower edges on one line above the channel
+    # Miller capacitor beyond the rail's end
     x = end + GROUP_GAP + 2.0
-    mims = board.frame()
-    for name in MIMS:
+    for name in MIMS_RIGHT:
         x += draw_mim(mims, board, nets, sizes, name, x, upper_y + 3.0) + MIM_GAP
 
 
@@ -428,17 +434,21 @@ def route(board):
     for pin in board.pins:
         left, right = spans.get(pin.net, (pin.x, pin.x))
         spans[pin.net] = (min(left, pin.x), max(right, pin.x))
+    # the servo's high-impedance nets first, each on a track of its own with an empty one beside it
+    rows = {net: 2 * index for index, net in enumerate(QUIET)}
     tracks = []
-    rows = {}
     for net, (left, right) in sorted(spans.items(), key=lambda item: item[1][0]):
+        if net in rows:
+            continue
         for index, end in enumerate(tracks):
             if end + TRACK_GAP < left:
                 tracks[index] = right
-                rows[net] = index
+                rows[net] = 2 * len(QUIET) + index
                 break
         else:
-            rows[net] = len(tracks)
+            rows[net] = 2 * len(QUIET) + len(tracks)
             tracks.append(right)
+    tracks += [None] * (2 * len(QUIET))
     if len(tracks) > CHANNEL_TRACKS:
         raise RuntimeError(f"the channel needs {len(tracks)} tracks, it holds {CHANNEL_TRACKS}")
     print(f"routing {len(spans)} nets on {len(tracks)} tracks, {len(board.pins)} pins")
