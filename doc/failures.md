@@ -285,3 +285,33 @@ A hand run of ngspice on the harmonics deck at fast_hot and 9 GHz (66 ns, two ru
 ## Power-down switches left the divider strings without a DC path
 A first cut of the power-down mode put one NMOS switch under the common foot of the servo's three divider strings, a pass NMOS between iref and the mirrors' gates, a foot switch under the servo's tail resistor and a PMOS on the output device's gate. With pd tied low, startup at tt read bias_startup 1.04 and 0.40 % against 0.97 and 0.47 % before. In the `.ci/run` of commit c3c1468 the stability bench then stopped at slow_cold and at fast_hot sample 2 on "Warning: singular matrix" at the reference string's nodes (xbias.gr5, xbias.gr6) and at rref's. The strings and rref then reach ground only through MOS channels, which are off at the operating point's first iteration, and the bench treats the warning as a failure. The switches were taken out again. A foot switch needs a DC path that does not depend on a channel, for example a high-value rppd unit across each switch of the same type in every string, or a foot under each string that keeps the ratio.
 
+
+## Servo aimed off iref times rref over rsense at the corners
+The servo holds the mean sensed drop at the drop on rref, and rref carries the rref sink's current and the reference string's. The bias_target bench (the bias generator with the sense resistors' schematic, a core stand-in of four Nx = 8 npn13G2 a half behind 250 ohm and the DAC's code-16 sinks, no RF) read the settled half current against iref times rref over rsense at -0.94 % at tt, -5.81 % at slow_cold and +4.46 % at fast_hot on the schematic of commit 1c47cc2 (`signoff sim` of bias_target on that schematic). The architecture budgets 5 % for the tripler current. Three causes add up:
+1. The sink's drain sat behind an 18.5 um rppd, at 0.614, 0.523 and 0.711 V against the reference diode's 0.581, 0.612 and 0.554 V, so the sink passed 1.005, 0.963 and 1.044 times its share of iref.
+2. The 3.1 kohm tail resistor ran 84 uA at slow_cold and 140 uA at fast_hot while the output device carries a fixed current, so d1 and vctl parted by up to 57 mV, and the mirror's and the pair's output conductance made a systematic offset of up to 4.8 mV at fast_hot.
+3. The reference string draws 8.8 to 12.0 uA from vref over the corners, and rref's share of it is multiplied by 30 in the target. This moves the target by about 2 % either way. It was left as it is, because a string of higher resistance settles too slowly (see "Servo divider strings settled slowly").
+
+The sink is now a regulated cascode: an 80 um cascode holds the sink's drain at the Vgs of a 0.5 um device that runs at the reference diode's current density from a 4.5 um branch of the servo's mirror. The drain then sits 4 to 15 mV from the diode's over the corners. The tail is mirrored from iref, so the mirror's current density follows the output device's at every corner, and the offset stays under 0.7 mV. Two sink loads were tried first on operating points of a copy of the bench. A resistor from vcc left the drain 19 mV low at slow_cold and 120 mV high at fast_hot, because its current follows the supply's headroom over the cascode's gate. The servo's tail resistor, kept with the regulated sink, left the half current at -1.55, -4.56 and +2.47 %. The extracted bench now reads -0.06 % at tt, -2.07 % at slow_cold and +2.03 % at fast_hot (`signoff sim signoff/bias_gen.toml bias_target --corner X` on commit c14cba7).
+
+## Servo bench without the DAC's current
+The first bias_target bench left out the DAC, whose 64 uA at code 16 flow from vb_core through the output device. The output device was sized at 60 um for the bench's 113 uA, and the whole circuit then held its drop 3 % under rref's at tt without RF (startup, bias_startup 3.03 % against 1.04 % before, schematic). The bench now sinks 16 units of 2 uA from each base, mirrored from iref as the DAC does, and the output device is back at 80 um.
+
+## Servo rang at slow_cold without RF
+With the tail mirrored at 140 uA, the loop rang at slow_cold without RF: on the extraction the sensed drop swung between 117 and 202 mV with a period of about 10 ns from 50 ns to the end of the 90 ns startup run, and bias_startup read 3.90 % from a record that had not settled (`signoff sim` of startup at slow_cold on commit e40d4ef). bias_loop read an overshoot of 6.4 % there against 2.9 % before. The fixed tail gives the input pair more transconductance at slow_cold than the resistor's 84 uA, and the first layout added to it: sense_cm ran 200 um along the channel, beside gfs (17.9 fF), and d1 beside vb_core (18.9 fF).
+
+Copies of that startup run with the bias generator's netlist changed gave these swings over the last 5 ns (peak to peak):
+
+| Change | Swing |
+|---|---|
+| schematic of commit 1c47cc2 | 0.8 mV |
+| 140 uA tail, first layout | 7.5 mV after the layout change below |
+| 140 uA tail, zero resistor doubled to 3.2 kohm | 540 mV, oscillating |
+| 140 uA tail, Miller capacitor 6.1 pF | 22 mV |
+| 84 uA tail, 19 um mirror, 1.1 kohm zero resistor | 0.3 mV |
+| 110 uA tail, 25 um mirror, 1.1 kohm zero resistor | 0.5 mV |
+
+The zero resistor and the 1.3 pF on vctl make a pole near the crossing, so a smaller resistor helps and a larger one does not. The tail is now 110 uA, the mirror 25 um and the zero resistor 1.1 kohm. The layout places the units at sense_cm and the reference's tap at the centre of the string row, next to the input pair, and puts sense_cm, vref_div, vctl, d1 and vz on tracks of their own with an empty track beside each.
+
+## MIM tab missed the top plate
+The first layout's tab for a MIM's top plate reached 0.48 um into the MIM, and LVS left xcpb's top plate open. The kit's cmim PCell insets its TopMetal1 by 0.49 um on a 35 um MIM, while it extends it 0.04 um beyond a 10 um one. The tab now reaches 1.2 um in.
