@@ -305,11 +305,12 @@ Copies of that startup run with the bias generator's netlist changed gave these 
 | Change | Swing |
 |---|---|
 | schematic of commit 1c47cc2 | 0.8 mV |
-| 140 uA tail, first layout | 7.5 mV after the layout change below |
-| 140 uA tail, zero resistor doubled to 3.2 kohm | 540 mV, oscillating |
-| 140 uA tail, Miller capacitor 6.1 pF | 22 mV |
-| 84 uA tail, 19 um mirror, 1.1 kohm zero resistor | 0.3 mV |
-| 110 uA tail, 25 um mirror, 1.1 kohm zero resistor | 0.5 mV |
+| 140 uA tail, first layout | 74 mV |
+| 140 uA tail, present layout | 7.5 mV |
+| 140 uA tail, first layout, zero resistor doubled to 3.2 kohm | 540 mV, oscillating |
+| 140 uA tail, first layout, Miller capacitor 6.1 pF | 22 mV |
+| 84 uA tail, 19 um mirror, 1.1 kohm zero resistor, present layout | 0.3 mV |
+| 110 uA tail, 25 um mirror, 1.1 kohm zero resistor, present layout | 0.5 mV |
 
 The zero resistor and the 1.3 pF on vctl make a pole near the crossing, so a smaller resistor helps and a larger one does not. The tail is now 110 uA, the mirror 25 um and the zero resistor 1.1 kohm. The layout places the units at sense_cm and the reference's tap at the centre of the string row, next to the input pair, and puts sense_cm, vref_div, vctl, d1 and vz on tracks of their own with an empty track beside each.
 
