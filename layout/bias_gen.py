@@ -47,9 +47,9 @@ MIRROR_ROW = ["dummy", "xm3", "xm4", "xm4", "xm3", "xm3", "xm4", "xm4", "xm3", "
 
 # device order along each row
 MIRRORS = ["xmref", "xmvref", "xmpd", "xmtail", "xma"]
-SWITCHES = ["xmoffref", "xmfoots", "xmfootr", "xmfoott"]
-PMOS = ["xmout", "xmoffout", "xml", "xmpref", "xmpdrv", "xmhold"]
-MIMS_LEFT = ["xcpb", "xclit", "xcvb", "xcsc"]
+SWITCHES = ["xmoffref", "xmfoots", "xmfootr", "xmfoott", "xmoffcore", "xmboost"]
+PMOS = ["xmout", "xmoffout", "xmoffz", "xmlitup", "xml", "xmpref", "xmpdrv", "xmhold"]
+MIMS_LEFT = ["xcpb", "xclit", "xcvb", "xcsc", "xcboost"]
 MIMS_RIGHT = ["xcc"]
 
 # spacing
@@ -299,11 +299,11 @@ def draw():
     x = draw_strings(board, sizes, nets, x)
     x = draw_nmos_row(lower, sizes, nets, PAIR_ROW, x, rail_local) + GROUP_GAP
 
-    # Miller zero and reference filter unit, lying flat
-    for name in ("xrz", "xrvf"):
+    # Miller zero, reference filter unit and the boost's rhigh, lying flat
+    for name, device in (("xrz", "rppd"), ("xrvf", "rppd"), ("xrboost", "rhigh")):
         size = sizes[name]
         params = {"w": f"{size['w']}u", "l": f"{size['l']}u", "b": 0}
-        pcell, trans = lower.place("rppd", params, x + size["l"] + 0.43, LOWER_Y + 1.0, rotation=90)
+        pcell, trans = lower.place(device, params, x + size["l"] + 0.43, LOWER_Y + 1.0, rotation=90)
         centres, _ = terminals(pcell, trans)
         for net, centre in zip(nets[name][:2], sorted(centres, key=lambda point: point.x)):
             board.pins.append(Pin(net, centre.x, centre.y, "Metal1"))
