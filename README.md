@@ -2,7 +2,7 @@
 
 saptrim-tripler is a frequency tripler for the LO chain of a K/Ka-band transceiver on IHP SG13G2. It takes an 8 to 10 GHz differential LO and delivers 24 to 30 GHz into a 100 ohm differential load. A differential npn13G2 pair runs near class C, and after enable the IP trims the balance between its two halves, so that the second harmonic stays low across device mismatch.
 
-Every block is a hand-written SPICE subcircuit in `cells/`, on the kit's own devices. The tripler core, the sense resistors, the trim DAC and the comparator are drawn by short KLayout scripts in `layout/` from the kit's PCells, and every whole-circuit bench simulates their extraction. The calibration controller is synthesisable SystemVerilog in `logic/`, simulated inside ngspice through d_cosim and Icarus.
+Every block is a hand-written SPICE subcircuit in `cells/`, on the kit's own devices. The tripler core, the sense resistors, the trim DAC, the comparator, the driver and the bias generator are drawn by short KLayout scripts in `layout/` from the kit's PCells, and every whole-circuit bench simulates their extraction. Only the three coupled-coil networks (the input balun, the interstage and the output transformer) stay schematic, because the kit has no inductor model for ngspice. The calibration controller is synthesisable SystemVerilog in `logic/`, simulated inside ngspice through d_cosim and Icarus.
 
 ## Block diagram
 
@@ -14,6 +14,8 @@ rf_in --> input_balun --> tripler_core --> tripler_load --> driver --> output_tr
 (100 ohm diff, 0 dBm)  ^ bias_a, bias_b (split centre tap)                              (100 ohm diff)
                        +-- rtrim_a/b <-- vb_core <-- bias_gen (servo, iref) <-----------+
                           trim_dac sinks at bias_a, bias_b <---------------------------- code
+
+ pd --> sar_ctrl --> pd_analog, pd_analog_n --> bias_gen switches (mirrors, strings, servo, output)
 ```
 
 | Block | Contents | Drawn |
@@ -22,9 +24,9 @@ rf_in --> input_balun --> tripler_core --> tripler_load --> driver --> output_tr
 | tripler_core | Four separate npn13G2 (Nx = 8) a side in one column in ABBA BAAB order with a dummy at each end, and cross-coupled 57 fF neutralisation MIMs, the Cbc of a half. | yes |
 | tripler_load | Double-tuned interstage transformer at 27 GHz. The primary's split centre tap ct_a, ct_b feeds each half through its own sense resistor. | no |
 | sense_resistors | rsense_a and rsense_b (50 ohm, five rppd units each), the 1.5 kohm reference resistor rref of six of the same units, 500 ohm and 0.94 pF low-pass filters and the servo's tap units, in one common-centroid row of 19 units. | yes |
-| driver | Neutralised differential common-emitter npn13G2 pair, class A, three Nx = 9 devices a side on a 1:27 replica, about 8.8 mA a side, with 1.6 ohm of rsil in each base lead. | no |
+| driver | Neutralised differential common-emitter npn13G2 pair, class A, three Nx = 9 devices a side on a 1:27 replica, about 8.8 mA a side, with 1.6 ohm of rsil in each base lead. Its 5.1 um neutralisation MIMs are sized against the drawn wiring. | yes |
 | output_transformer | Double-tuned output transformer into the 100 ohm load, 10 to 19 ohm at the driver's collectors. | no |
-| bias_gen | iref mirror, the servo amplifier that holds the mean sense drop at the drop of 100 uA on rref through 7/8 dividers of one rppd unit, a PMOS output stage onto vb_core that a MIM holds near off during the supply ramp, and the driver's replica bias. The replica is held off while vb_core sits near its class A level, which it holds without RF, and it wakes about 25 ns after the supply with the LO present, or about 25 ns after a later LO arrives. | no |
+| bias_gen | iref mirror, a regulated-cascode sink that draws iref through rref at every corner, the servo amplifier (a 110 uA tail mirrored from iref) that holds the mean sense drop at the drop on rref through 7/8 dividers of one rppd unit, a PMOS output stage onto vb_core that a MIM holds near off during the supply ramp, and the driver's replica bias. The replica is held off while vb_core sits near its class A level, which it holds without RF, and it wakes about 25 ns after the supply with the LO present, or about 25 ns after a later LO arrives. Kit switches turn it all off in power-down, and a tail boost that decays over about 25 ns speeds the wake. | yes |
 | trim_dac | 5-bit binary current-steering DAC of identical 0.5 um by 5 um fingers, 2 uA a unit into 250 ohm of rtrim (about 1 mV differential a code, 1.04 to 1.19 mV over the corners in the model bench's DAC run), a fixed two-unit source on side a, and a rounding unit of half a code on side a during the trials. | yes |
 | comparator | NMOS preamplifier with rppd loads, a StrongARM latch that decides while clk is low, and identical inverters on both latch nodes. cmp_out comes from the inverter on out_a, so the latch sees equal loads whatever drives the controller. | yes |
 | sar_ctrl | Successive-approximation controller (logic/sar_ctrl.sv), placed and routed by the kit's stock OpenROAD flow (`flow/`). | by the flow |
@@ -42,7 +44,8 @@ Coils are ideal inductors with a series resistor of omega L / 12 at the band cen
 | clk | in | 50 MHz |
 | rst_n | in | asynchronous assert, released on the second clk edge after it rises; code 16, done 0 |
 | enable | in | each rising edge starts one calibration. Raise it at least 60 ns after the later of the supply and rf_in reaches full level, which is when the servo has settled at every corner (servo_settling with the LO present at power-up, lo_late_settling with the LO arriving later). Calibrate with the LO present, because the trim balances the halves as they run in class C. |
-| test_load, test_code[4:0] | in | while test_load is high the code register loads test_code on each clk edge |
+| test_load, test_code[4:0] | in | while test_load is high the code register loads test_code on each clk edge, in power-down too |
+| pd | in | power-down, active high, with a 100 kohm pull-down in the benches so that an open pin is inactive. It reaches the analog blocks at once, without a clock. While pd is high the core, the driver, the servo, the comparator, the DAC sources and the servo's divider strings draw no current (under 1.3 uA from vcc at every corner besides the reference current, which still flows into iref), cmp_en is low, a calibration in progress is abandoned with done low, and code and done are held. The LO may keep running. When pd falls the IP returns to the held code without a new calibration, and P3 is within 1 dB of its settled level 83 to 85 ns later (pd_wake). pd may be high through the supply ramp. Raise enable only with pd low, because a rising edge of enable while pd is high starts no calibration. |
 | done | out | calibration finished, code held |
 | code[4:0], code_n[4:0], round_en, cmp_en, cmp_out | internal | between sar_ctrl and the analog blocks. cmp_en is high from reset release until done, and again from the start of every calibration. cmp_en also powers the comparator's clock pull-up (up to 24 uA), so the controller's cmp_en driver must source it. cmp_out is low in precharge and while cmp_en is low. |
 

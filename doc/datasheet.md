@@ -20,6 +20,8 @@ rf_in --> input_balun --> tripler_core --> tripler_load --> driver --> output_tr
 (100 ohm diff, 0 dBm)  ^ bias_a, bias_b (split centre tap)                              (100 ohm diff)
                        +-- rtrim_a/b <-- vb_core <-- bias_gen (servo, iref) <-----------+
                           trim_dac sinks at bias_a, bias_b <---------------------------- code
+
+ pd --> sar_ctrl --> pd_analog, pd_analog_n --> bias_gen switches (mirrors, strings, servo, output)
 ```
 
 The input balun steps the 100 ohm source up, so that each half of the core conducts for 82 to 88 degrees of the input period over the corners (the core's own bench, core_angle). Its secondary's centre tap is split into bias_a and bias_b, so the DAC can pull each half's base bias through its own 250 ohm trim resistor. The interstage transformer feeds each half's collector current through its own 50 ohm sense resistor, and the filtered drops go to the comparator and, as their mean, to the servo. A class-A neutralised driver and a double-tuned output transformer deliver the third harmonic to the load.
