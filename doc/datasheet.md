@@ -37,7 +37,8 @@ The input balun steps the 100 ohm source up, so that each half of the core condu
 | clk | input | 50 MHz calibration clock |
 | rst_n | input | asynchronous reset, active low, released on the second clk edge after it rises. Sets code 16 and clears done |
 | enable | input | each rising edge starts one calibration |
-| test_load, test_code[4:0] | input | while test_load is high, the code register loads test_code on every clk edge |
+| test_load, test_code[4:0] | input | while test_load is high, the code register loads test_code on every clk edge, in power-down too |
+| pd | input | power-down, active high. Holds the code and done while the analog blocks draw no current |
 | done | output | high when the calibration has finished and the code is held |
 
 ## Operation
@@ -45,6 +46,12 @@ The input balun steps the 100 ohm source up, so that each half of the core condu
 ### Supply, reference and enable
 
 Feed iref from a current source that is referred to vcc and has at least 0.15 V of headroom, so 100 uA reaches the pin at every corner. The reference sets the halves' mean current through the drop that it makes on a resistor of the same rppd units as the sense resistors, so the current tracks iref and not the sheet resistance. The servo needs the LO to be present, because the class-C current depends on the drive. The LO may arrive with the supply or at any time after it. While it is absent the servo holds the core at its class A bias and the driver is held off, and the driver wakes about 25 ns after the LO arrives, so the collectors stay under 1.6 V in either order. Raise enable at least 60 ns after the later of the supply and the LO reaches its full level. The servo settles within 1 % in at most 49 ns after a supply ramp with the LO present (servo_settling) and in at most 45 ns after an LO that arrives later (lo_late_settling), and a calibration started earlier balances currents that are still moving.
+
+### Power-down
+
+Raise pd to gate the tripler between bursts without calibrating again. pd reaches the bias generator at once, without a clock. Its switches pull the mirrors' common gate to ground, so the rref sink, the driver's replica, the DAC sources and the comparator's preamplifier turn off, open the feet of the servo's divider strings and of its tail, and hold the output device off and vb_core at ground, so the core and the driver stop. The reference current still flows into iref, and the rest of the IP draws 0.8 to 1.3 uA from vcc (pd_wake at 8 GHz with the LO running). The controller holds its code and done, keeps cmp_en low and abandons a calibration in progress, which then leaves done low. A rising edge of enable while pd is high starts no calibration, so raise enable with pd low. test_load still loads the code.
+
+The LO may keep running through power-down. When pd falls, a tail boost in the servo that decays over about 25 ns slews vb_core up from ground, and P3 returns to within 1 dB of its settled level 83 to 85 ns after pd falls over the corners (pd_wake, limit 100 ns), with the code unchanged and no collector above 1.5 V. pd may be high through the supply ramp. A wake with the LO gated as well is the late-LO order of the section above.
 
 ### Calibration sequence
 
@@ -143,7 +150,7 @@ The model carries each half's area draw into its base drive, through the balun's
 
 ## Layout
 
-The core, the sense resistors, the DAC and the comparator are drawn from the kit's PCells by the scripts in `layout/` and signed off for DRC, LVS and extraction. The controller goes through the kit's stock OpenROAD flow (`flow/run.sh`). The input balun, the interstage and output transformers, the driver and bias_gen are schematic.
+The core, the sense resistors, the DAC, the comparator, the driver and the bias generator are drawn from the kit's PCells by the scripts in `layout/` and signed off for DRC, LVS and extraction. The controller goes through the kit's stock OpenROAD flow (`flow/run.sh`). The input balun and the interstage and output transformers are schematic.
 
 | Block | Layout | Area | Matching |
 |---|---|---|---|
@@ -151,6 +158,8 @@ The core, the sense resistors, the DAC and the comparator are drawn from the kit
 | sense_resistors | ![sense](sense_resistors_layout.png) | 12765 um² | 19 rppd units in one common-centroid row |
 | trim_dac | ![dac](trim_dac_layout.png) | 6049 um² | one row of identical unit fingers, each bit split in two halves mirrored about the centre line, with dummy fingers |
 | comparator | ![comparator](comparator_layout.png) | 4708 um² | preamplifier input pair in one ABBA common-centroid row with dummies, and identical output inverters drawn the same way on both latch nodes |
+| driver | ![driver](driver_layout.png) | 3235 um² | nine Nx = 9 slots in one column, half b drawn as half a turned about the centre, so both halves share the centre as centroid, with dummies at both ends and in the middle; base resistors and neutralisation MIMs drawn the same way |
+| bias_gen | ![bias_gen](bias_gen_layout.png) | 32790 um² | servo input pair ABBA and its mirror ABBAABBA with dummies, the three divider strings in one row of rppd units about a common centroid with dummies, and the power-down switches beside the mirrors |
 | sar_ctrl | ![sar_ctrl](sar_ctrl_layout.png) | 2,097 um² of standard cells (120 cells) on a 110 um square die | placed and routed by the kit's stock OpenROAD flow |
 
 ## Limitations
@@ -162,6 +171,6 @@ All the work below was run or read as stated, and each item stays on the project
 - The whole-circuit benches simulate the drawn comparator with each device's fingers merged into one instance, which takes a single mismatch draw where the drawn fingers average theirs, so the calibration runs see a larger comparator offset than the part has.
 - At the crossings of the corners outside sign-off (`make crossings`), the supply power reaches 41.4 mW at ff with worst-case passives, 1.26 V and 85 C. The specification holds it at the typical corner only.
 - The supply power at tt reaches 40.7 mW at 10 GHz with the input 1 dB above 0 dBm (`make drive_sweep`), over the 40 mW that the specification holds at 0 dBm.
-- Coils are ideal inductors with a series resistance of ωL/12 and K couplings, because the kit has no inductor model for ngspice. Magic extracts no inductance, so the drawn blocks bring only their extracted capacitance and resistance. The input balun, the transformers, the driver and bias_gen are schematic.
+- Coils are ideal inductors with a series resistance of ωL/12 and K couplings, because the kit has no inductor model for ngspice. Magic extracts no inductance, so the drawn blocks bring only their extracted capacitance and resistance. The input balun and the transformers are schematic, and the driver is simulated from its capacitance extraction, because the kit's resistance extraction of its base path hangs each half's devices at a different point of the net (failure notes).
 - The model's network transfer is small-signal and leaves out the driver's compression, and its yield is an upper bound, as described above.
 - The controller's timing uses one nominal extraction with a 5 % derate. The maximum input delay of cmp_out (12 ns after clk rises) comes from scratch runs of the comparator, not from a bench, and the 2 ns output budget after clk is a choice of the flow's constraints.
