@@ -363,7 +363,10 @@ failing case, the fix or the change that takes it, and the run that covers it.
      - low
      - The stability bench reads mu up to 200 GHz only and prints the least below
        150 GHz. Both fixed samples at every corner read 1.0011 to 1.0013, nowhere under
-       1, so the neutralisation MIMs were kept. The margin is about 0.001, the lossless
+       1, so the neutralisation MIMs were kept. Against the drawn driver's wiring they
+       are now 5.1 um, because 5.32 um read mu 0.984 on the extracted driver at the
+       crossing of ff transistors with worst-case passives (failure notes, "Drawn driver
+       lost P3 and over-neutralised at a crossing"). The margin is about 0.001, the lossless
        limit of the ideal coils and MIMs, and the outer differential mu dips to 1.0065
        at 57.5 GHz at tt, where a Cbc draw would show first (failure notes, "Driver
        stability margin over mismatch"). A 10 fC kick of 1 ps into one driver base with
@@ -371,7 +374,8 @@ failing case, the fix or the change that takes it, and the run that covers it.
      - stability on both fixed samples at every corner (project rows
        driver_stability_samples and driver_stability_below_150ghz) beside the locked
        driver_stability, and the kick in the same bench (project row
-       driver_kick_decay, at least 40 dB at 2 ns).
+       driver_kick_decay, at least 40 dB at 2 ns). The driver's own configuration holds
+       driver_stability on its extraction at every corner.
    * - E6
      - ``make demo`` stopped on a fresh clone at the missing core layout, and once
        built it showed tt at 9 GHz, where calibration changes nothing.
