@@ -76,7 +76,9 @@ xbias vcc 0 irefpin vref 0 vb_core vb_drv 0 vcc bias_gen
 .control
 set wr_singlescale
 set wr_vecnames
-option numdgt=12
+* The plain Newton pass from the nodeset met zero pivots in the bias generator's resistor
+* chains in some netlist orders, so the operating point starts with gmin stepping.
+option numdgt=12 noopiter
 
 * report the bias
 op
