@@ -53,7 +53,7 @@ After enable rises, clk edges 1 and 2 synchronise it, edge 2 starts the search a
 
 ## Drawn blocks
 
-Each drawn block has a configuration of kind analog in `signoff/` that checks DRC, LVS and extraction and holds one row on the block alone, from a short bench that loads it with its neighbours. `make layout` writes the GDS into `build/gds/`, and `make extracted` extracts each block and merges the fingers of every MOS back into one instance (`scripts/merge_fingers.py`) for the whole-circuit benches, which keeps every extracted capacitance and resistance and holds the RF decks to 45 PSP MOS. The block configurations sign off on the extraction as Magic writes it. Note that a merged device takes a single mismatch draw where the drawn fingers average theirs, because the kit draws the length and width offsets of each instance without scaling them by its area. The whole-circuit decks therefore see a larger comparator offset than the drawn block has (a sigma of 0.55 mV against 0.38 mV at slow_cold over the same 30 seeds of the comparator's bench), which errs on the safe side.
+Each drawn block has a configuration of kind analog in `signoff/` that checks DRC, LVS and extraction and holds one row on the block alone, from a short bench that loads it with its neighbours. `make layout` writes the GDS into `build/gds/`, and `make extracted` extracts each block and merges the fingers of every MOS back into one instance (`scripts/merge_fingers.py`) for the whole-circuit benches, which keeps every extracted capacitance and resistance, and drops the driver's three shorted dummy HBTs (`scripts/drop_dummies.py`). The driver enters the whole-circuit decks with its capacitance only, because the kit's resistance extraction hangs each half's devices at a different point of its base net (failure notes). The block configurations sign off on the extraction as Magic writes it. Note that a merged device takes a single mismatch draw where the drawn fingers average theirs, because the kit draws the length and width offsets of each instance without scaling them by its area. The whole-circuit decks therefore see a larger comparator offset than the drawn block has (a sigma of 0.55 mV against 0.38 mV at slow_cold over the same 30 seeds of the comparator's bench), which errs on the safe side.
 
 | Block | Layout | Area | Row of its own configuration | Planted fault |
 |---|---|---|---|---|
@@ -61,6 +61,8 @@ Each drawn block has a configuration of kind analog in `signoff/` that checks DR
 | sense_resistors | ![sense](doc/sense_resistors_layout.png) | 12765 um2 | sense_ratio_error: mismatch of rsense_a to rsense_b, 3 sigma of 30 draws, at most 0.3 % | none |
 | trim_dac | ![dac](doc/trim_dac_layout.png) | 6049 um2 | dac_step: worst code step from one LSB, 3 sigma of 30 draws, at most 0.5 LSB | dac_bit2_swapped: code2 and code_n2 swapped on bit 2 in schematic and layout, caught by dac_step |
 | comparator | ![comparator](doc/comparator_layout.png) | 4708 um2 | cmp_offset_sigma (at most 0.8 mV, 30 draws, every corner) and cmp_hold (at least 1 ns) | none |
+| driver | ![driver](doc/driver_layout.png) | 3235 um2 | driver_stability: mu of the drawn driver with the interstage and output networks as loads, at least 1 over 0.1 to 200 GHz, every corner | driver_mim_own_base: each neutralisation MIM strapped to its own half's base, caught by LVS |
+| bias_gen | ![bias_gen](doc/bias_gen_layout.png) | 32790 um2 | servo_target: the servo's settled half current without RF against iref times rref over rsense, at most 5 %, every corner | npn_terminals_swapped: the dark detector's npn drawn with its base and collector swapped, caught by LVS |
 
 The pictures are made by `layout/png.py`.
 
