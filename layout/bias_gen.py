@@ -26,7 +26,6 @@ QUIET = ["sense_cm", "vref_div", "vctl", "d1", "vz"]
 CHANNEL_TRACKS = 26
 UPPER_GAP = 2.0
 PMOS_DROP = 2.0
-RAIL_HEIGHT = 1.0
 
 # divider strings in one row of bent units, by slot
 # The two sense strings mirror each other about the row's centre and the reference string is
@@ -72,7 +71,7 @@ class Pin:
 
 
 class Board:
-    """The top cell, its pins and the Metal3 straps drawn so far."""
+    """The top cell, its pins and the straps drawn so far."""
 
     def __init__(self):
         self.layout, self.cell = kit.new_layout("bias_gen")
