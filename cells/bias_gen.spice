@@ -78,8 +78,9 @@ xm4 vctl d1 vcc vcc sg13_lv_pmos w=25u l=0.5u ng=4 as=3.2e-12 ad=4.3e-12 ps=16.0
 
 * output device, 80/0.5 um
 * A pmos reaches the bias that holds 3 mA without RF at slow_cold, where an nmos follower
-* cannot. It carries the pull-down's 100 uA and the DAC's 64 uA at the mirror's current
-* density, so d1 and vctl sit within 10 mV of each other at every corner.
+* cannot. It carries the pull-down's 100 uA and the DAC's 64 uA near the mirror's current
+* density, so d1 and vctl sit within 21 mV of each other, and the offset that this leaves moves
+* by 0.6 mV over the corners.
 xmout vb_core vctl vcc vcc sg13_lv_pmos w=80u l=0.5u ng=16 as=12.2e-12 ad=13.6e-12 ps=95.2e-6 pd=82.8e-6
 
 * 7.8 kohm pull-down and 0.15 pF
