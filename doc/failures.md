@@ -292,7 +292,7 @@ The servo holds the mean sensed drop at the drop on rref, and rref carries the r
 2. The 3.1 kohm tail resistor ran 84 uA at slow_cold and 140 uA at fast_hot while the output device carries a fixed current, so d1 and vctl parted by up to 57 mV, and the mirror's and the pair's output conductance made a systematic offset of up to 4.8 mV at fast_hot.
 3. The reference string draws 8.8 to 12.0 uA from vref over the corners, and rref's share of it is multiplied by 30 in the target. This moves the target by about 2 % either way. It was left as it is, because a string of higher resistance settles too slowly (see "Servo divider strings settled slowly").
 
-The sink is now a regulated cascode: an 80 um cascode holds the sink's drain at the Vgs of a 0.5 um device that runs at the reference diode's current density from a 4.5 um branch of the servo's mirror. The drain then sits 4 to 15 mV from the diode's over the corners. The tail is mirrored from iref, so the mirror's current density follows the output device's at every corner, and the offset stays between 0.7 and 1.3 mV, a spread that the sink's width centres. Two sink loads were tried first on operating points of a copy of the bench. A resistor from vcc left the drain 19 mV low at slow_cold and 120 mV high at fast_hot, because its current follows the supply's headroom over the cascode's gate. The servo's tail resistor, kept with the regulated sink, left the half current at -1.55, -4.56 and +2.47 %. The extracted bench now reads -0.06 % at tt, -2.07 % at slow_cold and +2.03 % at fast_hot (`signoff sim signoff/bias_gen.toml bias_target --corner X` on commit c14cba7).
+The sink is now a regulated cascode: an 80 um cascode holds the sink's drain at the Vgs of a 0.5 um device that runs at the reference diode's current density from a 4.5 um branch of the servo's mirror. The drain then sits 4 to 15 mV from the diode's over the corners. The tail is mirrored from iref, so the mirror's current density follows the output device's at every corner, and the offset stays between 0.7 and 1.3 mV at the three corners. Two sink loads were tried first on operating points of a copy of the bench. A resistor from vcc left the drain 19 mV low at slow_cold and 120 mV high at fast_hot, because its current follows the supply's headroom over the cascode's gate. The servo's tail resistor, kept with the regulated sink, left the half current at -1.55, -4.56 and +2.47 %. The extracted bench now reads -0.06 % at tt, -2.07 % at slow_cold and +2.03 % at fast_hot (`signoff sim signoff/bias_gen.toml bias_target --corner X` on commit c14cba7).
 
 ## Servo bench without the DAC's current
 The first bias_target bench left out the DAC, whose 64 uA at code 16 flow from vb_core through the output device. The output device was sized at 60 um for the bench's 113 uA, and the whole circuit then held its drop 3 % under rref's at tt without RF (startup, bias_startup 3.03 % against 1.04 % before, schematic). The bench now sinks 16 units of 2 uA from each base, mirrored from iref as the DAC does, and the output device is back at 80 um.
