@@ -278,7 +278,7 @@ In the clean-clone `.ci/run` of commit 1c15339, with the degenerated driver and 
 ## Driver stability margin over mismatch
 The stability bench reads mu over the sweep's points up to 200 GHz (the last at 199.5 GHz), and prints the least below 150 GHz beside it. Without mismatch and on both fixed samples, at every corner, the least is 1.0011 to 1.0012 at 199.5 GHz and 1.0012 to 1.0013 at 144.5 GHz, both on the outer ports' differential mode, and the samples move it by about 1e-4. At tt the outer differential mu reads 1.024 at 1 GHz, 1.24 at 27.5 GHz, 1.0065 at 57.5 GHz and 1.0016 at 100 GHz, falling toward 1 as the ideal coils and MIMs become lossless. The common mode at the driver's ports stays above 1.027. No run went under 1, so the neutralisation MIMs were kept. The margin below 150 GHz is therefore about 0.001, the lossless limit of these networks, and the dip at 57 GHz is the place where a Cbc draw could take it.
 
-The same bench kicks one driver base with 10 fC in 1 ps, with the LO off and the driver biased as with RF. The output's differential ring is 40 dB down within 0.28 ns. The slowest part is the bases' common mode, which settles through the interstage's centre-tap network 40 dB down after 1.18 to 1.38 ns, and 51.3 to 58.1 dB down 2 ns after the kick, over the corners and both fixed samples (row driver_kick_decay, at least 40 dB).
+The same bench kicks one driver base with 10 fC in 1 ps, with the LO off and the driver biased as with RF. The output's differential ring is 40 dB down within 0.28 ns. The slowest part is the bases' common mode, which settles through the interstage's centre-tap network 40 dB down after 1.18 to 1.38 ns, and 51.3 to 58.1 dB down 2 ns after the kick, over the corners and both fixed samples (row driver_kick_decay, at least 40 dB), with the bias generator of that time. With the drawn driver and the bias generator as it now stands, the same bench reads 71.7 to 73.6 dB (`signoff sim signoff/saptrim_tripler.toml stability`, every corner and both samples, commit 77f5b03).
 
 A hand run of ngspice on the harmonics deck at fast_hot and 9 GHz (66 ns, two runs at once) took 144 CPU-s with the degenerated driver against 101 CPU-s with the plain mirror, and 129 and 135 CPU-s with ideal resistors in place of the two rppd or without the tail MIM. `signoff sim` of harmonics at 9 GHz without mismatch, on both circuits side by side on an otherwise idle machine, took 96 and 102 CPU-s at tt and 128 and 120 CPU-s at fast_hot, so the degenerated driver cost at most about 7 % in the RF transients and the first hand runs were slowed by something else on the machine.
 
