@@ -345,4 +345,6 @@ A second tail device now boosts the servo's slew for a while after wake. pd_n's 
 The pd_wake figures are from `signoff sim signoff/saptrim_tripler.toml pd_wake --corner tt,slow_cold,fast_hot`, with a held code of 20 at every corner and P3 rising without overshoot. The start-up figures are from `signoff sim signoff/saptrim_tripler.toml startup --corner tt,slow_cold,fast_hot`. Without the boost the same bench read 1.69 % and 75.1 ns at slow_cold without RF, in a scratch copy. With the boost, servo_settling reads 40.9 ns at tt and 9 GHz (36.5 ns before) and 49.6 and 49.8 ns at slow_cold and 8 and 10 GHz (`signoff sim ... harmonics --samples 0`), and lo_late reads collector peaks of 1.316 and 1.491 V and settling times of 48.7 and 38.2 ns at slow_cold and fast_hot (`signoff sim ... lo_late`), all within their rows.
 
 ## Stability bench stopped on a singular matrix after the power-down devices
-The stability bench runs an operating point of the driver with the bias generator, and it fails on ngspice's "singular matrix" warning, which comes from the first Newton pass before gmin stepping converges. With pd tied low, many nodes of the bias generator reach ground or vcc only through MOS channels in that first pass (the servo's tail under its foot switch, vctl and vz, d1, pbias, iref). Whether the pass meets a zero pivot then depends on the netlist, not on the circuit. `signoff sim signoff/saptrim_tripler.toml stability` failed at fast_hot sample 2 (inner deck, at xbias.xrvf) and at tt samples 1 and 2 (outer deck, at sense_tap) with the tail boost's first sizing. In operating-point copies of the bench's 22 decks (tt, slow_cold and fast_hot, nominal and both fixed samples), the bias generator as it stood before the power-down work met no warning, and with the power-down devices and the first boost it met the warning in three decks. Small changes moved the failures about: without the boost no deck failed, with an rhigh bleeder of about 0.9 Mohm under the tail foot three others failed, and two of the six orders of the boost's three lines failed in one or two decks. The order with the boost device first, then its MIM and resistor, met none with the final boost, and the bench passes at every corner and sample with it (`signoff sim signoff/saptrim_tripler.toml stability --corner tt,slow_cold,fast_hot`, mu_min 1.0011 to 1.0012, kick decay 70.5 to 72.2 dB). Any later change to the bias generator, its layout's extraction included, can bring the warning back. The cure belongs in the bench, for example a nodeset on the servo's nodes, and is not in place.
+The stability bench runs an operating point of the driver with the bias generator, and it fails on ngspice's "singular matrix" warning, which comes from the first Newton pass before gmin stepping converges. With pd tied low, many nodes of the bias generator reach ground or vcc only through MOS channels in that first pass (the servo's tail under its foot switch, vctl and vz, d1, pbias, iref). Whether the pass meets a zero pivot then depends on the netlist, not on the circuit. `signoff sim signoff/saptrim_tripler.toml stability` failed at fast_hot sample 2 (inner deck, at xbias.xrvf) and at tt samples 1 and 2 (outer deck, at sense_tap) with the tail boost's first sizing. In operating-point copies of the bench's decks (tt, slow_cold and fast_hot, nominal and both fixed samples), small changes that leave the operating point alone moved the failures about: removing the boost, an rhigh bleeder of about 0.9 Mohm under the tail foot, or another order of the boost's three lines. The final order passed every deck with the driver as a schematic (mu_min 1.0011 to 1.0012, kick decay 70.5 to 72.2 dB), but with the drawn driver `signoff sim signoff/saptrim_tripler.toml stability --corner tt,slow_cold,fast_hot` fails again at fast_hot (outer deck, at xsense.ref5) and fast_hot sample 2 (kick deck, at xbias.xrvf).
+
+The same operating-point copies with the drawn driver show the warning for every bias generator tried: two of 25 decks with the final circuit, two with the power-down switches alone (before the power-down group here), and six with the first boost. With `option noopiter` ahead of `op`, which skips the first Newton pass and starts at gmin stepping, none of the 25 decks warns for any of the three, and the operating point is unchanged (vb_drv, irefpin, the supply current and the driver's collectors agree to nine digits at tt and slow_cold sample 1). The stability bench does not have that option yet, so driver_stability, driver_stability_samples and driver_kick_decay fail on this warning until it does.
