@@ -334,15 +334,17 @@ A second tail device now boosts the servo's slew for a while after wake. pd_n's 
 2. About 60 kohm (1 by 45 um), in scratch copies of the slow_cold runs: a wake of 77.75 ns, but the start-up without RF still rang and settled at 85.4 ns (2.50 %).
 3. About 40 kohm (1 by 30 um), kept: the boost is gone before the loop nears its target after a supply ramp.
 
-| Final circuit | tt | slow_cold | fast_hot |
+| Final circuit, drawn driver | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | pd_wake_time | 81.75 ns | 89.375 ns | 73.0 ns |
-| pd_current | 0.245 uA | 0.296 uA | 0.784 uA |
-| pd_vce_max | 1.400 V | 1.309 V | 1.497 V |
-| bias_startup without and with RF | 1.04 and 0.43 % | 1.92 and 0.77 % | 0.43 and 2.40 % |
-| start-up settling without and with RF | 43.8 and 41.1 ns | 58.9 and 50.0 ns | 28.5 and 48.1 ns |
+| pd_current | 0.245 uA | 0.296 uA | 0.778 uA |
+| pd_vce_max | 1.394 V | 1.306 V | 1.491 V |
+| bias_startup without and with RF | 1.04 and 0.37 % | 1.92 and 0.81 % | 0.43 and 2.39 % |
+| start-up settling without and with RF | 43.8 and 40.8 ns | 58.8 and 49.7 ns | 28.5 and 48.1 ns |
+| servo_settling at 8 GHz (tt at 9 GHz) | 40.2 ns | 49.6 ns | 47.8 ns |
+| lo_late_vce_max and lo_late_settling | not run | 1.306 V, 48.6 ns | 1.479 V, 38.3 ns |
 
-The pd_wake figures are from `signoff sim signoff/saptrim_tripler.toml pd_wake --corner tt,slow_cold,fast_hot`, with a held code of 20 at every corner and P3 rising without overshoot. The start-up figures are from `signoff sim signoff/saptrim_tripler.toml startup --corner tt,slow_cold,fast_hot`. Without the boost the same bench read 1.69 % and 75.1 ns at slow_cold without RF, in a scratch copy. With the boost, servo_settling reads 40.9 ns at tt and 9 GHz (36.5 ns before) and 49.6 and 49.8 ns at slow_cold and 8 and 10 GHz (`signoff sim ... harmonics --samples 0`), and lo_late reads collector peaks of 1.316 and 1.491 V and settling times of 48.7 and 38.2 ns at slow_cold and fast_hot (`signoff sim ... lo_late`), all within their rows.
+The figures are from `signoff sim signoff/saptrim_tripler.toml` with the benches pd_wake, startup, harmonics (`--samples 0`) and lo_late at the corners shown. pd_wake reads a held code of 20 at every corner, and P3 rises without overshoot. Without the boost, startup read 1.69 % and 75.1 ns at slow_cold without RF, in a scratch copy with the driver as a schematic.
 
 ## Stability bench stopped on a singular matrix after the power-down devices
 The stability bench runs an operating point of the driver with the bias generator, and it fails on ngspice's "singular matrix" warning, which comes from the first Newton pass before gmin stepping converges. With pd tied low, many nodes of the bias generator reach ground or vcc only through MOS channels in that first pass (the servo's tail under its foot switch, vctl and vz, d1, pbias, iref). Whether the pass meets a zero pivot then depends on the netlist, not on the circuit. `signoff sim signoff/saptrim_tripler.toml stability` failed at fast_hot sample 2 (inner deck, at xbias.xrvf) and at tt samples 1 and 2 (outer deck, at sense_tap) with the tail boost's first sizing. In operating-point copies of the bench's decks (tt, slow_cold and fast_hot, nominal and both fixed samples), small changes that leave the operating point alone moved the failures about: removing the boost, an rhigh bleeder of about 0.9 Mohm under the tail foot, or another order of the boost's three lines. The final order passed every deck with the driver as a schematic (mu_min 1.0011 to 1.0012, kick decay 70.5 to 72.2 dB), but with the drawn driver `signoff sim signoff/saptrim_tripler.toml stability --corner tt,slow_cold,fast_hot` fails again at fast_hot (outer deck, at xsense.ref5) and fast_hot sample 2 (kick deck, at xbias.xrvf).
