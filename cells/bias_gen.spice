@@ -4,10 +4,17 @@
 xmref iref iref gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.7e-6 pd=10.7e-6
 
 * rref sink
-* The series resistor brings its drain down near the diode's Vgs, which keeps the mirror's
-* ratio within 4 % over the corners.
-xrvd vref vrd gnd rppd w=1u l=18.5u b=0
-xmvref vrd iref gnd gnd sg13_lv_nmos w=4.54u l=1u ng=1 as=1.5e-12 ad=1.5e-12 ps=9.9e-6 pd=9.9e-6
+* The regulated cascode holds the sink's drain at xma's Vgs, which runs at the reference diode's
+* current density, so the sink sees the diode's own Vds at every corner. With a series resistor
+* in its place the drain sat 89 mV under the diode's at slow_cold and 157 mV over it at
+* fast_hot, and the sink passed 0.963 and 1.044 times its share of iref.
+* The sink is 10 uA short of iref because the reference string draws that much from vref.
+xmvref vrd iref gnd gnd sg13_lv_nmos w=4.6u l=1u ng=1 as=1.56e-12 ad=1.56e-12 ps=9.9e-6 pd=9.9e-6
+xmvc vref vcg vrd gnd sg13_lv_nmos w=80u l=0.5u ng=8 as=13.6e-12 ad=12.2e-12 ps=88.4e-6 pd=72.4e-6
+xma vcg vrd gnd gnd sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17e-12 ad=0.17e-12 ps=1.7e-6 pd=1.7e-6
+
+* xma's load, about 10 uA from the servo's mirror
+xml vcg d1 vcc vcc sg13_lv_pmos w=4.5u l=0.5u ng=1 as=1.53e-12 ad=1.53e-12 ps=9.7e-6 pd=9.7e-6
 
 * pmos mirror for the driver replica
 xmpd pbias iref gnd gnd sg13_lv_nmos w=5u l=1u ng=1 as=1.7e-12 ad=1.7e-12 ps=10.7e-6 pd=10.7e-6
@@ -51,32 +58,40 @@ xrvg7 gr6 gfr gnd rppd w=1u l=24u b=1
 
 * servo amplifier
 * About 110 uA of tail into 3.8 pF of Miller capacitance slews the output at about 30 mV/ns,
-* four times the first servo's limit, and the loop crosses at 30 to 50 MHz.
-* 3.1 kohm tail
-xrtail tail gft gnd rppd w=1u l=12u b=0
+* and the loop crosses at 30 to 50 MHz.
+* tail, mirrored from iref
+* A fixed tail keeps the mirror's current density near the output device's at every corner.
+* The 3.1 kohm tail resistor ran 84 uA at slow_cold and 140 uA at fast_hot, so d1 and vctl
+* parted by 57 mV there and the servo aimed 4.8 mV high. A 140 uA tail left the loop ringing
+* at slow_cold without RF.
+xmtail tail iref gft gnd sg13_lv_nmos w=5.5u l=1u ng=1 as=1.87e-12 ad=1.87e-12 ps=11.7e-6 pd=11.7e-6
 
-* input pair, 4/1 um
-xm1 d1 vref_div tail gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7e-6 pd=8.7e-6
-xm2 vctl sense_cm tail gnd sg13_lv_nmos w=4u l=1u ng=1 as=1.36e-12 ad=1.36e-12 ps=8.7e-6 pd=8.7e-6
+* input pair, 4/1 um in two fingers each
+* The fingers are placed as ABBA, each a device of its own that the match merges back.
+xm1 d1 vref_div tail gnd sg13_lv_nmos w=4u l=1u ng=2 as=0.88e-12 ad=0.68e-12 ps=6.9e-6 pd=4.7e-6
+xm2 vctl sense_cm tail gnd sg13_lv_nmos w=4u l=1u ng=2 as=0.88e-12 ad=0.68e-12 ps=6.9e-6 pd=4.7e-6
 
-* mirror, 28/0.5 um at the output device's current density
-xm3 d1 d1 vcc vcc sg13_lv_pmos w=28u l=0.5u ng=4 as=3.6e-12 ad=4.8e-12 ps=17.6e-6 pd=14.1e-6
-xm4 vctl d1 vcc vcc sg13_lv_pmos w=28u l=0.5u ng=4 as=3.6e-12 ad=4.8e-12 ps=17.6e-6 pd=14.1e-6
+* mirror, 25/0.5 um at the output device's current density
+* Its fingers are placed as ABBAABBA, each a device of its own that the match merges back.
+xm3 d1 d1 vcc vcc sg13_lv_pmos w=25u l=0.5u ng=4 as=3.2e-12 ad=4.3e-12 ps=16.0e-6 pd=12.8e-6
+xm4 vctl d1 vcc vcc sg13_lv_pmos w=25u l=0.5u ng=4 as=3.2e-12 ad=4.3e-12 ps=16.0e-6 pd=12.8e-6
 
 * output device, 80/0.5 um
 * A pmos reaches the bias that holds 3 mA without RF at slow_cold, where an nmos follower
-* cannot. Its current density matches the mirror's, so d1 and vctl sit within 40 mV of each
-* other and the mirror's offset stays small at every corner.
+* cannot. It carries the pull-down's 100 uA and the DAC's 64 uA at the mirror's current
+* density, so d1 and vctl sit within 10 mV of each other at every corner.
 xmout vb_core vctl vcc vcc sg13_lv_pmos w=80u l=0.5u ng=16 as=12.2e-12 ad=13.6e-12 ps=95.2e-6 pd=82.8e-6
 
 * 7.8 kohm pull-down and 0.15 pF
-* The larger output device still holds the bias without RF at slow_cold against this
-* pull-down, which the 3.1 kohm attempt could not.
+* The output device holds the bias without RF at slow_cold against this pull-down, which it
+* could not against the 3.1 kohm of an earlier attempt.
 xrpd vb_core gnd gnd rppd w=1u l=30u b=0
 xcvb vb_core gnd cap_cmim w=10u l=10u
 
-* miller compensation, 1.6 kohm and 3.8 pF
-xrz vctl vz gnd rppd w=2u l=12u b=0
+* miller compensation, 1.1 kohm and 3.8 pF
+* The zero resistor and the 1.3 pF on vctl make a pole near the loop's crossing. With 1.6 kohm
+* the extracted loop rang at slow_cold without RF, and with 3.2 kohm it oscillated.
+xrz vctl vz gnd rppd w=2u l=8u b=0
 xcc vz vb_core cap_cmim w=50u l=50u
 
 * 0.9 pF from vcc to the output gate
@@ -99,9 +114,27 @@ xqrd vb_drv vb_drv gnd gnd npn13G2 Nx=1
 * the pbias delay. The MIM goes to ground so that lit also starts low: with it to vcc, an LO
 * arriving 20 ns after the supply at tt met a driver that was already on and a core still on its
 * way to class A. 25 kohm in xqdark's base limits what it draws from vb_core once it saturates.
-xrdark vb_core dark_b gnd rppd w=1u l=96u b=0
+* The base resistor is four 24 um units and the 100 kohm fourteen 27.5 um units, in series, so that
+* they fold into the row's height.
+xrdark1 vb_core rd1 gnd rppd w=1u l=24u b=0
+xrdark2 rd1 rd2 gnd rppd w=1u l=24u b=0
+xrdark3 rd2 rd3 gnd rppd w=1u l=24u b=0
+xrdark4 rd3 dark_b gnd rppd w=1u l=24u b=0
 xqdark lit dark_b gnd gnd npn13G2 Nx=1
-xrlit vcc lit gnd rppd w=1u l=385u b=0
+xrlit1 vcc rl1 gnd rppd w=1u l=27.5u b=0
+xrlit2 rl1 rl2 gnd rppd w=1u l=27.5u b=0
+xrlit3 rl2 rl3 gnd rppd w=1u l=27.5u b=0
+xrlit4 rl3 rl4 gnd rppd w=1u l=27.5u b=0
+xrlit5 rl4 rl5 gnd rppd w=1u l=27.5u b=0
+xrlit6 rl5 rl6 gnd rppd w=1u l=27.5u b=0
+xrlit7 rl6 rl7 gnd rppd w=1u l=27.5u b=0
+xrlit8 rl7 rl8 gnd rppd w=1u l=27.5u b=0
+xrlit9 rl8 rl9 gnd rppd w=1u l=27.5u b=0
+xrlit10 rl9 rl10 gnd rppd w=1u l=27.5u b=0
+xrlit11 rl10 rl11 gnd rppd w=1u l=27.5u b=0
+xrlit12 rl11 rl12 gnd rppd w=1u l=27.5u b=0
+xrlit13 rl12 rl13 gnd rppd w=1u l=27.5u b=0
+xrlit14 rl13 lit gnd rppd w=1u l=27.5u b=0
 xclit lit gnd cap_cmim w=11.5u l=11.5u
 xmhold pbias lit vcc vcc sg13_lv_pmos w=4u l=0.13u ng=1 as=1.4e-12 ad=1.4e-12 ps=8.7e-6 pd=8.7e-6
 
@@ -116,7 +149,7 @@ xmoffref iref pd gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36e-12 ad=1.36e-12 
 xmfoots gfs pd_n gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=1.04e-12 ad=0.68e-12 ps=7.0e-6 pd=4.7e-6
 xmfootr gfr pd_n gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
 
-* tail foot, about 60 ohm under the 3.1 kohm tail
+* tail foot, about 60 ohm under the tail mirror
 xmfoott gft pd_n gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=2.6e-12 ad=1.7e-12 ps=16.0e-6 pd=10.7e-6
 
 * output device held off
@@ -148,9 +181,4 @@ xmlitup lit pd_n vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34e-12 ad=0.34e-12 
 xmboost tail kick gnd gnd sg13_lv_nmos w=8u l=1u ng=4 as=1.72e-12 ad=1.36e-12 ps=11.7e-6 pd=9.4e-6
 xcboost pd_n kick cap_cmim w=18.3u l=18.3u
 xrboost kick gnd gnd rhigh w=1u l=30u b=0
-
-* estimated wire loads
-xwl1 vb_core gnd cparasitic c=20f
-xwl2 iref gnd cparasitic c=30f
-xwl3 vb_drv gnd cparasitic c=20f
 .ends bias_gen
