@@ -334,22 +334,22 @@ A second tail device now boosts the servo's slew for a while after wake. pd_n's 
 2. About 60 kohm (1 by 45 um), in scratch copies of the slow_cold runs: a wake of 77.75 ns, but the start-up without RF still rang and settled at 85.4 ns (2.50 %).
 3. About 40 kohm (1 by 30 um), kept: the boost is gone before the loop nears its target after a supply ramp.
 
-| Final circuit, drawn driver | tt | slow_cold | fast_hot |
+| Final circuit, drawn driver and bias generator | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| pd_wake_time | 81.75 ns | 89.375 ns | 73.0 ns |
-| pd_current | 0.245 uA | 0.296 uA | 0.778 uA |
-| pd_vce_max | 1.394 V | 1.306 V | 1.491 V |
-| bias_startup without and with RF | 1.04 and 0.37 % | 1.92 and 0.81 % | 0.43 and 2.39 % |
-| start-up settling without and with RF | 43.8 and 40.8 ns | 58.8 and 49.7 ns | 28.5 and 48.1 ns |
-| servo_settling at 8 GHz (tt at 9 GHz) | 40.2 ns | 49.6 ns | 47.8 ns |
-| lo_late_vce_max and lo_late_settling | not run | 1.306 V, 48.6 ns | 1.479 V, 38.3 ns |
+| pd_wake_time | 85.375 ns | 82.5 ns | 84.75 ns |
+| pd_current | 0.855 uA | 0.775 uA | 1.282 uA |
+| pd_vce_max | 1.396 V | 1.312 V | 1.487 V |
+| bias_startup without and with RF | 0.76 and 0.64 % | 0.88 and 0.13 % | 0.61 and 1.33 % |
+| start-up settling without and with RF | 36.7 and 40.9 ns | 54.4 and 37.1 ns | 22.4 and 47.9 ns |
+| servo_settling at 8 GHz (tt at 9 GHz) | 40.7 ns | 36.9 ns | 47.9 ns |
+| lo_late_vce_max and lo_late_settling | not run | 1.298 V, 39.4 ns | 1.475 V, 45.3 ns |
 
-The figures are from `signoff sim signoff/saptrim_tripler.toml` with the benches pd_wake, startup, harmonics (`--samples 0`) and lo_late at the corners shown. pd_wake reads a held code of 20 at every corner, and P3 rises without overshoot. Without the boost, startup read 1.69 % and 75.1 ns at slow_cold without RF, in a scratch copy with the driver as a schematic.
+The figures are from `signoff sim signoff/saptrim_tripler.toml` with the benches pd_wake, startup, harmonics (`--samples 0`) and lo_late at the corners shown, on the servo with the mirrored tail and the 1.1 kohm zero resistor (see "Servo rang at slow_cold without RF"). pd_wake reads a held code of 20 at every corner, and P3 rises without overshoot. With the drawn bias generator the pd_wake bench took 741 CPU-seconds over the three corners, against 292 with its schematic. Without the boost, startup read 1.69 % and 75.1 ns at slow_cold without RF, in a scratch copy of the earlier servo with the driver as a schematic.
 
 ## Stability bench stopped on a singular matrix after the power-down devices
 The stability bench runs an operating point of the driver with the bias generator, and it fails on ngspice's "singular matrix" warning, which comes from the first Newton pass before gmin stepping converges. With pd tied low, many nodes of the bias generator reach ground or vcc only through MOS channels in that first pass (the servo's tail under its foot switch, vctl and vz, d1, pbias, iref). Whether the pass meets a zero pivot then depends on the netlist, not on the circuit. `signoff sim signoff/saptrim_tripler.toml stability` failed at fast_hot sample 2 (inner deck, at xbias.xrvf) and at tt samples 1 and 2 (outer deck, at sense_tap) with the tail boost's first sizing. In operating-point copies of the bench's decks (tt, slow_cold and fast_hot, nominal and both fixed samples), small changes that leave the operating point alone moved the failures about: removing the boost, an rhigh bleeder of about 0.9 Mohm under the tail foot, or another order of the boost's three lines. The final order passed every deck with the driver as a schematic (mu_min 1.0011 to 1.0012, kick decay 70.5 to 72.2 dB), but with the drawn driver `signoff sim signoff/saptrim_tripler.toml stability --corner tt,slow_cold,fast_hot` fails again at fast_hot (outer deck, at xsense.ref5) and fast_hot sample 2 (kick deck, at xbias.xrvf).
 
-The same operating-point copies with the drawn driver show the warning for every bias generator tried: two of 25 decks with the final circuit, two with the power-down switches alone (before the power-down group here), and six with the first boost. With `option noopiter` ahead of `op`, which skips the first Newton pass and starts at gmin stepping, none of the 25 decks warns for any of the three, and the operating point is unchanged (vb_drv, irefpin, the supply current and the driver's collectors agree to nine digits at tt and slow_cold sample 1). The stability bench does not have that option yet, so driver_stability, driver_stability_samples and driver_kick_decay fail on this warning until it does.
+The same operating-point copies with the drawn driver show the warning for every bias generator tried: two of 25 decks with the final circuit, two with the power-down switches alone (before the power-down group here), and six with the first boost. With `option noopiter` ahead of `op`, which skips the first Newton pass and starts at gmin stepping, none of the 25 decks warns for any of the three, and the operating point is unchanged (vb_drv, irefpin, the supply current and the driver's collectors agree to nine digits at tt and slow_cold sample 1). With the drawn bias generator and its new servo, the bench fails again at tt and tt sample 2 (outer deck, at the lit resistor's nodes xbias.rl12 and xbias.rl6), and the operating-point copies of its 23 decks warn in those two and in none with `option noopiter`. The stability bench does not have that option yet, so driver_stability, driver_stability_samples and driver_kick_decay fail on this warning until it does.
 
 ## Servo aimed off iref times rref over rsense at the corners
 The servo holds the mean sensed drop at the drop on rref, and rref carries the rref sink's current and the reference string's. The bias_target bench (the bias generator with the sense resistors' schematic, a core stand-in of four Nx = 8 npn13G2 a half behind 250 ohm and the DAC's code-16 sinks, no RF) read the settled half current against iref times rref over rsense at -0.94 % at tt, -5.81 % at slow_cold and +4.46 % at fast_hot on the schematic of commit 1c47cc2 (`signoff sim` of bias_target on that schematic). The architecture budgets 5 % for the tripler current. Three causes add up:
