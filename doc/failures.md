@@ -324,7 +324,7 @@ Three devices in the power-down group now set every node that power-down would o
 
 A PMOS on lit also holds it at vcc in power-down. It would otherwise charge through 100 kohm for about 100 ns after a supply ramp in power-down, and add its current to the figure.
 
-The bench now releases pd at 40 ns and averages the current over 30 to 40 ns. `signoff sim signoff/saptrim_tripler.toml pd_wake --corner tt,slow_cold,fast_hot` reads 0.25, 0.30 and 0.78 uA (pd_current, at most 10 uA at fast_hot), while the 100 uA of the reference flows into its switch.
+The bench now releases pd at 40 ns and averages the current over 30 to 40 ns. `signoff sim signoff/saptrim_tripler.toml pd_wake --corner tt,slow_cold,fast_hot` read 0.25, 0.30 and 0.78 uA with the bias generator as a schematic, and 0.85, 0.78 and 1.28 uA drawn (pd_current, at most 10 uA at fast_hot), while the 100 uA of the reference flows into its switch.
 
 ## Wake from power-down slewed by the servo
 In power-down the Miller capacitor holds the whole supply (vz at vcc, vb_core at ground), while in operation it holds about 0.2 V. When pd falls, the servo must take vctl down from vcc to the output device's threshold, then raise vb_core from ground to its RF bias (0.51 V at tt, 0.57 V at slow_cold) against the capacitor. Its tail alone did that at about 10 mV/ns. In `signoff sim signoff/saptrim_tripler.toml pd_wake` on the draft with pd released at 30 ns and the three holding devices above, P3 came within 1 dB of its settled level 109.9 ns after pd fell at slow_cold and 78.6 ns after it at fast_hot, against the 100 ns of pd_wake_time. At slow_cold, vctl took about 34 ns to come down to the output device's threshold, the capacitor pushed vb_core down to -68 mV meanwhile, and vb_core then rose from 0 to 0.5 V between 44 and 94 ns after the fall. The pbias delay and lit did not set the wake: the replica was on (vb_drv at 0.88 V) 20 ns after the fall, long before the core had its bias, and lit stayed high.
