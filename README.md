@@ -45,9 +45,10 @@ Coils are ideal inductors with a series resistor of omega L / 12 at the band cen
 | rst_n | in | asynchronous assert, released on the second clk edge after it rises; code 16, done 0 |
 | enable | in | each rising edge starts one calibration. Raise it at least 60 ns after the later of the supply and rf_in reaches full level, which is when the servo has settled at every corner (servo_settling with the LO present at power-up, lo_late_settling with the LO arriving later). Calibrate with the LO present, because the trim balances the halves as they run in class C. |
 | test_load, test_code[4:0] | in | while test_load is high the code register loads test_code on each clk edge, in power-down too |
-| pd | in | power-down, active high, with a 100 kohm pull-down in the benches so that an open pin is inactive. It reaches the analog blocks at once, without a clock. While pd is high the core, the driver, the servo, the comparator, the DAC sources and the servo's divider strings draw no current (under 1.3 uA from vcc at every corner besides the reference current, which still flows into iref), cmp_en is low, a calibration in progress is abandoned with done low, and code and done are held. The LO may keep running. When pd falls the IP returns to the held code without a new calibration, and P3 is within 1 dB of its settled level 83 to 85 ns later (pd_wake). pd may be high through the supply ramp. Raise enable only with pd low, because a rising edge of enable while pd is high starts no calibration. |
+| pd | in | power-down, active high, with a 100 kohm pull-down in the benches so that an open pin is inactive. It reaches the analog blocks at once, without a clock. While pd is high the core, the driver, the servo, the comparator, the DAC sources and the servo's divider strings draw no current (under 1.3 uA from vcc at every corner besides the reference current, which still flows into iref), cmp_en is low, a calibration in progress is abandoned with done low, and code and done are held. The LO may keep running. When pd falls the IP returns to the held code without a new calibration, and P3 is within 1 dB of its settled level 83 to 85 ns later (pd_wake). pd may be high through the supply ramp. Raise enable at least 100 ns after pd falls, because a rising edge of enable while pd is high, or within two clk periods after it falls, starts no calibration. Entering power-down from operation, a wake at 9 and 10 GHz and a wake with mismatch were not simulated. |
 | done | out | calibration finished, code held |
-| code[4:0], code_n[4:0], round_en, cmp_en, cmp_out | internal | between sar_ctrl and the analog blocks. cmp_en is high from reset release until done, and again from the start of every calibration. cmp_en also powers the comparator's clock pull-up (up to 24 uA), so the controller's cmp_en driver must source it. cmp_out is low in precharge and while cmp_en is low. |
+| code[4:0], code_n[4:0], round_en, cmp_en, cmp_out | internal | between sar_ctrl and the analog blocks. cmp_en is high from reset release until done, and again from the start of every calibration. cmp_en also powers the comparator's clock pull-up (up to 24 uA), so the controller's cmp_en driver must source it. cmp_out is low in precharge and while cmp_en is low. cmp_en is also low while pd is high. |
+| pd_analog, pd_analog_n | internal | from sar_ctrl to bias_gen's switches, following pd at once without a clock |
 
 After enable rises, clk edges 1 and 2 synchronise it, edge 2 starts the search at code 16 with round_en high, edges 3 to 7 decide bits 4 to 0, and done rises on edge 7. A higher code raises the base bias of half a. The comparator gives 1 when half a draws more average current, and the controller then clears the trial bit. cmp_out holds a high decision for at least 2.4 ns after clk rises (cmp_hold, extracted, every corner) and a low one through the precharge.
 

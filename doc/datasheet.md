@@ -49,9 +49,9 @@ Feed iref from a current source that is referred to vcc and has at least 0.15 V 
 
 ### Power-down
 
-Raise pd to gate the tripler between bursts without calibrating again. pd reaches the bias generator at once, without a clock. Its switches pull the mirrors' common gate to ground, so the rref sink, the driver's replica, the DAC sources and the comparator's preamplifier turn off, open the feet of the servo's divider strings and of its tail, and hold the output device off and vb_core at ground, so the core and the driver stop. The reference current still flows into iref, and the rest of the IP draws 0.8 to 1.3 uA from vcc (pd_wake at 8 GHz with the LO running). The controller holds its code and done, keeps cmp_en low and abandons a calibration in progress, which then leaves done low. A rising edge of enable while pd is high starts no calibration, so raise enable with pd low. test_load still loads the code.
+Raise pd to gate the tripler between bursts without calibrating again. pd reaches the bias generator at once, without a clock. Its switches pull the mirrors' common gate to ground, so the rref sink, the driver's replica, the DAC sources and the comparator's preamplifier turn off, open the feet of the servo's divider strings and of its tail, and hold the output device off and vb_core at ground, so the core and the driver stop. The reference current still flows into iref, and the rest of the IP draws 0.8 to 1.3 uA from vcc (pd_wake at 8 GHz with the LO running). The controller holds its code and done, keeps cmp_en low and abandons a calibration in progress, which then leaves done low. A rising edge of enable while pd is high, or within two clk periods after it falls, starts no calibration, so raise enable at least 100 ns after pd falls. test_load still loads the code.
 
-The LO may keep running through power-down. When pd falls, a tail boost in the servo that decays over about 25 ns slews vb_core up from ground, and P3 returns to within 1 dB of its settled level 83 to 85 ns after pd falls over the corners (pd_wake, limit 100 ns), with the code unchanged and no collector above 1.5 V. pd may be high through the supply ramp. A wake with the LO gated as well is the late-LO order of the section above.
+The LO may keep running through power-down. When pd falls, a tail boost in the servo that decays over about 25 ns slews vb_core up from ground, and P3 returns to within 1 dB of its settled level 83 to 85 ns after pd falls over the corners (pd_wake, limit 100 ns), with the code unchanged and no collector above 1.5 V. pd may be high through the supply ramp. A wake with the LO gated as well is the late-LO order of the section above. Entering power-down from operation, a wake at 9 and 10 GHz and a wake with mismatch were not simulated.
 
 ### Calibration sequence
 

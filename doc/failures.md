@@ -324,7 +324,7 @@ Three devices in the power-down group now set every node that power-down would o
 
 A PMOS on lit also holds it at vcc in power-down. It would otherwise charge through 100 kohm for about 100 ns after a supply ramp in power-down, and add its current to the figure.
 
-The bench now releases pd at 40 ns and averages the current over 30 to 40 ns. `signoff sim signoff/saptrim_tripler.toml pd_wake --corner tt,slow_cold,fast_hot` reads 0.25, 0.30 and 0.78 uA (pd_current, at most 10 uA at fast_hot), while the 100 uA of the reference flows into its switch.
+The bench now releases pd at 40 ns and averages the current over 30 to 40 ns. `signoff sim signoff/saptrim_tripler.toml pd_wake --corner tt,slow_cold,fast_hot` read 0.25, 0.30 and 0.78 uA with the bias generator as a schematic, and 0.85, 0.78 and 1.28 uA drawn (pd_current, at most 10 uA at fast_hot), while the 100 uA of the reference flows into its switch.
 
 ## Wake from power-down slewed by the servo
 In power-down the Miller capacitor holds the whole supply (vz at vcc, vb_core at ground), while in operation it holds about 0.2 V. When pd falls, the servo must take vctl down from vcc to the output device's threshold, then raise vb_core from ground to its RF bias (0.51 V at tt, 0.57 V at slow_cold) against the capacitor. Its tail alone did that at about 10 mV/ns. In `signoff sim signoff/saptrim_tripler.toml pd_wake` on the draft with pd released at 30 ns and the three holding devices above, P3 came within 1 dB of its settled level 109.9 ns after pd fell at slow_cold and 78.6 ns after it at fast_hot, against the 100 ns of pd_wake_time. At slow_cold, vctl took about 34 ns to come down to the output device's threshold, the capacitor pushed vb_core down to -68 mV meanwhile, and vb_core then rose from 0 to 0.5 V between 44 and 94 ns after the fall. The pbias delay and lit did not set the wake: the replica was on (vb_drv at 0.88 V) 20 ns after the fall, long before the core had its bias, and lit stayed high.
@@ -334,18 +334,26 @@ A second tail device now boosts the servo's slew for a while after wake. pd_n's 
 2. About 60 kohm (1 by 45 um), in scratch copies of the slow_cold runs: a wake of 77.75 ns, but the start-up without RF still rang and settled at 85.4 ns (2.50 %).
 3. About 40 kohm (1 by 30 um), kept: the boost is gone before the loop nears its target after a supply ramp.
 
-| Final circuit | tt | slow_cold | fast_hot |
+| Final circuit, drawn driver and bias generator | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| pd_wake_time | 81.75 ns | 89.375 ns | 73.0 ns |
-| pd_current | 0.245 uA | 0.296 uA | 0.784 uA |
-| pd_vce_max | 1.400 V | 1.309 V | 1.497 V |
-| bias_startup without and with RF | 1.04 and 0.43 % | 1.92 and 0.77 % | 0.43 and 2.40 % |
-| start-up settling without and with RF | 43.8 and 41.1 ns | 58.9 and 50.0 ns | 28.5 and 48.1 ns |
+| pd_wake_time | 85.375 ns | 82.5 ns | 84.75 ns |
+| pd_current | 0.855 uA | 0.775 uA | 1.282 uA |
+| pd_vce_max | 1.396 V | 1.312 V | 1.487 V |
+| bias_startup without and with RF | 0.76 and 0.64 % | 0.88 and 0.13 % | 0.61 and 1.33 % |
+| start-up settling without and with RF | 36.7 and 40.9 ns | 54.4 and 37.1 ns | 22.4 and 47.9 ns |
+| servo_settling at 8 GHz (tt at 9 GHz) | 40.7 ns | 36.9 ns | 47.9 ns |
+| lo_late_vce_max and lo_late_settling | not run | 1.298 V, 39.4 ns | 1.475 V, 45.3 ns |
 
-The pd_wake figures are from `signoff sim signoff/saptrim_tripler.toml pd_wake --corner tt,slow_cold,fast_hot`, with a held code of 20 at every corner and P3 rising without overshoot. The start-up figures are from `signoff sim signoff/saptrim_tripler.toml startup --corner tt,slow_cold,fast_hot`. Without the boost the same bench read 1.69 % and 75.1 ns at slow_cold without RF, in a scratch copy. With the boost, servo_settling reads 40.9 ns at tt and 9 GHz (36.5 ns before) and 49.6 and 49.8 ns at slow_cold and 8 and 10 GHz (`signoff sim ... harmonics --samples 0`), and lo_late reads collector peaks of 1.316 and 1.491 V and settling times of 48.7 and 38.2 ns at slow_cold and fast_hot (`signoff sim ... lo_late`), all within their rows.
+The figures are from `signoff sim signoff/saptrim_tripler.toml` with the benches pd_wake, startup, harmonics (`--samples 0`) and lo_late at the corners shown, on the servo with the mirrored tail and the 1.1 kohm zero resistor (see "Servo rang at slow_cold without RF"). pd_wake reads a held code of 20 at every corner, and P3 rises without overshoot. With the drawn bias generator the pd_wake bench took 741 CPU-seconds over the three corners, against 292 with its schematic. Without the boost, startup read 1.69 % and 75.1 ns at slow_cold without RF, in a scratch copy of the earlier servo with the driver as a schematic.
 
 ## Stability bench stopped on a singular matrix after the power-down devices
+<<<<<<< HEAD
 The stability bench runs an operating point of the driver with the bias generator, and it fails on ngspice's "singular matrix" warning, which comes from the first Newton pass before gmin stepping converges. With pd tied low, many nodes of the bias generator reach ground or vcc only through MOS channels in that first pass (the servo's tail under its foot switch, vctl and vz, d1, pbias, iref). Whether the pass meets a zero pivot then depends on the netlist, not on the circuit. `signoff sim signoff/saptrim_tripler.toml stability` failed at fast_hot sample 2 (inner deck, at xbias.xrvf) and at tt samples 1 and 2 (outer deck, at sense_tap) with the tail boost's first sizing. In operating-point copies of the bench's 22 decks (tt, slow_cold and fast_hot, nominal and both fixed samples), the bias generator as it stood before the power-down work met no warning, and with the power-down devices and the first boost it met the warning in three decks. Small changes moved the failures about: without the boost no deck failed, with an rhigh bleeder of about 0.9 Mohm under the tail foot three others failed, and two of the six orders of the boost's three lines failed in one or two decks. The order with the boost device first, then its MIM and resistor, met none with the final boost, and the bench passes at every corner and sample with it (`signoff sim signoff/saptrim_tripler.toml stability --corner tt,slow_cold,fast_hot`, mu_min 1.0011 to 1.0012, kick decay 70.5 to 72.2 dB). Any later change to the bias generator, its layout's extraction included, can bring the warning back. After the drawn bias generator was merged, its schematic's lit resistor in 14 series units brought the warning back at tt (xbias.rl12, and xbias.rl6 on sample 2). The bench now starts its operating point with gmin stepping (`option noopiter`), which reaches the same solution without the plain Newton pass, and `signoff sim signoff/saptrim_tripler.toml stability` passes at every corner and sample (mu_min 1.0011 to 1.0012, kick decay 71.7 to 73.6 dB). A singular matrix later in the run still fails the bench.
+=======
+The stability bench runs an operating point of the driver with the bias generator, and it fails on ngspice's "singular matrix" warning, which comes from the first Newton pass before gmin stepping converges. With pd tied low, many nodes of the bias generator reach ground or vcc only through MOS channels in that first pass (the servo's tail under its foot switch, vctl and vz, d1, pbias, iref). Whether the pass meets a zero pivot then depends on the netlist, not on the circuit. `signoff sim signoff/saptrim_tripler.toml stability` failed at fast_hot sample 2 (inner deck, at xbias.xrvf) and at tt samples 1 and 2 (outer deck, at sense_tap) with the tail boost's first sizing. In operating-point copies of the bench's decks (tt, slow_cold and fast_hot, nominal and both fixed samples), small changes that leave the operating point alone moved the failures about: removing the boost, an rhigh bleeder of about 0.9 Mohm under the tail foot, or another order of the boost's three lines. The final order passed every deck with the driver as a schematic (mu_min 1.0011 to 1.0012, kick decay 70.5 to 72.2 dB), but with the drawn driver `signoff sim signoff/saptrim_tripler.toml stability --corner tt,slow_cold,fast_hot` fails again at fast_hot (outer deck, at xsense.ref5) and fast_hot sample 2 (kick deck, at xbias.xrvf).
+
+The same operating-point copies with the drawn driver show the warning for every bias generator tried: two of 25 decks with the final circuit, two with the power-down switches alone (before the power-down group here), and six with the first boost. With `option noopiter` ahead of `op`, which skips the first Newton pass and starts at gmin stepping, none of the 25 decks warns for any of the three, and the operating point is unchanged (vb_drv, irefpin, the supply current and the driver's collectors agree to nine digits at tt and slow_cold sample 1). With the drawn bias generator and its new servo, the bench fails again at tt and tt sample 2 (outer deck, at the lit resistor's nodes xbias.rl12 and xbias.rl6), and the operating-point copies of its 23 decks warn in those two and in none with `option noopiter`. The stability bench does not have that option yet, so driver_stability, driver_stability_samples and driver_kick_decay fail on this warning until it does.
+>>>>>>> power_down
 
 ## Servo aimed off iref times rref over rsense at the corners
 The servo holds the mean sensed drop at the drop on rref, and rref carries the rref sink's current and the reference string's. The bias_target bench (the bias generator with the sense resistors' schematic, a core stand-in of four Nx = 8 npn13G2 a half behind 250 ohm and the DAC's code-16 sinks, no RF) read the settled half current against iref times rref over rsense at -0.94 % at tt, -5.81 % at slow_cold and +4.46 % at fast_hot on the schematic of commit 1c47cc2 (`signoff sim` of bias_target on that schematic). The architecture budgets 5 % for the tripler current. Three causes add up:
