@@ -349,7 +349,7 @@ The figures are from `signoff sim signoff/saptrim_tripler.toml` with the benches
 ## Stability bench stopped on a singular matrix after the power-down devices
 The stability bench runs an operating point of the driver with the bias generator, and it fails on ngspice's "singular matrix" warning, which comes from the first Newton pass before gmin stepping converges. With pd tied low, many nodes of the bias generator reach ground or vcc only through MOS channels in that first pass (the servo's tail under its foot switch, vctl and vz, d1, pbias, iref). Whether the pass meets a zero pivot then depends on the netlist, not on the circuit. `signoff sim signoff/saptrim_tripler.toml stability` failed at fast_hot sample 2 (inner deck, at xbias.xrvf) and at tt samples 1 and 2 (outer deck, at sense_tap) with the tail boost's first sizing. In operating-point copies of the bench's 22 decks (tt, slow_cold and fast_hot, nominal and both fixed samples), the bias generator as it stood before the power-down work met no warning, and with the power-down devices and the first boost it met the warning in three decks. Small changes moved the failures about: without the boost no deck failed, with an rhigh bleeder of about 0.9 Mohm under the tail foot three others failed, and two of the six orders of the boost's three lines failed in one or two decks. The order with the boost device first, then its MIM and resistor, met none with the final boost, and the bench passes at every corner and sample with it (`signoff sim signoff/saptrim_tripler.toml stability --corner tt,slow_cold,fast_hot`, mu_min 1.0011 to 1.0012, kick decay 70.5 to 72.2 dB). Any later change to the bias generator, its layout's extraction included, can bring the warning back. After the drawn bias generator was merged, its schematic's lit resistor in 14 series units brought the warning back at tt (xbias.rl12, and xbias.rl6 on sample 2). The bench now starts its operating point with gmin stepping (`option noopiter`), which reaches the same solution without the plain Newton pass, and `signoff sim signoff/saptrim_tripler.toml stability` passes at every corner and sample (mu_min 1.0011 to 1.0012, kick decay 71.7 to 73.6 dB). A singular matrix later in the run still fails the bench.
 
-The same operating-point copies with the drawn driver show the warning for every bias generator tried: two of 25 decks with the final circuit, two with the power-down switches alone (before the power-down group here), and six with the first boost. With `option noopiter` ahead of `op`, which skips the first Newton pass and starts at gmin stepping, none of the 25 decks warns for any of the three, and the operating point is unchanged (vb_drv, irefpin, the supply current and the driver's collectors agree to nine digits at tt and slow_cold sample 1). With the drawn bias generator and its new servo, the bench fails again at tt and tt sample 2 (outer deck, at the lit resistor's nodes xbias.rl12 and xbias.rl6), and the operating-point copies of its 23 decks warn in those two and in none with `option noopiter`. The stability bench does not have that option yet, so driver_stability, driver_stability_samples and driver_kick_decay fail on this warning until it does.
+The same operating-point copies with the drawn driver show the warning for every bias generator tried: two of 25 decks with the final circuit, two with the power-down switches alone (before the power-down group here), and six with the first boost. With `option noopiter` ahead of `op`, which skips the first Newton pass and starts at gmin stepping, none of the 25 decks warns for any of the three, and the operating point is unchanged (vb_drv, irefpin, the supply current and the driver's collectors agree to nine digits at tt and slow_cold sample 1). With the drawn bias generator and its new servo, the bench fails again at tt and tt sample 2 (outer deck, at the lit resistor's nodes xbias.rl12 and xbias.rl6), and the operating-point copies of its 23 decks warn in those two and in none with `option noopiter`. The bench now carries that option, as the paragraph above says.
 
 ## Servo aimed off iref times rref over rsense at the corners
 The servo holds the mean sensed drop at the drop on rref, and rref carries the rref sink's current and the reference string's. The bias_target bench (the bias generator with the sense resistors' schematic, a core stand-in of four Nx = 8 npn13G2 a half behind 250 ohm and the DAC's code-16 sinks, no RF) read the settled half current against iref times rref over rsense at -0.94 % at tt, -5.81 % at slow_cold and +4.46 % at fast_hot on the schematic of commit 1c47cc2 (`signoff sim` of bias_target on that schematic). The architecture budgets 5 % for the tripler current. Three causes add up:
