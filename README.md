@@ -83,44 +83,60 @@ Each figure below is extracted, from the block's own configuration in the `.ci/r
 
 ### Whole circuit
 
-The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the core, the sense resistors, the DAC and the comparator extracted and the other blocks schematic (sign-off labels such mixed runs "schematic"). The figures below are from the `.ci/run` of commit b081ba1 on a clean clone with an empty HOME, made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner, and "not held" means the row is not held at that corner. The logic and flow rows sit at one corner, because no analog corner bears on them. Both planted faults of the main configuration were caught (dac_bit3_half by model_agreement, decision_one_edge_late by logic_bench).
+The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the core, the sense resistors, the DAC, the comparator, the driver and the bias generator extracted and the three coil networks schematic (sign-off labels a row "schematic" where a bench's own deck includes a schematic neighbour). The figures below are from the `.ci/run` of commit 77f5b03 on a clean clone with an empty HOME, made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner, and "not held" means the row is not held at that corner. Both planted faults of the main configuration were caught, and the six block configurations ended SIGNOFF PASS.
 
-That run ended SIGNOFF FAIL on the main configuration on one row, calibration_code_error at fast_hot (1.18 LSB for fixed-seed sample 1, 0.86 LSB for sample 2, against 1 LSB). The row is now on `signoff/pending`, and the `.ci/run` of commit eb8da00, which carries that entry, gave every figure of every configuration again to the digit and ended SIGNOFF OPEN on the main configuration (1,699 s and 168.1 CPU-minutes). The comparator's offset at fast_hot, which three recorded attempts did not bring under half a code, pushes both samples' codes low there. The balun's bypass change moved both samples' balance up to codes 17 and 20, and the three devices added to the bias generator changed the fixed-seed draws of the DAC and the comparator, which stand after it in the netlist, so these samples are not those of earlier runs. The failure notes ("Calibration over one code off at fast_hot again") give the figures.
+That run ended SIGNOFF FAIL on the main configuration on four project rows, which now stand on `signoff/pending` with their reasons: driver_bias_spread (already listed), servo_tracking (the servo did not hold the tripler's current before the reference step of bias_loop, a bench that starts with the supply at full level), supply_power_calibrated (41.08 mW for fixed-seed sample 2 at tt and 10 GHz) and model_monte_carlo_share (72.54 % against at most 72 %). The drawn blocks changed the fixed-seed draws, so the samples are not those of earlier runs.
 
 | Row | Limit | Bench | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
-| h2_rejection | min 30 dB | calibration | 46.22 | 38.82 | 53.5 | drawn blocks extracted |
-| h2_rejection_uncalibrated | printed (stretch) dB | calibration | 36.5 to 58.59 | 34.5 to 53.22 | 39.01 to 61.69 | drawn blocks extracted |
-| h2_rejection_stretch | min 40 (stretch) dB | calibration | 46.22 | not held | not held | drawn blocks extracted |
-| p3_center | min -2 dBm | harmonics | 0.08867 | 0.4001 | 0.6369 | drawn blocks extracted |
-| p3_band_edges | min -5 dBm | harmonics | 0.8399 | 0.5774 | 0.9905 | drawn blocks extracted |
-| h1_rejection | min 25 dB | harmonics | 34.28 | 34.84 | 32.96 | drawn blocks extracted |
-| h5_rejection_stretch | min 25 (stretch) dB | harmonics | 29.08 | not held | not held | drawn blocks extracted |
-| vce_max | max 1.6 V | harmonics | 1.395 | 1.417 | 1.492 | drawn blocks extracted |
-| supply_power | max 40 mW | harmonics | 39.55 | not held | not held | drawn blocks extracted |
-| offset_sigma | max 3 mV | offset | 0.5193 | not held | not held | sense and comparator extracted |
+| h2_rejection | min 30 dB | calibration | 47.02 | 38.17 | 48.26 | drawn blocks extracted |
+| h2_rejection_uncalibrated | printed (stretch) dB | calibration | 35.41 to 53.09 | 33.09 to 51.33 | 36.25 to 56 | drawn blocks extracted |
+| h2_rejection_stretch | min 40 (stretch) dB | calibration | 47.02 | not held | not held | drawn blocks extracted |
+| p3_center | min -2 dBm | harmonics | -0.03269 | 0.6089 | 0.1928 | drawn blocks extracted |
+| p3_band_edges | min -5 dBm | harmonics | 0.6836 | 0.6444 | 0.7031 | drawn blocks extracted |
+| h1_rejection | min 25 dB | harmonics | 34.01 | 34.65 | 32.68 | drawn blocks extracted |
+| h5_rejection_stretch | min 25 (stretch) dB | harmonics | 29.71 | not held | not held | drawn blocks extracted |
+| vce_max | max 1.6 V | harmonics | 1.39 | 1.428 | 1.484 | drawn blocks extracted |
+| supply_power | max 40 mW | harmonics | 39.39 | not held | not held | drawn blocks extracted |
+| offset_sigma | max 3 mV | offset | 0.4754 | not held | not held | sense and comparator extracted |
 | calibration_clocks | max 8 clocks | trim_sweep | 7 | 7 | 7 | drawn blocks extracted |
-| calibration_code_error | max 1 LSB | trim_sweep | 0.2307 | 0.3316 | 1.185 | drawn blocks extracted |
+| calibration_code_error | max 1 LSB | trim_sweep | 0.7742 | 0.7227 | 0.7223 | drawn blocks extracted |
 | function_typical | min 26.73 and max 27.27 GHz | calibration | 27 | not held | not held | drawn blocks extracted |
 | function_corners | min 26.73 and max 27.27 GHz | calibration | 27 | 27 | 27 | drawn blocks extracted |
 | driver_stability | min 1  | stability | 1.001 | 1.001 | 1.001 | schematic driver |
-| bias_loop_stability | max 20 % | bias_loop | 1.102 | 2.867 | 1.145 | drawn blocks extracted |
-| bias_startup | max 10 % | startup | 0.97 | 1.627 | 2.549 | drawn blocks extracted |
-| model_agreement | max 3 dB | model | 1.986 | 2.161 | 2.257 | model against drawn blocks extracted |
+| bias_loop_stability | max 20 % | bias_loop | 0.2989 | 0.7333 | 0.5322 | drawn blocks extracted |
+| bias_startup | max 10 % | startup | 0.7557 | 0.8833 | 1.325 | drawn blocks extracted |
+| model_agreement | max 3 dB | model | 1.97 | 2.223 | 2.33 | model against drawn blocks extracted |
 | calibrated_yield | printed (stretch) % | model | 100 | not held | not held | model against drawn blocks extracted |
 | logic_bench | max 0  | logic | 0 | not held | not held | RTL in Icarus |
 | logic_reset | max 0  | logic | 0 | not held | not held | RTL in Icarus |
-| flow_setup_slack | min 0 ns | flow | 0.9133 | not held | not held | routed block, slow and fast corners |
-| flow_hold_slack | min 0 ns | flow | 0.1302 | not held | not held | routed block, slow and fast corners |
+| flow_setup_slack | min 0 ns | flow | 0.8111 | not held | not held | routed block, slow and fast corners |
+| flow_hold_slack | min 0 ns | flow | 0.1309 | not held | not held | routed block, slow and fast corners |
 | flow_route_violations | max 0  | flow | 0 | not held | not held | routed block, slow and fast corners |
-| servo_accuracy | max 5 % | bias_loop | 0.1626 | 0.9572 | 2.16 | drawn blocks extracted |
-| servo_settling | max 60 ns | harmonics | 37.82 | 49.34 | 41.13 | drawn blocks extracted |
-| servo_tracking | max 1 % | bias_loop | 0.2696 | 0.4334 | 0.3406 | drawn blocks extracted |
-| cal_vce_max | max 1.6 V | calibration | 1.407 | 1.421 | 1.495 | drawn blocks extracted |
-| lo_late_vce_max | max 1.6 V | lo_late | 1.395 | 1.315 | 1.492 | drawn blocks extracted |
-| lo_late_settling | max 60 ns | lo_late | 30.93 | 48.12 | 38.06 | drawn blocks extracted |
+| servo_accuracy | max 5 % | bias_loop | 0.5505 | 0.6305 | 2.474 | drawn blocks extracted |
+| servo_settling | max 60 ns | harmonics | 41.49 | 37.14 | 48.06 | drawn blocks extracted |
+| servo_tracking | max 1 % | bias_loop | 1.842e+04 | 2.985e+04 | 4888 | drawn blocks extracted |
+| cal_vce_max | max 1.6 V | calibration | 1.405 | 1.467 | 1.488 | drawn blocks extracted |
+| lo_late_vce_max | max 1.6 V | lo_late | 1.384 | 1.298 | 1.475 | drawn blocks extracted |
+| lo_late_settling | max 60 ns | lo_late | 43.26 | 39.38 | 45.3 | drawn blocks extracted |
+| model_agreement_10g | max 3 dB | model | 2.272 | 2.176 | 2.551 | model against drawn blocks extracted |
+| model_monte_carlo_share | min 28 and max 72 % | model | not held | 72.54 | not held | model against drawn blocks extracted |
+| calibrated_yield_30db_10g | printed (stretch) % | model | 100 | 99.64 | 100 | model against drawn blocks extracted |
+| calibrated_yield_40db_10g | printed (stretch) % | model | 86.07 | 64.64 | 97.3 | model against drawn blocks extracted |
+| driver_bias_spread | max 0.0333  | driver_bias | 0.07844 | 0.07853 | 0.08101 | schematic |
+| supply_power_calibrated | max 40 mW | calibration | 41.08 | not held | not held | drawn blocks extracted |
+| p3_center_calibrated | min -2 dBm | calibration | -0.2608 | 0.4184 | -0.06117 | drawn blocks extracted |
+| p3_band_edges_calibrated | min -5 dBm | calibration | 0.3788 | 0.3119 | 0.4894 | drawn blocks extracted |
+| driver_stability_samples | min 1  | stability | 1.001 | 1.001 | 1.001 | schematic driver |
+| driver_stability_below_150ghz | printed (stretch)  | stability | 1.001 | 1.001 | 1.001 | schematic driver |
+| driver_kick_decay | min 40 dB | stability | 72.19 | 71.68 | 73.5 | schematic driver |
+| pd_current | max 10 uA | pd_wake | not held | not held | 1.282 | schematic |
+| pd_current_corners | printed (stretch) uA | pd_wake | 0.8547 | 0.775 | 1.282 | schematic |
+| pd_wake_time | max 100 ns | pd_wake | 85.38 | 82.5 | 84.75 | schematic |
+| pd_code_held | min 20 and max 20  | pd_wake | 20 | 20 | 20 | schematic |
+| pd_vce_max | max 1.6 V | pd_wake | 1.396 | 1.312 | 1.487 | schematic |
 
-After calibration the second harmonic is at least 38.8 dB below the third (slow_cold, 10 GHz, sample 2) and at least 46.2 dB at tt, so the stretch row of 40 dB at tt is met. Every one of the 18 calibration runs ends at least as high as the smaller of its value at code 16 and 40 dB. Sample 1 ends at code 17 at tt and slow_cold and at code 16 at fast_hot. At tt and 10 GHz code 17 costs it 5.7 dB against code 16 (51.9 to 46.2 dB), and it stays at 44.0 dB or more in every run. The Monte Carlo of 16 unseen draws at slow_cold and 10 GHz (`make monte_carlo`, doc/review_runs.md) reads a median of 46.2 dB after calibration, with the least draw at 36.0 dB and 2 of 16 under 40 dB. The model meets the transistors within 2.26 dB at code 8 at every corner. The servo settles within 1 % by 49.3 ns after a supply ramp with the LO present (slow_cold) and by 48.1 ns after an LO that arrives 60 ns after the supply (lo_late), and no collector exceeds 1.50 V over a whole run in either order. Supply power at tt is 39.55 mW at most, 0.45 mW under its limit, because the balun's smaller bypass raised P3 by about 0.4 dB and the class A driver draws more when it is driven harder. The controller's flow routes with no violation and 0.91 ns of setup and 0.13 ns of hold slack at the slow and fast corners with a 5 % derate. The [datasheet](doc/datasheet.md) gives the figures over the corners and the model's estimates.
+After calibration the second harmonic is at least 38.2 dB below the third (slow_cold), and at least 47.0 dB at tt, so the stretch row of 40 dB at tt is met. The calibrated code lies within 0.78 LSB of the static balance in every staircase run. In power-down the IP draws 0.78 to 1.28 uA from vcc besides the reference current, and P3 is back within 1 dB 82.5 to 85.4 ns after pd falls, with the loaded code held. The [datasheet](doc/datasheet.md) gives the figures over the corners and the model's estimates, from an earlier run.
 
 ### Run times
 
@@ -136,7 +152,7 @@ ngspice runs single-threaded. `.ci/run` runs `make demo` (two calibrations on tw
 | tripler_core, with its planted fault, on two cores beside it | 39 s | 0.8 minutes | 45 s, 0.8 minutes |
 | whole `.ci/run` | 1,708 s (28 minutes) | 171.6 minutes | 1,359 s (23 minutes), 160.7 minutes |
 
-The `.ci/run` of commit 05cccbf, with the buffered comparator, its offset at every corner, the model's 10 GHz comparison and the driver's benches, took 1,537 s and 156.7 CPU-minutes, 1.03 times the 152.0 CPU-minutes of commit 3c04157 measured the same day on the same idle machine, and ended SIGNOFF OPEN on the main configuration and SIGNOFF PASS on the four block configurations. The calibration and staircase decks run at reltol 2e-3 (failure notes, "CI over its time aim"). The table above is from the earlier run of commit b081ba1.
+The `.ci/run` of commit 77f5b03, with the drawn driver and bias generator and the power-down mode, took 3,299 s and 335.2 CPU-minutes, 2.57 times the 130.4 CPU-minutes (1,111 s) of commit 3c04157 measured earlier in the same session on the same machine, against the 1.15 times that the project allows. One other simulation shared the machine for its first 15 minutes. The main configuration alone took 2,782 s and 301.9 CPU-minutes. The extracted bias generator slows every whole-circuit deck (the pd_wake deck ran 2.5 times longer on it than on its schematic in a single-bench comparison), and that cause is not yet found in detail, so the ratio stands on `signoff/pending`. The block configurations took 34 to 481 CPU-seconds each. The calibration and staircase decks run at reltol 2e-3, as do startup, bias_loop and lo_late (failure notes, "CI over its time aim"), and the staircase dwells 3 ns on the codes far from mid-scale. The table above is from the earlier run of commit b081ba1.
 
 ## Set-up
 
