@@ -85,7 +85,7 @@ Each figure below is extracted, from the block's own configuration in the `.ci/r
 
 The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the core, the sense resistors, the DAC, the comparator, the driver and the bias generator extracted and the three coil networks schematic (sign-off labels a row "schematic" where a bench's own deck includes a schematic neighbour). The figures below are from the `.ci/run` of commit 77f5b03 on a clean clone with an empty HOME, made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner, and "not held" means the row is not held at that corner. Both planted faults of the main configuration were caught, and the six block configurations ended SIGNOFF PASS.
 
-That run ended SIGNOFF FAIL on the main configuration on four project rows, which now stand on `signoff/pending` with their reasons: driver_bias_spread (already listed), servo_tracking (the servo did not hold the tripler's current before the reference step of bias_loop, a bench that starts with the supply at full level), supply_power_calibrated (41.08 mW for fixed-seed sample 2 at tt and 10 GHz) and model_monte_carlo_share (72.54 % against at most 72 %). The drawn blocks changed the fixed-seed draws, so the samples are not those of earlier runs.
+That run ended SIGNOFF FAIL on the main configuration on four project rows, which now stand on `signoff/pending` with their reasons: driver_bias_spread (already listed), servo_tracking (in bias_loop, the only bench that starts from an operating point at full supply, the core drew no current until the reference step started it, while every bench with a supply ramp started), supply_power_calibrated (41.08 mW for fixed-seed sample 2 at tt and 10 GHz) and model_monte_carlo_share (72.54 % against at most 72 %). The drawn blocks changed the fixed-seed draws, so the samples are not those of earlier runs.
 
 | Row | Limit | Bench | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
