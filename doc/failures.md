@@ -381,3 +381,6 @@ The zero resistor and the 1.3 pF on vctl make a pole near the crossing, so a sma
 
 ## MIM tab missed the top plate
 The first layout's tab for a MIM's top plate reached 0.48 um into the MIM, and LVS left xcpb's top plate open. The kit's cmim PCell insets its TopMetal1 by 0.49 um on a 35 um MIM, while it extends it 0.04 um beyond a 10 um one. The tab now reaches 1.2 um in.
+
+## Core off until the reference step in bias_loop
+In the `.ci/run` of commit 77f5b03, the first with the drawn bias generator and the power-down group, servo_tracking read 4,888 to 29,853 % at every corner. In the tt run's waveform ct_a and ct_b stay within 1 mV of vcc from the start until the 5 % reference step at 60 ns, while vref shows the 150 mV drop of rref, so the reference ran but the core drew no current, and the step started the loop (ct_a 1.064 V at 80 ns). bias_loop is the only whole-circuit bench that starts from an operating point at full supply. Every bench that ramps the supply started the core (bias_startup, servo_settling and lo_late were met in the same run). The suspect is a second, zero-current operating point of the servo loop with the regulated rref sink, the tail mirrored from iref or the wake boost. No run has tested it yet, and the row stays open.
