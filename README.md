@@ -103,7 +103,7 @@ That run ended SIGNOFF FAIL on the main configuration on four project rows, whic
 | calibration_code_error | max 1 LSB | trim_sweep | 0.7742 | 0.7227 | 0.7223 | drawn blocks extracted |
 | function_typical | min 26.73 and max 27.27 GHz | calibration | 27 | not held | not held | drawn blocks extracted |
 | function_corners | min 26.73 and max 27.27 GHz | calibration | 27 | 27 | 27 | drawn blocks extracted |
-| driver_stability | min 1  | stability | 1.001 | 1.001 | 1.001 | schematic driver |
+| driver_stability | min 1  | stability | 1.001 | 1.001 | 1.001 | driver extracted, bias generator and networks schematic |
 | bias_loop_stability | max 20 % | bias_loop | 0.2989 | 0.7333 | 0.5322 | drawn blocks extracted |
 | bias_startup | max 10 % | startup | 0.7557 | 0.8833 | 1.325 | drawn blocks extracted |
 | model_agreement | max 3 dB | model | 1.97 | 2.223 | 2.33 | model against drawn blocks extracted |
@@ -123,18 +123,18 @@ That run ended SIGNOFF FAIL on the main configuration on four project rows, whic
 | model_monte_carlo_share | min 28 and max 72 % | model | not held | 72.54 | not held | model against drawn blocks extracted |
 | calibrated_yield_30db_10g | printed (stretch) % | model | 100 | 99.64 | 100 | model against drawn blocks extracted |
 | calibrated_yield_40db_10g | printed (stretch) % | model | 86.07 | 64.64 | 97.3 | model against drawn blocks extracted |
-| driver_bias_spread | max 0.0333  | driver_bias | 0.07844 | 0.07853 | 0.08101 | schematic |
+| driver_bias_spread | max 0.0333  | driver_bias | 0.07844 | 0.07853 | 0.08101 | driver and bias generator extracted, networks schematic |
 | supply_power_calibrated | max 40 mW | calibration | 41.08 | not held | not held | drawn blocks extracted |
 | p3_center_calibrated | min -2 dBm | calibration | -0.2608 | 0.4184 | -0.06117 | drawn blocks extracted |
 | p3_band_edges_calibrated | min -5 dBm | calibration | 0.3788 | 0.3119 | 0.4894 | drawn blocks extracted |
-| driver_stability_samples | min 1  | stability | 1.001 | 1.001 | 1.001 | schematic driver |
-| driver_stability_below_150ghz | printed (stretch)  | stability | 1.001 | 1.001 | 1.001 | schematic driver |
-| driver_kick_decay | min 40 dB | stability | 72.19 | 71.68 | 73.5 | schematic driver |
-| pd_current | max 10 uA | pd_wake | not held | not held | 1.282 | schematic |
-| pd_current_corners | printed (stretch) uA | pd_wake | 0.8547 | 0.775 | 1.282 | schematic |
-| pd_wake_time | max 100 ns | pd_wake | 85.38 | 82.5 | 84.75 | schematic |
-| pd_code_held | min 20 and max 20  | pd_wake | 20 | 20 | 20 | schematic |
-| pd_vce_max | max 1.6 V | pd_wake | 1.396 | 1.312 | 1.487 | schematic |
+| driver_stability_samples | min 1  | stability | 1.001 | 1.001 | 1.001 | driver extracted, bias generator and networks schematic |
+| driver_stability_below_150ghz | printed (stretch)  | stability | 1.001 | 1.001 | 1.001 | driver extracted, bias generator and networks schematic |
+| driver_kick_decay | min 40 dB | stability | 72.19 | 71.68 | 73.5 | driver extracted, bias generator and networks schematic |
+| pd_current | max 10 uA | pd_wake | not held | not held | 1.282 | drawn blocks extracted |
+| pd_current_corners | printed (stretch) uA | pd_wake | 0.8547 | 0.775 | 1.282 | drawn blocks extracted |
+| pd_wake_time | max 100 ns | pd_wake | 85.38 | 82.5 | 84.75 | drawn blocks extracted |
+| pd_code_held | min 20 and max 20  | pd_wake | 20 | 20 | 20 | drawn blocks extracted |
+| pd_vce_max | max 1.6 V | pd_wake | 1.396 | 1.312 | 1.487 | drawn blocks extracted |
 
 After calibration the second harmonic is at least 38.2 dB below the third (slow_cold), and at least 47.0 dB at tt, so the stretch row of 40 dB at tt is met. The calibrated code lies within 0.78 LSB of the static balance in every staircase run. In power-down the IP draws 0.78 to 1.28 uA from vcc besides the reference current, and P3 is back within 1 dB 82.5 to 85.4 ns after pd falls, with the loaded code held. The [datasheet](doc/datasheet.md) gives the figures over the corners and the model's estimates, from an earlier run.
 
