@@ -22,8 +22,13 @@ kp3 lpb lsa {kps}
 kp4 lpb lsb {kps}
 
 * primary tank, damped through a dc block so the sense path sees no shunt
+* The primary with the core's capacitance has its own mode just above the band (32.75 GHz at
+* typical, 31.5 GHz with wcs MIMs and slow cold transistors). About 430 ohm of rppd damps it:
+* the chain's transfer peaks at 1.2 to 1.4 times its 30 GHz value (1.4 to 1.85 with 1.3 kohm),
+* so its gain at 30 GHz moves less with the MIM corner, and the driver's collectors stay under
+* 1.6 V at 10 GHz with ff transistors and wcs MIMs. It costs about 0.5 dB at 27 GHz.
 xcp col_a col_b cap_cmim w=6.25u l=6.25u
-xrp col_a pdamp gnd rppd w=1u l=4.9u
+xrp col_a pdamp gnd rppd w=1u l=1.4u
 xcpd pdamp col_b cap_cmim w=36u l=36u
 
 * secondary tank and damping for the 22.8 to 31.5 GHz band

@@ -406,3 +406,8 @@ failing case, the fix or the change that takes it, and the run that covers it.
        agreement at the calibrated code printed, yield at 30 and 40 dB printed at
        8, 9 and 10 GHz, and the project row model_monte_carlo_share at slow_cold
        against ``make monte_carlo`` (16 calibrations, doc/review_runs.md).
+   * - X1
+     - Driver collector 1.604 V with ff transistors, wcs MIMs, 1.26 V and 10 GHz.
+     - low
+     - Interstage primary damping 1.3 kohm to 430 ohm, flattening its mode above the band.
+     - vce_max at 8, 9 and 10 GHz in runs/crossings.toml (``make crossings``).

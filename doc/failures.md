@@ -384,3 +384,30 @@ The first layout's tab for a MIM's top plate reached 0.48 um into the MIM, and L
 
 ## Core off until the reference step in bias_loop
 In the `.ci/run` of commit 77f5b03, the first with the drawn bias generator and the power-down group, servo_tracking read 4,888 to 29,853 % at every corner. In the tt run's waveform ct_a and ct_b stay within 1 mV of vcc from the start until the 5 % reference step at 60 ns, while vref shows the 150 mV drop of rref, so the reference ran but the core drew no current, and the step started the loop (ct_a 1.064 V at 80 ns). bias_loop is the only whole-circuit bench that starts from an operating point at full supply. Every bench that ramps the supply started the core (bias_startup, servo_settling and lo_late were met in the same run). The suspect is a second, zero-current operating point of the servo loop with the regulated rref sink, the tail mirrored from iref or the wake boost. No run has tested it yet, and the row stays open.
+
+## Driver collectors over 1.6 V at the fast-transistor, slow-MIM crossing at 10 GHz
+`signoff sim runs/crossings.toml harmonics --samples 0` (no mismatch) read a highest driver collector of 1.4457, 1.3994 and 1.6043 V at 8, 9 and 10 GHz at ff_passives_wcs (ff transistors, wcs resistors and MIMs, 1.26 V, 85 C), with the core's collectors at 1.5365 V, P3 6.88 dBm and 55.5 mW at 10 GHz, and 1.5640 V at 10 GHz at slow_cold_high. The class A driver is driven so hard that its average current grows (the supply current rose by 11.5 mA from 9 to 10 GHz while the servo held the core's), and its collectors swing past 1.6 V about the centre tap.
+
+Scratch copies set one group of MIMs back to its typical value (each side times 1/sqrt(1.1)) at ff_passives_wcs and 10 GHz, schematic and extraction alike:
+
+| MIMs at typical | Driver collector | Core collector | P3 | Supply power |
+|---|---|---|---|---|
+| none | 1.6043 V | 1.5365 V | 6.88 dBm | 55.5 mW |
+| driver's neutralisation | 1.5949 V | 1.5332 V | 6.63 dBm | 54.6 mW |
+| core's neutralisation | 1.5568 V | 1.4305 V | 5.59 dBm | 50.6 mW |
+| interstage | 1.5364 V | 1.4412 V | 4.95 dBm | 48.5 mW |
+| output transformer | 1.5501 V | 1.5384 V | 6.83 dBm | 55.6 mW |
+| input balun | 1.6088 V | 1.5529 V | 6.99 dBm | 56.0 mW |
+
+So the driver's own over-neutralisation is a small part. The interstage and the core's neutralisation set the drive, and the output transformer sets the swing for a given drive. An .ac run of the interstage, driver and output transformer (the transfer from a differential current at the core's collectors, the core at its class C bias without RF) shows why 10 GHz is the case: the primary with the core's capacitance has its own mode just above the band, at 32.75 GHz at typical, 32.25 GHz at ff_passives_wcs and 31.5 GHz at slow_cold_high, damped only by 1.3 kohm (xrp, 1 by 4.9 um). At 30 GHz the transfer to the output read 180, 246 and 257 ohm there, against 131, 152 and 144 ohm at 27 GHz, so 30 GHz sits on the rising skirt of that peak, which the MIM corner pulls down toward it.
+
+Three sizes of xrp were tried. Each was run with the harmonics bench at ff_passives_wcs and 10 GHz, and with the model bench at slow_cold, whose model_monte_carlo_share already missed its limit (72.54 % against at most 72 % in the `.ci/run` of commit 77f5b03), so a size that worsened it by over a tenth was not kept:
+
+| xrp | Driver collector, ff_passives_wcs, 10 GHz | P3 at tt, 9 GHz | model_monte_carlo_share |
+|---|---|---|---|
+| 1 by 4.9 um, 1.3 kohm (before) | 1.6043 V | -0.03 dBm | 72.54 % |
+| 1 by 1 um, 330 ohm | 1.5062 V | -0.75 dBm | 81.04 % |
+| 1 by 2 um, 600 ohm | 1.5577 V | not run | 76.78 % |
+| 1 by 1.4 um, 430 ohm | 1.5328 V | -0.51 dBm | 78.98 % |
+
+At 330 ohm slow_cold_high read 1.4729 V and fixed sample 2 at tt and 10 GHz drew 37.17 mW, but the model's share rose by 12 %, so that size was left out. The damping lowers P3 at 30 GHz, and the model's H2 rejection at 10 GHz with it, against a Monte Carlo record made on the earlier circuit. xrp is now 1 by 1.4 um. With it, slow_cold_high at 10 GHz reads 1.4950 V, and the calibration bench at 10 GHz reads (both fixed samples) H2 rejection 49.9 and 55.2 dB at tt and 37.5 and 55.8 dB at slow_cold after calibration, and a supply power of at most 38.21 mW at tt, against 41.08 mW before. The transfer's peak is now 1.2 to 1.4 times its 30 GHz value, against 1.4 to 1.85.
