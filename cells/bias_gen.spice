@@ -154,7 +154,9 @@ xmfootr gfr pd_n gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 
 xmfoott gft pd_n gnd gnd sg13_lv_nmos w=10u l=0.13u ng=2 as=2.6e-12 ad=1.7e-12 ps=16.0e-6 pd=10.7e-6
 
 * output device held off
-* pbias floats up to vcc with the replica off.
+* pbias is not held: with iref at ground and xmhold off, only the diode xmpref holds it against
+* xmpd's off-leakage, so over some microseconds it settles where they balance and the replica,
+* and with it the driver, conducts again in a long power-down.
 xmoffout vctl pd_n vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68e-12 ad=0.68e-12 ps=4.7e-6 pd=4.7e-6
 
 * Miller node held at vcc, four 2 um fingers

@@ -45,7 +45,7 @@ Coils are ideal inductors with a series resistor of omega L / 12 at the band cen
 | rst_n | in | asynchronous assert, released on the second clk edge after it rises; code 16, done 0 |
 | enable | in | each rising edge starts one calibration. Raise it at least 60 ns after the later of the supply and rf_in reaches full level, which is when the servo has settled at every corner (servo_settling with the LO present at power-up, lo_late_settling with the LO arriving later). Calibrate with the LO present, because the trim balances the halves as they run in class C. |
 | test_load, test_code[4:0] | in | while test_load is high the code register loads test_code on each clk edge, in power-down too |
-| pd | in | power-down, active high, with a 100 kohm pull-down in the benches so that an open pin is inactive. It reaches the analog blocks at once, without a clock. While pd is high the core, the driver, the servo, the comparator, the DAC sources and the servo's divider strings draw no current (under 1.3 uA from vcc at every corner besides the reference current, which still flows into iref), cmp_en is low, a calibration in progress is abandoned with done low, and code and done are held. The LO may keep running. When pd falls the IP returns to the held code without a new calibration, and P3 is within 1 dB of its settled level 83 to 85 ns later (pd_wake). pd may be high through the supply ramp. Raise enable at least 100 ns after pd falls, because a rising edge of enable while pd is high, or within two clk periods after it falls, starts no calibration. Entering power-down from operation, a wake at 9 and 10 GHz and a wake with mismatch were not simulated. |
+| pd | in | power-down, active high, with a 100 kohm pull-down in the benches so that an open pin is inactive. It reaches the analog blocks at once, without a clock. While pd is high the core, the servo, the comparator, the DAC sources and the servo's divider strings are off and the driver's replica mirror loses its input current; within 40 ns of a supply ramp in power-down the IP draws 0.8 to 1.3 uA from vcc besides the reference current, which still flows into iref (pd_wake). In a longer power-down at fast_hot the driver's bias leaks back on, and the current is then well above that figure. cmp_en is low, a calibration in progress is abandoned with done low, and code and done are held. The LO may keep running. When pd falls the IP returns to the held code without a new calibration, and P3 is within 1 dB of its settled level 83 to 85 ns later (pd_wake). pd may be high through the supply ramp. Raise enable at least 100 ns after pd falls, because a rising edge of enable while pd is high, or within two clk periods after it falls, starts no calibration. Entering power-down from operation, a wake at 9 and 10 GHz and a wake with mismatch were not simulated. |
 | done | out | calibration finished, code held |
 | code[4:0], code_n[4:0], round_en, cmp_en, cmp_out | internal | between sar_ctrl and the analog blocks. cmp_en is high from reset release until done, and again from the start of every calibration. cmp_en also powers the comparator's clock pull-up (up to 24 uA), so the controller's cmp_en driver must source it. cmp_out is low in precharge and while cmp_en is low. cmp_en is also low while pd is high. |
 | pd_analog, pd_analog_n | internal | from sar_ctrl to bias_gen's switches, following pd at once without a clock |
@@ -136,7 +136,7 @@ That run ended SIGNOFF FAIL on the main configuration on four project rows, whic
 | pd_code_held | min 20 and max 20  | pd_wake | 20 | 20 | 20 | drawn blocks extracted |
 | pd_vce_max | max 1.6 V | pd_wake | 1.396 | 1.312 | 1.487 | drawn blocks extracted |
 
-After calibration the second harmonic is at least 38.2 dB below the third (slow_cold), and at least 47.0 dB at tt, so the stretch row of 40 dB at tt is met. The calibrated code lies within 0.78 LSB of the static balance in every staircase run. In power-down the IP draws 0.78 to 1.28 uA from vcc besides the reference current, and P3 is back within 1 dB 82.5 to 85.4 ns after pd falls, with the loaded code held. The [datasheet](doc/datasheet.md) gives the figures over the corners and the model's estimates, from an earlier run.
+After calibration the second harmonic is at least 38.2 dB below the third (slow_cold), and at least 47.0 dB at tt, so the stretch row of 40 dB at tt is met. The calibrated code lies within 0.78 LSB of the static balance in every staircase run. Within 40 ns of a supply ramp in power-down the IP draws 0.78 to 1.28 uA from vcc besides the reference current (in a longer power-down at fast_hot the driver's bias leaks back on and it draws well above that), and P3 is back within 1 dB 82.5 to 85.4 ns after pd falls, with the loaded code held. The [datasheet](doc/datasheet.md) gives the figures over the corners and the model's estimates, from an earlier run.
 
 ### Run times
 

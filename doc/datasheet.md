@@ -38,7 +38,7 @@ The input balun steps the 100 ohm source up, so that each half of the core condu
 | rst_n | input | asynchronous reset, active low, released on the second clk edge after it rises. Sets code 16 and clears done |
 | enable | input | each rising edge starts one calibration |
 | test_load, test_code[4:0] | input | while test_load is high, the code register loads test_code on every clk edge, in power-down too |
-| pd | input | power-down, active high. Holds the code and done while the analog blocks draw no current |
+| pd | input | power-down, active high. Holds the code and done while the analog blocks are switched off; the current left is given under Power-down |
 | done | output | high when the calibration has finished and the code is held |
 
 ## Operation
@@ -49,7 +49,7 @@ Feed iref from a current source that is referred to vcc and has at least 0.15 V 
 
 ### Power-down
 
-Raise pd to gate the tripler between bursts without calibrating again. pd reaches the bias generator at once, without a clock. Its switches pull the mirrors' common gate to ground, so the rref sink, the driver's replica, the DAC sources and the comparator's preamplifier turn off, open the feet of the servo's divider strings and of its tail, and hold the output device off and vb_core at ground, so the core and the driver stop. The reference current still flows into iref, and the rest of the IP draws 0.8 to 1.3 uA from vcc (pd_wake at 8 GHz with the LO running). The controller holds its code and done, keeps cmp_en low and abandons a calibration in progress, which then leaves done low. A rising edge of enable while pd is high, or within two clk periods after it falls, starts no calibration, so raise enable at least 100 ns after pd falls. test_load still loads the code.
+Raise pd to gate the tripler between bursts without calibrating again. pd reaches the bias generator at once, without a clock. Its switches pull the mirrors' common gate to ground, so the rref sink, the driver's replica, the DAC sources and the comparator's preamplifier turn off, open the feet of the servo's divider strings and of its tail, and hold the output device off and vb_core at ground, so the core stops. The reference current still flows into iref, and within 40 ns of a supply ramp in power-down the rest of the IP draws 0.8 to 1.3 uA from vcc (pd_wake at 8 GHz with the LO running). Nothing holds the driver's bias off for longer: with the mirrors' common gate at ground, the replica mirror's gate (pbias) is held only by its diode-connected PMOS against the off-leakage of the NMOS that feeds it, so over some microseconds it settles where those leakages balance and the replica conducts. In a longer power-down at fast_hot the driver's bias leaks back on in this way, and the current is then well above that figure. The controller holds its code and done, keeps cmp_en low and abandons a calibration in progress, which then leaves done low. A rising edge of enable while pd is high, or within two clk periods after it falls, starts no calibration, so raise enable at least 100 ns after pd falls. test_load still loads the code.
 
 The LO may keep running through power-down. When pd falls, a tail boost in the servo that decays over about 25 ns slews vb_core up from ground, and P3 returns to within 1 dB of its settled level 83 to 85 ns after pd falls over the corners (pd_wake, limit 100 ns), with the code unchanged and no collector above 1.5 V. pd may be high through the supply ramp. A wake with the LO gated as well is the late-LO order of the section above. Entering power-down from operation, a wake at 9 and 10 GHz and a wake with mismatch were not simulated.
 
