@@ -169,7 +169,7 @@ All the work below was run or read as stated, and each item stays on the project
 - CI took 28 minutes on eight cores in the `.ci/run` of commit b081ba1, within the specification's aim of 30 minutes, but the same benches took 49 minutes in the `.ci/run` of commit 02a9f3b on a slower machine. Most of the time goes to the 18 whole-circuit calibration runs and the six staircase runs.
 - The driver's idle current is mirrored from a single replica device, so it varies about 11 % sigma between parts. Both fixed samples stay under 40 mW at tt, but the 3-sigma spread over 30 draws is not held within 10 % of the mean.
 - The whole-circuit benches simulate the drawn comparator with each device's fingers merged into one instance, which takes a single mismatch draw where the drawn fingers average theirs, so the calibration runs see a larger comparator offset than the part has.
-- At the crossings of the corners outside sign-off (`make crossings`), the supply power reaches 41.4 mW at ff with worst-case passives, 1.26 V and 85 C. The specification holds it at the typical corner only.
+- At the crossings of the corners outside sign-off (`make crossings`), the supply power reaches 40.03 mW with a 9 GHz input and 48.05 mW with a 10 GHz input at ff with worst-case passives, 1.26 V and 85 C, where the driver is driven harder. The specification holds it at the typical corner only.
 - The supply power at tt reaches 40.7 mW at 10 GHz with the input 1 dB above 0 dBm (`make drive_sweep`), over the 40 mW that the specification holds at 0 dBm.
 - Coils are ideal inductors with a series resistance of ωL/12 and K couplings, because the kit has no inductor model for ngspice. Magic extracts no inductance, so the drawn blocks bring only their extracted capacitance and resistance. The input balun and the transformers are schematic, and the driver is simulated from its capacitance extraction, because the kit's resistance extraction of its base path hangs each half's devices at a different point of the net (failure notes).
 - The model's network transfer is small-signal and leaves out the driver's compression, and its yield is an upper bound, as described above.
