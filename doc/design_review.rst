@@ -26,9 +26,10 @@ covering run is not built yet, the row says so, and the item is on ``signoff/pen
      - bias_loop at every corner (servo_accuracy, servo_tracking). ``make drive_sweep``
        (outside CI, recorded in doc/review_runs.md): harmonics at tt with the input at
        -1, 0 and +1 dB at 8, 9 and 10 GHz moved P3 by at most 0.54 dB for 1 dB less
-       drive, with each half at 3.01 to 3.04 mA. Since the balun's bypass became
-       0.3 pF the supply power at tt reads 40.7 mW at 10 GHz with the input 1 dB above
-       0 dBm, over the 40 mW that the specification holds at 0 dBm (39.6 mW there).
+       drive, with each half at 3.01 to 3.04 mA. With the balun's bypass at 0.3 pF and
+       before the driver was drawn, the supply power at tt read 40.7 mW at 10 GHz with
+       the input 1 dB above 0 dBm, over the 40 mW that the specification holds at 0 dBm
+       (39.6 mW there); the sweep was not run again since.
    * - R2
      - A 100 ohm match gives 0.22 V a side, so the conduction angle leaves 80 to 90
        degrees and a clipped-cosine model is far off.

@@ -170,7 +170,7 @@ All the work below was run or read as stated, and each item stays on the project
 - The driver's idle current is mirrored from a single replica device, so it varies about 11 % sigma between parts. Both fixed samples stay under 40 mW at tt, but the 3-sigma spread over 30 draws is not held within 10 % of the mean.
 - The whole-circuit benches simulate the drawn comparator with each device's fingers merged into one instance, which takes a single mismatch draw where the drawn fingers average theirs, so the calibration runs see a larger comparator offset than the part has.
 - At the crossings of the corners outside sign-off (`make crossings`), the supply power reaches 40.03 mW with a 9 GHz input and 48.05 mW with a 10 GHz input at ff with worst-case passives, 1.26 V and 85 C, where the driver is driven harder. The specification holds it at the typical corner only.
-- The supply power at tt reaches 40.7 mW at 10 GHz with the input 1 dB above 0 dBm (`make drive_sweep`), over the 40 mW that the specification holds at 0 dBm.
+- The supply power at tt reached 40.7 mW at 10 GHz with the input 1 dB above 0 dBm in the `make drive_sweep` run recorded in commit eb8da00, before the driver and the bias generator were drawn and the interstage's primary was damped, over the 40 mW that the specification holds at 0 dBm. The sweep was not run again on this circuit.
 - Coils are ideal inductors with a series resistance of ωL/12 and K couplings, because the kit has no inductor model for ngspice. Magic extracts no inductance, so the drawn blocks bring only their extracted capacitance and resistance. The input balun and the transformers are schematic, and the driver is simulated from its capacitance extraction, because the kit's resistance extraction of its base path hangs each half's devices at a different point of the net (failure notes).
 - The model's network transfer is small-signal and leaves out the driver's compression, and its yield is an upper bound, as described above.
 - The controller's timing uses one nominal extraction with a 5 % derate. The maximum input delay of cmp_out (12 ns after clk rises) comes from scratch runs of the comparator, not from a bench, and the 2 ns output budget after clk is a choice of the flow's constraints.
