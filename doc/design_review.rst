@@ -399,9 +399,10 @@ failing case, the fix or the change that takes it, and the run that covers it.
        balun, the admittances, the collector and output transfers and the pulse fit
        come from block runs at each corner and at 8, 9 and 10 GHz. Nothing in the model
        is fitted to the Monte Carlo record. At slow_cold and 10 GHz it reads a median
-       of 42.5 dB after calibration against the record's 46.25 dB, so it sits on the
-       pessimistic side, and 71.8 % of its draws lie under the record's median, inside
-       the 28 to 72 % that 16 draws allow but close to the edge.
+       of 41.3 dB after calibration against the record's 46.25 dB, so it sits on the
+       pessimistic side, and 78.98 % of its draws lie under the record's median, outside
+       the 28 to 72 % that 16 draws allow (``.ci/run`` of commit af37e1c; the record was
+       made on an earlier circuit, and the row is pending).
      - model bench at every corner: model_agreement (9 GHz) and the project row
        model_agreement_10g (one transient that steps the LO from 9 to 10 GHz), the
        agreement at the calibrated code printed, yield at 30 and 40 dB printed at

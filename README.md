@@ -83,50 +83,50 @@ Each figure below is extracted, from the block's own configuration in the `.ci/r
 
 ### Whole circuit
 
-The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the core, the sense resistors, the DAC, the comparator, the driver and the bias generator extracted and the three coil networks schematic (sign-off labels a row "schematic" where a bench's own deck includes a schematic neighbour). The figures below are from the `.ci/run` of commit 77f5b03 on a clean clone with an empty HOME, made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner, and "not held" means the row is not held at that corner. Both planted faults of the main configuration were caught, and the six block configurations ended SIGNOFF PASS.
+The whole-circuit rows are judged in `signoff/saptrim_tripler.toml`, with the core, the sense resistors, the DAC, the comparator, the driver and the bias generator extracted and the three coil networks schematic (sign-off labels a row "schematic" where a bench's own deck includes a schematic neighbour). The figures below are from the `.ci/run` of commit af37e1c on a clean clone with an empty HOME, made by `scripts/results_table.py` from that run's `spec/values.csv`. Each cell is the worst value over fin and the two fixed-seed mismatch samples at that corner, and "not held" means the row is not held at that corner. Both planted faults of the main configuration were caught, and the six block configurations ended SIGNOFF PASS.
 
-That run ended SIGNOFF FAIL on the main configuration on four project rows, which now stand on `signoff/pending` with their reasons: driver_bias_spread (already listed), servo_tracking (in bias_loop, the only bench that starts from an operating point at full supply, the core drew no current until the reference step started it, while every bench with a supply ramp started), supply_power_calibrated (41.08 mW for fixed-seed sample 2 at tt and 10 GHz) and model_monte_carlo_share (72.54 % against at most 72 %). The drawn blocks changed the fixed-seed draws, so the samples are not those of earlier runs.
+That run ended SIGNOFF FAIL on the main configuration because supply_power_calibrated, met there at 38.21 mW at most (fixed-seed sample 2, tt, 10 GHz) since the interstage's primary was damped, still stood on `signoff/pending`; that row has been removed. Its three other misses stand on `signoff/pending` with their reasons: driver_bias_spread (7.8 to 8.1 % sigma over mean), servo_tracking (in bias_loop, the only bench that starts from an operating point at full supply, the core drew no current until the reference step started it, while every bench with a supply ramp started) and model_monte_carlo_share (78.98 % against at most 72 %). The drawn blocks changed the fixed-seed draws, so the samples are not those of runs before commit 77f5b03.
 
 | Row | Limit | Bench | tt | slow_cold | fast_hot | Netlist |
 |---|---|---|---|---|---|---|
-| h2_rejection | min 30 dB | calibration | 47.02 | 38.17 | 48.26 | drawn blocks extracted |
-| h2_rejection_uncalibrated | printed (stretch) dB | calibration | 35.41 to 53.09 | 33.09 to 51.33 | 36.25 to 56 | drawn blocks extracted |
-| h2_rejection_stretch | min 40 (stretch) dB | calibration | 47.02 | not held | not held | drawn blocks extracted |
-| p3_center | min -2 dBm | harmonics | -0.03269 | 0.6089 | 0.1928 | drawn blocks extracted |
-| p3_band_edges | min -5 dBm | harmonics | 0.6836 | 0.6444 | 0.7031 | drawn blocks extracted |
-| h1_rejection | min 25 dB | harmonics | 34.01 | 34.65 | 32.68 | drawn blocks extracted |
-| h5_rejection_stretch | min 25 (stretch) dB | harmonics | 29.71 | not held | not held | drawn blocks extracted |
-| vce_max | max 1.6 V | harmonics | 1.39 | 1.428 | 1.484 | drawn blocks extracted |
-| supply_power | max 40 mW | harmonics | 39.39 | not held | not held | drawn blocks extracted |
+| h2_rejection | min 30 dB | calibration | 49.93 | 37.49 | 47.61 | drawn blocks extracted |
+| h2_rejection_uncalibrated | printed (stretch) dB | calibration | 33.19 to 52.23 | 31.34 to 50.79 | 34.93 to 54.8 | drawn blocks extracted |
+| h2_rejection_stretch | min 40 (stretch) dB | calibration | 49.93 | not held | not held | drawn blocks extracted |
+| p3_center | min -2 dBm | harmonics | -0.513 | 0.02447 | -0.2191 | drawn blocks extracted |
+| p3_band_edges | min -5 dBm | harmonics | 0.4381 | 0.3845 | 0.4379 | drawn blocks extracted |
+| h1_rejection | min 25 dB | harmonics | 32.68 | 34.03 | 31.69 | drawn blocks extracted |
+| h5_rejection_stretch | min 25 (stretch) dB | harmonics | 29.89 | not held | not held | drawn blocks extracted |
+| vce_max | max 1.6 V | harmonics | 1.384 | 1.362 | 1.478 | drawn blocks extracted |
+| supply_power | max 40 mW | harmonics | 36.51 | not held | not held | drawn blocks extracted |
 | offset_sigma | max 3 mV | offset | 0.4754 | not held | not held | sense and comparator extracted |
 | calibration_clocks | max 8 clocks | trim_sweep | 7 | 7 | 7 | drawn blocks extracted |
-| calibration_code_error | max 1 LSB | trim_sweep | 0.7742 | 0.7227 | 0.7223 | drawn blocks extracted |
+| calibration_code_error | max 1 LSB | trim_sweep | 0.2896 | 0.4183 | 0.7434 | drawn blocks extracted |
 | function_typical | min 26.73 and max 27.27 GHz | calibration | 27 | not held | not held | drawn blocks extracted |
 | function_corners | min 26.73 and max 27.27 GHz | calibration | 27 | 27 | 27 | drawn blocks extracted |
 | driver_stability | min 1  | stability | 1.001 | 1.001 | 1.001 | driver extracted, bias generator and networks schematic |
-| bias_loop_stability | max 20 % | bias_loop | 0.2989 | 0.7333 | 0.5322 | drawn blocks extracted |
-| bias_startup | max 10 % | startup | 0.7557 | 0.8833 | 1.325 | drawn blocks extracted |
-| model_agreement | max 3 dB | model | 1.97 | 2.223 | 2.33 | model against drawn blocks extracted |
+| bias_loop_stability | max 20 % | bias_loop | 0.2544 | 0.735 | 0.5363 | drawn blocks extracted |
+| bias_startup | max 10 % | startup | 0.7557 | 0.8833 | 1.316 | drawn blocks extracted |
+| model_agreement | max 3 dB | model | 1.964 | 2.154 | 2.283 | model against drawn blocks extracted |
 | calibrated_yield | printed (stretch) % | model | 100 | not held | not held | model against drawn blocks extracted |
 | logic_bench | max 0  | logic | 0 | not held | not held | RTL in Icarus |
 | logic_reset | max 0  | logic | 0 | not held | not held | RTL in Icarus |
 | flow_setup_slack | min 0 ns | flow | 0.8111 | not held | not held | routed block, slow and fast corners |
 | flow_hold_slack | min 0 ns | flow | 0.1309 | not held | not held | routed block, slow and fast corners |
 | flow_route_violations | max 0  | flow | 0 | not held | not held | routed block, slow and fast corners |
-| servo_accuracy | max 5 % | bias_loop | 0.5505 | 0.6305 | 2.474 | drawn blocks extracted |
-| servo_settling | max 60 ns | harmonics | 41.49 | 37.14 | 48.06 | drawn blocks extracted |
-| servo_tracking | max 1 % | bias_loop | 1.842e+04 | 2.985e+04 | 4888 | drawn blocks extracted |
-| cal_vce_max | max 1.6 V | calibration | 1.405 | 1.467 | 1.488 | drawn blocks extracted |
-| lo_late_vce_max | max 1.6 V | lo_late | 1.384 | 1.298 | 1.475 | drawn blocks extracted |
-| lo_late_settling | max 60 ns | lo_late | 43.26 | 39.38 | 45.3 | drawn blocks extracted |
-| model_agreement_10g | max 3 dB | model | 2.272 | 2.176 | 2.551 | model against drawn blocks extracted |
-| model_monte_carlo_share | min 28 and max 72 % | model | not held | 72.54 | not held | model against drawn blocks extracted |
-| calibrated_yield_30db_10g | printed (stretch) % | model | 100 | 99.64 | 100 | model against drawn blocks extracted |
-| calibrated_yield_40db_10g | printed (stretch) % | model | 86.07 | 64.64 | 97.3 | model against drawn blocks extracted |
+| servo_accuracy | max 5 % | bias_loop | 0.5731 | 0.64 | 2.481 | drawn blocks extracted |
+| servo_settling | max 60 ns | harmonics | 41.24 | 36.98 | 48.22 | drawn blocks extracted |
+| servo_tracking | max 1 % | bias_loop | 1.843e+04 | 2.985e+04 | 4884 | drawn blocks extracted |
+| cal_vce_max | max 1.6 V | calibration | 1.391 | 1.389 | 1.482 | drawn blocks extracted |
+| lo_late_vce_max | max 1.6 V | lo_late | 1.379 | 1.292 | 1.47 | drawn blocks extracted |
+| lo_late_settling | max 60 ns | lo_late | 43.22 | 39.38 | 45.2 | drawn blocks extracted |
+| model_agreement_10g | max 3 dB | model | 2.08 | 1.987 | 2.509 | model against drawn blocks extracted |
+| model_monte_carlo_share | min 28 and max 72 % | model | not held | 78.98 | not held | model against drawn blocks extracted |
+| calibrated_yield_30db_10g | printed (stretch) % | model | 100 | 98.76 | 100 | model against drawn blocks extracted |
+| calibrated_yield_40db_10g | printed (stretch) % | model | 80.94 | 57.89 | 95.39 | model against drawn blocks extracted |
 | driver_bias_spread | max 0.0333  | driver_bias | 0.07844 | 0.07853 | 0.08101 | driver and bias generator extracted, networks schematic |
-| supply_power_calibrated | max 40 mW | calibration | 41.08 | not held | not held | drawn blocks extracted |
-| p3_center_calibrated | min -2 dBm | calibration | -0.2608 | 0.4184 | -0.06117 | drawn blocks extracted |
-| p3_band_edges_calibrated | min -5 dBm | calibration | 0.3788 | 0.3119 | 0.4894 | drawn blocks extracted |
+| supply_power_calibrated | max 40 mW | calibration | 38.21 | not held | not held | drawn blocks extracted |
+| p3_center_calibrated | min -2 dBm | calibration | -0.771 | -0.2043 | -0.5001 | drawn blocks extracted |
+| p3_band_edges_calibrated | min -5 dBm | calibration | 0.1251 | 0.04535 | 0.2377 | drawn blocks extracted |
 | driver_stability_samples | min 1  | stability | 1.001 | 1.001 | 1.001 | driver extracted, bias generator and networks schematic |
 | driver_stability_below_150ghz | printed (stretch)  | stability | 1.001 | 1.001 | 1.001 | driver extracted, bias generator and networks schematic |
 | driver_kick_decay | min 40 dB | stability | 72.19 | 71.68 | 73.5 | driver extracted, bias generator and networks schematic |
@@ -134,9 +134,9 @@ That run ended SIGNOFF FAIL on the main configuration on four project rows, whic
 | pd_current_corners | printed (stretch) uA | pd_wake | 0.8547 | 0.775 | 1.282 | drawn blocks extracted |
 | pd_wake_time | max 100 ns | pd_wake | 85.38 | 82.5 | 84.75 | drawn blocks extracted |
 | pd_code_held | min 20 and max 20  | pd_wake | 20 | 20 | 20 | drawn blocks extracted |
-| pd_vce_max | max 1.6 V | pd_wake | 1.396 | 1.312 | 1.487 | drawn blocks extracted |
+| pd_vce_max | max 1.6 V | pd_wake | 1.389 | 1.304 | 1.48 | drawn blocks extracted |
 
-After calibration the second harmonic is at least 38.2 dB below the third (slow_cold), and at least 47.0 dB at tt, so the stretch row of 40 dB at tt is met. The calibrated code lies within 0.78 LSB of the static balance in every staircase run. Within 40 ns of a supply ramp in power-down the IP draws 0.78 to 1.28 uA from vcc besides the reference current (in a longer power-down at fast_hot the driver's bias leaks back on and it draws well above that), and P3 is back within 1 dB 82.5 to 85.4 ns after pd falls, with the loaded code held. The [datasheet](doc/datasheet.md) gives the figures over the corners and the model's estimates, from an earlier run.
+After calibration the second harmonic is at least 37.5 dB below the third (slow_cold, 10 GHz), and at least 49.9 dB at tt, so the stretch row of 40 dB at tt is met. The calibrated code lies within 0.75 LSB of the static balance in every staircase run. Within 40 ns of a supply ramp in power-down the IP draws 0.78 to 1.28 uA from vcc besides the reference current (in a longer power-down at fast_hot the driver's bias leaks back on and it draws well above that), and P3 is back within 1 dB 82.5 to 85.4 ns after pd falls, with the loaded code held. The [datasheet](doc/datasheet.md) gives the figures over the corners and the model's estimates, from an earlier run.
 
 ### Run times
 
@@ -152,7 +152,7 @@ ngspice runs single-threaded. `.ci/run` runs `make demo` (two calibrations on tw
 | tripler_core, with its planted fault, on two cores beside it | 39 s | 0.8 minutes | 45 s, 0.8 minutes |
 | whole `.ci/run` | 1,708 s (28 minutes) | 171.6 minutes | 1,359 s (23 minutes), 160.7 minutes |
 
-The `.ci/run` of commit 77f5b03, with the drawn driver and bias generator and the power-down mode, took 3,299 s and 335.2 CPU-minutes, 2.57 times the 130.4 CPU-minutes (1,111 s) of commit 3c04157 measured earlier in the same session on the same machine, against the 1.15 times that the project allows. One other simulation shared the machine for its first 15 minutes. The main configuration alone took 2,782 s and 301.9 CPU-minutes. The extracted bias generator slows every whole-circuit deck (the pd_wake deck ran 2.5 times longer on it than on its schematic in a single-bench comparison), and that cause is not yet found in detail, so the ratio stands on `signoff/pending`. The block configurations took 34 to 481 CPU-seconds each. The calibration and staircase decks run at reltol 2e-3, as do startup, bias_loop and lo_late (failure notes, "CI over its time aim"), and the staircase dwells 3 ns on the codes far from mid-scale. The table above is from the earlier run of commit b081ba1.
+The `.ci/run` of commit af37e1c took 5,997 s of wall time and 649.3 CPU-minutes (38,648 s user, 311 s system) on the machine of a later session, with nothing else running, and its main configuration 5,075 s and 586.4 CPU-minutes. No run of commit 3c04157 was made on that machine, so that run gives no ratio; the harmonics bench at ff_passives_wcs and 10 GHz took 596 CPU-seconds there before the interstage's damping change and 526 after it, so the change added no CPU time. The `.ci/run` of commit 77f5b03, with the drawn driver and bias generator and the power-down mode, took 3,299 s and 335.2 CPU-minutes, 2.57 times the 130.4 CPU-minutes (1,111 s) of commit 3c04157 measured earlier in the same session on the same machine, against the 1.15 times that the project allows. One other simulation shared the machine for its first 15 minutes. The main configuration alone took 2,782 s and 301.9 CPU-minutes. The extracted bias generator slows every whole-circuit deck (the pd_wake deck ran 2.5 times longer on it than on its schematic in a single-bench comparison), and that cause is not yet found in detail, so the ratio stands on `signoff/pending`. The block configurations took 34 to 481 CPU-seconds each. The calibration and staircase decks run at reltol 2e-3, as do startup, bias_loop and lo_late (failure notes, "CI over its time aim"), and the staircase dwells 3 ns on the codes far from mid-scale. The table above is from the earlier run of commit b081ba1.
 
 ## Set-up
 
