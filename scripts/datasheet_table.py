@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from results_table import load_rows, read_values  # noqa: E402
+from results_table import NETLISTS, load_rows, read_values  # noqa: E402
 
 CORNERS = ["tt", "slow_cold", "fast_hot"]
 BEGIN = "<!-- begin electrical table -->"
@@ -19,7 +19,7 @@ SOURCES = {
     "model": "model",
     "logic": "Icarus",
     "flow": "OpenROAD",
-    "stability": "schematic driver",
+    "stability": NETLISTS["stability"],
 }
 # benches that no analog corner bears on
 NO_CORNER = {

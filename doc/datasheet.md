@@ -93,7 +93,7 @@ The table, the spectrum, the P3 plot, the model's curves and the histogram were 
 | Calibrated code against the sign change of the static sensed difference over all 32 codes | ≤ 1 | 0.1799 | 0.2896 | 0.7434 | LSB | transistors (drawn blocks extracted), corners: all |
 | Output dominated by the third harmonic after calibration, typical corner | ≥ 26.73 and ≤ 27.27 | 27 | 27 | 27 | GHz | transistors (drawn blocks extracted), corners: tt |
 | Output dominated by the third harmonic after calibration, every corner | ≥ 26.73 and ≤ 27.27 | 27 | 27 | 27 | GHz | transistors (drawn blocks extracted), corners: all |
-| Driver stability factor mu, least over 0.1 to 200 GHz | ≥ 1 | 1.001 | 1.001 | 1.001 |  | schematic driver, corners: all |
+| Driver stability factor mu, least over 0.1 to 200 GHz | ≥ 1 | 1.001 | 1.001 | 1.001 |  | driver extracted, bias generator and networks schematic, corners: all |
 | Overshoot of the tripler's mean average current after a 5 % reference step, RF on | ≤ 20 | 0.2544 | 0.2544 | 0.735 | % | transistors (drawn blocks extracted), corners: all |
 | Mean average current of the tripler halves against its target after a supply ramp from zero, RF absent (rf_level 0) or present (rf_level 1) | ≤ 10 | 0.1702 | 0.7557 | 1.316 | % | transistors (drawn blocks extracted), corners: all |
 | Model against transistors on H2 rejection, eight LSBs from the calibrated code | ≤ 3 | 1.964 | 1.964 | 2.283 | dB | model, corners: all |
@@ -117,9 +117,9 @@ The table, the spectrum, the P3 plot, the model's curves and the histogram were 
 | Supply power over the calibration bench's window after done (the window of h2_rejection), both fixed mismatch samples | ≤ 40 | 30.58 | 38.21 | 38.21 | mW | transistors (drawn blocks extracted), corners: tt |
 | Third-harmonic output into 100 ohm at 27 GHz after calibration, both fixed mismatch samples | ≥ -2 | -0.771 | -0.771 | -0.02997 | dBm | transistors (drawn blocks extracted), corners: all |
 | Third-harmonic output into 100 ohm at 24 and 30 GHz after calibration, both fixed mismatch samples | ≥ -5 | 0.04535 | 0.1251 | 3.343 | dBm | transistors (drawn blocks extracted), corners: all |
-| Driver stability factor mu, least over 0.1 to 200 GHz, both fixed mismatch samples | ≥ 1 | 1.001 | 1.001 | 1.001 |  | schematic driver, corners: all |
-| Driver stability factor mu, least over 0.1 to 150 GHz, both fixed mismatch samples (printed) | printed (stretch) | 1.001 | 1.001 | 1.001 |  | schematic driver, corners: all |
-| Fall of the ring from its peak to its largest swing 2 to 3 ns after 10 fC in 1 ps into one driver base, LO off, at the output and the driver's bases and collectors, both fixed mismatch samples | ≥ 40 | 71.68 | 72.19 | 73.55 | dB | schematic driver, corners: all |
+| Driver stability factor mu, least over 0.1 to 200 GHz, both fixed mismatch samples | ≥ 1 | 1.001 | 1.001 | 1.001 |  | driver extracted, bias generator and networks schematic, corners: all |
+| Driver stability factor mu, least over 0.1 to 150 GHz, both fixed mismatch samples (printed) | printed (stretch) | 1.001 | 1.001 | 1.001 |  | driver extracted, bias generator and networks schematic, corners: all |
+| Fall of the ring from its peak to its largest swing 2 to 3 ns after 10 fC in 1 ps into one driver base, LO off, at the output and the driver's bases and collectors, both fixed mismatch samples | ≥ 40 | 71.68 | 72.19 | 73.55 | dB | driver extracted, bias generator and networks schematic, corners: all |
 | Current from vcc in power-down with the LO running, besides the reference current that flows into iref | ≤ 10 | 1.282 |  | 1.282 | uA | transistors (drawn blocks extracted), corners: fast_hot |
 | Current from vcc in power-down with the LO running, besides the reference current (printed) | printed (stretch) | 0.775 | 0.8547 | 1.282 | uA | transistors (drawn blocks extracted), corners: all |
 | pd falling until P3 stays within 1 dB of its level over the run's last 10 ns, LO running | ≤ 100 | 82.5 | 85.38 | 85.38 | ns | transistors (drawn blocks extracted), corners: all |
