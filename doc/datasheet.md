@@ -65,7 +65,7 @@ A higher code raises the base bias of half a. The comparator decides while clk i
 
 ### When to calibrate again
 
-Area mismatch between the halves gives a base-emitter offset that scales with absolute temperature, while the trim step does not. A code found at one temperature therefore leaves part of the correction undone at another. The model puts the rejection left after calibrating at −40 °C and running at 85 °C at a median of 49.8 to 56.6 dB and a 1 % point of 38.5 to 44.9 dB over its 10,000 draws (see [Model](#model)). Added in the worst phase to the 31.8 dB that the whole circuit leaves after calibration at slow_cold, the 38.5 dB point would take the total below 30 dB. Scaled linearly with the temperature step, the drift stays small enough for about 60 K. Calibrate again after every power-up and whenever the die temperature has moved by more than about 60 K since the last calibration.
+Area mismatch between the halves gives a base-emitter offset that scales with absolute temperature, while the trim step does not. A code found at one temperature therefore leaves part of the correction undone at another. The model puts the rejection left after calibrating at −40 °C and running at 85 °C at a median of 49.8 to 56.6 dB and a 1 % point of 38.5 to 44.9 dB over its 10,000 draws (see [Model](#model)). Added in the worst phase to the 37.49 dB that the whole circuit leaves after calibration at slow_cold (10 GHz, fixed sample 2, the `.ci/run` of commit af37e1c), the 38.5 dB point would take the total to 32.0 dB, 2 dB above the 30 dB of the specification, for the whole step from −40 to 85 °C. That sum sets one fixed sample beside the model's 1 % point, and no transistor run has calibrated at one temperature and run at another. Calibrate again after every power-up, and after a large change of die temperature to win back that margin.
 
 ## Electrical characteristics
 
@@ -158,7 +158,7 @@ The Python model (`saptrim/model.py`) estimates what the sign-off runs cannot re
 | Median calibrated H2 rejection | 59.2 dB | 55.6 dB | 62.9 dB |
 | Calibrated at −40 °C, run at 85 °C: median, 1 % point | 52.9, 41.4 dB | 49.8, 38.5 dB | 56.6, 44.9 dB |
 
-The model carries each half's area draw into its base drive, through the balun's impedance and the half's input admittance, and into its Cbc feedback from the collectors' f0 and 3f0, which the neutralisation MIMs do not follow. That part of H2 is what the bias trim cannot remove. The balun, the admittances, the collector and output transfers and the pulse fit come from block runs at each corner and at 8, 9 and 10 GHz, and nothing in the model is fitted to transistor calibrations. Set against the 16 calibrations of unseen draws at slow_cold and 10 GHz (`make monte_carlo`, median 46.25 dB after calibration, least 36.0 dB, 2 of 16 under 40 dB), the model is about 4 dB pessimistic on the median. The model still leaves out the mismatch of the driver and the bias generator, the compression of the networks, whose transfer is small-signal, the large-signal Cbc, for which it takes the small-signal value at the class-C bias, and any base 3f0 beyond the first-order effect of the area draw. The comparator's offset in the model comes from its input pairs' area.
+The model carries each half's area draw into its base drive, through the balun's impedance and the half's input admittance, and into its Cbc feedback from the collectors' f0 and 3f0, which the neutralisation MIMs do not follow. That part of H2 is what the bias trim cannot remove. The balun, the admittances, the collector and output transfers and the pulse fit come from block runs at each corner and at 8, 9 and 10 GHz, and nothing in the model is fitted to transistor calibrations. Set against the 16 calibrations of unseen draws at slow_cold and 10 GHz (`make monte_carlo`, median 46.25 dB after calibration, least 36.0 dB, 2 of 16 under 40 dB), the model is about 5 dB pessimistic on the median (41.35 dB at slow_cold and 10 GHz over its 10,000 draws, the `.ci/run` of commit af37e1c). The model still leaves out the mismatch of the driver and the bias generator, the compression of the networks, whose transfer is small-signal, the large-signal Cbc, for which it takes the small-signal value at the class-C bias, and any base 3f0 beyond the first-order effect of the area draw. The comparator's offset in the model comes from its input pairs' area.
 
 ![H2 rejection against trim code](datasheet_h2_code.png)
 
