@@ -383,7 +383,7 @@ The zero resistor and the 1.3 pF on vctl make a pole near the crossing, so a sma
 The first layout's tab for a MIM's top plate reached 0.48 um into the MIM, and LVS left xcpb's top plate open. The kit's cmim PCell insets its TopMetal1 by 0.49 um on a 35 um MIM, while it extends it 0.04 um beyond a 10 um one. The tab now reaches 1.2 um in.
 
 ## Core off until the reference step in bias_loop
-In the `.ci/run` of commit 77f5b03, the first with the drawn bias generator and the power-down group, servo_tracking read 4,888 to 29,853 % at every corner. In the tt run's waveform ct_a and ct_b stay within 1 mV of vcc from the start until the 5 % reference step at 60 ns, while vref shows the 150 mV drop of rref, so the reference ran but the core drew no current, and the step started the loop (ct_a 1.064 V at 80 ns). bias_loop is the only whole-circuit bench that starts from an operating point at full supply. Every bench that ramps the supply started the core (bias_startup, servo_settling and lo_late were met in the same run). The suspect is a second, zero-current operating point of the servo loop with the regulated rref sink, the tail mirrored from iref or the wake boost. No run has tested it yet, and the row stays open.
+In the `.ci/run` of commit 77f5b03, the first with the drawn bias generator and the power-down group, servo_tracking read 4,888 to 29,853 % at every corner. In the tt run's waveform ct_a and ct_b stay within 1 mV of vcc from the start until the 5 % reference step at 60 ns, while vref shows the 150 mV drop of rref, so the reference ran but the core drew no current, and the step started the loop (ct_a 1.064 V at 80 ns). bias_loop is the only whole-circuit bench that starts from an operating point at full supply. Every bench that ramps the supply started the core (bias_startup, servo_settling and lo_late were met in the same run). A second operating point of the servo loop was suspected, but a run with the bias generator's nodes saved (`signoff sim` of bias_loop at tt on commit 21eed22, which read 18,432 %) shows another cause. At the operating point the controller's outputs through the XSPICE bridges still stand low, so pd_analog and pd_analog_n are both at ground: the string and tail feet are off, the reference string carries no current (vref 24 mV under vcc), xmoffout holds vctl at vcc and vb_core sits at ground. pd_analog_n rises in the first 50 ps of the transient, so the run begins as a wake from power-down at full supply. vctl then falls at about 10 mV/ns, vb_core dips to -0.1 V through the Miller capacitor and climbs from 10 ns on, and at the step at 60 ns it reads 0.35 V and is still rising, with ct_a 1.6 mV under vcc. The level before the step is therefore that of a core that has not started, and the figure is not the servo's tracking. The bench is not mended yet; its step must come after the loop has settled from a supply ramp, as in the other whole-circuit decks, and the row stays open.
 
 ## Driver collectors over 1.6 V at the fast-transistor, slow-MIM crossing at 10 GHz
 `signoff sim runs/crossings.toml harmonics --samples 0` (no mismatch) read a highest driver collector of 1.4457, 1.3994 and 1.6043 V at 8, 9 and 10 GHz at ff_passives_wcs (ff transistors, wcs resistors and MIMs, 1.26 V, 85 C), with the core's collectors at 1.5365 V, P3 6.88 dBm and 55.5 mW at 10 GHz, and 1.5640 V at 10 GHz at slow_cold_high. The class A driver is driven so hard that its average current grows (the supply current rose by 11.5 mA from 9 to 10 GHz while the servo held the core's), and its collectors swing past 1.6 V about the centre tap.
@@ -411,3 +411,6 @@ Three sizes of xrp were tried. Each was run with the harmonics bench at ff_passi
 | 1 by 1.4 um, 430 ohm | 1.5328 V | -0.51 dBm | 78.98 % |
 
 At 330 ohm slow_cold_high read 1.4729 V and fixed sample 2 at tt and 10 GHz drew 37.17 mW, but the model's share rose by 12 %, so that size was left out. The damping lowers P3 at 30 GHz, and the model's H2 rejection at 10 GHz with it, against a Monte Carlo record made on the earlier circuit. xrp is now 1 by 1.4 um. With it, slow_cold_high at 10 GHz reads 1.4950 V, and the calibration bench at 10 GHz reads (both fixed samples) H2 rejection 49.9 and 55.2 dB at tt and 37.5 and 55.8 dB at slow_cold after calibration, and a supply power of at most 38.21 mW at tt, against 41.08 mW before. The transfer's peak is now 1.2 to 1.4 times its 30 GHz value, against 1.4 to 1.85.
+
+## Sign-off failed on a slower machine with every row as on this one
+The CI run of commit 21eed22 ended SIGNOFF FAIL on the main configuration's spec check, after 5,784 s of wall time and 39,583 s of user CPU time for that configuration. Of its output only the notes after the spec check's items were seen, so which item failed was not read. On this session's machine the `.ci/run` of the same commit on a fresh clone (3,817 s, 402.4 CPU-minutes, no lock beside it) and `signoff run` of the main configuration on commit 35e97f9, which changed documents only, beside a copy of the lock (2,922 s, 20,500 s user CPU) both read SIGNOFF OPEN, with only the three pending rows missed. That machine took 1.93 times the CPU time. The longest run, trim_sweep at slow_cold on fixed sample 1 (a calibration, then the staircase over all 32 codes, 353 ns at 2 ps), took 952 s here, so about 1,840 s there, past the 30 minutes of its time-out, and a time-out fails the check. The cause is therefore inferred from the ratio and not read from that run's log. A 4 ps step bound was tried on all six trim_sweep runs. It took as long, 987 CPU-s a run, because the truncation error sets the step, and it moved the end code of slow_cold sample 2 from 20 to 19 (code error 0.78 against 0.22 LSB), so it was not kept. The main configuration now sets patience = 2, which doubles every run's time-out for machines up to two times slower. The calibration runs, at most 727 s here, are the next longest.
