@@ -152,7 +152,7 @@ ngspice runs single-threaded. `.ci/run` runs `make demo` (two calibrations on tw
 | tripler_core, with its planted fault, on two cores beside it | 39 s | 0.8 minutes | 45 s, 0.8 minutes |
 | whole `.ci/run` | 1,708 s (28 minutes) | 171.6 minutes | 1,359 s (23 minutes), 160.7 minutes |
 
-The `.ci/run` of commit af37e1c took 5,997 s of wall time and 649.3 CPU-minutes (38,648 s user, 311 s system) on the machine of a later session, with nothing else running, and its main configuration 5,075 s and 586.4 CPU-minutes. No run of commit 3c04157 was made on that machine, so that run gives no ratio; the harmonics bench at ff_passives_wcs and 10 GHz took 596 CPU-seconds there before the interstage's damping change and 526 after it, so the change added no CPU time. The `.ci/run` of commit 77f5b03, with the drawn driver and bias generator and the power-down mode, took 3,299 s and 335.2 CPU-minutes, 2.57 times the 130.4 CPU-minutes (1,111 s) of commit 3c04157 measured earlier in the same session on the same machine, against the 1.15 times that the project allows. One other simulation shared the machine for its first 15 minutes. The main configuration alone took 2,782 s and 301.9 CPU-minutes. The extracted bias generator slows every whole-circuit deck (the pd_wake deck ran 2.5 times longer on it than on its schematic in a single-bench comparison), and that cause is not yet found in detail, so the ratio stands on `signoff/pending`. The block configurations took 34 to 481 CPU-seconds each. The calibration and staircase decks run at reltol 2e-3, as do startup, bias_loop and lo_late (failure notes, "CI over its time aim"), and the staircase dwells 3 ns on the codes far from mid-scale. The table above is from the earlier run of commit b081ba1.
+The `.ci/run` of commit 21eed22 took 3,817 s of wall time and 402.4 CPU-minutes (23,903 s user, 243 s system) on this session's machine, 2.65 times the 151.6 CPU-minutes (1,276 s) of commit 3c04157 run after it on the same machine, against the 1.15 times that the project allows. Its main configuration took 3,182 s. On the CI machine the same commit took 6,726 s, and its main configuration 1.93 times the CPU time, so the longest run, trim_sweep at slow_cold (952 s here), would take about 1,840 s there, past its 30-minute time-out; that is the likely cause of that run's SIGNOFF FAIL, inferred from the ratio, as the failing item was not read. The main configuration now doubles every time-out (failure notes, "Sign-off failed on a slower machine with every row as on this one"). The `.ci/run` of commit af37e1c took 5,997 s and 649.3 CPU-minutes on the machine of the session before, with the same figures. The extracted bias generator slows every whole-circuit deck (the pd_wake deck ran 2.5 times longer on it than on its schematic in a single-bench comparison), and that cause is not yet found in detail, so the ratio stands on `signoff/pending`. The block configurations took 34 to 481 CPU-seconds each. The calibration and staircase decks run at reltol 2e-3, as do startup, bias_loop and lo_late (failure notes, "CI over its time aim"), and the staircase dwells 3 ns on the codes far from mid-scale. The table above is from the earlier run of commit b081ba1.
 
 ## Set-up
 
