@@ -413,3 +413,8 @@ failing case, the fix or the change that takes it, and the run that covers it.
      - low
      - Interstage primary damping 1.3 kohm to 430 ohm, flattening its mode above the band.
      - vce_max at 8, 9 and 10 GHz in runs/crossings.toml (``make crossings``).
+   * - X2
+     - P3 at 27 GHz -2.63 and -4.42 dBm, tt and slow, 1.14 V, 85 C.
+     - high
+     - None after three attempts: the drive needed raised tt's supply power past 40 mW.
+     - p3_center at both crossings (``make crossings``), pending.

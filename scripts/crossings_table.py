@@ -6,7 +6,8 @@ import csv
 import sys
 from pathlib import Path
 
-CORNERS = ["slow_cold_high", "fast_hot_low", "ss_passives_bcs", "ff_passives_wcs"]
+CORNERS = ["slow_cold_high", "fast_hot_low", "ss_passives_bcs", "ff_passives_wcs", "typical_hot_low",
+           "slow_hot_low"]
 COMMAND = "make crossings"
 
 HEADER = """# Crossings
@@ -22,6 +23,8 @@ written by `scripts/crossings_table.py` from the values of one run of `{command}
 | fast_hot_low | ff | 1.14 V | 85 C | bcs | bcs |
 | ss_passives_bcs | ss | 1.14 V | -40 C | bcs | wcs |
 | ff_passives_wcs | ff | 1.26 V | 85 C | wcs | bcs |
+| typical_hot_low | tt | 1.14 V | 85 C | typical | typical |
+| slow_hot_low | ss | 1.14 V | 85 C | wcs | wcs |
 
 Each cell gives the value and whether the row's limit is met. A row not met here is on the
 project's pending list.
