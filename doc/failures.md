@@ -416,16 +416,16 @@ At 330 ohm slow_cold_high read 1.4729 V and fixed sample 2 at tt and 10 GHz drew
 The CI run of commit 21eed22 ended SIGNOFF FAIL on the main configuration's spec check, after 5,784 s of wall time and 39,583 s of user CPU time for that configuration. Of its output only the notes after the spec check's items were seen, so which item failed was not read. On this session's machine the `.ci/run` of the same commit on a fresh clone (3,817 s, 402.4 CPU-minutes, no lock beside it) and `signoff run` of the main configuration on commit 35e97f9, which changed documents only, beside a copy of the lock (2,922 s, 20,500 s user CPU) both read SIGNOFF OPEN, with only the three pending rows missed. That machine took 1.93 times the CPU time. The longest run, trim_sweep at slow_cold on fixed sample 1 (a calibration, then the staircase over all 32 codes, 353 ns at 2 ps), took 952 s here, so about 1,840 s there, past the 30 minutes of its time-out, and a time-out fails the check. The cause is therefore inferred from the ratio and not read from that run's log. A 4 ps step bound was tried on all six trim_sweep runs. It took as long, 987 CPU-s a run, because the truncation error sets the step, and it moved the end code of slow_cold sample 2 from 20 to 19 (code error 0.78 against 0.22 LSB), so it was not kept. The main configuration now sets patience = 2, which doubles every run's time-out for machines up to two times slower. The calibration runs, at most 727 s here, are the next longest.
 
 ## P3 at 27 GHz under -2 dBm with typical and slow transistors at 85 C
-The sign-off corners and the first crossings put 85 C only with ff transistors and bcs HBTs, where the driver's gain is highest. Two crossings now hold the case at the low supply: typical_hot_low (tt, 1.14 V, 85 C, typical passives) and slow_hot_low (ss with wcs resistors, MIMs and HBTs, 1.14 V, 85 C). `signoff sim runs/crossings.toml harmonics --samples 0` on commit 6b45f1e, before any circuit change, read P3 at 27 GHz of -2.63 and -4.42 dBm against -0.51 dBm at tt. At 24 and 30 GHz they read -1.73 and -0.72 dBm, and -4.16 and -1.41 dBm. The supply power was 29.0 and 26.2 mW at 9 GHz, H1 lay at least 31.9 dB under P3, and no collector passed 1.28 V.
+The sign-off corners and the first crossings put 85 C only with ff transistors and bcs HBTs, where the driver's gain is highest. Two crossings now hold the case at the low supply: typical_hot_low (tt, 1.14 V, 85 C, typical passives) and slow_hot_low (ss with wcs resistors, MIMs and HBTs, 1.14 V, 85 C). `signoff sim runs/crossings.toml harmonics --samples 0` on commit 6b45f1e, before any circuit change, read P3 at 27 GHz of -2.63 and -4.42 dBm against -0.51 dBm at tt. At 24 and 30 GHz they read -1.73 and -0.72 dBm, and -4.16 and -1.41 dBm. The supply power was 29.0 and 26.2 mW at 9 GHz, H1 lay at least 31.9 dB under P3, and no collector passed 1.29 V.
 
 Three causes were found in scratch runs on copies of those run folders:
-- The driver idles at 16.4 mA at tt, 15.6 mA at typical_hot_low and 13.75 mA at slow_hot_low (driver_bias deck at each corner). At slow_hot_low the replica's mirror passes 311 uA against 321 uA at tt, and the driver carries 44 times the replica's current against 51 times at tt. The base current's drop in the interstage's centre-tap feed (3.4 mV against 1.5 mV) accounts for about 10 % of that. With gm falling as 1/T, the driver's transconductance there is 3.1 dB under its value at tt.
-- An .ac run of the chain (a differential current into the core's collectors, the core at its class C bias without RF, the driver biased from its replica, 100 ohm load) reads 124 ohm at 27 GHz at tt, 104 ohm at typical_hot_low and 89 ohm at slow_hot_low. The output transformer's two peaks lie near 22.5 and 33.5 GHz, so the transfer has its valley at 26.5 to 27.5 GHz at every corner. The driver's voltage gain at 27.5 GHz (collectors over bases) is 2.45 at tt and 1.57 at slow_hot_low.
+- The driver idles at 16.4 mA at tt, 15.6 mA at typical_hot_low and 13.75 mA at slow_hot_low (driver_bias deck at each corner). At slow_hot_low the replica's mirror passes 311 uA against 321 uA at tt, and the driver carries 44 times the replica's current against 51 times at tt. The base current's drop in the interstage's centre-tap feed, 3.4 mV against 1.5 mV at tt, takes about 10 % off the driver's current there. With gm falling as 1/T, the driver's transconductance there is 3.1 dB under its value at tt.
+- An .ac run of the chain (a differential current into the core's collectors, the core at its class C bias without RF, the driver biased from its replica, 100 ohm load) reads 124 ohm at 27 GHz at tt, 104 ohm at typical_hot_low and 89 ohm at slow_hot_low. The output transformer's two peaks lie near 22.5 and 33.5 GHz at tt, so at the five corners read (tt, the two new crossings, ff_passives_wcs, and ff at -40 C and 1.26 V) the transfer has its valley between 25.5 and 27.5 GHz. The driver's voltage gain at 27.5 GHz (collectors over bases) is 2.45 at tt and 1.57 at slow_hot_low.
 - The driver's gain at 27 GHz grows about half as fast as its current. In the same .ac run at slow_hot_low, 1.2 times the idle current raised the transfer at 27 GHz by 0.72 dB, while the swing at the driver's bases fell by 0.3 dB.
 
-Each attempt was run as a scratch copy of the harmonics decks (no mismatch, drawn blocks extracted, window from 60 ns). The driver's idle current was scaled through the width of the replica's PMOS (xmpdrv).
-1. More idle current in the driver, standing in for a bias that follows absolute temperature. At slow_hot_low, 1.2 and 1.4 times the current gave -3.74 and -3.22 dBm. At typical_hot_low 1.2 times gave -1.98 dBm. At ff_passives_wcs and 10 GHz the collectors rose from 1.533 to 1.543 and 1.553 V.
-2. The coil networks retuned: the output transformer's inductances, coupling and tank MIMs, and the interstage's secondary inductance, coupling, damping resistors and MIMs. The values came from a linearised search over the chain's .ac run at ten corners, with the driver's collector swing at 24 and 30 GHz held at the corners that set vce_max. Two sets were run. The milder one (S0) read -1.32 dBm at slow_hot_low, and the stronger one (S2) read +0.07 dBm there, +0.10 dBm at 24 GHz and +2.41 dBm at typical_hot_low. S2's collectors peaked at 1.545 V (ff, -40 C, 1.26 V, 8 GHz) and 1.461 V (ff_passives_wcs, 10 GHz). But at tt the supply power rose to 41.0 and 51.0 mW at 9 and 10 GHz with S0, and to 52.2 and 61.1 mW with S2. The driver's base is held by its replica, so its average current rises with its drive.
+Each attempt was run as a scratch copy of the harmonics decks (no mismatch, drawn blocks extracted, window from 60 ns). The driver's idle current was scaled through the width of the replica's PMOS (xmpdrv), and the factors below are that width's.
+1. More idle current in the driver, standing in for a bias that follows absolute temperature. At slow_hot_low, 1.2 and 1.4 times the current gave -3.74 and -3.22 dBm. At typical_hot_low 1.2 times gave -1.98 dBm. At ff_passives_wcs and 10 GHz, 1.1 and 1.2 times took the collectors from 1.533 to 1.543 and 1.553 V.
+2. The coil networks retuned: the output transformer's inductances, coupling and tank MIMs, and the interstage's secondary inductance, coupling, damping resistors and MIMs. The values came from a linearised search over the chain's .ac run at ten corners, with the rise of the driver's collector swing at 24 and 30 GHz bounded at the corners that set vce_max. Two sets were run. The milder one (S0) read -1.32 dBm at slow_hot_low, and the stronger one (S2) read +0.07 dBm there, +0.10 dBm at 24 GHz and +2.41 dBm at typical_hot_low. S2's collectors peaked at 1.545 V (ff, -40 C, 1.26 V, 8 GHz) and 1.461 V (ff_passives_wcs, 10 GHz). But at tt the supply power rose to 41.0 and 51.0 mW at 9 and 10 GHz with S0, and to 52.2 and 61.1 mW with S2. The driver's base is held by its replica, so its average current rises with its drive.
 3. The retuned networks with less idle current, so that the driver runs harder for the same power. S0 with 0.75 times the current read -2.40 dBm at slow_hot_low and 36.4 mW at tt and 9 GHz, but 46.0 mW at 10 GHz. S2 with 0.5 times read -2.40 dBm and 41.8 and 48.5 mW. A set with S0's output transformer that keeps the interstage's primary as it is and sets the secondary's coupling to 0.3 (P1), at 0.77 times, held the power at tt to 35.3 and 37.96 mW but read -3.74 dBm at slow_hot_low. The same set at slow_hot_low with 0.92 and 1.04 times the current, which is what a bias proportional to absolute temperature gives at 85 C without and with the mirror's loss there removed, read -3.04 and -2.58 dBm.
 
 | Attempt | P3 at 27 GHz, slow_hot_low | Supply power at tt, 9 and 10 GHz |
@@ -436,4 +436,4 @@ Each attempt was run as a scratch copy of the harmonics decks (no mismatch, draw
 | 3, S0 at 0.75 times, S2 at 0.5 times | -2.40 and -2.40 dBm | 36.4 and 46.0 mW, 41.8 and 48.5 mW |
 | 3, P1 at 0.77 times, at 85 C 0.92 and 1.04 times | -3.74, -3.04 and -2.58 dBm | 35.3 and 37.96 mW |
 
-Every change that lifted P3 at slow_hot_low to -2 dBm raised the supply power at tt past the specification's 40 mW at 10 GHz, because the output at 27 GHz costs drive at the driver's base, and the driver's average current follows that drive. A bias that follows absolute temperature leaves tt unchanged but, on the best networks found, stops about 0.6 dB short. The circuit was therefore left as it was, and the case stands unmet on the project's pending list with -4.42 dBm at slow_hot_low and -2.63 dBm at typical_hot_low. A driver that holds its average current under drive (the shared tail of the driver_bias_spread row) with a bias that follows absolute temperature is the route left, and it was not tried here. `make crossings` on the same commit also read the core's conduction angle at 90.87 and 92.83 degrees at these two crossings, over its 90 degrees. No attempt was made on that row.
+Every change that lifted P3 at slow_hot_low to -2 dBm raised the supply power at tt past the specification's 40 mW at 10 GHz, because the output at 27 GHz costs drive at the driver's base, and the driver's average current follows that drive. A bias that follows absolute temperature, with the mirror's loss at slow_hot_low removed, leaves tt unchanged but stops about 0.6 dB short on the best of these networks that holds the power. The circuit was therefore left as it was, and the case stands unmet on the project's pending list with -4.42 dBm at slow_hot_low and -2.63 dBm at typical_hot_low. A driver that holds its average current under drive (the shared tail of the driver_bias_spread row) with a bias that follows absolute temperature is the route left, and it was not tried here. `make crossings` on the same commit also read the core's conduction angle at 90.87 and 92.83 degrees at these two crossings, over its 90 degrees. No attempt was made on that row.
