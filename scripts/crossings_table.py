@@ -4,10 +4,10 @@
 import argparse
 import csv
 import sys
+import tomllib
 from pathlib import Path
 
-CORNERS = ["slow_cold_high", "fast_hot_low", "ss_passives_bcs", "ff_passives_wcs", "typical_hot_low",
-           "slow_hot_low"]
+CONFIG = Path("runs/crossings.toml")
 COMMAND = "make crossings"
 
 HEADER = """# Crossings
@@ -19,12 +19,7 @@ written by `scripts/crossings_table.py` from the values of one run of `{command}
 
 | Corner | Process | Supply | Temperature | Resistors and MIMs | HBT |
 |---|---|---|---|---|---|
-| slow_cold_high | ss | 1.26 V | -40 C | wcs | wcs |
-| fast_hot_low | ff | 1.14 V | 85 C | bcs | bcs |
-| ss_passives_bcs | ss | 1.14 V | -40 C | bcs | wcs |
-| ff_passives_wcs | ff | 1.26 V | 85 C | wcs | bcs |
-| typical_hot_low | tt | 1.14 V | 85 C | typical | typical |
-| slow_hot_low | ss | 1.14 V | 85 C | wcs | wcs |
+{corners}
 
 Each cell gives the value and whether the row's limit is met. A row not met here is on the
 project's pending list.
@@ -32,7 +27,26 @@ project's pending list.
 """
 
 
-def read_values(path):
+def read_corners(path):
+    """Return the crossing corners of the configuration, in its order."""
+    if not path.is_file():
+        raise SystemExit(f"crossings_table: error: {path} not found")
+    corners = tomllib.loads(path.read_text()).get("corner", [])
+    if not corners:
+        raise SystemExit(f"crossings_table: error: {path} has no [[corner]]")
+    return corners
+
+
+def corner_line(corner):
+    """Return one row of the corner table; a passive or HBT left unset is typical."""
+    passives = corner.get("res", "typical")
+    if corner.get("cap", "typical") != passives:
+        passives = f"{passives} and {corner.get('cap', 'typical')}"
+    return (f"| {corner['name']} | {corner['process']} | {corner['vdd']} V | {corner['temp']} C "
+            f"| {passives} | {corner.get('hbt', 'typical')} |")
+
+
+def read_values(path, names):
     """Return {(row, corner): [(where, value, unit), ...]} from a values.csv."""
     if not path.is_file():
         raise SystemExit(f"crossings_table: error: {path} not found")
@@ -44,7 +58,7 @@ def read_values(path):
                 raise SystemExit(f"crossings_table: error: {path} has no column {field}")
         for record in reader:
             corner = record["where"].split()[0]
-            if corner not in CORNERS:
+            if corner not in names:
                 raise SystemExit(f"crossings_table: error: unknown corner in {record['where']!r}")
             try:
                 value = float(record["value"])
@@ -61,16 +75,19 @@ def main():
     parser.add_argument("values", type=Path, help="spec/values.csv of the crossings run")
     parser.add_argument("limits", type=Path, help="the run's report table, spec/table.md")
     parser.add_argument("output", type=Path)
+    parser.add_argument("--config", type=Path, default=CONFIG, help="the crossings configuration")
     arguments = parser.parse_args()
 
-    table = read_values(arguments.values)
+    corners = read_corners(arguments.config)
+    names = [corner["name"] for corner in corners]
+    table = read_values(arguments.values, names)
     rows = sorted({row for row, _ in table})
-    lines = [HEADER.format(command=COMMAND)]
-    lines.append("| Row | " + " | ".join(CORNERS) + " |")
-    lines.append("|---|" + "---|" * len(CORNERS))
+    lines = [HEADER.format(command=COMMAND, corners="\n".join(corner_line(corner) for corner in corners))]
+    lines.append("| Row | " + " | ".join(names) + " |")
+    lines.append("|---|" + "---|" * len(names))
     for row in rows:
         cells = []
-        for corner in CORNERS:
+        for corner in names:
             entries = table.get((row, corner))
             if not entries:
                 cells.append("not run")
