@@ -418,3 +418,8 @@ failing case, the fix or the change that takes it, and the run that covers it.
      - high
      - None after three attempts: the drive needed raised tt's supply power past 40 mW.
      - p3_center at both crossings (``make crossings``), pending.
+   * - X3
+     - P3 at 27 GHz -2.37, -2.16 dBm: slow, 27 C, 1.14, 1.2 V.
+     - high
+     - None: cause as X2; datasheet and README state it.
+     - harmonics, 9 GHz, copy of runs/crossings.toml at 27 C; pending (crossings_p3_hot).
