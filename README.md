@@ -138,7 +138,7 @@ That run ended SIGNOFF FAIL on the main configuration because supply_power_calib
 
 After calibration the second harmonic is at least 37.5 dB below the third (slow_cold, 10 GHz), and at least 49.9 dB at tt, so the stretch row of 40 dB at tt is met. The calibrated code lies within 0.75 LSB of the static balance in every staircase run. Within 40 ns of a supply ramp in power-down the IP draws 0.78 to 1.28 uA from vcc besides the reference current (in a longer power-down at fast_hot the driver's bias leaks back on and it draws well above that), and P3 is back within 1 dB 82.5 to 85.4 ns after pd falls, with the loaded code held. The [datasheet](doc/datasheet.md) gives the figures over the corners and the model's estimates, from an earlier run.
 
-P3 at 27 GHz holds its −2 dBm at the three sign-off corners but not at 85 °C with typical or slow transistors, where it reads −2.24 to −2.63 and −4.03 to −4.42 dBm over the supply range (`make crossings` and copies of its harmonics deck, no mismatch), and with slow transistors it also fails at 27 °C, where it reads −2.37 and −2.16 dBm at 1.14 and 1.2 V (the harmonics bench at 9 GHz in a copy of runs/crossings.toml with that corner, no mismatch). No attempt raised it to −2 dBm at 85 °C without taking the supply power at tt past 40 mW. The [datasheet](doc/datasheet.md) states the case beside its P3 rows, and it stands on `signoff/pending` as crossings_p3_hot.
+P3 at 27 GHz holds its −2 dBm at the three sign-off corners but not at 85 °C with typical or slow transistors, where it reads −2.24 to −2.63 and −4.03 to −4.42 dBm at the supplies run from 1.14 to 1.26 V (`make crossings` and copies of its harmonics deck, no mismatch, the LO present from the supply ramp), and with slow transistors it also fails at 27 °C, where it reads −2.37 and −2.16 dBm at 1.14 and 1.2 V (the harmonics bench at 9 GHz in a copy of runs/crossings.toml with that corner, no mismatch). No attempt raised it to −2 dBm at 85 °C without taking the supply power at tt past 40 mW. The [datasheet](doc/datasheet.md) states the case beside its P3 rows, and it stands on `signoff/pending` as crossings_p3_hot.
 
 ### Run times
 

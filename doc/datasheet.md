@@ -71,7 +71,7 @@ Area mismatch between the halves gives a base-emitter offset that scales with ab
 
 Conditions: 1.2 V ± 5 %, −40 to 85 °C, 0 dBm available at the input from 100 ohm differential, 100 ohm differential load. The corners are tt (1.2 V, 27 °C), slow_cold (ss, 1.14 V, −40 °C, resistors, capacitors and HBTs at their worst case) and fast_hot (ff, 1.26 V, 85 °C, best case). Min and max are over the three corners, every input frequency and the two fixed-seed mismatch samples, and Typ is the worst value at tt (the middle one for a printed row). Source says where each figure comes from: the whole circuit on transistors with the core, the sense resistors, the DAC and the comparator from their extracted layout and the other blocks from their schematic; a drawn block alone from its extraction; or the Python model.
 
-The third-harmonic rows of the table hold at the three sign-off corners, but not over the whole of these conditions. At 85 °C with typical or slow transistors, P3 at 27 GHz lies under the −2 dBm of the specification at each supply run: −2.24, −2.42 and −2.63 dBm with typical transistors at 1.26, 1.2 and 1.14 V, and −4.03 and −4.42 dBm with slow transistors, resistors, MIMs and HBTs at 1.26 and 1.14 V. With slow transistors, resistors, MIMs and HBTs it also fails at 27 °C, at −2.37 and −2.16 dBm at 1.14 and 1.2 V. The table's 27 GHz minimum of −0.51 dBm therefore does not hold in either case. At 85 °C and 1.14 V the output at 24 and 30 GHz stays above −5 dBm, at −4.16 dBm at least (slow, 24 GHz), and 24 and 30 GHz were not run at the other supplies or at 27 °C. These figures come from harmonics runs without mismatch: `make crossings` at 1.14 V, copies of its 9 GHz decks at 1.2 and 1.26 V, and its harmonics bench at 9 GHz in a copy of its configuration with the slow corner at 27 °C. The same runs at 1.14 V put the core's conduction angle at 90.9 and 92.8 degrees with typical and slow transistors, over the 80 to 90 degrees that the specification sets. Both cases are on the project's pending list, and the failure notes give the three attempts made on P3.
+The third-harmonic rows of the table hold at the three sign-off corners, but not over the whole of these conditions. At 85 °C with typical or slow transistors, P3 at 27 GHz lies under the −2 dBm of the specification at each supply run: −2.24, −2.42 and −2.63 dBm with typical transistors at 1.26, 1.2 and 1.14 V, and −4.03 and −4.42 dBm with slow transistors, resistors, MIMs and HBTs at 1.26 and 1.14 V. With slow transistors, resistors, MIMs and HBTs it also fails at 27 °C, at −2.37 and −2.16 dBm at 1.14 and 1.2 V. The table's 27 GHz minimum of −0.51 dBm therefore does not hold in either case. At 85 °C and 1.14 V the output at 24 and 30 GHz stays above −5 dBm, at −4.16 dBm at least (slow, 24 GHz), and 24 and 30 GHz were not run at the other supplies or at 27 °C. These figures come from harmonics runs without mismatch, with the LO present from the supply ramp: `make crossings` at 1.14 V, copies of its 9 GHz decks at 1.2 and 1.26 V, and its harmonics bench at 9 GHz in a copy of its configuration with the slow corner at 27 °C. The same runs at 1.14 V put the core's conduction angle at 90.9 and 92.8 degrees with typical and slow transistors, over the 80 to 90 degrees that the specification sets. Both cases are on the project's pending list, and the failure notes give the three attempts made on P3.
 
 The table, the spectrum, the P3 plot, the model's curves and the histogram were made by `make datasheet` from the `.ci/run` of commit b081ba1 on a clean clone with an empty HOME. That run met every row but one: the calibrated code at fast_hot lay 1.18 LSB from the static balance for fixed-seed sample 1 (limit 1 LSB), because of the comparator's offset there, and the row is on the project's pending list. The transistor points of the H2 sweep over codes are from `make h2_vs_code` (recorded in `doc/review_runs.md`).
 
